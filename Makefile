@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------
+# Makefile: builds every tile and runs the project's checks
+# ----------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export OMP_NUM_THREADS = 1
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+LEAF    := $(wildcard cells/leaf/*.mag)
+TILES   := cascode_mirror_2x2 cascode_mirror_4x4
+TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
+            lib/kit/kit.tcl lib/kit/ihp-sg13g2.tcl \
+            lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl $(LEAF)
+LAYOUTS := $(TILES:%=build/tiles/%.mag)
+NETLISTS := $(TILES:%=build/tiles/%.spice)
+
+.PHONY: all check test signoff pending compliance ispec clean
+
+# ======================================================================
+# Build
+# ======================================================================
+
+all: $(LAYOUTS) $(NETLISTS)
+
+# One Magic session writes every tile with its netlist
+$(LAYOUTS) $(NETLISTS) &: $(TILE_SRC)
+	@mkdir -p build/tiles
+	$(MAGIC) lib/tiles/build.tcl > build/tiles/build.log 2>&1 || \
+	    { cat build/tiles/build.log; exit 1; }
+	@grep '^build:' build/tiles/build.log
+
+# The I_spec,sq table is committed; this regenerates it from ngspice
+ispec:
+	tclsh lib/headroom/ispec_sweep.tcl
+
+# ======================================================================
+# Checks
+# ======================================================================
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/tiles.toml
+	signoff run signoff/dsm2.toml
+
+compliance: signoff
+	tclsh tests/compliance_hand.tcl build/signoff/tiles/spec/values.csv
+
+pending:
+	@echo "signoff/pending: rows not yet met or not yet built"
+	@cat signoff/pending
+
+# The pending list is printed whatever the result
+check:
+	@status=0; $(MAKE) --no-print-directory test all signoff compliance || status=$$?; \
+	    $(MAKE) --no-print-directory -s pending; exit $$status
+
+clean:
+	rm -rf build

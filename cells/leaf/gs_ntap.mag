@@ -1,0 +1,15 @@
+magic
+tech ihp-sg13g2
+timestamp 1798156800
+<< nwell >>
+rect -24 -24 224 54
+<< ntap >>
+rect 0 0 200 30
+<< ntapc >>
+rect 9 7 191 23
+<< metal1 >>
+rect 0 2 200 28
+<< labels >>
+flabel metal1 0 2 200 28 0 FreeSans 80 0 0 0 VDD
+port 1 nsew power bidirectional
+<< end >>

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------
+# ihp-sg13g2.tcl: layers, rules and units of IHP SG13G2
+# ----------------------------------------------------------------------
+
+namespace eval kit {}
+
+# ======================================================================
+# Identity
+# ======================================================================
+
+set kit::name        ihp-sg13g2
+set kit::magicrc     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set kit::spiceinit   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set kit::model_dir   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+# ======================================================================
+# Devices
+# ======================================================================
+
+set kit::devices {
+    nmos sg13_lv_nmos
+    pmos sg13_lv_pmos
+    mim  cap_cmim
+}
+
+set kit::mos_lib  cornerMOSlv.lib
+set kit::cap_lib  cornerCAP.lib
+set kit::process_section {
+    tt mos_tt
+    ss mos_ss
+    ff mos_ff
+}
+
+# ======================================================================
+# Magic layer names
+# ======================================================================
+
+set kit::layers {
+    metal1 metal1
+    metal2 metal2
+    metal3 metal3
+    via1   via1
+    via2   via2
+    ptap   ptap
+    ptapc  ptapc
+    ntap   ntap
+    ntapc  ntapc
+    nwell  nwell
+}
+
+# ======================================================================
+# Rules used by the tile router (um)
+# ======================================================================
+
+set kit::rules {
+    m1_width        0.16
+    m1_space        0.18
+    m2_width        0.20
+    m2_space        0.21
+    m3_width        0.20
+    m3_space        0.21
+    via_size        0.20
+    via_pad         0.30
+    diff_space      0.21
+    nfet_tap_space  0.30
+    latchup_um      20.0
+}
+
+# Routing grid of the tiles: tracks and straps are via_pad wide
+set kit::grid {
+    track_pitch     0.60
+    strap_pitch     0.60
+    channel_gap     0.10
+    band_margin     0.30
+}
+
+# ======================================================================
+# Leaf cells and unit sizes
+# ======================================================================
+
+# pitch is the placement step of a unit in a row (um), w and l the drawn
+# device; the pins are the x of each M1 stub from the unit's origin, and
+# stub_y the lower end of every stub
+set kit::units {
+    nmos_src {
+        cell gs_nmos_src  dummy gs_nmos_src_dummy  device sg13_lv_nmos
+        w 1.0 l 2.0 pitch 3.00 height 1.18 stub_y -0.50
+        pins {S 0.15 G 1.34 D 2.53}
+    }
+    nmos_cas {
+        cell gs_nmos_cas  dummy gs_nmos_cas_dummy  device sg13_lv_nmos
+        w 4.0 l 1.0 pitch 2.00 height 4.18 stub_y -0.50
+        pins {S 0.15 G 0.84 D 1.53}
+    }
+    pmos_src {
+        cell gs_pmos_src  dummy gs_pmos_src_dummy  device sg13_lv_pmos
+        w 2.0 l 2.0 pitch 3.00 height 2.18 stub_y -0.50
+        pins {S 0.15 G 1.34 D 2.53}
+    }
+}
+
+set kit::ties {
+    ptap {cell gs_ptap  length 2.00 height 0.46 rail_y 0.07}
+    ntap {cell gs_ntap  length 2.00 height 0.46 rail_y 0.07}
+}
+
+set kit::vias {
+    via1   gs_via1
+    via2   gs_via2
+    via123 gs_via123
+}

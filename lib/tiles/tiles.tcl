@@ -1,0 +1,312 @@
+# ----------------------------------------------------------------------
+# tiles.tcl: Magic procs that place and route leaf cells
+# ----------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval tiles {
+    variable placed {}
+    variable devices {}
+    variable stubs {}
+    variable tracks {}
+}
+
+# ======================================================================
+# Geometry helpers
+# ======================================================================
+
+proc tiles::fmt {value} {
+    # Magic reads microns; snap to the 5 nm grid
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc tiles::paint_rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc tiles::place {cell x y} {
+    box values 0 0 0 0
+    return [getcell $cell child 0 0 parent [fmt $x] [fmt $y]]
+}
+
+proc tiles::port_label {net layer x1 y1 x2 y2 index} {
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+}
+
+# ======================================================================
+# Row bands
+# ======================================================================
+
+# Places one row of units above a channel of M2 tracks, and records
+# every stub that must reach a track.  slots is a list of
+# {kind net_map}: kind is unit or dummy, net_map maps S G D to nets.
+# Returns the y of the band's top edge.
+proc tiles::row_band {unit_key slots track_nets x0 y0} {
+    variable devices
+    variable stubs
+    variable tracks
+
+    set unit   [kit::get units $unit_key]
+    set pitch  [dict get $unit pitch]
+    set margin [kit::get grid band_margin]
+    set tpitch [kit::get grid track_pitch]
+    set nt     [llength $track_nets]
+
+    # Tracks, lowest first
+    set k 0
+    foreach net $track_nets {
+        dict set track_y $net [expr {$y0 + $margin + $tpitch * $k}]
+        incr k
+    }
+    set origin_y [expr {$y0 + $tpitch * $nt + $margin + 0.35}]
+
+    set x $x0
+    foreach slot $slots {
+        lassign $slot kind nets
+        if {$kind eq "dummy"} {
+            place [dict get $unit dummy] $x $origin_y
+            lappend devices [list dummy [dict get $unit device] \
+                [dict get $unit w] [dict get $unit l] $nets]
+            set pins [list S [dict get $nets S]]
+        } else {
+            place [dict get $unit cell] $x $origin_y
+            lappend devices [list unit [dict get $unit device] \
+                [dict get $unit w] [dict get $unit l] $nets]
+            set pins {}
+            foreach pin {S G D} { lappend pins $pin [dict get $nets $pin] }
+        }
+        foreach {pin net} $pins {
+            set px [expr {$x + [dict get $unit pins $pin]}]
+            if {![dict exists $track_y $net]} {
+                error "tiles: net $net of pin $pin has no track in this band"
+            }
+            lappend stubs [list $px [expr {$origin_y + [dict get $unit stub_y]}] \
+                [dict get $track_y $net] $net]
+        }
+        set x [expr {$x + $pitch}]
+    }
+
+    dict for {net y} $track_y {
+        lappend tracks [list $net $y]
+    }
+    return [list [expr {$origin_y + [dict get $unit height] + $margin}] $x]
+}
+
+# A strip of substrate or well tie segments, from x0 to x1
+proc tiles::tie_band {tie_key net x0 x1 y0} {
+    variable tracks
+    set tie    [kit::get ties $tie_key]
+    set length [dict get $tie length]
+    set margin [kit::get grid band_margin]
+    set y [expr {$y0 + $margin}]
+    for {set x $x0} {$x < $x1 - 1e-6} {set x [expr {$x + $length}]} {
+        place [dict get $tie cell] $x $y
+    }
+    lappend tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie]
+    return [expr {$y + [dict get $tie height] + $margin}]
+}
+
+# ======================================================================
+# Routing: stubs to tracks, tracks to straps
+# ======================================================================
+
+proc tiles::route {strap_nets x_right y_bottom y_top} {
+    variable stubs
+    variable tracks
+
+    set pad    [expr {[kit::get rules via_pad] / 2.0}]
+    set m1half [expr {[kit::get rules m1_width] / 2.0}]
+    set spitch [kit::get grid strap_pitch]
+
+    # Straps on Metal3, one per net, right of the rows
+    set k 0
+    foreach net $strap_nets {
+        set sx [expr {$x_right + 0.40 + $spitch * $k}]
+        dict set strap_x $net $sx
+        paint_rect metal3 [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
+        incr k
+    }
+
+    # Stubs down to their track, with a via onto it
+    foreach stub $stubs {
+        lassign $stub x ytop ytrack net
+        paint_rect metal1 [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
+        place [kit::get vias via1] $x $ytrack
+        dict lappend reach $ytrack $x
+    }
+
+    # Tracks from their leftmost stub to their strap
+    foreach track $tracks {
+        lassign $track net y kind
+        if {![dict exists $strap_x $net]} {
+            error "tiles: net $net has a track but no strap"
+        }
+        set sx [dict get $strap_x $net]
+        if {$kind eq "tie"} {
+            place [kit::get vias via123] $sx $y
+            continue
+        }
+        if {![dict exists $reach $y]} {
+            error "tiles: the $net track at y = $y reaches no stub"
+        }
+        set xs [lsort -real [dict get $reach $y]]
+        paint_rect metal2 [expr {[lindex $xs 0] - $pad}] [expr {$y - $pad}] \
+            [expr {$sx + $pad}] [expr {$y + $pad}]
+        place [kit::get vias via2] $sx $y
+    }
+    return $strap_x
+}
+
+# ======================================================================
+# SPICE from the placement
+# ======================================================================
+
+proc tiles::spice_text {cell ports} {
+    variable devices
+    set lines [list "* $cell: written by lib/tiles from the placement" \
+        ".subckt $cell [join $ports]"]
+    set n 0
+    foreach device $devices {
+        lassign $device kind model w l nets
+        incr n
+        if {$kind eq "dummy"} {
+            set net [dict get $nets S]
+            set terms [list $net $net $net $net]
+            set prefix XD
+        } else {
+            set terms [list [dict get $nets D] [dict get $nets G] \
+                [dict get $nets S] [dict get $nets B]]
+            set prefix XM
+        }
+        lappend lines [format "%s%d %s %s w=%gu l=%gu" $prefix $n [join $terms] $model $w $l]
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}
+
+# ======================================================================
+# Common-centroid slot patterns
+# ======================================================================
+
+# Row r of an n x n array: A B for n = 2, A B B A for n = 4, with rows
+# mirrored in the order plain, mirrored, mirrored, plain
+proc tiles::cc_pattern {n r} {
+    switch -- $n {
+        2 { set row {A B} }
+        4 { set row {A B B A} }
+        default { error "tiles: no common-centroid pattern for $n columns" }
+    }
+    set mirrored [expr {($r % 4) in {1 2}}]
+    if {$mirrored} {
+        set row [string map {A b B a} $row]
+        set row [string toupper $row]
+    }
+    return $row
+}
+
+# ======================================================================
+# Cascode mirror
+# ======================================================================
+
+# size is 2x2 or 4x4: each array holds size x size unit slots, half for
+# each device, between a dummy at each end of every row.  sizing is the
+# dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
+# outdir and returns the cell name.
+proc tiles::cascode_mirror {size sizing outdir} {
+    variable placed
+    variable devices
+    variable stubs
+    variable tracks
+
+    if {![regexp {^([24])x\1$} $size -> n]} {
+        error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
+    }
+    foreach key {src cas ratio} {
+        if {![dict exists $sizing $key]} {
+            error "tiles: cascode_mirror sizing has no '$key'"
+        }
+    }
+    set units [expr {$n * $n / 2}]
+    foreach {role unit_key} {src nmos_src cas nmos_cas} {
+        set unit [kit::get units $unit_key]
+        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
+        set want_l [expr {[dict get $unit l] * 1e-6}]
+        set w [dict get $sizing $role w]
+        set l [dict get $sizing $role l]
+        if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
+            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
+        }
+    }
+    if {[dict get $sizing ratio] != 1} {
+        error "tiles: cascode_mirror draws a ratio of 1 only"
+    }
+
+    set cell cascode_mirror_$size
+    set devices {}
+    set stubs {}
+    set tracks {}
+    set ports {IIN IOUT VCASC VSS}
+
+    cellname create $cell
+    load $cell
+    select top cell
+
+    # Net maps of the four devices and the dummies
+    set map(src,A) {S VSS G IIN D D1 B VSS}
+    set map(src,B) {S VSS G IIN D D2 B VSS}
+    set map(cas,A) {S D1 G VCASC D IIN B VSS}
+    set map(cas,B) {S D2 G VCASC D IOUT B VSS}
+    set dummy {S VSS G VSS D VSS B VSS}
+    set tracks_of(src) {IIN VSS D1 D2}
+    set tracks_of(cas) {VCASC D1 D2 IIN IOUT VSS}
+
+    # Bands from the bottom: tie, source rows, tie, cascode rows, tie,
+    # with one more tie between every two rows
+    set src_pitch [kit::get units nmos_src pitch]
+    set cas_pitch [kit::get units nmos_cas pitch]
+    set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
+    set strap_nets {VSS D1 D2 IIN IOUT VCASC}
+    set x_right [expr {$row_width}]
+    set x_tie_end [expr {$x_right + 0.40 + [kit::get grid strap_pitch] * [llength $strap_nets] + 0.40}]
+    set tie_length [kit::get ties ptap length]
+    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
+
+    set y 0.0
+    set y [tie_band ptap VSS 0 $x_tie_end $y]
+    foreach {role unit_key pitch} [list src nmos_src $src_pitch cas nmos_cas $cas_pitch] {
+        set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
+        for {set r 0} {$r < $n} {incr r} {
+            set slots [list [list dummy $dummy]]
+            foreach device [cc_pattern $n $r] {
+                lappend slots [list unit $map($role,$device)]
+            }
+            lappend slots [list dummy $dummy]
+            lassign [row_band $unit_key $slots $tracks_of($role) $x0 $y] y
+            if {$r % 2 == 1} {
+                set y [tie_band ptap VSS 0 $x_tie_end $y]
+            }
+        }
+    }
+
+    route $strap_nets $x_right 0.0 $y
+
+    # Ports on the Metal3 straps, at the top edge
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    set spitch [kit::get grid strap_pitch]
+    set index 0
+    foreach net $ports {
+        incr index
+        set sx [expr {$x_right + 0.40 + $spitch * [lsearch $strap_nets $net]}]
+        port_label $net metal3 [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
+    }
+
+    file mkdir $outdir
+    save [file join $outdir $cell]
+    set out [open [file join $outdir $cell.spice] w]
+    puts -nonewline $out [spice_text $cell $ports]
+    close $out
+    return $cell
+}
