@@ -32,20 +32,13 @@ set kit::process_section {
 }
 
 # ======================================================================
-# Magic layer names
+# Magic layers of the tile router
 # ======================================================================
 
 set kit::layers {
-    metal1 metal1
-    metal2 metal2
-    metal3 metal3
-    via1   via1
-    via2   via2
-    ptap   ptap
-    ptapc  ptapc
-    ntap   ntap
-    ntapc  ntapc
-    nwell  nwell
+    stub   metal1
+    track  metal2
+    strap  metal3
 }
 
 # ======================================================================
@@ -100,8 +93,8 @@ set kit::units {
 }
 
 set kit::ties {
-    ptap {cell gs_ptap  length 2.00 height 0.46 rail_y 0.07}
-    ntap {cell gs_ntap  length 2.00 height 0.46 rail_y 0.07}
+    substrate {cell gs_ptap  length 2.00 height 0.30 rail_y 0.15}
+    well      {cell gs_ntap  length 2.00 height 0.30 rail_y 0.15}
 }
 
 set kit::vias {

@@ -126,14 +126,14 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
     foreach net $strap_nets {
         set sx [expr {$x_right + 0.40 + $spitch * $k}]
         dict set strap_x $net $sx
-        paint_rect metal3 [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
+        paint_rect [kit::get layers strap] [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
         incr k
     }
 
     # Stubs down to their track, with a via onto it
     foreach stub $stubs {
         lassign $stub x ytop ytrack net
-        paint_rect metal1 [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
+        paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
         place [kit::get vias via1] $x $ytrack
         dict lappend reach $ytrack $x
     }
@@ -153,7 +153,7 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
             error "tiles: the $net track at y = $y reaches no stub"
         }
         set xs [lsort -real [dict get $reach $y]]
-        paint_rect metal2 [expr {[lindex $xs 0] - $pad}] [expr {$y - $pad}] \
+        paint_rect [kit::get layers track] [expr {[lindex $xs 0] - $pad}] [expr {$y - $pad}] \
             [expr {$sx + $pad}] [expr {$y + $pad}]
         place [kit::get vias via2] $sx $y
     }
@@ -271,11 +271,11 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set strap_nets {VSS D1 D2 IIN IOUT VCASC}
     set x_right [expr {$row_width}]
     set x_tie_end [expr {$x_right + 0.40 + [kit::get grid strap_pitch] * [llength $strap_nets] + 0.40}]
-    set tie_length [kit::get ties ptap length]
+    set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
     set y 0.0
-    set y [tie_band ptap VSS 0 $x_tie_end $y]
+    set y [tie_band substrate VSS 0 $x_tie_end $y]
     foreach {role unit_key pitch} [list src nmos_src $src_pitch cas nmos_cas $cas_pitch] {
         set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
         for {set r 0} {$r < $n} {incr r} {
@@ -286,7 +286,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
             lappend slots [list dummy $dummy]
             lassign [row_band $unit_key $slots $tracks_of($role) $x0 $y] y
             if {$r % 2 == 1} {
-                set y [tie_band ptap VSS 0 $x_tie_end $y]
+                set y [tie_band substrate VSS 0 $x_tie_end $y]
             }
         }
     }
@@ -300,7 +300,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     foreach net $ports {
         incr index
         set sx [expr {$x_right + 0.40 + $spitch * [lsearch $strap_nets $net]}]
-        port_label $net metal3 [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
     }
 
     file mkdir $outdir

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_tiles.tcl: placement patterns, sizing and tile netlists
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib tiles sizes.tcl]
+source [file join $root lib tiles tiles.tcl]
+
+proc centroid {n device} {
+    set sx 0.0; set sy 0.0; set count 0
+    for {set r 0} {$r < $n} {incr r} {
+        set c 0
+        foreach slot [tiles::cc_pattern $n $r] {
+            if {$slot eq $device} {
+                set sx [expr {$sx + $c}]; set sy [expr {$sy + $r}]; incr count
+            }
+            incr c
+        }
+    }
+    list $count [expr {$sx / $count}] [expr {$sy / $count}]
+}
+
+# ======================================================================
+# Common-centroid patterns
+# ======================================================================
+
+test pattern-2x2 "2x2 rows are A B then B A" -body {
+    list [tiles::cc_pattern 2 0] [tiles::cc_pattern 2 1]
+} -result {{A B} {B A}}
+
+test pattern-4x4 "4x4 rows are ABBA, BAAB, BAAB, ABBA" -body {
+    lmap r {0 1 2 3} { join [tiles::cc_pattern 4 $r] "" }
+} -result {ABBA BAAB BAAB ABBA}
+
+test pattern-centroid "both devices share one centroid and one count" -body {
+    lmap n {2 4} { expr {[centroid $n A] eq [centroid $n B]} }
+} -result {1 1}
+
+test pattern-bad-size "a 3-column pattern fails" -body {
+    tiles::cc_pattern 3 0
+} -returnCodes error -result "tiles: no common-centroid pattern for 3 columns"
+
+# ======================================================================
+# Sizing
+# ======================================================================
+
+test sizing-2x2 "the 2x2 source devices run at IC 10 with W/L of 1" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    list [dict get $s src ic] [dict get $s src wl] [dict get $s cas wl] \
+        [format %.3e [dict get $s id]]
+} -result {10.0 1.0 8.0 7.704e-06}
+
+test sizing-4x4 "the 4x4 tile carries four times the current of the 2x2" -body {
+    set small [tiles::mirror_sizing cascode_mirror_2x2]
+    set large [tiles::mirror_sizing cascode_mirror_4x4]
+    format %.6f [expr {[dict get $large id] / [dict get $small id]}]
+} -result 4.000000
+
+test sizing-cascode-ic "the cascode sits below IC 2 so that the input cascode saturates" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    expr {[dict get $s cas ic] < 2 && [dict get $s cas ic] > 0.5}
+} -result 1
+
+test sizing-unknown "an unknown tile fails" -body {
+    tiles::mirror_sizing cascode_mirror_3x3
+} -returnCodes error -match glob -result "tiles: no design point for 'cascode_mirror_3x3'*"
+
+# ======================================================================
+# Argument checks of the generator (they run before any Magic command)
+# ======================================================================
+
+test mirror-bad-size "a 3x3 mirror is refused" -body {
+    tiles::cascode_mirror 3x3 [tiles::mirror_sizing cascode_mirror_2x2] build/unused
+} -returnCodes error -result "tiles: cascode_mirror size must be 2x2 or 4x4, got '3x3'"
+
+test mirror-size-mismatch "a 4x4 size with the 2x2 sizing is refused" -body {
+    tiles::cascode_mirror 4x4 [tiles::mirror_sizing cascode_mirror_2x2] build/unused
+} -returnCodes error -match glob -result "tiles: src sizing W = 2e-6, L = 2e-6 does not match 8 units of nmos_src"
+
+test mirror-missing-key "a sizing without the cascode is refused" -body {
+    tiles::cascode_mirror 2x2 [dict remove [tiles::mirror_sizing cascode_mirror_2x2] cas] build/unused
+} -returnCodes error -result "tiles: cascode_mirror sizing has no 'cas'"
+
+# ======================================================================
+# Built netlists
+# ======================================================================
+
+proc read_built {cell} {
+    set path [file join $::root build tiles $cell.spice]
+    if {![file exists $path]} { error "no $path: run make first" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc count_devices {text pattern} {
+    llength [regexp -all -inline -line $pattern $text]
+}
+
+test netlist-2x2 "the 2x2 netlist has 4 units and 4 dummies in each array" -body {
+    set text [read_built cascode_mirror_2x2]
+    list [count_devices $text {^XM\d+ D1 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
+        [count_devices $text {^XM\d+ D2 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
+        [count_devices $text {^XM\d+ IIN VCASC D1 VSS sg13_lv_nmos w=4u l=1u$}] \
+        [count_devices $text {^XM\d+ IOUT VCASC D2 VSS sg13_lv_nmos w=4u l=1u$}] \
+        [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
+} -result {2 2 2 2 8}
+
+test netlist-4x4 "the 4x4 netlist has 8 units a device and 16 dummies" -body {
+    set text [read_built cascode_mirror_4x4]
+    list [count_devices $text {^XM\d+ D1 IIN VSS VSS }] \
+        [count_devices $text {^XM\d+ D2 IIN VSS VSS }] \
+        [count_devices $text {^XM\d+ IIN VCASC D1 VSS }] \
+        [count_devices $text {^XM\d+ IOUT VCASC D2 VSS }] \
+        [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
+} -result {8 8 8 8 16}
+
+test netlist-ports "ports come in the documented order" -body {
+    regexp -line -inline {^\.subckt .*$} [read_built cascode_mirror_2x2]
+} -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VSS}}
+
+# ======================================================================
+# Benches agree with the sizing
+# ======================================================================
+
+proc deck_param {bench name} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.param $name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+        error "no .param $name in $bench"
+    }
+    return [string map {u e-6} $value]
+}
+
+foreach size {2x2 4x4} {
+    test bench-$size "mirror_$size drives the sized current and source headroom" -body {
+        set s [tiles::mirror_sizing cascode_mirror_$size]
+        list [expr {abs([deck_param mirror_$size iin] / [dict get $s id] - 1) < 1e-4}] \
+            [expr {abs([deck_param mirror_$size vd_src] / [dict get $s src vdssat] - 1) < 1e-4}]
+    } -result {1 1}
+}
+
+cleanupTests
