@@ -17,7 +17,7 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS := $(TILES:%=build/tiles/%.mag)
 NETLISTS := $(TILES:%=build/tiles/%.spice)
 
-.PHONY: all check test signoff pending compliance ispec clean
+.PHONY: all check test signoff pending compliance crossings ispec clean
 
 # ======================================================================
 # Build
@@ -49,6 +49,17 @@ signoff: all
 
 compliance: signoff
 	tclsh tests/compliance_hand.tcl build/signoff/tiles/spec/values.csv
+
+# The tile benches at the crossing corners, outside CI
+CROSSINGS := fast_hot_low slow_devices_small_caps fast_devices_large_caps
+crossings: all
+	@mkdir -p build/crossings
+	cat signoff/tiles.toml signoff/crossings.corners > build/crossings/tiles.toml
+	for corner in $(CROSSINGS); do \
+	    for bench in mirror_2x2 mirror_4x4; do \
+	        signoff sim build/crossings/tiles.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
 
 pending:
 	@echo "signoff/pending: rows not yet met or not yet built"

@@ -1,0 +1,353 @@
+# mirror_measure.tcl: measurements of the cascode current mirror bench.
+#
+# The bench deck sweeps the mirror output voltage VOUT from 0 to VDD and
+# writes mirror.dat with wrdata (wr_singlescale, wr_vecnames): a header
+# line of vector names, then rows of three numbers: the sweep voltage
+# (V), the output current iout (A, positive into the mirror output) and
+# the input current iin (A).
+#
+# Figures:
+#   compliance_ratio: lowest VOUT at which iout is within epsilon =
+#     exp(-4) (1.832 %) of the line fitted to the upper half of the sweep,
+#     over U_T (v_dssat of the source device + v_dssat of the cascode),
+#     the v_dssat being the headroom rule's approximation sqrt(4 IC + 1) + 3
+#     ("Definition of the Saturation Voltage Using the EKV Model",
+#     section 3).
+#   ratio_error_pct: 100 |iout / (ratio iin) - 1| at VOUT = VDD / 2.
+
+package require Tcl 8.6
+
+# The headroom package lives in lib/headroom beside benches/.
+apply {{} {
+    set benches [file dirname [file normalize [info script]]]
+    set lib [file join [file dirname $benches] lib headroom]
+    if {$lib ni $::auto_path} {
+        lappend ::auto_path $lib
+    }
+}}
+package require headroom 0.1
+
+namespace eval mirror_measure {
+    namespace export read_sweep fit_upper compliance interp \
+        ratio_error_pct compliance_ratio post
+
+    # Fewest rows a sweep may have.
+    variable min_rows 10
+}
+
+# ---------------------------------------------------------------------------
+# Argument checks
+# ---------------------------------------------------------------------------
+
+# Parse value as a finite double; return {} when it is not one.
+proc mirror_measure::parse {value} {
+    if {![string is double -strict $value]
+            || [catch {expr {double($value)}} d]
+            || ($d != 0.0 && $d * 0.5 == $d)} {
+        return {}
+    }
+    return $d
+}
+
+proc mirror_measure::number {what value} {
+    set d [parse $value]
+    if {$d eq {}} {
+        error "mirror_measure: $what must be a finite number, got '$value'"
+    }
+    return $d
+}
+
+proc mirror_measure::positive {what value} {
+    set d [parse $value]
+    if {$d eq {} || $d <= 0.0} {
+        error "mirror_measure: $what must be a number above zero,\
+            got '$value'"
+    }
+    return $d
+}
+
+# Check a list of finite numbers; return it as doubles.
+proc mirror_measure::numbers {what values} {
+    if {[catch {llength $values} count]} {
+        error "mirror_measure: $what is not a list: '$values'"
+    }
+    set out {}
+    set k 0
+    foreach v $values {
+        set d [parse $v]
+        if {$d eq {}} {
+            error "mirror_measure: $what element $k is not a finite number:\
+                '$v'"
+        }
+        lappend out $d
+        incr k
+    }
+    return $out
+}
+
+# Check a sweep vout / y pair: equal lengths, at least two points, vout
+# strictly increasing. Returns {vout y} as doubles.
+proc mirror_measure::check_pair {vout y yname} {
+    set v [numbers vout $vout]
+    set w [numbers $yname $y]
+    if {[llength $v] != [llength $w]} {
+        error "mirror_measure: vout has [llength $v] values but $yname has\
+            [llength $w]"
+    }
+    if {[llength $v] < 2} {
+        error "mirror_measure: a sweep needs at least 2 points, got\
+            [llength $v]"
+    }
+    for {set k 1} {$k < [llength $v]} {incr k} {
+        if {[lindex $v $k] <= [lindex $v $k-1]} {
+            error "mirror_measure: vout does not increase strictly at point\
+                $k ([lindex $v $k-1] V then [lindex $v $k] V)"
+        }
+    }
+    return [list $v $w]
+}
+
+# ---------------------------------------------------------------------------
+# Reading the sweep
+# ---------------------------------------------------------------------------
+
+# Read mirror.dat at path. Returns a dict with keys vout, iout, iin.
+# Blank lines are skipped; lines starting with '#' are skipped above the
+# header line only.
+proc mirror_measure::read_sweep {path} {
+    variable min_rows
+    if {![file exists $path]} {
+        error "mirror_measure: no sweep file $path"
+    }
+    if {[catch {open $path r} f]} {
+        error "mirror_measure: cannot read $path: $f"
+    }
+    set text [read $f]
+    close $f
+    set header {}
+    set vout {}
+    set iout {}
+    set iin {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {$header eq {} && [string index $line 0] eq "#"} {
+            # Comment lines are allowed above the header only (ngspice
+            # writes none; generated test inputs carry a note there).
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$header eq {}} {
+            # The first line is the header of vector names.
+            if {[llength $fields] != 3} {
+                error "mirror_measure: $path line $lineno: the header must\
+                    name 3 vectors (sweep, iout, iin), got\
+                    [llength $fields] fields: '$line'"
+            }
+            foreach x $fields {
+                if {[parse $x] ne {}} {
+                    error "mirror_measure: $path line $lineno: the header\
+                        line of vector names is missing (got '$line')"
+                }
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "mirror_measure: $path line $lineno: expected 3 fields\
+                (vout iout iin), got [llength $fields]: '$line'"
+        }
+        set row {}
+        foreach x $fields name {vout iout iin} {
+            set d [parse $x]
+            if {$d eq {}} {
+                error "mirror_measure: $path line $lineno: $name field\
+                    '$x' is not a number"
+            }
+            lappend row $d
+        }
+        lassign $row v io ii
+        if {[llength $vout] && $v <= [lindex $vout end]} {
+            error "mirror_measure: $path line $lineno: the sweep voltage\
+                does not increase strictly ([lindex $vout end] V then $v V)"
+        }
+        lappend vout $v
+        lappend iout $io
+        lappend iin $ii
+    }
+    if {$header eq {}} {
+        error "mirror_measure: $path is empty"
+    }
+    if {[llength $vout] == 0} {
+        error "mirror_measure: $path has a header but no rows"
+    }
+    if {[llength $vout] < $min_rows} {
+        error "mirror_measure: $path has [llength $vout] rows, fewer than\
+            $min_rows"
+    }
+    return [dict create vout $vout iout $iout iin $iin]
+}
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+# Least-squares line I = a + b V over the upper half of the sweep
+# (indices n/2 .. n-1). Returns {a b}.
+proc mirror_measure::fit_upper {vout iout} {
+    lassign [check_pair $vout $iout iout] v y
+    set n [llength $v]
+    set first [expr {$n / 2}]
+    set m [expr {$n - $first}]
+    if {$m < 2} {
+        error "mirror_measure: the upper half of the sweep has $m point(s),\
+            a line needs 2"
+    }
+    # Centre the data for a well-conditioned fit.
+    set sv 0.0
+    set sy 0.0
+    for {set k $first} {$k < $n} {incr k} {
+        set sv [expr {$sv + [lindex $v $k]}]
+        set sy [expr {$sy + [lindex $y $k]}]
+    }
+    set mv [expr {$sv / $m}]
+    set my [expr {$sy / $m}]
+    set sxx 0.0
+    set sxy 0.0
+    for {set k $first} {$k < $n} {incr k} {
+        set dv [expr {[lindex $v $k] - $mv}]
+        set sxx [expr {$sxx + $dv * $dv}]
+        set sxy [expr {$sxy + $dv * ([lindex $y $k] - $my)}]
+    }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$my - $b * $mv}]
+    return [list $a $b]
+}
+
+# Lowest output voltage at which iout >= (1 - eps) (a + b vout), with
+# {a b} from fit_upper: the first crossing going up the sweep, linearly
+# interpolated between the two sweep points around it.
+proc mirror_measure::compliance {vout iout {eps {}}} {
+    if {$eps eq {}} {
+        set eps [headroom::epsilon 4]
+    }
+    set e [parse $eps]
+    if {$e eq {} || $e <= 0.0 || $e >= 1.0} {
+        error "mirror_measure: eps must be a number in (0, 1), got '$eps'"
+    }
+    lassign [check_pair $vout $iout iout] v y
+    lassign [fit_upper $v $y] a b
+    set n [llength $v]
+    # The saturated current must be positive over the fitted half, or
+    # there is nothing to be within eps of.
+    foreach k [list [expr {$n / 2}] [expr {$n - 1}]] {
+        set line [expr {$a + $b * [lindex $v $k]}]
+        if {$line <= 0.0} {
+            error "mirror_measure: the output current never reaches a\
+                saturated value: the line fitted to the upper half is\
+                $line A at [lindex $v $k] V (not positive)"
+        }
+    }
+    set prev {}
+    for {set k 0} {$k < $n} {incr k} {
+        set vk [lindex $v $k]
+        set d [expr {[lindex $y $k] - (1.0 - $e) * ($a + $b * $vk)}]
+        if {$d >= 0.0} {
+            if {$k == 0} {
+                error "mirror_measure: iout is already within eps of the\
+                    fitted line at the first sweep point ($vk V): no\
+                    crossing to measure"
+            }
+            set vp [lindex $v $k-1]
+            return [expr {$vp + ($vk - $vp) * (-$prev) / ($d - $prev)}]
+        }
+        set prev $d
+    }
+    error "mirror_measure: the output current never reaches the target\
+        (1 - $e) times the fitted line over the sweep"
+}
+
+# Linear interpolation of y at v0 on the sweep vout.
+proc mirror_measure::interp {vout y v0} {
+    lassign [check_pair $vout $y y] v w
+    set x [number v0 $v0]
+    set n [llength $v]
+    if {$x < [lindex $v 0] || $x > [lindex $v end]} {
+        error "mirror_measure: $v0 V lies outside the sweep\
+            [lindex $v 0] .. [lindex $v end] V"
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        if {$x <= [lindex $v $k]} {
+            set v1 [lindex $v $k-1]
+            set v2 [lindex $v $k]
+            set y1 [lindex $w $k-1]
+            set y2 [lindex $w $k]
+            return [expr {$y1 + ($y2 - $y1) * ($x - $v1) / ($v2 - $v1)}]
+        }
+    }
+    return [lindex $w end]
+}
+
+# Magnitude of the ratio error in per cent: 100 |iout / (ratio iin) - 1|.
+proc mirror_measure::ratio_error_pct {iout iin ratio} {
+    set o [number iout $iout]
+    set i [positive iin $iin]
+    set r [positive ratio $ratio]
+    return [expr {100.0 * abs($o / ($r * $i) - 1.0)}]
+}
+
+# Compliance over the headroom rule: vcomp / (ut (vd_src + vd_cas)), with
+# vd_src and vd_cas normalised to U_T.
+proc mirror_measure::compliance_ratio {vcomp ut vd_src vd_cas} {
+    set c [positive vcomp $vcomp]
+    set u [positive ut $ut]
+    set s [positive vd_src $vd_src]
+    set k [positive vd_cas $vd_cas]
+    return [expr {$c / ($u * ($s + $k))}]
+}
+
+# ---------------------------------------------------------------------------
+# Post-processing of one bench run
+# ---------------------------------------------------------------------------
+
+# Measure the run in folder dir (mirror.dat there) at supply vdd (V) and
+# temperature temp (C), for the tile sizing dict (keys ratio, src, cas;
+# src and cas hold ic). Returns a dict with keys compliance_ratio,
+# ratio_error_pct, vcomp, ut, vd_src, vd_cas, iout_mid, iin_mid.
+proc mirror_measure::post {dir vdd temp sizing} {
+    set supply [positive "VDD" $vdd]
+    set ut [headroom::ut $temp]
+    foreach key {ratio {src ic} {cas ic}} {
+        if {[catch {dict exists $sizing {*}$key} has] || !$has} {
+            error "mirror_measure: the sizing has no '$key': $sizing"
+        }
+    }
+    set ratio [positive "ratio" [dict get $sizing ratio]]
+    set vd_src [headroom::vdssat_approx [dict get $sizing src ic]]
+    set vd_cas [headroom::vdssat_approx [dict get $sizing cas ic]]
+    set sweep [read_sweep [file join $dir mirror.dat]]
+    set vout [dict get $sweep vout]
+    set iout [dict get $sweep iout]
+    set iin [dict get $sweep iin]
+    # The sweep must run from 0 to VDD (1 mV tolerance).
+    set top [lindex $vout end]
+    if {abs($top - $supply) > 1e-3} {
+        error "mirror_measure: the sweep ends at $top V, not at VDD =\
+            $supply V"
+    }
+    set vcomp [compliance $vout $iout]
+    set mid [expr {$supply / 2.0}]
+    set io [interp $vout $iout $mid]
+    set ii [interp $vout $iin $mid]
+    return [dict create \
+        compliance_ratio [compliance_ratio $vcomp $ut $vd_src $vd_cas] \
+        ratio_error_pct [ratio_error_pct $io $ii $ratio] \
+        vcomp $vcomp ut $ut vd_src $vd_src vd_cas $vd_cas \
+        iout_mid $io iin_mid $ii]
+}
+
+package provide mirror_measure 0.1

@@ -1,0 +1,396 @@
+# test_headroom.tcl: tests of lib/headroom (the EKV headroom rule, the
+# I_spec,sq table and its generator ispec_sweep.tcl).
+#
+# Run alone with: tclsh tests/test_headroom.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+
+# Scratch files go under the system temporary folder, not the checkout.
+set scratch [file join \
+    [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    giantswing_test_headroom_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch {*}$argv
+set root [file dirname $here]
+lappend auto_path [file join $root lib headroom]
+package require headroom 0.1
+
+# Relative difference |x - ref| / |ref|.
+proc reldiff {x ref} {
+    return [expr {abs($x - $ref) / abs($ref)}]
+}
+
+# "within" when the relative difference d is below tol, else a message
+# giving both.
+proc within {d tol} {
+    if {$d < $tol} {
+        return within
+    }
+    return [format "relative difference %.4f, not below the tolerance %.2f" \
+        $d $tol]
+}
+
+# The message of the error that script raises, or "no error".
+proc errmsg {script} {
+    if {[catch {uplevel 1 $script} msg]} {
+        return $msg
+    }
+    return "no error: $msg"
+}
+
+set alpha4 [expr {exp(-4.0)}]
+
+# ---------------------------------------------------------------------------
+# Values of the rule
+# ---------------------------------------------------------------------------
+
+test epsilon-4ut {epsilon at 4 U_T prints as 1.832 %} -body {
+    format "%.3f %%" [expr {100.0 * [headroom::epsilon]}]
+} -result {1.832 %}
+
+test epsilon-explicit {epsilon of an explicit vwi is exp(-vwi)} -body {
+    expr {[reldiff [headroom::epsilon 3] [expr {exp(-3.0)}]] < 1e-15}
+} -result 1
+
+test qs-ic1 {q_s at IC = 1 is (sqrt 5 - 1) / 2} -body {
+    expr {[reldiff [headroom::qs 1] [expr {(sqrt(5.0) - 1.0) / 2.0}]] < 1e-14}
+} -result 1
+
+test qs-weak {q_s tends to IC deep in weak inversion} -body {
+    expr {[reldiff [headroom::qs 1e-12] 1e-12] < 1e-9}
+} -result 1
+
+test cg-gain-weak {A at IC = 1e-6, alpha = exp(-4) prints as 54.60} -body {
+    format %.2f [headroom::cg_gain 1e-6 $alpha4]
+} -result 54.60
+
+test r-from-alpha-weak {r tends to alpha in weak inversion} -body {
+    expr {[reldiff [headroom::r_from_alpha 1e-9 $alpha4] $alpha4] < 1e-6}
+} -result 1
+
+# Exact v_dssat(IC, alpha = exp(-4)) and v_dssat_r(IC, r = exp(-4)),
+# computed for this test with bc -l at scale 30 from the formulas of
+# "Definition of the Saturation Voltage Using the EKV Model", sections 2
+# and 3 (not with the package under test).
+set exact_alpha {0.01 4.009767514819999 1 4.736704283873438 100 19.45100590817594}
+set exact_r     {0.01 4.019441181587776 1 5.213428602781976 100 22.67652965046731}
+
+foreach {ic v} $exact_alpha {
+    test vdssat-exact-$ic "v_dssat(IC = $ic, alpha = exp(-4)) against bc" \
+        -body {
+            expr {[reldiff [headroom::vdssat $ic $alpha4] $v] < 1e-12}
+        } -result 1
+}
+foreach {ic v} $exact_r {
+    test vdssat-r-exact-$ic "v_dssat_r(IC = $ic, r = exp(-4)) against bc" \
+        -body {
+            expr {[reldiff [headroom::vdssat_r $ic $alpha4] $v] < 1e-12}
+        } -result 1
+}
+
+# The approximation sqrt(4 IC + 1) + 3 against the exact v_dssat.
+# Tolerance 2 %: the approximation is 2 q_s (1 - e^-4) + 4 rounded up by
+# 2 q_s e^-4, so against the r = exp(-4) form its relative error is below
+# e^-4 / (1 - e^-4) = 1.87 % at every IC; 2 % is the tightest round bound
+# it meets by construction, and "a few per cent" at the low end.
+set approx_tol 0.02
+
+# Against v_dssat(IC, alpha = exp(-4)), as the brief asks.
+foreach {ic v} $exact_alpha {
+    test vdssat-approx-alpha-$ic \
+        "sqrt(4 IC + 1) + 3 within 2 % of v_dssat(IC = $ic, alpha = exp(-4))" \
+        -body {
+            within [reldiff [headroom::vdssat_approx $ic] $v] $approx_tol
+        } -result within
+}
+
+# Against v_dssat_r(IC, r = exp(-4)), the form the approximation is
+# compared with in section 3 of the reference.
+foreach {ic v} $exact_r {
+    test vdssat-approx-r-$ic \
+        "sqrt(4 IC + 1) + 3 within 2 % of v_dssat_r(IC = $ic, r = exp(-4))" \
+        -body {
+            within [reldiff [headroom::vdssat_approx $ic] $v] $approx_tol
+        } -result within
+}
+
+foreach ic {1e-4 0.01 0.3 1 7 100 1e4} {
+    foreach alpha [list 1e-3 $alpha4 0.1 0.5] {
+        test vdssat-agree-$ic-$alpha \
+            "vdssat and vdssat_r agree at IC = $ic, alpha = $alpha" -body {
+                set r [headroom::r_from_alpha $ic $alpha]
+                set a [headroom::vdssat $ic $alpha]
+                set b [headroom::vdssat_r $ic $r]
+                expr {[reldiff $a $b] < 1e-14 && $r > 0.0 && $r < 1.0}
+            } -result 1
+    }
+}
+
+test vdssat-cg-gain {v_dssat = 2 q_s (1 - 1/A) + ln A (section 3)} -body {
+    set ic 3.0
+    set a [headroom::cg_gain $ic $alpha4]
+    set v [expr {2.0 * [headroom::qs $ic] * (1.0 - 1.0 / $a) + log($a)}]
+    expr {[reldiff $v [headroom::vdssat $ic $alpha4]] < 1e-13}
+} -result 1
+
+# U_T = kT/q, exact values from bc -l at scale 60.
+test ut-27 {U_T at 27 C is 25.9 mV} -body {
+    set u [headroom::ut 27]
+    list [format "%.1f mV" [expr {1000.0 * $u}]] \
+        [expr {[reldiff $u 0.02586492578632875] < 1e-13}]
+} -result {{25.9 mV} 1}
+
+test ut-125 {U_T at 125 C is 34.3 mV} -body {
+    set u [headroom::ut 125]
+    list [format "%.1f mV" [expr {1000.0 * $u}]] \
+        [expr {[reldiff $u 0.03430991238323102] < 1e-13}]
+} -result {{34.3 mV} 1}
+
+# ---------------------------------------------------------------------------
+# Sizing from the table
+# ---------------------------------------------------------------------------
+
+test size-wl {size returns W/L = I_D / (IC I_spec,sq) and W = (W/L) L} -body {
+    set s [headroom::size sg13_lv_nmos 10e-6 2.5 1e-6]
+    set isq [headroom::ispec sg13_lv_nmos 1e-6]
+    set wl [expr {10e-6 / (2.5 * $isq)}]
+    list [lsort [dict keys $s]] \
+        [dict get $s device] \
+        [expr {[reldiff [dict get $s wl] $wl] < 1e-14}] \
+        [expr {[reldiff [dict get $s w] [expr {$wl * 1e-6}]] < 1e-14}] \
+        [expr {[dict get $s ispec] == $isq}] \
+        [expr {[dict get $s n] == [headroom::slope sg13_lv_nmos 1e-6]}] \
+        [expr {[reldiff [dict get $s vdssat] [expr {sqrt(11.0) + 3.0}]] < 1e-14}] \
+        [expr {[dict get $s id] == 10e-6 && [dict get $s ic] == 2.5
+               && [dict get $s l] == 1e-6}]
+} -result {{device ic id ispec l n vdssat w wl} sg13_lv_nmos 1 1 1 1 1 1}
+
+test size-pmos {size of a PMOS uses the PMOS row} -body {
+    set s [headroom::size sg13_lv_pmos 1e-6 0.1 2e-6]
+    expr {[dict get $s ispec] == [headroom::ispec sg13_lv_pmos 2e-6]
+          && [dict get $s ispec] != [headroom::ispec sg13_lv_nmos 2e-6]}
+} -result 1
+
+test ispec-length-spelling {lengths match numerically} -body {
+    list [expr {[headroom::ispec sg13_lv_nmos 2e-6]
+                == [headroom::ispec sg13_lv_nmos 0.000002]}] \
+        [expr {[headroom::ispec sg13_lv_nmos 2.0e-6]
+                == [headroom::ispec sg13_lv_nmos 2e-6 tt]}]
+} -result {1 1}
+
+test ispec-table-rows {the table has both devices at 0.5, 1 and 2 um, tt} -body {
+    set out {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach l {0.5e-6 1e-6 2e-6} {
+            set i [headroom::ispec $device $l]
+            set n [headroom::slope $device $l]
+            lappend out [expr {$i > 1e-8 && $i < 1e-5 && $n > 1.0 && $n < 2.0}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test ispec-table-header {the generated table says so in its first lines} -body {
+    set f [open [file join $root lib headroom ispec_table.tcl]]
+    set head [read $f 400]
+    close $f
+    list [string match "*GENERATED by lib/headroom/ispec_sweep.tcl*" $head] \
+        [string match "*do not edit by hand*" $head]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# Errors
+# ---------------------------------------------------------------------------
+
+test err-ic-zero {IC of zero} -body {
+    errmsg {headroom::qs 0}
+} -result {headroom: IC must be a number above zero, got '0'}
+
+test err-ic-negative {IC below zero} -body {
+    list [errmsg {headroom::vdssat_approx -1}] \
+        [errmsg {headroom::vdssat -0.5 0.1}] \
+        [errmsg {headroom::size sg13_lv_nmos 1e-6 -2 1e-6}]
+} -result [list \
+    {headroom: IC must be a number above zero, got '-1'} \
+    {headroom: IC must be a number above zero, got '-0.5'} \
+    {headroom: IC must be a number above zero, got '-2'}]
+
+foreach alpha {0 1 1.5} {
+    test err-alpha-$alpha "alpha of $alpha" -body {
+        list [errmsg [list headroom::r_from_alpha 1 $alpha]] \
+            [errmsg [list headroom::vdssat 1 $alpha]] \
+            [errmsg [list headroom::cg_gain 1 $alpha]]
+    } -result [lrepeat 3 "headroom: alpha must be a number in (0, 1),\
+        got '$alpha'"]
+}
+
+foreach r {0 1 -0.2 2} {
+    test err-r-$r "r of $r" -body {
+        errmsg [list headroom::vdssat_r 1 $r]
+    } -result "headroom: r must be a number in (0, 1), got '$r'"
+}
+
+test err-id {I_D at or below zero} -body {
+    list [errmsg {headroom::size sg13_lv_nmos 0 1 1e-6}] \
+        [errmsg {headroom::size sg13_lv_nmos -1e-6 1 1e-6}]
+} -result [list \
+    {headroom: I_D must be a number above zero, got '0'} \
+    {headroom: I_D must be a number above zero, got '-1e-6'}]
+
+test err-l {L at or below zero} -body {
+    list [errmsg {headroom::ispec sg13_lv_nmos 0}] \
+        [errmsg {headroom::slope sg13_lv_nmos -1e-6}] \
+        [errmsg {headroom::size sg13_lv_nmos 1e-6 1 0}]
+} -result [list \
+    {headroom: L must be a number above zero, got '0'} \
+    {headroom: L must be a number above zero, got '-1e-6'} \
+    {headroom: L must be a number above zero, got '0'}]
+
+test err-temp {temperature at or below absolute zero} -body {
+    list [errmsg {headroom::ut -273.15}] [errmsg {headroom::ut -300}]
+} -result [list \
+    {headroom: temperature must be above -273.15 C, got '-273.15'} \
+    {headroom: temperature must be above -273.15 C, got '-300'}]
+
+test err-vwi {vwi at or below zero} -body {
+    errmsg {headroom::epsilon 0}
+} -result {headroom: vwi must be a number above zero, got '0'}
+
+# A non-numeric argument to each proc, in each numeric position.
+set nonnumeric {
+    {headroom::epsilon abc}                         vwi
+    {headroom::qs abc}                              IC
+    {headroom::r_from_alpha abc 0.1}                IC
+    {headroom::r_from_alpha 1 abc}                  alpha
+    {headroom::vdssat abc 0.1}                      IC
+    {headroom::vdssat 1 abc}                        alpha
+    {headroom::vdssat_r abc 0.1}                    IC
+    {headroom::vdssat_r 1 abc}                      r
+    {headroom::cg_gain abc 0.1}                     IC
+    {headroom::cg_gain 1 abc}                       alpha
+    {headroom::vdssat_approx abc}                   IC
+    {headroom::ut abc}                              temperature
+    {headroom::ispec sg13_lv_nmos abc}              L
+    {headroom::slope sg13_lv_nmos abc}              L
+    {headroom::size sg13_lv_nmos abc 1 1e-6}        I_D
+    {headroom::size sg13_lv_nmos 1e-6 abc 1e-6}     IC
+    {headroom::size sg13_lv_nmos 1e-6 1 abc}        L
+}
+set k 0
+foreach {cmd what} $nonnumeric {
+    incr k
+    test err-nonnumeric-$k "non-numeric argument: $cmd" -body {
+        errmsg $cmd
+    } -match glob -result "headroom: $what must be a *number*, got 'abc'"
+}
+
+test err-nan {NaN and Inf are not numbers} -body {
+    list [errmsg {headroom::qs NaN}] [errmsg {headroom::qs Inf}]
+} -result [list \
+    {headroom: IC must be a number above zero, got 'NaN'} \
+    {headroom: IC must be a number above zero, got 'Inf'}]
+
+test err-ispec-device {unknown device in ispec} -body {
+    errmsg {headroom::ispec nokit_nmos 1e-6}
+} -result {headroom: no I_spec entry for device 'nokit_nmos' (L = 1e-6 m, corner tt); the table has: sg13_lv_nmos, sg13_lv_pmos}
+
+test err-ispec-length {unknown length in ispec} -body {
+    errmsg {headroom::ispec sg13_lv_nmos 3e-6}
+} -result {headroom: no I_spec entry for device 'sg13_lv_nmos' at L = 3e-6 m (corner tt); the table has L = 5e-07, 1e-06, 2e-06 m}
+
+test err-ispec-corner {unknown corner in ispec and slope} -body {
+    list [errmsg {headroom::ispec sg13_lv_pmos 1e-6 ss}] \
+        [errmsg {headroom::slope sg13_lv_pmos 1e-6 ss}]
+} -result [lrepeat 2 {headroom: no I_spec entry for device 'sg13_lv_pmos' at L = 1e-6 m in corner 'ss'; the table has corners tt}]
+
+test err-size-device {unknown device in size} -body {
+    errmsg {headroom::size nokit_nmos 1e-6 1 1e-6}
+} -match glob -result {headroom: no I_spec entry for device 'nokit_nmos' *}
+
+# ---------------------------------------------------------------------------
+# The generator's checks (sourced without running the sweeps)
+# ---------------------------------------------------------------------------
+
+namespace eval ispec_sweep {
+    variable no_main 1
+}
+source [file join $root lib headroom ispec_sweep.tcl]
+
+set tmp [file join $scratch generator]
+file mkdir $tmp
+
+# Exact EKV transfer curve: q from 1e-6 up to qmax, v_p - v_s =
+# 2 q + ln q, IC = q^2 + q, VGS = n U_T (v_p - v_s) + 0.3 V, I_D =
+# I_spec,sq (W/L) IC + leak. The leakage floor puts the gm/ID maximum
+# inside the sweep.
+proc ekv_curve {n isq wl qmax leak} {
+    set ut [headroom::ut 27]
+    set vgs {}
+    set id {}
+    for {set lq [expr {log(1e-6)}]} {$lq <= log($qmax)} \
+            {set lq [expr {$lq + 0.002}]} {
+        set q [expr {exp($lq)}]
+        lappend vgs [expr {$n * $ut * (2.0 * $q + $lq) + 0.3}]
+        lappend id [expr {$isq * $wl * ($q * $q + $q) + $leak}]
+    }
+    return [list $vgs $id]
+}
+
+test sweep-extract-ekv {the method recovers n and I_spec,sq of an exact EKV curve} -body {
+    lassign [ekv_curve 1.3 5e-7 2.0 5.0 1e-14] vgs id
+    lassign [ispec_sweep::extract $vgs $id 1e-6 0.5e-6 27 ekv] n isq
+    list [expr {[reldiff $n 1.3] < 2e-3}] [expr {[reldiff $isq 5e-7] < 5e-3}]
+} -result {1 1}
+
+test sweep-no-crossing {a sweep with no 0.618 crossing stops the generator} -body {
+    # Up to IC = 0.5 only (q = 0.366).
+    lassign [ekv_curve 1.3 5e-7 2.0 0.366 1e-14] vgs id
+    errmsg {ispec_sweep::extract $vgs $id 1e-6 0.5e-6 27 ekv}
+} -match glob -result {ispec_sweep: ekv: gm/ID never falls to 0.618 of its plateau * no IC = 1 crossing}
+
+test sweep-data-empty {an empty data file stops the generator} -body {
+    set path [file join $tmp empty.dat]
+    close [open $path w]
+    errmsg {ispec_sweep::read_data $path}
+} -result "ispec_sweep: data file [file join $tmp empty.dat] is empty"
+
+test sweep-data-missing {a missing data file stops the generator} -body {
+    errmsg {ispec_sweep::read_data [file join $tmp none.dat]}
+} -result "ispec_sweep: no data file [file join $tmp none.dat]: ngspice wrote nothing"
+
+test sweep-data-garbled {a garbled data row stops the generator} -body {
+    set path [file join $tmp garbled.dat]
+    set f [open $path w]
+    puts $f " v-sweep id"
+    puts $f " 0.0 1e-12"
+    puts $f " 0.001 1.0e-1#2"
+    close $f
+    errmsg {ispec_sweep::read_data $path}
+} -result "ispec_sweep: [file join $tmp garbled.dat] line 3 has a non-numeric field '1.0e-1#2'"
+
+test sweep-data-short {a short data row stops the generator} -body {
+    set path [file join $tmp short.dat]
+    set f [open $path w]
+    puts $f " v-sweep id"
+    puts $f " 0.0 1e-12"
+    puts $f " 0.001"
+    close $f
+    errmsg {ispec_sweep::read_data $path}
+} -result "ispec_sweep: [file join $tmp short.dat] line 3 has 1 fields, not 2: ' 0.001'"
+
+test sweep-deck-rejected {a deck that ngspice rejects stops the generator} -body {
+    set run [file join $tmp rejected]
+    file mkdir $run
+    set f [open [file join $run deck.sp] w]
+    puts -nonewline $f [string map {sg13_lv_nmos nokit_nmos} \
+        [ispec_sweep::deck sg13_lv_nmos 1e-6 tt sweep.dat]]
+    close $f
+    errmsg {ispec_sweep::run_ngspice $run}
+} -match glob -result {ispec_sweep: ngspice rejected * unknown subckt*}
+
+file delete -force $tmp
+cleanupTests
+file delete -force $scratch
