@@ -40,7 +40,7 @@ ispec:
 # Checks
 # ======================================================================
 
-test:
+test: all
 	tclsh tests/run.tcl
 
 signoff: all
@@ -67,7 +67,7 @@ pending:
 
 # The pending list is printed whatever the result
 check:
-	@status=0; $(MAKE) --no-print-directory test all signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all test signoff compliance || status=$$?; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:

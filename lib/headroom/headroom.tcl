@@ -1,41 +1,31 @@
-# headroom.tcl: the EKV headroom rule of the giantswing_tiles library.
-#
-# The rule follows "Definition of the Saturation Voltage Using the EKV
-# Model", section 2 (q_s, v_dssat in terms of alpha and r, the 4 U_T
-# margin) and section 3 (the common-gate gain A = gms/gmd = 1/r and the
-# approximation v_dssat = sqrt(4 IC + 1) + 3).
-#
-# All voltages of the rule are normalised to U_T = kT/q. The sizing procs
-# (ispec, slope, size) use SI units: A and m.
-#
-# I_spec,sq and the slope factor n come from the generated table
-# ispec_table.tcl beside this file (written by ispec_sweep.tcl).
+# ----------------------------------------------------------------------
+# headroom.tcl: EKV headroom rule and device sizing
+# ----------------------------------------------------------------------
 
 package require Tcl 8.6
 
+# The rule works in voltages normalised to U_T = kT/q. The sizing procs
+# (ispec, slope, size) take and return SI units (A and m).
 namespace eval headroom {
     namespace export epsilon qs r_from_alpha vdssat vdssat_r cg_gain \
         vdssat_approx ut ispec slope size
 
-    # Directory of this file, for the generated table.
     variable dir [file dirname [file normalize [info script]]]
 
-    # Generated table: device -> L (m) -> corner -> {ispec I_spec,sq in A
-    # n slope factor}.
-    # Filled on first use by load_table.
+    # I_spec,sq table, loaded on first use
     variable ispec_table
     variable table_loaded 0
 
-    # Physical constants (SI, exact values of the 2019 SI).
+    # Exact SI constants
     variable k_boltzmann 1.380649e-23
     variable q_electron  1.602176634e-19
 }
 
-# ---------------------------------------------------------------------------
+# ======================================================================
 # Argument checks
-# ---------------------------------------------------------------------------
+# ======================================================================
 
-# Parse value as a finite double; return {} when it is not one.
+# Finite double, or empty
 proc headroom::parse {value} {
     if {![string is double -strict $value]
             || [catch {expr {double($value)}} d]
@@ -45,7 +35,6 @@ proc headroom::parse {value} {
     return $d
 }
 
-# Return value as a finite double or fail naming the argument.
 proc headroom::number {what value} {
     set d [parse $value]
     if {$d eq {}} {
@@ -54,7 +43,6 @@ proc headroom::number {what value} {
     return $d
 }
 
-# Return value as a double above zero.
 proc headroom::positive {what value} {
     set d [parse $value]
     if {$d eq {} || $d <= 0.0} {
@@ -63,7 +51,7 @@ proc headroom::positive {what value} {
     return $d
 }
 
-# Return value as a double strictly between 0 and 1.
+# Strictly between 0 and 1
 proc headroom::open_unit {what value} {
     set d [parse $value]
     if {$d eq {} || $d <= 0.0 || $d >= 1.0} {
@@ -72,66 +60,70 @@ proc headroom::open_unit {what value} {
     return $d
 }
 
-# sqrt(4 x + 1) - 1, written as 4 x / (sqrt(4 x + 1) + 1) so that it
-# keeps full precision deep in weak inversion (x down to 1e-300).
+# sqrt(4 x + 1) - 1 is written as 4 x / (sqrt(4 x + 1) + 1) to keep full
+# precision deep in weak inversion (x down to 1e-300).
 proc headroom::root_minus_one {x} {
     return [expr {4.0 * $x / (sqrt(4.0 * $x + 1.0) + 1.0)}]
 }
 
-# ---------------------------------------------------------------------------
-# The rule, normalised to U_T (section 2 and 3 of the reference)
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Headroom rule, normalised to U_T
+# ======================================================================
 
-# Relative error of the drain current against its saturated value at
-# v_ds = vwi (normalised): epsilon = exp(-vwi). 0.01832 at vwi = 4.
+# The formulas follow "Definition of the Saturation Voltage Using the
+# EKV Model", section 2 (q_s, v_dssat in terms of alpha and r, the 4 U_T
+# margin) and section 3 (the common-gate gain A = gms/gmd = 1/r and the
+# approximation v_dssat = sqrt(4 IC + 1) + 3).
+
+# Current error exp(-vwi), 1.832 % at 4 U_T
 proc headroom::epsilon {{vwi 4}} {
     set v [positive "vwi" $vwi]
     return [expr {exp(-$v)}]
 }
 
-# Normalised source charge q_s = (sqrt(4 IC + 1) - 1) / 2.
+# q_s = (sqrt(4 IC + 1) - 1) / 2
 proc headroom::qs {ic} {
     set c [positive "IC" $ic]
     return [expr {[root_minus_one $c] / 2.0}]
 }
 
-# r = q_d / q_s at the current ratio alpha = i_r / i_f, i_f = IC:
-# r = (sqrt(4 alpha IC + 1) - 1) / (sqrt(4 IC + 1) - 1).
+# r = q_d / q_s at alpha = i_r / i_f
 proc headroom::r_from_alpha {ic alpha} {
     set c [positive "IC" $ic]
     set a [open_unit "alpha" $alpha]
     return [expr {[root_minus_one [expr {$a * $c}]] / [root_minus_one $c]}]
 }
 
-# v_dssat = 2 q_s (1 - r) - ln(r), with r given directly, r in (0, 1).
+# v_dssat = 2 q_s (1 - r) - ln(r)
 proc headroom::vdssat_r {ic r} {
     set c [positive "IC" $ic]
     set rr [open_unit "r" $r]
     return [expr {[root_minus_one $c] * (1.0 - $rr) - log($rr)}]
 }
 
-# v_dssat = (sqrt(4 IC + 1) - 1)(1 - r) - ln(r), with r from alpha.
+# v_dssat with r from alpha
 proc headroom::vdssat {ic alpha} {
     set r [r_from_alpha $ic $alpha]
     return [vdssat_r $ic $r]
 }
 
-# Common-gate voltage gain A = gms / gmd = 1 / r, r from alpha.
+# Common-gate gain A = 1 / r
 proc headroom::cg_gain {ic alpha} {
     set r [r_from_alpha $ic $alpha]
     return [expr {1.0 / $r}]
 }
 
-# Design approximation of v_dssat (4 U_T margin): sqrt(4 IC + 1) + 3.
+# v_dssat = sqrt(4 IC + 1) + 3
 proc headroom::vdssat_approx {ic} {
     set c [positive "IC" $ic]
     return [expr {sqrt(4.0 * $c + 1.0) + 3.0}]
 }
 
-# Thermal voltage U_T = kT/q in V at temp_c degrees Celsius.
+# U_T in V, temperature in C
 proc headroom::ut {temp_c} {
     variable k_boltzmann
     variable q_electron
+
     set t [number "temperature" $temp_c]
     if {$t <= -273.15} {
         error "headroom: temperature must be above -273.15 C, got '$temp_c'"
@@ -139,11 +131,10 @@ proc headroom::ut {temp_c} {
     return [expr {$k_boltzmann * ($t + 273.15) / $q_electron}]
 }
 
-# ---------------------------------------------------------------------------
-# Sizing from the generated I_spec,sq table (SI units)
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Sizing from the I_spec,sq table
+# ======================================================================
 
-# Source the generated table once.
 proc headroom::load_table {} {
     variable dir
     variable table_loaded
@@ -151,6 +142,7 @@ proc headroom::load_table {} {
     if {$table_loaded} {
         return
     }
+
     set path [file join $dir ispec_table.tcl]
     if {![file readable $path]} {
         error "headroom: the I_spec table $path is missing; generate it\
@@ -167,18 +159,19 @@ proc headroom::load_table {} {
     set table_loaded 1
 }
 
-# Table entry {ispec I_spec,sq n slope} of device at length l (m), corner.
-# Lengths are matched numerically (relative tolerance 1e-6), so 2e-6,
+# Lengths are matched with a relative tolerance of 1e-6, so that 2e-6,
 # 2.0e-6 and 0.000002 all find the same row.
 proc headroom::entry {device l corner} {
     variable ispec_table
     set len [positive "L" $l]
     load_table
+
     if {![dict exists $ispec_table $device]} {
         error "headroom: no I_spec entry for device '$device' (L = $l m,\
             corner $corner); the table has:\
             [join [dict keys $ispec_table] {, }]"
     }
+
     set rows [dict get $ispec_table $device]
     set found {}
     dict for {key by_corner} $rows {
@@ -192,6 +185,7 @@ proc headroom::entry {device l corner} {
             (corner $corner); the table has L =\
             [join [dict keys $rows] {, }] m"
     }
+
     if {![dict exists $found $corner]} {
         error "headroom: no I_spec entry for device '$device' at L = $l m\
             in corner '$corner'; the table has corners\
@@ -200,27 +194,27 @@ proc headroom::entry {device l corner} {
     return [dict get $found $corner]
 }
 
-# I_spec,sq in A of device at length l (m).
+# I_spec,sq in A
 proc headroom::ispec {device l {corner tt}} {
     return [dict get [entry $device $l $corner] ispec]
 }
 
-# Slope factor n of device at length l (m).
+# Slope factor n
 proc headroom::slope {device l {corner tt}} {
     return [dict get [entry $device $l $corner] n]
 }
 
-# Size a device for drain current id (A) at inversion coefficient ic and
-# length l (m): W/L = I_D / (IC I_spec,sq), W = (W/L) L. The returned
-# dict has keys device id ic l w wl ispec n vdssat; vdssat is
-# vdssat_approx of ic, normalised to U_T.
+# W/L = I_D / (IC I_spec,sq). The vdssat key holds vdssat_approx of IC,
+# normalised to U_T.
 proc headroom::size {device id ic l {corner tt}} {
-    set i [positive "I_D" $id]
-    set c [positive "IC" $ic]
+    set i   [positive "I_D" $id]
+    set c   [positive "IC" $ic]
     set len [positive "L" $l]
-    set e [entry $device $len $corner]
+
+    set e   [entry $device $len $corner]
     set isq [dict get $e ispec]
-    set wl [expr {$i / ($c * $isq)}]
+    set wl  [expr {$i / ($c * $isq)}]
+
     return [dict create \
         device $device id $i ic $c l $len \
         w [expr {$wl * $len}] wl $wl \
