@@ -63,7 +63,8 @@ set kit::rules {
 set kit::grid {
     track_pitch     0.60
     strap_pitch     0.60
-    channel_gap     0.10
+    strap_offset    0.40
+    unit_offset     0.35
     band_margin     0.30
 }
 

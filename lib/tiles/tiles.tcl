@@ -61,7 +61,7 @@ proc tiles::row_band {unit_key slots track_nets x0 y0} {
         dict set track_y $net [expr {$y0 + $margin + $tpitch * $k}]
         incr k
     }
-    set origin_y [expr {$y0 + $tpitch * $nt + $margin + 0.35}]
+    set origin_y [expr {$y0 + $tpitch * $nt + $margin + [kit::get grid unit_offset]}]
 
     set x $x0
     foreach slot $slots {
@@ -124,7 +124,7 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
     # Straps on Metal3, one per net, right of the rows
     set k 0
     foreach net $strap_nets {
-        set sx [expr {$x_right + 0.40 + $spitch * $k}]
+        set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * $k}]
         dict set strap_x $net $sx
         paint_rect [kit::get layers strap] [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
         incr k
@@ -270,7 +270,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
     set strap_nets {VSS D1 D2 IIN IOUT VCASC}
     set x_right [expr {$row_width}]
-    set x_tie_end [expr {$x_right + 0.40 + [kit::get grid strap_pitch] * [llength $strap_nets] + 0.40}]
+    set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
     set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
@@ -299,7 +299,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set index 0
     foreach net $ports {
         incr index
-        set sx [expr {$x_right + 0.40 + $spitch * [lsearch $strap_nets $net]}]
+        set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * [lsearch $strap_nets $net]}]
         port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
     }
 
