@@ -2,7 +2,9 @@
 # Makefile: builds every tile and runs the project's checks
 # ----------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 export PDK_ROOT
 export OMP_NUM_THREADS = 1
 

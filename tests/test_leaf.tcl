@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 
 # A leaf alone can break only the rules that its tile settles: latch-up
 # distance to a tie, and the area of a via pad that a track continues.

@@ -15,7 +15,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 
 ## 2. Tools
 
-The project needs the tools below on PATH, with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder that PDK_ROOT names.
 
 | Tool | Used for |
 |---|---|
