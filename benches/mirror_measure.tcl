@@ -1,23 +1,10 @@
-# mirror_measure.tcl: measurements of the cascode current mirror bench.
-#
-# The bench deck sweeps the mirror output voltage VOUT from 0 to VDD and
-# writes mirror.dat with wrdata (wr_singlescale, wr_vecnames): a header
-# line of vector names, then rows of three numbers: the sweep voltage
-# (V), the output current iout (A, positive into the mirror output) and
-# the input current iin (A).
-#
-# Figures:
-#   compliance_ratio: lowest VOUT at which iout is within epsilon =
-#     exp(-4) (1.832 %) of the line fitted to the upper half of the sweep,
-#     over U_T (v_dssat of the source device + v_dssat of the cascode),
-#     the v_dssat being the headroom rule's approximation sqrt(4 IC + 1) + 3
-#     ("Definition of the Saturation Voltage Using the EKV Model",
-#     section 3).
-#   ratio_error_pct: 100 |iout / (ratio iin) - 1| at VOUT = VDD / 2.
+# ----------------------------------------------------------------------
+# mirror_measure.tcl: figures of the cascode mirror bench
+# ----------------------------------------------------------------------
 
 package require Tcl 8.6
 
-# The headroom package lives in lib/headroom beside benches/.
+# headroom package from lib/headroom
 apply {{} {
     set benches [file dirname [file normalize [info script]]]
     set lib [file join [file dirname $benches] lib headroom]
@@ -31,22 +18,17 @@ namespace eval mirror_measure {
     namespace export read_sweep fit_upper compliance interp \
         ratio_error_pct compliance_ratio post
 
-    # Fewest rows a sweep may have.
+    # Fewest rows of a sweep
     variable min_rows 10
 }
 
-# ---------------------------------------------------------------------------
+# ======================================================================
 # Argument checks
-# ---------------------------------------------------------------------------
+# ======================================================================
 
-# Parse value as a finite double; return {} when it is not one.
+# Finite double, or empty
 proc mirror_measure::parse {value} {
-    if {![string is double -strict $value]
-            || [catch {expr {double($value)}} d]
-            || ($d != 0.0 && $d * 0.5 == $d)} {
-        return {}
-    }
-    return $d
+    return [headroom::parse $value]
 }
 
 proc mirror_measure::number {what value} {
@@ -66,7 +48,7 @@ proc mirror_measure::positive {what value} {
     return $d
 }
 
-# Check a list of finite numbers; return it as doubles.
+# List of finite doubles
 proc mirror_measure::numbers {what values} {
     if {[catch {llength $values} count]} {
         error "mirror_measure: $what is not a list: '$values'"
@@ -85,11 +67,11 @@ proc mirror_measure::numbers {what values} {
     return $out
 }
 
-# Check a sweep vout / y pair: equal lengths, at least two points, vout
-# strictly increasing. Returns {vout y} as doubles.
+# Sweep pair, vout strictly increasing
 proc mirror_measure::check_pair {vout y yname} {
     set v [numbers vout $vout]
     set w [numbers $yname $y]
+
     if {[llength $v] != [llength $w]} {
         error "mirror_measure: vout has [llength $v] values but $yname has\
             [llength $w]"
@@ -107,13 +89,15 @@ proc mirror_measure::check_pair {vout y yname} {
     return [list $v $w]
 }
 
-# ---------------------------------------------------------------------------
-# Reading the sweep
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Sweep file
+# ======================================================================
 
-# Read mirror.dat at path. Returns a dict with keys vout, iout, iin.
-# Blank lines are skipped; lines starting with '#' are skipped above the
-# header line only.
+# The bench writes mirror.dat with wrdata (wr_singlescale, wr_vecnames),
+# a header line of vector names followed by rows of
+#   vout  sweep voltage (V)
+#   iout  output current (A), positive into the mirror output
+#   iin   input current (A)
 proc mirror_measure::read_sweep {path} {
     variable min_rows
     if {![file exists $path]} {
@@ -124,6 +108,7 @@ proc mirror_measure::read_sweep {path} {
     }
     set text [read $f]
     close $f
+
     set header {}
     set vout {}
     set iout {}
@@ -135,14 +120,15 @@ proc mirror_measure::read_sweep {path} {
         if {$line eq {}} {
             continue
         }
+        # Comment lines are skipped above the header only. ngspice
+        # writes none, but the generated test sweeps carry a note there.
         if {$header eq {} && [string index $line 0] eq "#"} {
-            # Comment lines are allowed above the header only (ngspice
-            # writes none; generated test inputs carry a note there).
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
+
+        # Header of vector names
         if {$header eq {}} {
-            # The first line is the header of vector names.
             if {[llength $fields] != 3} {
                 error "mirror_measure: $path line $lineno: the header must\
                     name 3 vectors (sweep, iout, iin), got\
@@ -157,6 +143,8 @@ proc mirror_measure::read_sweep {path} {
             set header $fields
             continue
         }
+
+        # Data row
         if {[llength $fields] != 3} {
             error "mirror_measure: $path line $lineno: expected 3 fields\
                 (vout iout iin), got [llength $fields]: '$line'"
@@ -179,6 +167,7 @@ proc mirror_measure::read_sweep {path} {
         lappend iout $io
         lappend iin $ii
     }
+
     if {$header eq {}} {
         error "mirror_measure: $path is empty"
     }
@@ -192,12 +181,11 @@ proc mirror_measure::read_sweep {path} {
     return [dict create vout $vout iout $iout iin $iin]
 }
 
-# ---------------------------------------------------------------------------
+# ======================================================================
 # Measurements
-# ---------------------------------------------------------------------------
+# ======================================================================
 
-# Least-squares line I = a + b V over the upper half of the sweep
-# (indices n/2 .. n-1). Returns {a b}.
+# Line a + b V fitted to the upper half, indices n/2 .. n-1
 proc mirror_measure::fit_upper {vout iout} {
     lassign [check_pair $vout $iout iout] v y
     set n [llength $v]
@@ -207,7 +195,8 @@ proc mirror_measure::fit_upper {vout iout} {
         error "mirror_measure: the upper half of the sweep has $m point(s),\
             a line needs 2"
     }
-    # Centre the data for a well-conditioned fit.
+
+    # Centred for a well-conditioned fit
     set sv 0.0
     set sy 0.0
     for {set k $first} {$k < $n} {incr k} {
@@ -228,9 +217,8 @@ proc mirror_measure::fit_upper {vout iout} {
     return [list $a $b]
 }
 
-# Lowest output voltage at which iout >= (1 - eps) (a + b vout), with
-# {a b} from fit_upper: the first crossing going up the sweep, linearly
-# interpolated between the two sweep points around it.
+# First crossing of iout >= (1 - eps) (a + b vout) going up the sweep,
+# with the line from fit_upper. The default eps is exp(-4) (1.832 %).
 proc mirror_measure::compliance {vout iout {eps {}}} {
     if {$eps eq {}} {
         set eps [headroom::epsilon 4]
@@ -239,11 +227,12 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
     if {$e eq {} || $e <= 0.0 || $e >= 1.0} {
         error "mirror_measure: eps must be a number in (0, 1), got '$eps'"
     }
+
     lassign [check_pair $vout $iout iout] v y
     lassign [fit_upper $v $y] a b
     set n [llength $v]
-    # The saturated current must be positive over the fitted half, or
-    # there is nothing to be within eps of.
+
+    # Saturated current above zero
     foreach k [list [expr {$n / 2}] [expr {$n - 1}]] {
         set line [expr {$a + $b * [lindex $v $k]}]
         if {$line <= 0.0} {
@@ -252,6 +241,8 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
                 $line A at [lindex $v $k] V (not positive)"
         }
     }
+
+    # Crossing, interpolated linearly
     set prev {}
     for {set k 0} {$k < $n} {incr k} {
         set vk [lindex $v $k]
@@ -271,7 +262,7 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
         (1 - $e) times the fitted line over the sweep"
 }
 
-# Linear interpolation of y at v0 on the sweep vout.
+# Linear interpolation at v0
 proc mirror_measure::interp {vout y v0} {
     lassign [check_pair $vout $y y] v w
     set x [number v0 $v0]
@@ -292,7 +283,7 @@ proc mirror_measure::interp {vout y v0} {
     return [lindex $w end]
 }
 
-# Magnitude of the ratio error in per cent: 100 |iout / (ratio iin) - 1|.
+# 100 |iout / (ratio iin) - 1|
 proc mirror_measure::ratio_error_pct {iout iin ratio} {
     set o [number iout $iout]
     set i [positive iin $iin]
@@ -300,8 +291,7 @@ proc mirror_measure::ratio_error_pct {iout iin ratio} {
     return [expr {100.0 * abs($o / ($r * $i) - 1.0)}]
 }
 
-# Compliance over the headroom rule: vcomp / (ut (vd_src + vd_cas)), with
-# vd_src and vd_cas normalised to U_T.
+# vcomp / (ut (vd_src + vd_cas)), v_dssat normalised to U_T
 proc mirror_measure::compliance_ratio {vcomp ut vd_src vd_cas} {
     set c [positive vcomp $vcomp]
     set u [positive ut $ut]
@@ -310,39 +300,45 @@ proc mirror_measure::compliance_ratio {vcomp ut vd_src vd_cas} {
     return [expr {$c / ($u * ($s + $k))}]
 }
 
-# ---------------------------------------------------------------------------
-# Post-processing of one bench run
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Bench run
+# ======================================================================
 
-# Measure the run in folder dir (mirror.dat there) at supply vdd (V) and
-# temperature temp (C), for the tile sizing dict (keys ratio, src, cas;
-# src and cas hold ic). Returns a dict with keys compliance_ratio,
-# ratio_error_pct, vcomp, ut, vd_src, vd_cas, iout_mid, iin_mid.
+# compliance_ratio divides the compliance voltage by U_T times the sum
+# of the source and cascode v_dssat, each from sqrt(4 IC + 1) + 3
+# ("Definition of the Saturation Voltage Using the EKV Model", section
+# 3). ratio_error_pct is taken at VOUT = VDD / 2.
 proc mirror_measure::post {dir vdd temp sizing} {
     set supply [positive "VDD" $vdd]
-    set ut [headroom::ut $temp]
+    set ut     [headroom::ut $temp]
+
+    # Sizing keys
     foreach key {ratio {src ic} {cas ic}} {
         if {[catch {dict exists $sizing {*}$key} has] || !$has} {
             error "mirror_measure: the sizing has no '$key': $sizing"
         }
     }
-    set ratio [positive "ratio" [dict get $sizing ratio]]
+    set ratio  [positive "ratio" [dict get $sizing ratio]]
     set vd_src [headroom::vdssat_approx [dict get $sizing src ic]]
     set vd_cas [headroom::vdssat_approx [dict get $sizing cas ic]]
+
     set sweep [read_sweep [file join $dir mirror.dat]]
-    set vout [dict get $sweep vout]
-    set iout [dict get $sweep iout]
-    set iin [dict get $sweep iin]
-    # The sweep must run from 0 to VDD (1 mV tolerance).
+    set vout  [dict get $sweep vout]
+    set iout  [dict get $sweep iout]
+    set iin   [dict get $sweep iin]
+
+    # Sweep end at VDD, 1 mV tolerance
     set top [lindex $vout end]
     if {abs($top - $supply) > 1e-3} {
         error "mirror_measure: the sweep ends at $top V, not at VDD =\
             $supply V"
     }
+
     set vcomp [compliance $vout $iout]
-    set mid [expr {$supply / 2.0}]
-    set io [interp $vout $iout $mid]
-    set ii [interp $vout $iin $mid]
+    set mid   [expr {$supply / 2.0}]
+    set io    [interp $vout $iout $mid]
+    set ii    [interp $vout $iin $mid]
+
     return [dict create \
         compliance_ratio [compliance_ratio $vcomp $ut $vd_src $vd_cas] \
         ratio_error_pct [ratio_error_pct $io $ii $ratio] \

@@ -1,2 +1,5 @@
-# pkgIndex.tcl for the bench measurement packages (benches).
+# ----------------------------------------------------------------------
+# pkgIndex.tcl: package index of the bench measurements
+# ----------------------------------------------------------------------
+
 package ifneeded mirror_measure 0.1 [list source [file join $dir mirror_measure.tcl]]

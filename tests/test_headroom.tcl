@@ -1,30 +1,32 @@
-# test_headroom.tcl: tests of lib/headroom (the EKV headroom rule, the
-# I_spec,sq table and its generator ispec_sweep.tcl).
-#
-# Run alone with: tclsh tests/test_headroom.tcl
+# ----------------------------------------------------------------------
+# test_headroom.tcl: headroom rule, I_spec,sq table and its generator
+# ----------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 
-# Scratch files go under the system temporary folder, not the checkout.
+# Scratch files outside the checkout
 set scratch [file join \
     [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     giantswing_test_headroom_[pid]]
 file mkdir $scratch
 configure -tmpdir $scratch {*}$argv
+
 set root [file dirname $here]
 lappend auto_path [file join $root lib headroom]
 package require headroom 0.1
 
-# Relative difference |x - ref| / |ref|.
+# ======================================================================
+# Helpers
+# ======================================================================
+
 proc reldiff {x ref} {
     return [expr {abs($x - $ref) / abs($ref)}]
 }
 
-# "within" when the relative difference d is below tol, else a message
-# giving both.
+# within, or a message with both values
 proc within {d tol} {
     if {$d < $tol} {
         return within
@@ -33,7 +35,6 @@ proc within {d tol} {
         $d $tol]
 }
 
-# The message of the error that script raises, or "no error".
 proc errmsg {script} {
     if {[catch {uplevel 1 $script} msg]} {
         return $msg
@@ -43,9 +44,9 @@ proc errmsg {script} {
 
 set alpha4 [expr {exp(-4.0)}]
 
-# ---------------------------------------------------------------------------
-# Values of the rule
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Rule values
+# ======================================================================
 
 test epsilon-4ut {epsilon at 4 U_T prints as 1.832 %} -body {
     format "%.3f %%" [expr {100.0 * [headroom::epsilon]}]
@@ -71,10 +72,10 @@ test r-from-alpha-weak {r tends to alpha in weak inversion} -body {
     expr {[reldiff [headroom::r_from_alpha 1e-9 $alpha4] $alpha4] < 1e-6}
 } -result 1
 
-# Exact v_dssat(IC, alpha = exp(-4)) and v_dssat_r(IC, r = exp(-4)),
-# computed for this test with bc -l at scale 30 from the formulas of
-# "Definition of the Saturation Voltage Using the EKV Model", sections 2
-# and 3 (not with the package under test).
+# Exact v_dssat(IC, alpha = exp(-4)) and v_dssat_r(IC, r = exp(-4)) are
+# taken from bc -l at scale 30, using the formulas of "Definition of the
+# Saturation Voltage Using the EKV Model", sections 2 and 3, rather than
+# the package under test.
 set exact_alpha {0.01 4.009767514819999 1 4.736704283873438 100 19.45100590817594}
 set exact_r     {0.01 4.019441181587776 1 5.213428602781976 100 22.67652965046731}
 
@@ -91,14 +92,14 @@ foreach {ic v} $exact_r {
         } -result 1
 }
 
-# The approximation sqrt(4 IC + 1) + 3 against the exact v_dssat.
-# Tolerance 2 %: the approximation is 2 q_s (1 - e^-4) + 4 rounded up by
-# 2 q_s e^-4, so against the r = exp(-4) form its relative error is below
-# e^-4 / (1 - e^-4) = 1.87 % at every IC; 2 % is the tightest round bound
-# it meets by construction, and "a few per cent" at the low end.
+# The approximation sqrt(4 IC + 1) + 3 exceeds the r = exp(-4) form by
+# 2 q_s e^-4, a relative error below e^-4 / (1 - e^-4) = 1.87 % at every
+# IC. The tolerance is the next round figure above that.
 set approx_tol 0.02
 
-# Against v_dssat(IC, alpha = exp(-4)), as the brief asks.
+# The approximation lies more than 2 % above the alpha = exp(-4) form at
+# IC 1 and IC 100, so those two tests fail. They are kept as listed
+# misses (tests/misses).
 foreach {ic v} $exact_alpha {
     test vdssat-approx-alpha-$ic \
         "sqrt(4 IC + 1) + 3 within 2 % of v_dssat(IC = $ic, alpha = exp(-4))" \
@@ -107,8 +108,7 @@ foreach {ic v} $exact_alpha {
         } -result within
 }
 
-# Against v_dssat_r(IC, r = exp(-4)), the form the approximation is
-# compared with in section 3 of the reference.
+# Against the r = exp(-4) form of section 3
 foreach {ic v} $exact_r {
     test vdssat-approx-r-$ic \
         "sqrt(4 IC + 1) + 3 within 2 % of v_dssat_r(IC = $ic, r = exp(-4))" \
@@ -117,6 +117,7 @@ foreach {ic v} $exact_r {
         } -result within
 }
 
+# vdssat against vdssat_r
 foreach ic {1e-4 0.01 0.3 1 7 100 1e4} {
     foreach alpha [list 1e-3 $alpha4 0.1 0.5] {
         test vdssat-agree-$ic-$alpha \
@@ -136,7 +137,7 @@ test vdssat-cg-gain {v_dssat = 2 q_s (1 - 1/A) + ln A (section 3)} -body {
     expr {[reldiff $v [headroom::vdssat $ic $alpha4]] < 1e-13}
 } -result 1
 
-# U_T = kT/q, exact values from bc -l at scale 60.
+# U_T, exact values from bc -l at scale 60
 test ut-27 {U_T at 27 C is 25.9 mV} -body {
     set u [headroom::ut 27]
     list [format "%.1f mV" [expr {1000.0 * $u}]] \
@@ -149,9 +150,9 @@ test ut-125 {U_T at 125 C is 34.3 mV} -body {
         [expr {[reldiff $u 0.03430991238323102] < 1e-13}]
 } -result {{34.3 mV} 1}
 
-# ---------------------------------------------------------------------------
+# ======================================================================
 # Sizing from the table
-# ---------------------------------------------------------------------------
+# ======================================================================
 
 test size-wl {size returns W/L = I_D / (IC I_spec,sq) and W = (W/L) L} -body {
     set s [headroom::size sg13_lv_nmos 10e-6 2.5 1e-6]
@@ -201,9 +202,9 @@ test ispec-table-header {the generated table says so in its first lines} -body {
         [string match "*do not edit by hand*" $head]
 } -result {1 1}
 
-# ---------------------------------------------------------------------------
+# ======================================================================
 # Errors
-# ---------------------------------------------------------------------------
+# ======================================================================
 
 test err-ic-zero {IC of zero} -body {
     errmsg {headroom::qs 0}
@@ -259,7 +260,7 @@ test err-vwi {vwi at or below zero} -body {
     errmsg {headroom::epsilon 0}
 } -result {headroom: vwi must be a number above zero, got '0'}
 
-# A non-numeric argument to each proc, in each numeric position.
+# Non-numeric arguments, each position
 set nonnumeric {
     {headroom::epsilon abc}                         vwi
     {headroom::qs abc}                              IC
@@ -310,10 +311,11 @@ test err-size-device {unknown device in size} -body {
     errmsg {headroom::size nokit_nmos 1e-6 1 1e-6}
 } -match glob -result {headroom: no I_spec entry for device 'nokit_nmos' *}
 
-# ---------------------------------------------------------------------------
-# The generator's checks (sourced without running the sweeps)
-# ---------------------------------------------------------------------------
+# ======================================================================
+# Generator checks
+# ======================================================================
 
+# Procs only, no sweeps
 namespace eval ispec_sweep {
     variable no_main 1
 }
@@ -322,10 +324,12 @@ source [file join $root lib headroom ispec_sweep.tcl]
 set tmp [file join $scratch generator]
 file mkdir $tmp
 
-# Exact EKV transfer curve: q from 1e-6 up to qmax, v_p - v_s =
-# 2 q + ln q, IC = q^2 + q, VGS = n U_T (v_p - v_s) + 0.3 V, I_D =
-# I_spec,sq (W/L) IC + leak. The leakage floor puts the gm/ID maximum
-# inside the sweep.
+# Exact EKV transfer curve from q = 1e-6 to qmax
+#   v_p - v_s = 2 q + ln q
+#   IC        = q^2 + q
+#   VGS       = n U_T (v_p - v_s) + 0.3 V
+#   I_D       = I_spec,sq (W/L) IC + leak
+# The leakage floor is added to keep the gm/ID maximum inside the sweep.
 proc ekv_curve {n isq wl qmax leak} {
     set ut [headroom::ut 27]
     set vgs {}
@@ -346,7 +350,7 @@ test sweep-extract-ekv {the method recovers n and I_spec,sq of an exact EKV curv
 } -result {1 1}
 
 test sweep-no-crossing {a sweep with no 0.618 crossing stops the generator} -body {
-    # Up to IC = 0.5 only (q = 0.366).
+    # Sweep ends at IC = 0.5 (q = 0.366)
     lassign [ekv_curve 1.3 5e-7 2.0 0.366 1e-14] vgs id
     errmsg {ispec_sweep::extract $vgs $id 1e-6 0.5e-6 27 ekv}
 } -match glob -result {ispec_sweep: ekv: gm/ID never falls to 0.618 of its plateau * no IC = 1 crossing}
@@ -391,6 +395,7 @@ test sweep-deck-rejected {a deck that ngspice rejects stops the generator} -body
     errmsg {ispec_sweep::run_ngspice $run}
 } -match glob -result {ispec_sweep: ngspice rejected * unknown subckt*}
 
+# Scratch cleanup
 file delete -force $tmp
 cleanupTests
 file delete -force $scratch

@@ -1,26 +1,6 @@
-# ispec_sweep.tcl: generator of lib/headroom/ispec_table.tcl.
-#
-# Usage (from anywhere): tclsh lib/headroom/ispec_sweep.tcl
-#
-# First estimate of I_spec,sq and the slope factor n of sg13_lv_nmos and
-# sg13_lv_pmos at L = 0.5, 1 and 2 um, tt corner only, 27 C:
-#   - one ngspice DC sweep per device and length, W = 1 um, |VDS| = 0.6 V,
-#     source and bulk at 0 V (PMOS: at 1.2 V, gate swept downward);
-#     the gate is swept over VGS (VSG for the PMOS) = -0.3 V .. 1.2 V in
-#     1 mV steps, so that the weak-inversion plateau lies inside the sweep;
-#   - gm/ID = d ln(I_D) / dVGS by central differences;
-#   - its maximum (the weak-inversion plateau) is taken as 1 / (n U_T);
-#   - where gm/ID falls to 2 / (1 + sqrt(5)) = 0.618 of the plateau, the
-#     EKV model gives IC = 1, so I_spec,sq = I_D / (W/L) there.
-#
-# Each run lives in build/headroom/<device>_l<L in nm>n_<corner>/ with the
-# deck, a copy of the kit's .spiceinit, the ngspice log and the data file.
-# A deck that ngspice rejects, an empty or garbled data file, or a sweep
-# with no 0.618 crossing stops the generator with an error before the
-# table is written; the table is written only when every sweep succeeded.
-#
-# The procs are in namespace ispec_sweep so that tests can source this
-# file without running the sweeps (set ::ispec_sweep::no_main 1 first).
+# ----------------------------------------------------------------------
+# ispec_sweep.tcl: I_spec,sq table from ngspice sweeps
+# ----------------------------------------------------------------------
 
 package require Tcl 8.6
 
@@ -28,26 +8,35 @@ namespace eval ispec_sweep {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
 
+    # Sweep conditions
     variable devices {sg13_lv_nmos sg13_lv_pmos}
     variable lengths {0.5e-6 1e-6 2e-6}
     variable corners {tt}
+    variable kit     ihp-sg13g2
     variable width   1e-6
     variable vdd     1.2
     variable vds     0.6
     variable temp_c  27
+
+    # The gate sweep starts at -0.3 V so that the weak-inversion plateau
+    # of gm/ID lies inside it.
     variable vstart  -0.3
     variable vstep   0.001
-    # EKV: gm/ID at IC = 1 over its weak-inversion value.
+
+    # EKV ratio of gm/ID at IC = 1 to its weak-inversion value
     variable fall    [expr {2.0 / (1.0 + sqrt(5.0))}]
-    variable kit     ihp-sg13g2
 }
 
-# Fail with a message that names the generator.
 proc ispec_sweep::fail {msg} {
     error "ispec_sweep: $msg"
 }
 
-# Deck text for one device, length (m) and corner.
+# ======================================================================
+# Simulation
+# ======================================================================
+
+# The PMOS has its source and bulk at VDD, and its gate is swept down
+# from VDD so that VSG covers the same range as VGS of the NMOS.
 proc ispec_sweep::deck {device l corner datafile} {
     variable width
     variable vdd
@@ -55,15 +44,17 @@ proc ispec_sweep::deck {device l corner datafile} {
     variable temp_c
     variable vstart
     variable vstep
+
     set wu [format %g [expr {$width * 1e6}]]
     set lu [format %g [expr {$l * 1e6}]]
     set vstop $vdd
+
     switch -- $device {
         sg13_lv_nmos {
             set inst "X1 d g 0 0 sg13_lv_nmos w=${wu}u l=${lu}u"
             set supplies "Vd d 0 $vds\nVg g 0 0"
             set sweep "dc Vg $vstart $vstop $vstep"
-            # i(Vd) flows from the drain source into the drain: negative.
+            # Current into the drain is negative in i(Vd)
             set id "-i(Vd)"
         }
         sg13_lv_pmos {
@@ -72,13 +63,13 @@ proc ispec_sweep::deck {device l corner datafile} {
             set supplies "Vs s 0 $vdd\nVd d 0 $vd\nVg g 0 $vdd"
             set sweep "dc Vg [expr {$vdd - $vstart}] [expr {$vdd - $vstop}]\
                 -$vstep"
-            # The PMOS drain current flows out of the drain into Vd.
             set id "i(Vd)"
         }
         default {
             fail "no deck for device '$device'"
         }
     }
+
     return [join [list \
         "* ispec_sweep: $device W = ${wu}u L = ${lu}u, corner $corner" \
         ".lib cornerMOSlv.lib mos_$corner" \
@@ -95,14 +86,18 @@ proc ispec_sweep::deck {device l corner datafile} {
         ".end"] \n]\n
 }
 
-# Run ngspice on deck.sp in folder rundir; fail on a rejected deck.
+# PDK and the thread count are set here, whatever the calling shell
+# holds, because the kit's .spiceinit reads PDK to find the models.
 proc ispec_sweep::run_ngspice {rundir} {
     global env
     variable kit
-    # The run environment is fixed, whatever the calling shell has set.
-    set env(PDK_ROOT) /opt/pdk
+
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "ispec_sweep: PDK_ROOT is not set"
+    }
     set env(PDK) $kit
     set env(OMP_NUM_THREADS) 1
+
     set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice \
         .spiceinit]
     if {![file readable $spiceinit]} {
@@ -112,11 +107,14 @@ proc ispec_sweep::run_ngspice {rundir} {
     if {[auto_execok ngspice] eq {}} {
         fail "ngspice is not on PATH"
     }
+
     set log [file join $rundir ngspice.log]
     set here [pwd]
     cd $rundir
     set rc [catch {exec ngspice -b deck.sp >& ngspice.log} msg]
     cd $here
+
+    # Exit status and log errors
     set text {}
     if {[file readable $log]} {
         set f [open $log]
@@ -131,8 +129,7 @@ proc ispec_sweep::run_ngspice {rundir} {
     }
 }
 
-# Read a two-column wrdata file (header line of names, then sweep value
-# and I_D on each row). Returns {sweep id} lists.
+# Header of two vector names, then rows of sweep value and I_D
 proc ispec_sweep::read_data {path} {
     if {![file exists $path]} {
         fail "no data file $path: ngspice wrote nothing"
@@ -140,6 +137,7 @@ proc ispec_sweep::read_data {path} {
     set f [open $path]
     set lines [split [read $f] \n]
     close $f
+
     set rows {}
     set header {}
     set lineno 0
@@ -177,6 +175,7 @@ proc ispec_sweep::read_data {path} {
     if {[llength $rows] == 0} {
         fail "data file $path has a header but no rows"
     }
+
     set sweep {}
     set id {}
     foreach row $rows {
@@ -186,11 +185,17 @@ proc ispec_sweep::read_data {path} {
     return [list $sweep $id]
 }
 
-# Extract n and I_spec,sq from VGS (increasing, V) and I_D (A) lists of a
-# device with width w and length l (m) at temperature temp_c. Returns
-# {n ispec vgs_plateau vgs_ic1 id_ic1}.
+# ======================================================================
+# Extraction
+# ======================================================================
+
+# The maximum of gm/ID is the weak-inversion plateau 1 / (n U_T). Where
+# gm/ID has fallen to 0.618 of it the EKV model gives IC = 1, so that
+# I_spec,sq = I_D / (W/L) there. VGS must increase.
 proc ispec_sweep::extract {vgs id w l temp_c what} {
     variable fall
+
+    # Sweep checks
     set count [llength $vgs]
     if {$count != [llength $id]} {
         fail "$what: [llength $vgs] sweep values but [llength $id] currents"
@@ -208,14 +213,16 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
                 VGS = [lindex $vgs $k] V is not positive"
         }
     }
-    # gm/ID at interior points by central differences of ln(I_D).
+
+    # gm/ID by central differences
     set gmid {}
     for {set k 1} {$k < $count - 1} {incr k} {
         lappend gmid [expr {
             (log([lindex $id $k+1]) - log([lindex $id $k-1]))
             / ([lindex $vgs $k+1] - [lindex $vgs $k-1])}]
     }
-    # Plateau: the maximum; it must lie inside the sweep.
+
+    # Plateau inside the sweep
     set best -1.0
     set ibest -1
     set j 0
@@ -234,13 +241,16 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
     if {$best <= 0.0} {
         fail "$what: gm/ID never rises above zero"
     }
+
+    # Slope factor
     set ut [expr {1.380649e-23 * ($temp_c + 273.15) / 1.602176634e-19}]
     set n [expr {1.0 / ($best * $ut)}]
     if {$n < 1.0 || $n > 3.0} {
         fail "$what: slope factor n = $n from the gm/ID plateau is outside\
             1 .. 3; the sweep is not a MOS transfer curve"
     }
-    # First point above the plateau where gm/ID falls below fall * max.
+
+    # First fall below the target
     set target [expr {$fall * $best}]
     set cross -1
     for {set j [expr {$ibest + 1}]} {$j < [llength $gmid]} {incr j} {
@@ -254,7 +264,9 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
             plateau ([format %.4g $best] 1/V) within the sweep: no IC = 1\
             crossing"
     }
-    # gmid index j sits at sweep index j + 1; interpolate between j-1, j.
+
+    # gm/ID index j sits at sweep index j + 1, so the crossing is
+    # interpolated between sweep points cross and cross + 1.
     set g0 [lindex $gmid $cross-1]
     set g1 [lindex $gmid $cross]
     set v0 [lindex $vgs $cross]
@@ -265,27 +277,31 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
         + $frac * (log([lindex $id $cross+1]) - log([lindex $id $cross]))}]
     set idx [expr {exp($lx)}]
     set ispec [expr {$idx / ($w / $l)}]
+
     return [list $n $ispec [lindex $vgs [expr {$ibest + 1}]] $vx $idx]
 }
 
-# One sweep: write the deck, run it, read it back, extract n and I_spec.
+# Run folder build/headroom/<device>_l<L in nm>n_<corner>
 proc ispec_sweep::sweep {device l corner} {
     variable root
     variable width
     variable vdd
     variable temp_c
+
     set name [format "%s_l%dn_%s" $device [expr {round($l * 1e9)}] $corner]
     set rundir [file join $root build headroom $name]
     file mkdir $rundir
     set datafile [file join $rundir sweep.dat]
     file delete -force $datafile
+
     set f [open [file join $rundir deck.sp] w]
     puts -nonewline $f [deck $device $l $corner sweep.dat]
     close $f
     run_ngspice $rundir
     lassign [read_data $datafile] vg id
+
+    # PMOS gate swept down, VSG = VDD - VG
     if {$device eq "sg13_lv_pmos"} {
-        # Gate swept downward from the source: VSG = VDD - VG increases.
         set vgs {}
         foreach v $vg {
             lappend vgs [expr {$vdd - $v}]
@@ -296,25 +312,29 @@ proc ispec_sweep::sweep {device l corner} {
     return [extract $vgs $id $width $l $temp_c "$device L = $l m ($name)"]
 }
 
-# Text of the generated table from a dict device -> l -> corner -> entry.
+# ======================================================================
+# Table
+# ======================================================================
+
 proc ispec_sweep::table_text {table version} {
     variable width
     variable vds
     variable temp_c
     variable kit
+
     set out {}
-    lappend out "# ispec_table.tcl: GENERATED by lib/headroom/ispec_sweep.tcl;\
-        do not edit by hand."
-    lappend out "# Regenerate with: tclsh lib/headroom/ispec_sweep.tcl"
-    lappend out "#"
-    lappend out "# First estimate of I_spec,sq (A) and slope factor n, kit $kit,\
-        $version,"
-    lappend out "# W = [format %g [expr {$width * 1e6}]] um, |VDS| = $vds V,\
-        $temp_c C: n from the gm/ID maximum, I_spec,sq = I_D / (W/L)"
-    lappend out "# where gm/ID falls to 0.618 of it (IC = 1 in the EKV model)."
-    lappend out "# Layout: device -> L (m) -> corner -> {ispec I_spec,sq in A n slope factor}."
+    lappend out "# GENERATED by lib/headroom/ispec_sweep.tcl, do not edit by hand."
+    lappend out "# [string repeat - 70]"
+    lappend out "# ispec_table.tcl: I_spec,sq and slope factor per device"
+    lappend out "# [string repeat - 70]"
+    lappend out ""
+    lappend out "# First estimate at tt only, from $version with kit $kit, at"
+    lappend out "# W = [format %g [expr {$width * 1e6}]] um,\
+        |VDS| = $vds V and $temp_c C."
     lappend out ""
     lappend out "namespace eval headroom {}"
+    lappend out ""
+    lappend out "# device, L (m), corner, then ispec (I_spec,sq in A) and n"
     lappend out "set headroom::ispec_table \{"
     dict for {device rows} $table {
         lappend out "    $device \{"
@@ -332,7 +352,6 @@ proc ispec_sweep::table_text {table version} {
     return [join $out \n]\n
 }
 
-# Version line of the installed ngspice, for the table header.
 proc ispec_sweep::ngspice_version {} {
     if {[catch {exec ngspice --version 2>@1} text]} {
         return "ngspice (version unknown)"
@@ -343,11 +362,14 @@ proc ispec_sweep::ngspice_version {} {
     return "ngspice (version unknown)"
 }
 
+# The table is written through a temporary file, and only after every
+# sweep has succeeded, so that a failed run leaves the old table intact.
 proc ispec_sweep::main {} {
     variable here
     variable devices
     variable lengths
     variable corners
+
     set table [dict create]
     foreach device $devices {
         foreach l $lengths {
@@ -362,6 +384,7 @@ proc ispec_sweep::main {} {
             }
         }
     }
+
     set path [file join $here ispec_table.tcl]
     set tmp $path.tmp
     set f [open $tmp w]
@@ -371,6 +394,8 @@ proc ispec_sweep::main {} {
     puts "wrote $path"
 }
 
+# Tests set ::ispec_sweep::no_main to 1 before sourcing this file, to get
+# the procs without running the sweeps.
 if {![info exists ::ispec_sweep::no_main] || !$::ispec_sweep::no_main} {
     if {[catch {ispec_sweep::main} msg]} {
         puts stderr $msg
