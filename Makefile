@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 
 ifeq ($(PDK_ROOT),)
-$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+$(error PDK_ROOT must name the folder that holds the process kits)
 endif
 export PDK_ROOT
 export OMP_NUM_THREADS = 1
 
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT     := ihp-sg13g2
+MAGICRC := $(shell echo 'source lib/kit/kit.tcl; kit::load $(KIT); puts $$kit::magicrc' | tclsh)
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LEAF    := $(wildcard cells/leaf/*.mag)

@@ -8,6 +8,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib headroom]
 package require headroom
+source [file join $root lib kit kit.tcl]
+kit::load ihp-sg13g2
 
 # In strong inversion sqrt(I_D) rises as sqrt(beta / 2n) (V_G - V_T0), so
 # I_spec,sq = 2 n beta U_T^2 / (W/L) = 4 n^2 U_T^2 slope^2 L / W.  Mobility
@@ -19,7 +21,7 @@ set tolerance 0.35
 proc square_law_ispec {device l} {
     set rundir [file join $::root build ispec_second ${device}_l$l]
     file mkdir $rundir
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    file copy -force $kit::spiceinit $rundir
     # Diode-connected, so that the device stays saturated over the sweep
     if {$device eq "sg13_lv_nmos"} {
         set body "Vg g 0 0\nX1 g g 0 0 $device w=1u l=${l}u"
@@ -28,7 +30,7 @@ proc square_law_ispec {device l} {
     }
     set deck [open [file join $rundir deck.sp] w]
     puts $deck "* square-law slope of $device
-.lib cornerMOSlv.lib mos_tt
+.lib $kit::mos_lib [kit::get process_section tt]
 $body
 .dc Vg 0 1.2 0.002
 .control
@@ -40,7 +42,7 @@ wrdata slope.dat id
 .end"
     close $deck
     # The kit's .spiceinit finds the models through PDK
-    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK) $kit::name
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $rundir

@@ -24,8 +24,9 @@ set context_rules {
     gs_via123          {M3.d}
 }
 
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set output [exec magic -dnull -noconsole -rcfile $magicrc tests/leaf_drc.tcl 2>@1]
+source lib/kit/kit.tcl
+kit::load ihp-sg13g2
+set output [exec magic -dnull -noconsole -rcfile $kit::magicrc tests/leaf_drc.tcl 2>@1]
 set report {}
 foreach line [split $output \n] {
     if {[regexp {^leaf (\S+) (\S+) (\d+)$} $line -> cell rule count]} {

@@ -7,12 +7,20 @@ package require Tcl 8.6
 namespace eval ispec_sweep {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
+}
+if {![info exists ::kit::name]} {
+    source [file join $ispec_sweep::root lib kit kit.tcl]
+    kit::load ihp-sg13g2
+}
 
+namespace eval ispec_sweep {
     # Sweep conditions
-    variable devices {sg13_lv_nmos sg13_lv_pmos}
+    variable nmos    [kit::get devices nmos]
+    variable pmos    [kit::get devices pmos]
+    variable devices [list $nmos $pmos]
     variable lengths {0.5e-6 1e-6 2e-6}
     variable corners {tt}
-    variable kit     ihp-sg13g2
+    variable kit     $kit::name
     variable width   1e-6
     variable vdd     1.2
     variable vds     0.6
@@ -38,6 +46,8 @@ proc ispec_sweep::fail {msg} {
 # The PMOS has its source and bulk at VDD, and its gate is swept down
 # from VDD so that VSG covers the same range as VGS of the NMOS.
 proc ispec_sweep::deck {device l corner datafile} {
+    variable nmos
+    variable pmos
     variable width
     variable vdd
     variable vds
@@ -49,30 +59,30 @@ proc ispec_sweep::deck {device l corner datafile} {
     set lu [format %g [expr {$l * 1e6}]]
     set vstop $vdd
 
-    switch -- $device {
-        sg13_lv_nmos {
-            set inst "X1 d g 0 0 sg13_lv_nmos w=${wu}u l=${lu}u"
+    switch -- $device [list \
+        $nmos {
+            set inst "X1 d g 0 0 $device w=${wu}u l=${lu}u"
             set supplies "Vd d 0 $vds\nVg g 0 0"
             set sweep "dc Vg $vstart $vstop $vstep"
             # Current into the drain is negative in i(Vd)
             set id "-i(Vd)"
-        }
-        sg13_lv_pmos {
-            set inst "X1 d g s s sg13_lv_pmos w=${wu}u l=${lu}u"
+        } \
+        $pmos {
+            set inst "X1 d g s s $device w=${wu}u l=${lu}u"
             set vd [expr {$vdd - $vds}]
             set supplies "Vs s 0 $vdd\nVd d 0 $vd\nVg g 0 $vdd"
             set sweep "dc Vg [expr {$vdd - $vstart}] [expr {$vdd - $vstop}]\
                 -$vstep"
             set id "i(Vd)"
-        }
+        } \
         default {
             fail "no deck for device '$device'"
-        }
-    }
+        } \
+    ]
 
     return [join [list \
         "* ispec_sweep: $device W = ${wu}u L = ${lu}u, corner $corner" \
-        ".lib cornerMOSlv.lib mos_$corner" \
+        ".lib $kit::mos_lib [kit::get process_section $corner]" \
         ".temp $temp_c" \
         $inst \
         $supplies \
@@ -98,8 +108,7 @@ proc ispec_sweep::run_ngspice {rundir} {
     set env(PDK) $kit
     set env(OMP_NUM_THREADS) 1
 
-    set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice \
-        .spiceinit]
+    set spiceinit $kit::spiceinit
     if {![file readable $spiceinit]} {
         fail "no kit .spiceinit at $spiceinit"
     }
@@ -287,6 +296,7 @@ proc ispec_sweep::sweep {device l corner} {
     variable width
     variable vdd
     variable temp_c
+    variable pmos
 
     set name [format "%s_l%dn_%s" $device [expr {round($l * 1e9)}] $corner]
     set rundir [file join $root build headroom $name]
@@ -301,7 +311,7 @@ proc ispec_sweep::sweep {device l corner} {
     lassign [read_data $datafile] vg id
 
     # PMOS gate swept down, VSG = VDD - VG
-    if {$device eq "sg13_lv_pmos"} {
+    if {$device eq $pmos} {
         set vgs {}
         foreach v $vg {
             lappend vgs [expr {$vdd - $v}]

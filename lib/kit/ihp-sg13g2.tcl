@@ -11,7 +11,6 @@ namespace eval kit {}
 set kit::name        ihp-sg13g2
 set kit::magicrc     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set kit::spiceinit   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-set kit::model_dir   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
 # ======================================================================
 # Devices
@@ -24,7 +23,6 @@ set kit::devices {
 }
 
 set kit::mos_lib  cornerMOSlv.lib
-set kit::cap_lib  cornerCAP.lib
 set kit::process_section {
     tt mos_tt
     ss mos_ss
