@@ -5,7 +5,6 @@
 package require Tcl 8.6
 
 namespace eval tiles {
-    variable placed {}
     variable devices {}
     variable stubs {}
     variable tracks {}
@@ -121,7 +120,7 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
     set m1half [expr {[kit::get rules m1_width] / 2.0}]
     set spitch [kit::get grid strap_pitch]
 
-    # Straps on Metal3, one per net, right of the rows
+    # Straps, one per net, right of the rows
     set k 0
     foreach net $strap_nets {
         set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * $k}]
@@ -216,7 +215,6 @@ proc tiles::cc_pattern {n r} {
 # dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
 # outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
-    variable placed
     variable devices
     variable stubs
     variable tracks
@@ -291,15 +289,14 @@ proc tiles::cascode_mirror {size sizing outdir} {
         }
     }
 
-    route $strap_nets $x_right 0.0 $y
+    set strap_x [route $strap_nets $x_right 0.0 $y]
 
-    # Ports on the Metal3 straps, at the top edge
+    # Ports on the straps, at the top edge
     set pad [expr {[kit::get rules via_pad] / 2.0}]
-    set spitch [kit::get grid strap_pitch]
     set index 0
     foreach net $ports {
         incr index
-        set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * [lsearch $strap_nets $net]}]
+        set sx [dict get $strap_x $net]
         port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
     }
 
