@@ -54,7 +54,7 @@ compliance: signoff
 	tclsh tests/compliance_hand.tcl build/signoff/tiles/spec/values.csv
 
 # The tile benches at the crossing corners, outside CI
-CROSSINGS := fast_hot_low slow_devices_small_caps fast_devices_large_caps
+CROSSINGS := slow_devices_small_caps fast_devices_large_caps
 crossings: all
 	@mkdir -p build/crossings
 	cat signoff/tiles.toml signoff/crossings.corners > build/crossings/tiles.toml

@@ -11,7 +11,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | `make` | builds every tile layout (Magic, under build/tiles) and its SPICE netlist from source |
 | `make check` | runs the project's tests, builds everything, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror compliance with the headroom rule, and prints signoff/pending |
 
-`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the three crossing corners of signoff/crossings.corners, and `make ispec` regenerates the I_spec,sq table from ngspice.
+`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI), and `make ispec` regenerates the I_spec,sq table from ngspice.
 
 ## 2. Tools
 
