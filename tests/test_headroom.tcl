@@ -17,6 +17,7 @@ configure -tmpdir $scratch {*}$argv
 set root [file dirname $here]
 lappend auto_path [file join $root lib headroom]
 package require headroom 0.1
+source [file join $root lib headroom spice.tcl]
 
 # ======================================================================
 # Helpers
@@ -182,17 +183,24 @@ test ispec-length-spelling {lengths match numerically} -body {
                 == [headroom::ispec sg13_lv_nmos 2e-6 tt]}]
 } -result {1 1}
 
-test ispec-table-rows {the table has both devices at 0.5, 1 and 2 um, tt} -body {
+test ispec-table-rows {the table has both devices at 0.5, 1, 2 and 5 um at the five tile corners} -body {
     set out {}
     foreach device {sg13_lv_nmos sg13_lv_pmos} {
-        foreach l {0.5e-6 1e-6 2e-6} {
-            set i [headroom::ispec $device $l]
-            set n [headroom::slope $device $l]
-            lappend out [expr {$i > 1e-8 && $i < 1e-5 && $n > 1.0 && $n < 2.0}]
+        foreach l {0.5e-6 1e-6 2e-6 5e-6} {
+            foreach corner {tt slow_hot slow_cold fast_cold fast_hot_low} {
+                set i [headroom::ispec $device $l $corner]
+                set n [headroom::slope $device $l $corner]
+                lappend out [expr {$i > 1e-8 && $i < 1e-5 && $n > 1.0 && $n < 2.0}]
+            }
         }
     }
-    set out
-} -result {1 1 1 1 1 1}
+    list [llength $out] [lsort -unique $out]
+} -result {40 1}
+
+test ispec-table-corners {each corner has a row of its own} -body {
+    expr {[headroom::ispec sg13_lv_pmos 2e-6 slow_hot]
+          != [headroom::ispec sg13_lv_pmos 2e-6 tt]}
+} -result 1
 
 test ispec-table-header {the generated table says so in its first lines} -body {
     set f [open [file join $root lib headroom ispec_table.tcl]]
@@ -300,16 +308,191 @@ test err-ispec-device {unknown device in ispec} -body {
 
 test err-ispec-length {unknown length in ispec} -body {
     errmsg {headroom::ispec sg13_lv_nmos 3e-6}
-} -result {headroom: no I_spec entry for device 'sg13_lv_nmos' at L = 3e-6 m (corner tt); the table has L = 5e-07, 1e-06, 2e-06 m}
+} -result {headroom: no I_spec entry for device 'sg13_lv_nmos' at L = 3e-6 m (corner tt); the table has L = 5e-07, 1e-06, 2e-06, 5e-06 m}
 
 test err-ispec-corner {unknown corner in ispec and slope} -body {
     list [errmsg {headroom::ispec sg13_lv_pmos 1e-6 ss}] \
         [errmsg {headroom::slope sg13_lv_pmos 1e-6 ss}]
-} -result [lrepeat 2 {headroom: no I_spec entry for device 'sg13_lv_pmos' at L = 1e-6 m in corner 'ss'; the table has corners tt}]
+} -result [lrepeat 2 {headroom: no I_spec entry for device 'sg13_lv_pmos' at L = 1e-6 m in corner 'ss'; the table has corners tt, slow_hot, slow_cold, fast_cold, fast_hot_low}]
 
 test err-size-device {unknown device in size} -body {
     errmsg {headroom::size nokit_nmos 1e-6 1 1e-6}
 } -match glob -result {headroom: no I_spec entry for device 'nokit_nmos' *}
+
+# ======================================================================
+# Locked corners
+# ======================================================================
+
+set work [file join $scratch work]
+file mkdir $work
+
+proc limits_file {name text} {
+    set path [file join $::work $name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test corners-tiles {the tile limits give five corners with their conditions} -body {
+    set c [headroom::corners]
+    list [dict keys $c] [dict get $c fast_hot_low process] \
+        [dict get $c fast_hot_low vdd] [dict get $c fast_hot_low temp] \
+        [dict get $c slow_cold temp]
+} -result {{tt slow_hot slow_cold fast_cold fast_hot_low} ff 1.08 125 -40}
+
+test corners-dsm2 {the modulator limits give four corners} -body {
+    dict keys [headroom::corners [file join $root signoff dsm2.limits.toml]]
+} -result {tt slow_hot slow_cold fast_cold}
+
+test corners-comments {comments and other tables are passed over} -body {
+    set path [limits_file comments.toml {kind = "analog"
+# a comment
+[[corner]]
+name    = "hot"   # trailing comment
+process = "ss"
+vdd     = 1.08
+temp    = 125
+
+[[spec]]
+name = "x = y"
+about = "not read"
+}]
+    headroom::corners $path
+} -result {hot {process ss vdd 1.08 temp 125}}
+
+test corners-missing-file {a missing limits file fails} -body {
+    errmsg {headroom::corners [file join $work none.toml]}
+} -result "headroom: no limits file [file join $work none.toml] to read the corners from"
+
+test corners-no-temp {a corner without temp fails} -body {
+    set path [limits_file notemp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n"]
+    errmsg {headroom::corners $path}
+} -result "headroom: [file join $work notemp.toml] corner at line 1 has no temp"
+
+test corners-garbled {a garbled line inside a corner fails} -body {
+    set path [limits_file garbled.toml "\[\[corner\]\]\nname = \"tt\"\nprocess tt\n"]
+    errmsg {headroom::corners $path}
+} -result "headroom: [file join $work garbled.toml] line 3 is not KEY = VALUE: 'process tt'"
+
+test corners-bad-vdd {a non-numeric vdd fails} -body {
+    set path [limits_file badvdd.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2V\ntemp = 27\n"]
+    errmsg {headroom::corners $path}
+} -match glob -result "headroom: vdd of * must be a number above zero, got '1.2V'"
+
+test corners-bad-process {an unknown process fails} -body {
+    set path [limits_file badprocess.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"nokit\"\nvdd = 1.2\ntemp = 27\n"]
+    errmsg {headroom::corners $path}
+} -match glob -result "headroom: * has process 'nokit', not one of tt ss ff sf fs"
+
+test corners-twice {a corner named twice fails} -body {
+    set one "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n"
+    set path [limits_file twice.toml "$one$one"]
+    errmsg {headroom::corners $path}
+} -result "headroom: [file join $work twice.toml] names corner 'tt' twice"
+
+test corners-none {a file without corners fails} -body {
+    set path [limits_file none.toml "kind = \"analog\"\n"]
+    errmsg {headroom::corners $path}
+} -result "headroom: [file join $work none.toml] has no \[\[corner\]\] table"
+
+# ======================================================================
+# Common-gate gain of the model
+# ======================================================================
+
+test gain-grid {model_gain returns the study's figure at its own points} -body {
+    set out {}
+    foreach ic {0.1 1 10} {
+        lappend out [expr {[headroom::model_gain sg13_lv_nmos 2e-6 $ic slow_hot]
+            == [dict get $headroom::gain_table sg13_lv_nmos 2e-06 slow_hot $ic]}]
+    }
+    set out
+} -result {1 1 1}
+
+test gain-interpolated {between two points the gain is linear in ln(IC)} -body {
+    set g1 [dict get $headroom::gain_table sg13_lv_nmos 5e-07 tt 1]
+    set g10 [dict get $headroom::gain_table sg13_lv_nmos 5e-07 tt 10]
+    set hand [expr {($g1 + $g10) / 2.0}]
+    set ic [expr {sqrt(10.0)}]
+    expr {[reldiff [headroom::model_gain sg13_lv_nmos 0.5e-6 $ic] $hand] < 1e-12}
+} -result 1
+
+test gain-below-54 {the model's gain lies below A = exp(4) everywhere in the study} -body {
+    set out {}
+    dict for {l corners} [dict get $headroom::gain_table sg13_lv_nmos] {
+        dict for {corner gains} $corners {
+            dict for {ic gain} $gains {
+                lappend out [expr {$gain > 5.0 && $gain < exp(4.0)}]
+            }
+        }
+    }
+    list [llength $out] [lsort -unique $out]
+} -result {30 1}
+
+test gain-outside {IC outside the study's range fails} -body {
+    list [errmsg {headroom::model_gain sg13_lv_nmos 2e-6 0.0999}] \
+        [errmsg {headroom::model_gain sg13_lv_nmos 2e-6 10.001}]
+} -result [list \
+    {headroom: IC 0.0999 lies outside the study's range 0.1 .. 10 for device 'sg13_lv_nmos' at L = 2e-6 m in corner 'tt'} \
+    {headroom: IC 10.001 lies outside the study's range 0.1 .. 10 for device 'sg13_lv_nmos' at L = 2e-6 m in corner 'tt'}]
+
+test gain-unknown {a length, corner or device not in the study fails} -body {
+    list [errmsg {headroom::model_gain sg13_lv_nmos 1e-6 1}] \
+        [errmsg {headroom::model_gain sg13_lv_nmos 2e-6 1 ss}] \
+        [errmsg {headroom::model_gain sg13_lv_pmos 2e-6 1}]
+} -result [list \
+    {headroom: no gain entry for device 'sg13_lv_nmos' at L = 1e-6 m (corner tt); the table has L = 5e-07, 2e-06 m} \
+    {headroom: no gain entry for device 'sg13_lv_nmos' at L = 2e-6 m in corner 'ss'; the table has corners tt, slow_hot, slow_cold, fast_cold, fast_hot_low} \
+    {headroom: no gain entry for device 'sg13_lv_pmos' (L = 2e-6 m, corner tt); the table has: sg13_lv_nmos}]
+
+# A child interpreter reads a gain table from a scratch folder
+proc gain_from {text} {
+    set dir [file join $::work gains_[incr ::gain_dirs]]
+    file mkdir $dir
+    if {$text ne {}} {
+        set f [open [file join $dir gain_table.tcl] w]
+        puts -nonewline $f $text
+        close $f
+    }
+    set child [interp create]
+    $child eval [list source [file join $::root lib headroom headroom.tcl]]
+    $child eval [list set headroom::dir $dir]
+    set status [catch {$child eval {headroom::model_gain sg13_lv_nmos 2e-6 1}} msg]
+    interp delete $child
+    return [list $status [string map [list $dir DIR] $msg]]
+}
+set gain_dirs 0
+
+test gain-table-missing {a missing gain table fails} -body {
+    gain_from {}
+} -result {1 {headroom: the gain table DIR/gain_table.tcl is missing; generate it with make gains}}
+
+test gain-table-garbled {a garbled gain table fails} -body {
+    gain_from "set headroom::gain_table \{ sg13_lv_nmos \{\n"
+} -match glob -result {1 {headroom: the gain table DIR/gain_table.tcl does not load: *}}
+
+test gain-table-not-dict {a gain table that is not a dict fails} -body {
+    gain_from "set headroom::gain_table {a b c}\n"
+} -result {1 {headroom: the gain table DIR/gain_table.tcl sets no valid headroom::gain_table dict}}
+
+test gain-table-bad-figure {a gain that is not a number fails} -body {
+    gain_from "set headroom::gain_table {sg13_lv_nmos {2e-06 {tt {0.1 20 1 abc}}}}\n"
+} -result {1 {headroom: gain in the gain table must be a number above zero, got 'abc'}}
+
+test read-columns-four {a four-column wrdata file reads as four lists} -body {
+    set path [limits_file op.dat " g gm gmb gds\n 3.1e-01 1.8e-05 2.6e-06 1.4e-06\n"]
+    spice::read_columns $path 4
+} -result {0.31 1.8e-5 2.6e-6 1.4e-6}
+
+test read-columns-header-only {a data file with a header and no rows fails} -body {
+    set path [limits_file header.dat " v-sweep id\n"]
+    errmsg {spice::read_columns $path 2}
+} -result "spice: data file [file join $work header.dat] has a header but no rows"
+
+test read-columns-no-header {a data file without its header fails} -body {
+    set path [limits_file noheader.dat " 0.0 1e-12\n"]
+    errmsg {spice::read_columns $path 2}
+} -result "spice: [file join $work noheader.dat] line 1 is not the header of 2 vector names: ' 0.0 1e-12'"
 
 # ======================================================================
 # Generator checks
@@ -358,12 +541,12 @@ test sweep-no-crossing {a sweep with no 0.618 crossing stops the generator} -bod
 test sweep-data-empty {an empty data file stops the generator} -body {
     set path [file join $tmp empty.dat]
     close [open $path w]
-    errmsg {ispec_sweep::read_data $path}
-} -result "ispec_sweep: data file [file join $tmp empty.dat] is empty"
+    errmsg {spice::read_columns $path 2}
+} -result "spice: data file [file join $tmp empty.dat] is empty"
 
 test sweep-data-missing {a missing data file stops the generator} -body {
-    errmsg {ispec_sweep::read_data [file join $tmp none.dat]}
-} -result "ispec_sweep: no data file [file join $tmp none.dat]: ngspice wrote nothing"
+    errmsg {spice::read_columns [file join $tmp none.dat] 2}
+} -result "spice: no data file [file join $tmp none.dat]: ngspice wrote nothing"
 
 test sweep-data-garbled {a garbled data row stops the generator} -body {
     set path [file join $tmp garbled.dat]
@@ -372,8 +555,8 @@ test sweep-data-garbled {a garbled data row stops the generator} -body {
     puts $f " 0.0 1e-12"
     puts $f " 0.001 1.0e-1#2"
     close $f
-    errmsg {ispec_sweep::read_data $path}
-} -result "ispec_sweep: [file join $tmp garbled.dat] line 3 has a non-numeric field '1.0e-1#2'"
+    errmsg {spice::read_columns $path 2}
+} -result "spice: [file join $tmp garbled.dat] line 3 has a non-numeric field '1.0e-1#2'"
 
 test sweep-data-short {a short data row stops the generator} -body {
     set path [file join $tmp short.dat]
@@ -382,20 +565,21 @@ test sweep-data-short {a short data row stops the generator} -body {
     puts $f " 0.0 1e-12"
     puts $f " 0.001"
     close $f
-    errmsg {ispec_sweep::read_data $path}
-} -result "ispec_sweep: [file join $tmp short.dat] line 3 has 1 fields, not 2: ' 0.001'"
+    errmsg {spice::read_columns $path 2}
+} -result "spice: [file join $tmp short.dat] line 3 has 1 fields, not 2: ' 0.001'"
 
 test sweep-deck-rejected {a deck that ngspice rejects stops the generator} -body {
     set run [file join $tmp rejected]
     file mkdir $run
     set f [open [file join $run deck.sp] w]
     puts -nonewline $f [string map {sg13_lv_nmos nokit_nmos} \
-        [ispec_sweep::deck sg13_lv_nmos 1e-6 tt sweep.dat]]
+        [ispec_sweep::deck sg13_lv_nmos 1e-6 tt \
+            [dict get $ispec_sweep::corners tt] sweep.dat]]
     close $f
-    errmsg {ispec_sweep::run_ngspice $run}
-} -match glob -result {ispec_sweep: ngspice rejected * unknown subckt*}
+    errmsg {spice::run $run}
+} -match glob -result {spice: ngspice rejected * unknown subckt*}
 
 # Scratch cleanup
-file delete -force $tmp
+file delete -force $tmp $work
 cleanupTests
 file delete -force $scratch

@@ -8,13 +8,23 @@ package require Tcl 8.6
 # (ispec, slope, size) take and return SI units (A and m).
 namespace eval headroom {
     namespace export epsilon qs r_from_alpha vdssat vdssat_r cg_gain \
-        vdssat_approx ut ispec slope size
+        vdssat_approx ut ispec slope size corners model_gain
 
     variable dir [file dirname [file normalize [info script]]]
 
-    # I_spec,sq table, loaded on first use
+    # Corners of the tile rows, from the locked limits
+    variable limits [file join [file dirname [file dirname $dir]] \
+        signoff tiles.limits.toml]
+
+    # Generated tables, each loaded on first use: the variable it sets,
+    # what it holds, and the command that writes it
     variable ispec_table
-    variable table_loaded 0
+    variable gain_table
+    variable tables {
+        ispec_table {what "I_spec" make "make ispec"}
+        gain_table  {what "gain"   make "make gains"}
+    }
+    variable loaded {}
 
     # Exact SI constants
     variable k_boltzmann 1.380649e-23
@@ -132,47 +142,131 @@ proc headroom::ut {temp_c} {
 }
 
 # ======================================================================
+# Locked corners
+# ======================================================================
+
+# Reads the [[corner]] tables of a limits file into a dict of name ->
+# {process vdd temp}. Only the lines of a corner table are parsed; any
+# line there that is not KEY = VALUE stops the read.
+proc headroom::corners {{path {}}} {
+    variable limits
+    if {$path eq {}} {
+        set path $limits
+    }
+    if {![file readable $path]} {
+        error "headroom: no limits file $path to read the corners from"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+
+    set result [dict create]
+    set current {}
+    set lineno 0
+    foreach line [concat $lines [list {[[end]]}]] {
+        incr lineno
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {$text eq {}} {
+            continue
+        }
+
+        # A new table closes the corner being read
+        if {[string index $text 0] eq "\["} {
+            if {$current ne {}} {
+                set name [corner_entry $path $current]
+                if {[dict exists $result $name]} {
+                    error "headroom: $path names corner '$name' twice"
+                }
+                dict set result $name [dict remove $current name line]
+            }
+            set current {}
+            if {$text eq {[[corner]]}} {
+                set current [dict create line $lineno]
+            }
+            continue
+        }
+        if {$current eq {}} {
+            continue
+        }
+
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $text -> key value]} {
+            error "headroom: $path line $lineno is not KEY = VALUE: '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> inner]} {
+            set value $inner
+        }
+        dict set current $key $value
+    }
+    if {[dict size $result] == 0} {
+        error "headroom: $path has no \[\[corner\]\] table"
+    }
+    return $result
+}
+
+# Name of one corner table, with its process, vdd and temp checked
+proc headroom::corner_entry {path entry} {
+    set where "$path corner at line [dict get $entry line]"
+    foreach key {name process vdd temp} {
+        if {![dict exists $entry $key]} {
+            error "headroom: $where has no $key"
+        }
+    }
+    if {[dict get $entry process] ni {tt ss ff sf fs}} {
+        error "headroom: $where has process '[dict get $entry process]',\
+            not one of tt ss ff sf fs"
+    }
+    positive "vdd of $where" [dict get $entry vdd]
+    number "temp of $where" [dict get $entry temp]
+    return [dict get $entry name]
+}
+
+# ======================================================================
 # Sizing from the I_spec,sq table
 # ======================================================================
 
-proc headroom::load_table {} {
+proc headroom::load_table {name} {
     variable dir
-    variable table_loaded
-    variable ispec_table
-    if {$table_loaded} {
+    variable tables
+    variable loaded
+    variable $name
+    if {$name in $loaded} {
         return
     }
 
-    set path [file join $dir ispec_table.tcl]
+    set what [dict get $tables $name what]
+    set path [file join $dir $name.tcl]
     if {![file readable $path]} {
-        error "headroom: the I_spec table $path is missing; generate it\
-            with tclsh lib/headroom/ispec_sweep.tcl"
+        error "headroom: the $what table $path is missing; generate it\
+            with [dict get $tables $name make]"
     }
     if {[catch {uplevel #0 [list source $path]} msg]} {
-        error "headroom: the I_spec table $path does not load: $msg"
+        error "headroom: the $what table $path does not load: $msg"
     }
-    if {![info exists ispec_table]
-            || [catch {dict size $ispec_table}]} {
-        error "headroom: the I_spec table $path sets no valid\
-            headroom::ispec_table dict"
+    if {![info exists $name] || [catch {dict size [set $name]}]} {
+        error "headroom: the $what table $path sets no valid\
+            headroom::$name dict"
     }
-    set table_loaded 1
+    lappend loaded $name
 }
 
+# The entry of one device, length and corner in a generated table.
 # Lengths are matched with a relative tolerance of 1e-6, so that 2e-6,
 # 2.0e-6 and 0.000002 all find the same row.
-proc headroom::entry {device l corner} {
-    variable ispec_table
+proc headroom::entry {device l corner {name ispec_table}} {
+    variable tables
+    variable $name
     set len [positive "L" $l]
-    load_table
+    load_table $name
+    set table [set $name]
+    set what [dict get $tables $name what]
 
-    if {![dict exists $ispec_table $device]} {
-        error "headroom: no I_spec entry for device '$device' (L = $l m,\
+    if {![dict exists $table $device]} {
+        error "headroom: no $what entry for device '$device' (L = $l m,\
             corner $corner); the table has:\
-            [join [dict keys $ispec_table] {, }]"
+            [join [dict keys $table] {, }]"
     }
 
-    set rows [dict get $ispec_table $device]
+    set rows [dict get $table $device]
     set found {}
     dict for {key by_corner} $rows {
         if {abs($key - $len) <= 1e-6 * $len} {
@@ -181,13 +275,13 @@ proc headroom::entry {device l corner} {
         }
     }
     if {$found eq {}} {
-        error "headroom: no I_spec entry for device '$device' at L = $l m\
+        error "headroom: no $what entry for device '$device' at L = $l m\
             (corner $corner); the table has L =\
             [join [dict keys $rows] {, }] m"
     }
 
     if {![dict exists $found $corner]} {
-        error "headroom: no I_spec entry for device '$device' at L = $l m\
+        error "headroom: no $what entry for device '$device' at L = $l m\
             in corner '$corner'; the table has corners\
             [join [dict keys $found] {, }]"
     }
@@ -220,6 +314,46 @@ proc headroom::size {device id ic l {corner tt}} {
         w [expr {$wl * $len}] wl $wl \
         ispec $isq n [dict get $e n] \
         vdssat [vdssat_approx $c]]
+}
+
+# ======================================================================
+# Common-gate gain of the model
+# ======================================================================
+
+# gms/gds at VDS = U_T v_dssat(IC, alpha = exp(-4)), from the headroom
+# study, interpolated linearly in ln(IC) between the study's points. Gain
+# budgets take this figure in place of A = exp(4).
+proc headroom::model_gain {device l ic {corner tt}} {
+    set c [positive "IC" $ic]
+    set gains [entry $device $l $corner gain_table]
+
+    set points {}
+    dict for {key gain} $gains {
+        lappend points [list [positive "IC key of the gain table" $key] \
+            [positive "gain in the gain table" $gain]]
+    }
+    set points [lsort -real -index 0 $points]
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    if {$c < $low * (1.0 - 1e-9) || $c > $high * (1.0 + 1e-9)} {
+        error "headroom: IC $ic lies outside the study's range\
+            [format %g $low] .. [format %g $high]\
+            for device '$device' at L = $l m in corner '$corner'"
+    }
+
+    set previous [lindex $points 0]
+    foreach point $points {
+        lassign $point key gain
+        if {$c <= $key * (1.0 + 1e-9)} {
+            lassign $previous key0 gain0
+            if {$key == $key0} {
+                return $gain
+            }
+            set frac [expr {log($c / $key0) / log($key / $key0)}]
+            return [expr {$gain0 + $frac * ($gain - $gain0)}]
+        }
+        set previous $point
+    }
 }
 
 package provide headroom 0.1

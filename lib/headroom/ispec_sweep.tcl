@@ -12,19 +12,24 @@ if {![info exists ::kit::name]} {
     source [file join $ispec_sweep::root lib kit kit.tcl]
     kit::load ihp-sg13g2
 }
+if {$ispec_sweep::here ni $auto_path} {
+    lappend auto_path $ispec_sweep::here
+}
+package require headroom 0.1
+source [file join $ispec_sweep::here spice.tcl]
 
 namespace eval ispec_sweep {
-    # Sweep conditions
+    # Sweep conditions. The lengths are those of the unit family and of
+    # the long-channel fallback, the corners those of the locked tile
+    # limits.
     variable nmos    [kit::get devices nmos]
     variable pmos    [kit::get devices pmos]
     variable devices [list $nmos $pmos]
-    variable lengths {0.5e-6 1e-6 2e-6}
-    variable corners {tt}
+    variable lengths {0.5e-6 1e-6 2e-6 5e-6}
+    variable corners [headroom::corners]
     variable kit     $kit::name
     variable width   1e-6
-    variable vdd     1.2
     variable vds     0.6
-    variable temp_c  27
 
     # The gate sweep starts at -0.3 V so that the weak-inversion plateau
     # of gm/ID lies inside it.
@@ -44,26 +49,25 @@ proc ispec_sweep::fail {msg} {
 # ======================================================================
 
 # The PMOS has its source and bulk at VDD, and its gate is swept down
-# from VDD so that VSG covers the same range as VGS of the NMOS.
-proc ispec_sweep::deck {device l corner datafile} {
+# from VDD so that VSG covers the same range as VGS of the NMOS. corner
+# is the dict of one locked corner (process, vdd, temp).
+proc ispec_sweep::deck {device l name corner datafile} {
     variable nmos
     variable pmos
     variable width
-    variable vdd
     variable vds
-    variable temp_c
     variable vstart
     variable vstep
 
+    set vdd [dict get $corner vdd]
     set wu [format %g [expr {$width * 1e6}]]
     set lu [format %g [expr {$l * 1e6}]]
-    set vstop $vdd
 
     switch -- $device [list \
         $nmos {
             set inst "X1 d g 0 0 $device w=${wu}u l=${lu}u"
             set supplies "Vd d 0 $vds\nVg g 0 0"
-            set sweep "dc Vg $vstart $vstop $vstep"
+            set sweep "dc Vg $vstart $vdd $vstep"
             # Current into the drain is negative in i(Vd)
             set id "-i(Vd)"
         } \
@@ -71,8 +75,7 @@ proc ispec_sweep::deck {device l corner datafile} {
             set inst "X1 d g s s $device w=${wu}u l=${lu}u"
             set vd [expr {$vdd - $vds}]
             set supplies "Vs s 0 $vdd\nVd d 0 $vd\nVg g 0 $vdd"
-            set sweep "dc Vg [expr {$vdd - $vstart}] [expr {$vdd - $vstop}]\
-                -$vstep"
+            set sweep "dc Vg [expr {$vdd - $vstart}] 0 -$vstep"
             set id "i(Vd)"
         } \
         default {
@@ -80,10 +83,11 @@ proc ispec_sweep::deck {device l corner datafile} {
         } \
     ]
 
+    set section [kit::get process_section [dict get $corner process]]
     return [join [list \
-        "* ispec_sweep: $device W = ${wu}u L = ${lu}u, corner $corner" \
-        ".lib $kit::mos_lib [kit::get process_section $corner]" \
-        ".temp $temp_c" \
+        "* ispec_sweep: $device W = ${wu}u L = ${lu}u, corner $name" \
+        ".lib $kit::mos_lib $section" \
+        ".temp [dict get $corner temp]" \
         $inst \
         $supplies \
         ".control" \
@@ -94,104 +98,6 @@ proc ispec_sweep::deck {device l corner datafile} {
         "wrdata $datafile id" \
         ".endc" \
         ".end"] \n]\n
-}
-
-# PDK and the thread count are set here, whatever the calling shell
-# holds, because the kit's .spiceinit reads PDK to find the models.
-proc ispec_sweep::run_ngspice {rundir} {
-    global env
-    variable kit
-
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "ispec_sweep: PDK_ROOT is not set"
-    }
-    set env(PDK) $kit
-    set env(OMP_NUM_THREADS) 1
-
-    set spiceinit $kit::spiceinit
-    if {![file readable $spiceinit]} {
-        fail "no kit .spiceinit at $spiceinit"
-    }
-    file copy -force $spiceinit [file join $rundir .spiceinit]
-    if {[auto_execok ngspice] eq {}} {
-        fail "ngspice is not on PATH"
-    }
-
-    set log [file join $rundir ngspice.log]
-    set here [pwd]
-    cd $rundir
-    set rc [catch {exec ngspice -b deck.sp >& ngspice.log} msg]
-    cd $here
-
-    # Exit status and log errors
-    set text {}
-    if {[file readable $log]} {
-        set f [open $log]
-        set text [read $f]
-        close $f
-    }
-    set errors [regexp -all -inline -line {^\s*Error.*$} $text]
-    if {$rc || [llength $errors]} {
-        fail "ngspice rejected [file join $rundir deck.sp]\
-            (log $log): [string trim [join [lrange $errors 0 2] { }]]\
-            [expr {$rc ? "exit: $msg" : ""}]"
-    }
-}
-
-# Header of two vector names, then rows of sweep value and I_D
-proc ispec_sweep::read_data {path} {
-    if {![file exists $path]} {
-        fail "no data file $path: ngspice wrote nothing"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-
-    set rows {}
-    set header {}
-    set lineno 0
-    foreach line $lines {
-        incr lineno
-        if {[string trim $line] eq {}} {
-            continue
-        }
-        if {[catch {llength $line} nf]} {
-            fail "$path line $lineno is garbled: '$line'"
-        }
-        if {$header eq {}} {
-            if {$nf != 2 || [string is double -strict [lindex $line 0]]} {
-                fail "$path line $lineno is not the header of two vector\
-                    names: '$line'"
-            }
-            set header $line
-            continue
-        }
-        if {$nf != 2} {
-            fail "$path line $lineno has $nf fields, not 2: '$line'"
-        }
-        foreach x $line {
-            if {![string is double -strict $x]
-                    || [catch {expr {double($x)}} d]
-                    || ($d != 0.0 && $d * 0.5 == $d)} {
-                fail "$path line $lineno has a non-numeric field '$x'"
-            }
-        }
-        lappend rows $line
-    }
-    if {$header eq {}} {
-        fail "data file $path is empty"
-    }
-    if {[llength $rows] == 0} {
-        fail "data file $path has a header but no rows"
-    }
-
-    set sweep {}
-    set id {}
-    foreach row $rows {
-        lappend sweep [expr {double([lindex $row 0])}]
-        lappend id [expr {double([lindex $row 1])}]
-    }
-    return [list $sweep $id]
 }
 
 # ======================================================================
@@ -252,7 +158,7 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
     }
 
     # Slope factor
-    set ut [expr {1.380649e-23 * ($temp_c + 273.15) / 1.602176634e-19}]
+    set ut [headroom::ut $temp_c]
     set n [expr {1.0 / ($best * $ut)}]
     if {$n < 1.0 || $n > 3.0} {
         fail "$what: slope factor n = $n from the gm/ID plateau is outside\
@@ -291,24 +197,25 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
 }
 
 # Run folder build/headroom/<device>_l<L in nm>n_<corner>
-proc ispec_sweep::sweep {device l corner} {
+proc ispec_sweep::sweep {device l name} {
     variable root
     variable width
-    variable vdd
-    variable temp_c
+    variable corners
     variable pmos
 
-    set name [format "%s_l%dn_%s" $device [expr {round($l * 1e9)}] $corner]
-    set rundir [file join $root build headroom $name]
+    set corner [dict get $corners $name]
+    set vdd [dict get $corner vdd]
+    set run [format "%s_l%dn_%s" $device [expr {round($l * 1e9)}] $name]
+    set rundir [file join $root build headroom $run]
     file mkdir $rundir
     set datafile [file join $rundir sweep.dat]
     file delete -force $datafile
 
     set f [open [file join $rundir deck.sp] w]
-    puts -nonewline $f [deck $device $l $corner sweep.dat]
+    puts -nonewline $f [deck $device $l $name $corner sweep.dat]
     close $f
-    run_ngspice $rundir
-    lassign [read_data $datafile] vg id
+    spice::run $rundir
+    lassign [spice::read_columns $datafile 2] vg id
 
     # PMOS gate swept down, VSG = VDD - VG
     if {$device eq $pmos} {
@@ -319,7 +226,8 @@ proc ispec_sweep::sweep {device l corner} {
     } else {
         set vgs $vg
     }
-    return [extract $vgs $id $width $l $temp_c "$device L = $l m ($name)"]
+    return [extract $vgs $id $width $l [dict get $corner temp] \
+        "$device L = $l m ($run)"]
 }
 
 # ======================================================================
@@ -329,7 +237,6 @@ proc ispec_sweep::sweep {device l corner} {
 proc ispec_sweep::table_text {table version} {
     variable width
     variable vds
-    variable temp_c
     variable kit
 
     set out {}
@@ -338,9 +245,8 @@ proc ispec_sweep::table_text {table version} {
     lappend out "# ispec_table.tcl: I_spec,sq and slope factor per device"
     lappend out "# [string repeat - 70]"
     lappend out ""
-    lappend out "# First estimate at tt only, from $version with kit $kit, at"
-    lappend out "# W = [format %g [expr {$width * 1e6}]] um,\
-        |VDS| = $vds V and $temp_c C."
+    lappend out "# From $version with kit $kit, at W = [format %g [expr {$width * 1e6}]] um"
+    lappend out "# and |VDS| = $vds V, at each corner's process and temperature."
     lappend out ""
     lappend out "namespace eval headroom {}"
     lappend out ""
@@ -349,12 +255,12 @@ proc ispec_sweep::table_text {table version} {
     dict for {device rows} $table {
         lappend out "    $device \{"
         dict for {l corners} $rows {
-            set parts {}
+            lappend out "        $l \{"
             dict for {corner e} $corners {
-                lappend parts "$corner {ispec [dict get $e ispec]\
-                    n [dict get $e n]}"
+                lappend out [format "            %-13s {ispec %-9s n %s}" \
+                    $corner [dict get $e ispec] [dict get $e n]]
             }
-            lappend out "        $l {[join $parts { }]}"
+            lappend out "        \}"
         }
         lappend out "    \}"
     }
@@ -374,28 +280,32 @@ proc ispec_sweep::ngspice_version {} {
 
 # The table is written through a temporary file, and only after every
 # sweep has succeeded, so that a failed run leaves the old table intact.
-proc ispec_sweep::main {} {
+# The default output is the committed table beside this script.
+proc ispec_sweep::main {{path {}}} {
     variable here
     variable devices
     variable lengths
     variable corners
 
+    if {$path eq {}} {
+        set path [file join $here ispec_table.tcl]
+    }
     set table [dict create]
     foreach device $devices {
         foreach l $lengths {
-            foreach corner $corners {
+            foreach corner [dict keys $corners] {
                 lassign [sweep $device $l $corner] n ispec vpl vx idx
                 set key [format %g $l]
                 dict set table $device $key $corner \
                     [dict create ispec [format %.4g $ispec] n [format %.4g $n]]
-                puts [format "%-13s L = %-6s %s: n = %.4f, I_spec,sq = %.4g A\
-                    (plateau at %.3f V, IC = 1 at %.4f V, I_D = %.4g A)" \
-                    $device $key $corner $n $ispec $vpl $vx $idx]
+                puts [format "%-13s L = %-6s %-13s n = %.4f, I_spec,sq =\
+                    %.4g A (plateau at %.3f V, IC = 1 at %.4f V)" \
+                    $device $key $corner $n $ispec $vpl $vx]
             }
         }
     }
 
-    set path [file join $here ispec_table.tcl]
+    file mkdir [file dirname $path]
     set tmp $path.tmp
     set f [open $tmp w]
     puts -nonewline $f [table_text $table [ngspice_version]]
@@ -407,7 +317,11 @@ proc ispec_sweep::main {} {
 # Tests set ::ispec_sweep::no_main to 1 before sourcing this file, to get
 # the procs without running the sweeps.
 if {![info exists ::ispec_sweep::no_main] || !$::ispec_sweep::no_main} {
-    if {[catch {ispec_sweep::main} msg]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh lib/headroom/ispec_sweep.tcl ?TABLE?"
+        exit 2
+    }
+    if {[catch {ispec_sweep::main [lindex $argv 0]} msg]} {
         puts stderr $msg
         exit 1
     }

@@ -3,21 +3,71 @@
 # ispec_table.tcl: I_spec,sq and slope factor per device
 # ----------------------------------------------------------------------
 
-# First estimate at tt only, from ngspice-45 with kit ihp-sg13g2, at
-# W = 1 um, |VDS| = 0.6 V and 27 C.
+# From ngspice-45 with kit ihp-sg13g2, at W = 1 um
+# and |VDS| = 0.6 V, at each corner's process and temperature.
 
 namespace eval headroom {}
 
 # device, L (m), corner, then ispec (I_spec,sq in A) and n
 set headroom::ispec_table {
     sg13_lv_nmos {
-        5e-07 {tt {ispec 7.018e-07 n 1.246}}
-        1e-06 {tt {ispec 7.492e-07 n 1.228}}
-        2e-06 {tt {ispec 7.704e-07 n 1.22}}
+        5e-07 {
+            tt            {ispec 7.018e-07 n 1.246}
+            slow_hot      {ispec 7.011e-07 n 1.228}
+            slow_cold     {ispec 5.476e-07 n 1.229}
+            fast_cold     {ispec 6.388e-07 n 1.27}
+            fast_hot_low  {ispec 8.11e-07  n 1.259}
+        }
+        1e-06 {
+            tt            {ispec 7.492e-07 n 1.228}
+            slow_hot      {ispec 7.262e-07 n 1.226}
+            slow_cold     {ispec 6.25e-07  n 1.221}
+            fast_cold     {ispec 7.111e-07 n 1.241}
+            fast_hot_low  {ispec 8.229e-07 n 1.244}
+        }
+        2e-06 {
+            tt            {ispec 7.704e-07 n 1.22}
+            slow_hot      {ispec 7.439e-07 n 1.227}
+            slow_cold     {ispec 6.606e-07 n 1.218}
+            fast_cold     {ispec 7.402e-07 n 1.227}
+            fast_hot_low  {ispec 8.321e-07 n 1.238}
+        }
+        5e-06 {
+            tt            {ispec 7.844e-07 n 1.217}
+            slow_hot      {ispec 7.641e-07 n 1.231}
+            slow_cold     {ispec 6.791e-07 n 1.217}
+            fast_cold     {ispec 7.515e-07 n 1.22}
+            fast_hot_low  {ispec 8.464e-07 n 1.238}
+        }
     }
     sg13_lv_pmos {
-        5e-07 {tt {ispec 2.452e-07 n 1.259}}
-        1e-06 {tt {ispec 2.389e-07 n 1.226}}
-        2e-06 {tt {ispec 2.326e-07 n 1.213}}
+        5e-07 {
+            tt            {ispec 2.452e-07 n 1.259}
+            slow_hot      {ispec 3.252e-07 n 1.281}
+            slow_cold     {ispec 1.806e-07 n 1.232}
+            fast_cold     {ispec 2.024e-07 n 1.274}
+            fast_hot_low  {ispec 3.765e-07 n 1.314}
+        }
+        1e-06 {
+            tt            {ispec 2.389e-07 n 1.226}
+            slow_hot      {ispec 3.283e-07 n 1.273}
+            slow_cold     {ispec 1.774e-07 n 1.204}
+            fast_cold     {ispec 1.919e-07 n 1.22}
+            fast_hot_low  {ispec 3.697e-07 n 1.289}
+        }
+        2e-06 {
+            tt            {ispec 2.326e-07 n 1.213}
+            slow_hot      {ispec 3.339e-07 n 1.279}
+            slow_cold     {ispec 1.723e-07 n 1.192}
+            fast_cold     {ispec 1.837e-07 n 1.199}
+            fast_hot_low  {ispec 3.719e-07 n 1.289}
+        }
+        5e-06 {
+            tt            {ispec 2.264e-07 n 1.207}
+            slow_hot      {ispec 3.511e-07 n 1.302}
+            slow_cold     {ispec 1.663e-07 n 1.187}
+            fast_cold     {ispec 1.767e-07 n 1.191}
+            fast_hot_low  {ispec 3.893e-07 n 1.311}
+        }
     }
 }
