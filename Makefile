@@ -20,7 +20,8 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS := $(TILES:%=build/tiles/%.mag)
 NETLISTS := $(TILES:%=build/tiles/%.spice)
 
-.PHONY: all check test signoff pending compliance crossings ispec clean
+.PHONY: all check test signoff pending compliance crossings ispec gains \
+        headroom clean
 
 # ======================================================================
 # Build
@@ -35,9 +36,13 @@ $(LAYOUTS) $(NETLISTS) &: $(TILE_SRC)
 	    { cat build/tiles/build.log; exit 1; }
 	@grep '^build:' build/tiles/build.log
 
-# The I_spec,sq table is committed; this regenerates it from ngspice
+# The I_spec,sq and gain tables are committed; these regenerate them
 ispec:
 	tclsh lib/headroom/ispec_sweep.tcl
+
+gains:
+	tclsh benches/headroom_study.tcl build/headroom/study
+	cp build/headroom/study/gain_table.tcl lib/headroom/gain_table.tcl
 
 # ======================================================================
 # Checks
@@ -49,6 +54,18 @@ test: all
 signoff: all
 	signoff run signoff/tiles.toml
 	signoff run signoff/dsm2.toml
+
+# The headroom study against the models, and both generated tables
+# against a fresh run
+headroom:
+	@echo "headroom study: sg13_lv_nmos, VDS at alpha = exp(-4) and the model's gms/gds there"
+	tclsh benches/headroom_study.tcl build/headroom/study
+	tclsh lib/headroom/ispec_sweep.tcl build/headroom/ispec_table.tcl \
+	    > build/headroom/ispec_sweep.txt
+	@diff -u lib/headroom/ispec_table.tcl build/headroom/ispec_table.tcl || \
+	    { echo "the committed I_spec,sq table differs from a fresh run (make ispec)"; exit 1; }
+	@diff -u lib/headroom/gain_table.tcl build/headroom/study/gain_table.tcl || \
+	    { echo "the committed gain table differs from a fresh run (make gains)"; exit 1; }
 
 compliance: signoff
 	tclsh tests/compliance_hand.tcl build/signoff/tiles/spec/values.csv
@@ -70,7 +87,7 @@ pending:
 
 # The pending list is printed whatever the result
 check:
-	@status=0; $(MAKE) --no-print-directory all test signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all test headroom signoff compliance || status=$$?; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:
