@@ -32,7 +32,7 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
 
 set seen 0
 set failed 0
-puts [format "%-22s %-10s %9s %9s %8s" row corner measured hand error]
+puts [format "%-22s %-13s %9s %9s %8s" row corner measured hand error]
 foreach line [lrange $lines 1 end] {
     lassign [split $line ,] row corner value
     if {![regexp {^mirror_compliance_(\dx\d)$} $row -> size]} { continue }
@@ -45,12 +45,14 @@ foreach line [lrange $lines 1 end] {
     set vd_cas [dict get $sizing cas vdssat]
     set hand [expr {$vd_src / ($vd_src + $vd_cas)}]
     set error [expr {$value / $hand - 1}]
-    puts [format "%-22s %-10s %9.4f %9.4f %+7.1f%%" $row $corner $value $hand [expr {100 * $error}]]
+    puts [format "%-22s %-13s %9.4f %9.4f %+7.1f%%" $row $corner $value $hand [expr {100 * $error}]]
     incr seen
     if {abs($error) > $tolerance} { set failed 1 }
 }
-if {$seen != 8} {
-    puts stderr "compliance_hand: expected 8 compliance figures (two tiles, four corners), found $seen"
+# Two tiles at each locked corner
+set expected [expr {2 * [dict size [headroom::corners]]}]
+if {$seen != $expected} {
+    puts stderr "compliance_hand: expected $expected compliance figures (two tiles at [dict size [headroom::corners]] corners), found $seen"
     exit 1
 }
 if {$failed} {
