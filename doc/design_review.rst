@@ -32,7 +32,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
      - Print the literal and the charge-based VDS, and the model's gain beside 54.60, and use that gain in budgets.
-     - not yet written (headroom study table in CI and its alpha test); the headroom procs that the study uses are tested in tests/test_headroom.tcl
+     - The headroom study table printed by `make check` (benches/headroom_study.tcl, runs/headroom_study.md); the alpha test sim-alpha-4ut in tests/test_study.tcl (2.32 % at 4 U_T, 1.27 times 1.832 %); the model's gain in lib/headroom/gain_table.tcl, read by headroom::model_gain. No gain budget exists yet to take it.
    * - R3
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
@@ -111,3 +111,101 @@ reason of the pending row of the part that must meet it.
      - No pin or block supplies the 0.35 V OTA input common mode, so the only net at the top level would be VCM at VDD / 2.
      - The bias cell has a 0.35 V output, int1 and int2 take it as a port, and ota_dc and settle take it from the bias cell, not from an ideal source.
      - todo:dsm2:cell:bias
+
+3. Findings of the later reviews
+================================
+
+Later reviews of the first tiles, of the work queue, of an OTA schematic
+probe and of the kit's LVS deck raised the findings below. The last
+column names what covers each one in this project, and reads "not yet
+written" where the part or test does not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A 4096-point record cannot be held within 3 dB of a noiseless reference: in an independent ideal loop 24 % of records exceed 3 dB.
+     - high
+     - Seeded input-referred noise in the record and in the 16 reference loop runs; the false-fail rate over at least 64 loop records is printed.
+     - not yet written (gap routine test on 64 noisy loop records; record bench at tt)
+   * - R13
+     - Idle tones of the plain loop reach -80.7 dBFS against the -90 dBFS stretch row.
+     - low (stretch)
+     - The loop study weighs a seeded quantiser dither against its SNDR cost.
+     - not yet written (loop bench idle_tone_dbfs with and without dither)
+   * - R14
+     - OTA noise decides the sndr row: 110 uV rms in band alone gives 67.9 dB.
+     - high
+     - Noise budget of 40 uV rms in band for the int1 OTA, from a noise bench on bias and ota at every corner, fed to the loop.
+     - not yet written (noise bench; loop fed by it)
+   * - R15
+     - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
+     - high
+     - Locked rows mirror_early_2x2 and mirror_early_4x4, at least 20 V; the hand test points at the rule's compliance.
+     - not yet written (mirror benches with shorted and starved cascode copies); both rows stand in signoff/pending
+   * - R16
+     - Mirror mismatch is not simulated: 40 samples give a signed ratio sigma of 2.44 % (2x2) and 1.20 % (4x4).
+     - medium
+     - Locked sigma rows for mirrors and capacitor arrays with 40 samples.
+     - not yet written (signoff Monte Carlo on the tile benches); the sigma rows stand in signoff/pending
+   * - R17
+     - Tile sizing is fixed by one unit geometry, and the input cascode leaves saturation at slow_hot and fast_hot_low.
+     - high
+     - Unit family and sizing from the block's current, ratio and length; the cascode saturation inequality asserted at every corner with that corner's I_spec,sq; fast_hot_low locked.
+     - fast_hot_low is a corner of every tile bench in signoff/tiles.toml, and the mirror rows are met there (runs/tiles_signoff.md); the I_spec,sq table has every corner (ispec-table-rows in tests/test_headroom.tcl); the unit family and the sizing tests at every corner are not yet written
+   * - R18
+     - Common centroid is never checked: swapping two source units leaves LVS, the tests and sign-off green.
+     - high
+     - The project rule check computes each matched device's centroid per array from the built layout.
+     - not yet written (rule check test on a unit-swap patch)
+   * - R19
+     - `make KIT=nokit all` exits 0 and writes layouts in technology minimum.
+     - medium
+     - make stops on a failed kit lookup, the build checks the technology of every cell, and a test builds with nokit and expects failure.
+     - not yet written
+   * - R20
+     - No tile can draw the OTA's folding or output stage, so boosters act on common mode only.
+     - high
+     - A cascode_sources tile, nmos and pmos, with the source gates as one port and a cascode gate per branch.
+     - not yet written (sources tile benches; ota_dc on the extracted OTA)
+   * - R21
+     - The lock defined record_gap against noiseless loop runs while R12 puts seeded noise into both.
+     - high
+     - The locked text names the noisy reference; limit and length unchanged.
+     - not yet written (record bench)
+   * - R22
+     - Feeding the mirror benches from the modulator's bias cell moves the tile off the operating point of its rows.
+     - medium
+     - The tile benches take their cascode gate from a replica device sized by the tile's own sizing.
+     - not yet written (mirror benches)
+   * - R23
+     - The rule check would fail the landed mirrors, which have row-end dummies but no dummy rows.
+     - medium
+     - A dummy at each row end and a dummy row above and below every transistor array; the mirror gains its rows.
+     - not yet written (rule check on every built tile); todo:rules:dummy_row_removed stands in signoff/pending
+   * - R24
+     - The I_spec,sq table held L = 0.5, 1 and 2 um at tt only.
+     - medium
+     - The table covers every length of the unit family and all five tile corners.
+     - The table holds L = 0.5, 1, 2 and 5 um at all five corners for both devices (ispec-table-rows and ispec-table-corners in tests/test_headroom.tcl, and a fresh run compared by `make headroom`); the sizing tests at five corners are not yet written
+   * - R25
+     - The unboosted OTA gains of R1 were 1 to 3 dB optimistic, and compensated boosters leave a slow doublet.
+     - high
+     - Tail 12 uA and 4 uA per output branch; boosters judged by settling in the int1 configuration; a 40/1 um input pair.
+     - not yet written (ota_dc and settle at slow_hot; booster step-response bench at every corner)
+   * - R26
+     - The kit's KLayout LVS deck fails on the landed mirror: no circuit from the X-form netlist, leaf labels as extra pins, dummies without extracted counterparts.
+     - high
+     - `make check` runs the kit's KLayout LVS deck on every tile and block in strict port mode, with the reader's netlist form, no leaf labels and dummies alike in both views.
+     - not yet written (kit LVS in make check; the IOUT-open patch fails it)
+   * - R27
+     - The tiles extract C only, while Magic RC extraction is to be simulated.
+     - medium
+     - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
+     - not yet written (signoff pex notes; the compute budget table)

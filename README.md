@@ -9,9 +9,9 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | Command | Does |
 |---|---|
 | `make` | builds every tile layout (Magic, under build/tiles) and its SPICE netlist from source |
-| `make check` | runs the project's tests, builds everything, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror compliance with the headroom rule, and prints signoff/pending |
+| `make check` | runs the project's tests, builds everything, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror compliance with the headroom rule, and prints signoff/pending |
 
-`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI), and `make ispec` regenerates the I_spec,sq table from ngspice.
+`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI), `make ispec` regenerates the I_spec,sq table from ngspice, and `make gains` regenerates the table of the model's gms/gds from the headroom study. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
 ## 2. Tools
 
@@ -34,14 +34,14 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| lib/headroom | EKV headroom procs and the generated I_spec,sq table with its generator |
+| lib/headroom | EKV headroom procs, the ngspice runner, and the generated I_spec,sq and gain tables (the I_spec,sq generator sits beside them) |
 | lib/kit | one file a kit: layer names, rule values, device names and unit sizes |
 | lib/tiles | tile procs, the sizing of each built tile, and the build script run by Magic |
 | cells/leaf | hand-drawn Magic leaf cells |
-| benches | ngspice decks and the Tcl measurement that reads their sweeps |
+| benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | tests (tests/cases holds inputs written here) |
-| doc | design review table |
+| doc | datasheets of the tiles and of the headroom rule, and the design review table |
 | runs | short reports of runs that made the figures in doc |
 
 ## 4. Tiles built
