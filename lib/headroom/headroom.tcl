@@ -298,6 +298,26 @@ proc headroom::slope {device l {corner tt}} {
     return [dict get [entry $device $l $corner] n]
 }
 
+# |VGS| in V at a given IC with the source at the bulk, from the table's
+# vg1 at IC = 1 and the EKV pinch-off voltage v_p - v_s = 2 q_s + ln q_s,
+# with n held at its weak-inversion value
+proc headroom::vgs {device l ic {corner tt}} {
+    set c [positive "IC" $ic]
+    set e [entry $device $l $corner]
+    foreach key {vg1 n} {
+        if {![dict exists $e $key]} {
+            error "headroom: the I_spec,sq table has no $key for device\
+                '$device' at L = $l m in corner '$corner'; regenerate it\
+                with make ispec"
+        }
+    }
+    set temp [dict get [dict get [corners] $corner] temp]
+    set q  [qs $c]
+    set q1 [qs 1.0]
+    set vp [expr {2.0 * ($q - $q1) + log($q / $q1)}]
+    return [expr {[dict get $e vg1] + [dict get $e n] * [ut $temp] * $vp}]
+}
+
 # W/L = I_D / (IC I_spec,sq). The vdssat key holds vdssat_approx of IC,
 # normalised to U_T.
 proc headroom::size {device id ic l {corner tt}} {

@@ -250,15 +250,17 @@ proc ispec_sweep::table_text {table version} {
     lappend out ""
     lappend out "namespace eval headroom {}"
     lappend out ""
-    lappend out "# device, L (m), corner, then ispec (I_spec,sq in A) and n"
+    lappend out "# device, L (m), corner, then ispec (I_spec,sq in A), n, and vg1, the"
+    lappend out "# |VGS| in V that gives IC = 1 with the source at the bulk"
     lappend out "set headroom::ispec_table \{"
     dict for {device rows} $table {
         lappend out "    $device \{"
         dict for {l corners} $rows {
             lappend out "        $l \{"
             dict for {corner e} $corners {
-                lappend out [format "            %-13s {ispec %-9s n %s}" \
-                    $corner [dict get $e ispec] [dict get $e n]]
+                lappend out [format "            %-13s {ispec %-9s n %-5s vg1 %s}" \
+                    $corner [dict get $e ispec] [dict get $e n] \
+                    [dict get $e vg1]]
             }
             lappend out "        \}"
         }
@@ -297,7 +299,8 @@ proc ispec_sweep::main {{path {}}} {
                 lassign [sweep $device $l $corner] n ispec vpl vx idx
                 set key [format %g $l]
                 dict set table $device $key $corner \
-                    [dict create ispec [format %.4g $ispec] n [format %.4g $n]]
+                    [dict create ispec [format %.4g $ispec] n [format %.4g $n] \
+                        vg1 [format %.4f $vx]]
                 puts [format "%-13s L = %-6s %-13s n = %.4f, I_spec,sq =\
                     %.4g A (plateau at %.3f V, IC = 1 at %.4f V)" \
                     $device $key $corner $n $ispec $vpl $vx]

@@ -8,66 +8,67 @@
 
 namespace eval headroom {}
 
-# device, L (m), corner, then ispec (I_spec,sq in A) and n
+# device, L (m), corner, then ispec (I_spec,sq in A), n, and vg1, the
+# |VGS| in V that gives IC = 1 with the source at the bulk
 set headroom::ispec_table {
     sg13_lv_nmos {
         5e-07 {
-            tt            {ispec 7.018e-07 n 1.246}
-            slow_hot      {ispec 7.011e-07 n 1.228}
-            slow_cold     {ispec 5.476e-07 n 1.229}
-            fast_cold     {ispec 6.388e-07 n 1.27}
-            fast_hot_low  {ispec 8.11e-07  n 1.259}
+            tt            {ispec 7.018e-07 n 1.246 vg1 0.3132}
+            slow_hot      {ispec 7.011e-07 n 1.228 vg1 0.2985}
+            slow_cold     {ispec 5.476e-07 n 1.229 vg1 0.4006}
+            fast_cold     {ispec 6.388e-07 n 1.27  vg1 0.2996}
+            fast_hot_low  {ispec 8.11e-07  n 1.259 vg1 0.1989}
         }
         1e-06 {
-            tt            {ispec 7.492e-07 n 1.228}
-            slow_hot      {ispec 7.262e-07 n 1.226}
-            slow_cold     {ispec 6.25e-07  n 1.221}
-            fast_cold     {ispec 7.111e-07 n 1.241}
-            fast_hot_low  {ispec 8.229e-07 n 1.244}
+            tt            {ispec 7.492e-07 n 1.228 vg1 0.2831}
+            slow_hot      {ispec 7.262e-07 n 1.226 vg1 0.2636}
+            slow_cold     {ispec 6.25e-07  n 1.221 vg1 0.3679}
+            fast_cold     {ispec 7.111e-07 n 1.241 vg1 0.2738}
+            fast_hot_low  {ispec 8.229e-07 n 1.244 vg1 0.1714}
         }
         2e-06 {
-            tt            {ispec 7.704e-07 n 1.22}
-            slow_hot      {ispec 7.439e-07 n 1.227}
-            slow_cold     {ispec 6.606e-07 n 1.218}
-            fast_cold     {ispec 7.402e-07 n 1.227}
-            fast_hot_low  {ispec 8.321e-07 n 1.238}
+            tt            {ispec 7.704e-07 n 1.22  vg1 0.2640}
+            slow_hot      {ispec 7.439e-07 n 1.227 vg1 0.2407}
+            slow_cold     {ispec 6.606e-07 n 1.218 vg1 0.3449}
+            fast_cold     {ispec 7.402e-07 n 1.227 vg1 0.2582}
+            fast_hot_low  {ispec 8.321e-07 n 1.238 vg1 0.1561}
         }
         5e-06 {
-            tt            {ispec 7.844e-07 n 1.217}
-            slow_hot      {ispec 7.641e-07 n 1.231}
-            slow_cold     {ispec 6.791e-07 n 1.217}
-            fast_cold     {ispec 7.515e-07 n 1.22}
-            fast_hot_low  {ispec 8.464e-07 n 1.238}
+            tt            {ispec 7.844e-07 n 1.217 vg1 0.2463}
+            slow_hot      {ispec 7.641e-07 n 1.231 vg1 0.2185}
+            slow_cold     {ispec 6.791e-07 n 1.217 vg1 0.3215}
+            fast_cold     {ispec 7.515e-07 n 1.22  vg1 0.2447}
+            fast_hot_low  {ispec 8.464e-07 n 1.238 vg1 0.1440}
         }
     }
     sg13_lv_pmos {
         5e-07 {
-            tt            {ispec 2.452e-07 n 1.259}
-            slow_hot      {ispec 3.252e-07 n 1.281}
-            slow_cold     {ispec 1.806e-07 n 1.232}
-            fast_cold     {ispec 2.024e-07 n 1.274}
-            fast_hot_low  {ispec 3.765e-07 n 1.314}
+            tt            {ispec 2.452e-07 n 1.259 vg1 0.4047}
+            slow_hot      {ispec 3.252e-07 n 1.281 vg1 0.4062}
+            slow_cold     {ispec 1.806e-07 n 1.232 vg1 0.4723}
+            fast_cold     {ispec 2.024e-07 n 1.274 vg1 0.3785}
+            fast_hot_low  {ispec 3.765e-07 n 1.314 vg1 0.3122}
         }
         1e-06 {
-            tt            {ispec 2.389e-07 n 1.226}
-            slow_hot      {ispec 3.283e-07 n 1.273}
-            slow_cold     {ispec 1.774e-07 n 1.204}
-            fast_cold     {ispec 1.919e-07 n 1.22}
-            fast_hot_low  {ispec 3.697e-07 n 1.289}
+            tt            {ispec 2.389e-07 n 1.226 vg1 0.3904}
+            slow_hot      {ispec 3.283e-07 n 1.273 vg1 0.3950}
+            slow_cold     {ispec 1.774e-07 n 1.204 vg1 0.4586}
+            fast_cold     {ispec 1.919e-07 n 1.22  vg1 0.3619}
+            fast_hot_low  {ispec 3.697e-07 n 1.289 vg1 0.2987}
         }
         2e-06 {
-            tt            {ispec 2.326e-07 n 1.213}
-            slow_hot      {ispec 3.339e-07 n 1.279}
-            slow_cold     {ispec 1.723e-07 n 1.192}
-            fast_cold     {ispec 1.837e-07 n 1.199}
-            fast_hot_low  {ispec 3.719e-07 n 1.289}
+            tt            {ispec 2.326e-07 n 1.213 vg1 0.3829}
+            slow_hot      {ispec 3.339e-07 n 1.279 vg1 0.3907}
+            slow_cold     {ispec 1.723e-07 n 1.192 vg1 0.4515}
+            fast_cold     {ispec 1.837e-07 n 1.199 vg1 0.3534}
+            fast_hot_low  {ispec 3.719e-07 n 1.289 vg1 0.2933}
         }
         5e-06 {
-            tt            {ispec 2.264e-07 n 1.207}
-            slow_hot      {ispec 3.511e-07 n 1.302}
-            slow_cold     {ispec 1.663e-07 n 1.187}
-            fast_cold     {ispec 1.767e-07 n 1.191}
-            fast_hot_low  {ispec 3.893e-07 n 1.311}
+            tt            {ispec 2.264e-07 n 1.207 vg1 0.3785}
+            slow_hot      {ispec 3.511e-07 n 1.302 vg1 0.3917}
+            slow_cold     {ispec 1.663e-07 n 1.187 vg1 0.4472}
+            fast_cold     {ispec 1.767e-07 n 1.191 vg1 0.3486}
+            fast_hot_low  {ispec 3.893e-07 n 1.311 vg1 0.2938}
         }
     }
 }
