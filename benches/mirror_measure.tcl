@@ -16,7 +16,8 @@ package require headroom 0.1
 
 namespace eval mirror_measure {
     namespace export read_sweep fit_upper compliance interp \
-        ratio_error_pct compliance_ratio post
+        conductance early_v ratio_error_pct ratio_signed_pct \
+        compliance_ratio post
 
     # Fewest rows of a sweep
     variable min_rows 10
@@ -283,12 +284,58 @@ proc mirror_measure::interp {vout y v0} {
     return [lindex $w end]
 }
 
-# 100 |iout / (ratio iin) - 1|
-proc mirror_measure::ratio_error_pct {iout iin ratio} {
+# Slope dI/dV at the sweep point nearest to v0, by central difference
+# over its two neighbours (one-sided at either end of the sweep). A tie
+# goes to the lower point.
+proc mirror_measure::conductance {vout y v0} {
+    lassign [check_pair $vout $y y] v w
+    set x [number v0 $v0]
+    set n [llength $v]
+    if {$x < [lindex $v 0] || $x > [lindex $v end]} {
+        error "mirror_measure: $v0 V lies outside the sweep\
+            [lindex $v 0] .. [lindex $v end] V"
+    }
+
+    # Nearest point
+    set nearest 0
+    for {set k 1} {$k < $n} {incr k} {
+        if {abs([lindex $v $k] - $x) < abs([lindex $v $nearest] - $x)} {
+            set nearest $k
+        }
+    }
+
+    set low  [expr {max($nearest - 1, 0)}]
+    set high [expr {min($nearest + 1, $n - 1)}]
+    return [expr {([lindex $w $high] - [lindex $w $low])
+        / ([lindex $v $high] - [lindex $v $low])}]
+}
+
+# I_out / (dI_out/dV_out) at v0, in V
+proc mirror_measure::early_v {vout iout v0} {
+    set g [conductance $vout $iout $v0]
+    set i [interp $vout $iout $v0]
+    if {$i <= 0.0} {
+        error "mirror_measure: the output current at $v0 V is $i A, not\
+            positive"
+    }
+    if {$g <= 0.0} {
+        error "mirror_measure: the output conductance at $v0 V is $g S,\
+            not positive"
+    }
+    return [expr {$i / $g}]
+}
+
+# 100 (iout / (ratio iin) - 1)
+proc mirror_measure::ratio_signed_pct {iout iin ratio} {
     set o [number iout $iout]
     set i [positive iin $iin]
     set r [positive ratio $ratio]
-    return [expr {100.0 * abs($o / ($r * $i) - 1.0)}]
+    return [expr {100.0 * ($o / ($r * $i) - 1.0)}]
+}
+
+# 100 |iout / (ratio iin) - 1|
+proc mirror_measure::ratio_error_pct {iout iin ratio} {
+    return [expr {abs([ratio_signed_pct $iout $iin $ratio])}]
 }
 
 # vcomp / (ut (vd_src + vd_cas)), v_dssat normalised to U_T
@@ -307,7 +354,8 @@ proc mirror_measure::compliance_ratio {vcomp ut vd_src vd_cas} {
 # compliance_ratio divides the compliance voltage by U_T times the sum
 # of the source and cascode v_dssat, each from sqrt(4 IC + 1) + 3
 # ("Definition of the Saturation Voltage Using the EKV Model", section
-# 3). ratio_error_pct is taken at VOUT = VDD / 2.
+# 3). early_v is taken at that sum, the rule's compliance, and both
+# ratio figures at VOUT = VDD / 2.
 proc mirror_measure::post {dir vdd temp sizing} {
     set supply [positive "VDD" $vdd]
     set ut     [headroom::ut $temp]
@@ -339,10 +387,15 @@ proc mirror_measure::post {dir vdd temp sizing} {
     set io    [interp $vout $iout $mid]
     set ii    [interp $vout $iin $mid]
 
+    # Output resistance at the rule's compliance
+    set vrule [expr {$ut * ($vd_src + $vd_cas)}]
+
     return [dict create \
         compliance_ratio [compliance_ratio $vcomp $ut $vd_src $vd_cas] \
+        early_v [early_v $vout $iout $vrule] \
         ratio_error_pct [ratio_error_pct $io $ii $ratio] \
-        vcomp $vcomp ut $ut vd_src $vd_src vd_cas $vd_cas \
+        ratio_signed_pct [ratio_signed_pct $io $ii $ratio] \
+        vcomp $vcomp vrule $vrule ut $ut vd_src $vd_src vd_cas $vd_cas \
         iout_mid $io iin_mid $ii]
 }
 

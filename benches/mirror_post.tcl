@@ -42,7 +42,7 @@ if {[catch {
     die "tile sizing of $cell failed: $sizing"
 }
 
-# Figures, two lines for the sign-off tool
+# Figures for the sign-off tool
 if {[catch {
     mirror_measure::post $env(SIGNOFF_DIR) $env(SIGNOFF_VDD) \
         $env(SIGNOFF_TEMP) $sizing
@@ -50,5 +50,7 @@ if {[catch {
     die $result
 }
 puts [format "compliance_ratio = %.4f" [dict get $result compliance_ratio]]
+puts [format "early_v = %.4f" [dict get $result early_v]]
 puts [format "ratio_error_pct = %.4f" [dict get $result ratio_error_pct]]
+puts [format "ratio_signed_pct = %.4f" [dict get $result ratio_signed_pct]]
 exit 0

@@ -373,6 +373,100 @@ test compliance-ratio-args {compliance_ratio needs positive numbers} -body {
     {mirror_measure: ut must be a number above zero, got 'abc'}]
 
 # ======================================================================
+# Output resistance and signed ratio
+# ======================================================================
+
+# A saturated line I0 (1 + V / VA) gives early_v = VA + v0 at v0
+proc line_sweep {va {step 0.002} {vdd 1.2}} {
+    set vout {}
+    set iout {}
+    set n [expr {round($vdd / $step)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set v [expr {$k * $step}]
+        lappend vout $v
+        lappend iout [expr {7.7e-6 * (1.0 + $v / $va)}]
+    }
+    return [list $vout $iout]
+}
+
+set early_min 20.0
+
+test early-just-above {a line with early_v of 20.1 V at 0.3 V reads 20.1 V, above the limit} -body {
+    lassign [line_sweep [expr {20.1 - 0.3}]] vout iout
+    set e [mirror_measure::early_v $vout $iout 0.3]
+    list [format %.3f $e] [expr {$e >= $early_min}]
+} -result {20.100 1}
+
+test early-just-below {a line with early_v of 19.9 V at 0.3 V reads 19.9 V, below the limit} -body {
+    lassign [line_sweep [expr {19.9 - 0.3}]] vout iout
+    set e [mirror_measure::early_v $vout $iout 0.3]
+    list [format %.3f $e] [expr {$e >= $early_min}]
+} -result {19.900 0}
+
+# The slope changes at 0.3 V: 1 below and 3 above, and two sweep points
+# lie 1 mV apart at the knee. The point nearest to v0 is the centre of
+# the difference, so the reading changes where v0 passes the midpoint
+# of the pair, with the close point below the knee and then above it.
+test conductance-nearest-low {close pair below the knee: each side of the midpoint} -body {
+    set vout {0.1 0.2 0.299 0.3 0.4 0.5}
+    set iout {}
+    foreach v $vout {
+        lappend iout [expr {$v <= 0.3 ? $v : 0.3 + 3.0 * ($v - 0.3)}]
+    }
+    list [format %.4f [mirror_measure::conductance $vout $iout 0.2985]] \
+        [format %.4f [mirror_measure::conductance $vout $iout 0.2996]]
+} -result {1.0000 2.9802}
+
+test conductance-nearest-high {close pair above the knee: each side of the midpoint} -body {
+    set vout {0.1 0.2 0.3 0.301 0.4 0.5}
+    set iout {}
+    foreach v $vout {
+        lappend iout [expr {$v <= 0.3 ? $v : 0.3 + 3.0 * ($v - 0.3)}]
+    }
+    list [format %.4f [mirror_measure::conductance $vout $iout 0.3004]] \
+        [format %.4f [mirror_measure::conductance $vout $iout 0.3008]]
+} -result {1.0198 3.0000}
+
+test conductance-ends {the first and last points use one-sided slopes} -body {
+    set vout {0 0.1 0.2}
+    set iout {0 1 3}
+    list [mirror_measure::conductance $vout $iout 0] \
+        [mirror_measure::conductance $vout $iout 0.2]
+} -result {10.0 20.0}
+
+test conductance-outside {a point outside the sweep fails} -body {
+    errmsg {mirror_measure::conductance {0 0.1 0.2} {0 1 2} 0.3}
+} -match glob -result {*lies outside the sweep*}
+
+test conductance-garbled {a garbled current fails} -body {
+    errmsg {mirror_measure::conductance {0 0.1 0.2} {0 x 2} 0.1}
+} -match glob -result {*not a finite number*}
+
+test conductance-unequal {unequal lists fail} -body {
+    errmsg {mirror_measure::conductance {0 0.1 0.2} {0 1} 0.1}
+} -match glob -result {*vout has 3 values but y has 2*}
+
+test early-falling {a falling output current fails} -body {
+    errmsg {mirror_measure::early_v {0 0.1 0.2} {3 2 1} 0.1}
+} -match glob -result {*conductance at 0.1 V is * not positive*}
+
+test early-negative-current {a negative output current fails} -body {
+    errmsg {mirror_measure::early_v {0 0.1 0.2} {-3 -2 -1} 0.1}
+} -match glob -result {*output current at 0.1 V is * not positive*}
+
+test ratio-signed-both {ratio_signed_pct keeps the sign} -body {
+    list [format %.3f [mirror_measure::ratio_signed_pct 1.012e-6 1e-6 1]] \
+        [format %.3f [mirror_measure::ratio_signed_pct 0.988e-6 1e-6 1]]
+} -result {1.200 -1.200}
+
+test ratio-signed-args {ratio_signed_pct needs iin and ratio above zero} -body {
+    list [errmsg {mirror_measure::ratio_signed_pct 1e-6 0 1}] \
+        [errmsg {mirror_measure::ratio_signed_pct 1e-6 1e-6 -1}]
+} -result [list \
+    {mirror_measure: iin must be a number above zero, got '0'} \
+    {mirror_measure: ratio must be a number above zero, got '-1'}]
+
+# ======================================================================
 # Post-processing script
 # ======================================================================
 
@@ -428,9 +522,10 @@ close $f
 set good_env [list SIGNOFF_DIR [file join $cases_dir mirror_compliance_above] \
     SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27]
 
-test post-script-output {the script prints exactly the two lines} -body {
+test post-script-output {the script prints exactly the four lines} -body {
+    set early [dict get [post_case compliance_above] early_v]
     run_post $fake_root $good_env cascode_mirror_2x2
-} -result [list 0 "compliance_ratio = [format %.4f [design compliance_above compliance_ratio]]\nratio_error_pct = 0.0000" {}]
+} -result [list 0 "compliance_ratio = [format %.4f [design compliance_above compliance_ratio]]\nearly_v = [format %.4f [dict get [post_case compliance_above] early_v]]\nratio_error_pct = 0.0000\nratio_signed_pct = 0.0000" {}]
 
 foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
     test post-script-no-$name "the script fails without $name" -body {
@@ -470,9 +565,9 @@ test post-script-no-sizes {the script fails without lib/tiles/sizes.tcl} -body {
 
 test post-script-real-sizes {the script runs with the project's own lib/tiles/sizes.tcl} -body {
     # The cases were built for another sizing, so only the form of the
-    # two lines is checked.
+    # four lines is checked.
     lassign [run_post $root $good_env cascode_mirror_4x4] status out err
-    list $status [regexp {^compliance_ratio = \d+\.\d{4}\nratio_error_pct = \d+\.\d{4}$} $out] $err
+    list $status [regexp {^compliance_ratio = \d+\.\d{4}\nearly_v = -?\d+\.\d{4}\nratio_error_pct = \d+\.\d{4}\nratio_signed_pct = -?\d+\.\d{4}$} $out] $err
 } -result {0 1 {}}
 
 test post-script-args {the script fails without a known cell} -body {
