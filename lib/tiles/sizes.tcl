@@ -16,42 +16,251 @@ if {![info exists ::kit::name]} {
 # Design points
 # ======================================================================
 
-# The source devices run at IC 10, so that their gate voltage leaves the
-# input cascode in saturation at slow_hot; the cascode units are four
-# times wider and half as long, which puts them near IC 1.25.
+# id is the drain current of each mirror device (A), ratio the output
+# to input current as N:M, l_src and l_cas the lengths (m). The input
+# branch drives the source gates through a follower, so that the input
+# cascode keeps its saturation voltage at fast_hot_low, where the
+# threshold is too low for a source gate tied to the cascode drain.
 set tiles::mirror_design {
-    cascode_mirror_2x2 {size 2x2 ratio 1 ic_src 10}
-    cascode_mirror_4x4 {size 4x4 ratio 1 ic_src 10}
+    cascode_mirror_2x2 {size 2x2 ratio 1:1 id 7.704e-6 l_src 2e-6 l_cas 1e-6}
+    cascode_mirror_4x4 {size 4x4 ratio 1:1 id 30.816e-6 l_src 2e-6 l_cas 1e-6}
+}
+
+# ======================================================================
+# Checks
+# ======================================================================
+
+proc tiles::fail {msg} {
+    error "tiles: $msg"
+}
+
+# A design-point value that must be a finite number above zero
+proc tiles::positive_value {cell design key} {
+    if {![dict exists $design $key]} {
+        fail "$cell: the design point has no '$key'"
+    }
+    set value [dict get $design $key]
+    if {[headroom::parse $value] eq {} || $value <= 0.0} {
+        fail "$cell: $key must be a finite number above zero, got '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# N:M with N and M whole numbers above zero
+proc tiles::parse_ratio {cell text} {
+    if {![regexp {^([1-9][0-9]*):([1-9][0-9]*)$} $text -> input output]} {
+        fail "$cell: ratio must be N:M with whole numbers above zero,\
+            got '$text'"
+    }
+    return [list $input $output]
+}
+
+# ======================================================================
+# Units
+# ======================================================================
+
+# Key of the kit unit of a device and length, the narrowest or the
+# widest of the family
+proc tiles::unit_for {device l pick} {
+    set found {}
+    dict for {key unit} [kit::get units] {
+        if {[dict get $unit device] ne $device} {
+            continue
+        }
+        if {abs([dict get $unit l] * 1e-6 - $l) > 1e-6 * $l} {
+            continue
+        }
+        lappend found [list $key [dict get $unit w]]
+    }
+    if {![llength $found]} {
+        fail "no $device unit of L = [format %g [expr {$l * 1e6}]] um in\
+            the kit's unit family"
+    }
+    set sorted [lsort -real -index 1 $found]
+    switch -- $pick {
+        narrowest { return [lindex $sorted 0 0] }
+        widest    { return [lindex $sorted end 0] }
+        default   { fail "unit pick must be narrowest or widest, got '$pick'" }
+    }
+}
+
+# headroom::size of count units, with the unit's key added
+proc tiles::unit_size {key count id corner} {
+    set unit [kit::get units $key]
+    set l [expr {[dict get $unit l] * 1e-6}]
+    set wl [expr {$count * [dict get $unit w] / [dict get $unit l]}]
+    set device [dict get $unit device]
+    set ic [expr {$id / ([headroom::ispec $device $l $corner] * $wl)}]
+    return [dict merge [headroom::size $device $id $ic $l $corner] \
+        [dict create unit $key count $count]]
+}
+
+# ======================================================================
+# Replica bias
+# ======================================================================
+
+# EKV pinch-off voltage v_p - v_s of an IC, in U_T
+proc tiles::pinch {ic} {
+    set q [headroom::qs $ic]
+    return [expr {2.0 * $q + log($q)}]
+}
+
+# IC whose pinch-off voltage is v, by bisection in ln(IC)
+proc tiles::ic_of_pinch {v} {
+    set low -30.0
+    set high 15.0
+    for {set k 0} {$k < 100} {incr k} {
+        set mid [expr {($low + $high) / 2.0}]
+        if {[pinch [expr {exp($mid)}]] < $v} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {exp(($low + $high) / 2.0)}]
+}
+
+# A diode-connected device of the cascode's length sets VCASC. Its
+# pinch-off voltage lies v_dssat,src plus a margin above that of the
+# cascode, so that the source devices sit at that voltage whatever the
+# threshold. The margin covers the IC of the source devices, which
+# rises by 17 % at slow_cold for the current sized at tt.
+set tiles::replica_margin 1.0
+
+proc tiles::replica {cas vd_src id corner} {
+    variable replica_margin
+    set device [dict get $cas device]
+    set l [dict get $cas l]
+    set v [expr {$vd_src + $replica_margin + [pinch [dict get $cas ic]]}]
+    set ispec [headroom::ispec $device $l $corner]
+    set wl [expr {$id / ([ic_of_pinch $v] * $ispec)}]
+
+    # Width on the 5 nm grid
+    set w [expr {round($wl * $l / 5e-9) * 5e-9}]
+    return [dict create device $device id $id l $l w $w \
+        ic [expr {$id * $l / ($w * $ispec)}]]
+}
+
+# ======================================================================
+# Corner check
+# ======================================================================
+
+# Drain-source voltages of the mirror at one corner, for the currents
+# and widths sized at tt. The source devices sit where the replica puts
+# them, the input cascode between that and the input node, which lies a
+# follower's VGS (with its body effect) above the source gates.
+proc tiles::mirror_corner {sizing corner} {
+    set ut [headroom::ut [dict get [headroom::corners] $corner temp]]
+    set point [dict create corner $corner ut $ut]
+    foreach role {src cas follower replica} {
+        set entry [dict get $sizing $role]
+        set device [dict get $entry device]
+        set l [dict get $entry l]
+        set wl [expr {[dict get $entry w] / $l}]
+        set ic [expr {[dict get $entry id]
+            / ([headroom::ispec $device $l $corner] * $wl)}]
+        dict set point $role [dict create ic $ic \
+            vdssat [headroom::vdssat_approx $ic] \
+            vgs [headroom::vgs $device $l $ic $corner] \
+            n [headroom::slope $device $l $corner]]
+    }
+
+    set vgs_src [dict get $point src vgs]
+    set vds_src [expr {$ut * ([pinch [dict get $point replica ic]]
+        - [pinch [dict get $point cas ic]])}]
+    set shift [expr {[dict get $point follower vgs]
+        + ([dict get $point follower n] - 1.0) * $vgs_src}]
+    set vdd [dict get [headroom::corners] $corner vdd]
+
+    dict set point vds [dict create \
+        src      $vds_src \
+        cas      [expr {$vgs_src + $shift - $vds_src}] \
+        follower [expr {$vdd - $vgs_src}]]
+    dict set point input [expr {$vgs_src + $shift}]
+    return $point
+}
+
+# Each device keeps U_T v_dssat of drain-source voltage at every locked
+# corner. Returns a dict of corner -> worst margin in U_T.
+proc tiles::mirror_check {sizing} {
+    set cell [dict get $sizing cell]
+    set margins [dict create]
+    foreach corner [dict keys [headroom::corners]] {
+        set point [mirror_corner $sizing $corner]
+        set ut [dict get $point ut]
+        set worst {}
+        foreach role {src cas follower} {
+            set need [dict get $point $role vdssat]
+            set have [expr {[dict get $point vds $role] / $ut}]
+            set margin [expr {$have - $need}]
+            if {$margin < 0.0} {
+                fail "$cell: at $corner the $role device has\
+                    [format %.2f $have] U_T of drain-source voltage, below\
+                    its v_dssat of [format %.2f $need] U_T"
+            }
+            if {$worst eq {} || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        dict set margins $corner $worst
+    }
+    return $margins
 }
 
 # ======================================================================
 # Sizing dictionaries
 # ======================================================================
 
-proc tiles::mirror_sizing {cell {corner tt}} {
+# The source array holds n x n units, split N:M between input and
+# output. The follower is one cascode unit and runs from a sink of one
+# source unit, so it carries the current of one unit. The dictionary is
+# not yet checked at the corners.
+proc tiles::mirror_size {cell {corner tt}} {
     variable mirror_design
     if {![dict exists $mirror_design $cell]} {
-        error "tiles: no design point for '$cell' (known: [dict keys $mirror_design])"
+        fail "no design point for '$cell' (known: [dict keys $mirror_design])"
     }
     set design [dict get $mirror_design $cell]
-    regexp {^(\d)x\d$} [dict get $design size] -> n
-    set units [expr {$n * $n / 2}]
+    foreach key {size ratio} {
+        if {![dict exists $design $key]} {
+            fail "$cell: the design point has no '$key'"
+        }
+    }
+    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
+        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
+    }
+    lassign [parse_ratio $cell [dict get $design ratio]] input output
+    set id    [positive_value $cell $design id]
+    set l_src [positive_value $cell $design l_src]
+    set l_cas [positive_value $cell $design l_cas]
 
-    set src_unit [kit::get units nmos_src]
-    set cas_unit [kit::get units nmos_cas]
-    set device [dict get $src_unit device]
-    set l_src [expr {[dict get $src_unit l] * 1e-6}]
-    set l_cas [expr {[dict get $cas_unit l] * 1e-6}]
-    set wl_src [expr {$units * [dict get $src_unit w] / [dict get $src_unit l]}]
-    set wl_cas [expr {$units * [dict get $cas_unit w] / [dict get $cas_unit l]}]
+    # Units of the input device
+    set slots [expr {$n * $n}]
+    if {($slots * $input) % ($input + $output) != 0} {
+        fail "$cell: $slots slots do not split $input:$output"
+    }
+    set count [expr {$slots * $input / ($input + $output)}]
 
-    # Drain current from the source devices' IC, then the cascode's IC
-    set ic_src [dict get $design ic_src]
-    set id [expr {$ic_src * [headroom::ispec $device $l_src $corner] * $wl_src}]
-    set ic_cas [expr {$id / ([headroom::ispec $device $l_cas $corner] * $wl_cas)}]
+    set device [kit::get devices nmos]
+    set src_key [unit_for $device $l_src narrowest]
+    set cas_key [unit_for $device $l_cas widest]
+    set src [unit_size $src_key $count $id $corner]
+    set cas [unit_size $cas_key $count $id $corner]
+    set unit_id [expr {$id / $count}]
 
-    return [dict create cell $cell size [dict get $design size] \
-        ratio [dict get $design ratio] id $id \
-        src [headroom::size $device $id $ic_src $l_src $corner] \
-        cas [headroom::size $device $id $ic_cas $l_cas $corner]]
+    set sizing [dict create cell $cell size [dict get $design size] \
+        ratio [expr {double($output) / $input}] id $id \
+        src $src cas $cas \
+        sink [unit_size $src_key 1 $unit_id $corner] \
+        follower [unit_size $cas_key 1 $unit_id $corner] \
+        replica [replica $cas [dict get $src vdssat] $unit_id $corner]]
+    return $sizing
+}
+
+# Sizing of a tile, refused unless every device keeps its saturation
+# voltage at every locked corner
+proc tiles::mirror_sizing {cell {corner tt}} {
+    set sizing [mirror_size $cell $corner]
+    dict set sizing margins [mirror_check $sizing]
+    return $sizing
 }
