@@ -8,6 +8,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib kit kit.tcl]
 
+# Scratch files outside the checkout
+set scratch [file join \
+    [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    giantswing_test_kit_[pid]]
+file mkdir [file join $scratch tmp]
+configure -tmpdir [file join $scratch tmp] {*}$argv
+
 test kit-known "the kit folder lists ihp-sg13g2 and nothing else" -body {
     kit::known
 } -result ihp-sg13g2
@@ -80,4 +87,94 @@ test kit-only-in-kit-file "no other Tcl source names a kit device or layer" -bod
     set hits
 } -result {}
 
+# ======================================================================
+# Magic technology of the kit
+# ======================================================================
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc errmsg {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error: $message"
+}
+
+# The magicrc loads NAME.tech beside it; the tech section of that file
+# holds a format line and the technology name
+test kit-magic-tech "the tech file that the kit's magicrc loads names kit::magic_tech" -body {
+    set channel [open $kit::magicrc]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^tech load .*/([^/\s]+\.tech)\s*$} $text -> techfile]} {
+        error "no 'tech load' line in $kit::magicrc"
+    }
+    set channel [open [file join [file dirname $kit::magicrc] $techfile]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -exact $lines tech]
+    if {$start < 0} {
+        error "no tech section in $techfile"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set line [string trim $line]
+        if {$line eq "end"} { break }
+        if {$line eq "" || [string match #* $line] || [string match "format *" $line]} { continue }
+        lappend names $line
+    }
+    list $names $kit::magic_tech
+} -result {ihp-sg13g2 ihp-sg13g2}
+
+test kit-tech-right "a layout in the kit's technology passes" -body {
+    kit::check_tech [write_file right.mag "magic\ntech ihp-sg13g2\ntimestamp 0\n"]
+} -result ihp-sg13g2
+
+test kit-tech-minimum "a layout in Magic's default technology is refused" -body {
+    errmsg {kit::check_tech [write_file minimum.mag "magic\ntech minimum\ntimestamp 0\n"]}
+} -result "kit: [file join $scratch minimum.mag] is in technology 'minimum', not 'ihp-sg13g2' of kit ihp-sg13g2"
+
+test kit-tech-none "a layout with no tech line is refused" -body {
+    errmsg {kit::check_tech [write_file notech.mag "magic\ntimestamp 0\n<< end >>\n"]}
+} -result "kit: [file join $scratch notech.mag] has no tech line: its second line is 'timestamp 0'"
+
+test kit-tech-garbled "a tech line with more than one name is refused" -body {
+    errmsg {kit::check_tech [write_file garbled.mag "magic\ntech ihp-sg13g2 minimum\n"]}
+} -result "kit: [file join $scratch garbled.mag] has no tech line: its second line is 'tech ihp-sg13g2 minimum'"
+
+test kit-tech-not-magic "a file that does not start with 'magic' is refused" -body {
+    errmsg {kit::check_tech [write_file other.mag "tech ihp-sg13g2\nmagic\n"]}
+} -result "kit: [file join $scratch other.mag] is not a Magic layout: its first line is 'tech ihp-sg13g2', not 'magic'"
+
+test kit-tech-empty "an empty file is refused" -body {
+    errmsg {kit::check_tech [write_file empty.mag ""]}
+} -result "kit: [file join $scratch empty.mag] is not a Magic layout: its first line is '', not 'magic'"
+
+test kit-tech-missing "a missing layout is refused" -body {
+    errmsg {kit::check_tech [file join $scratch none.mag]}
+} -result "kit: no layout [file join $scratch none.mag] to check the technology of"
+
+test kit-tech-no-kit "the check refuses to run with no kit loaded" -body {
+    set child [interp create]
+    $child eval [list source [file join $root lib kit kit.tcl]]
+    set status [catch {$child eval [list kit::check_tech [file join $scratch right.mag]]} message]
+    interp delete $child
+    list $status $message
+} -result {1 {kit: no loaded kit names its Magic technology (kit::magic_tech)}}
+
+test kit-leaf-tech "every leaf cell carries the kit's technology" -body {
+    set files [glob -directory [file join $root cells leaf] *.mag]
+    set wrong {}
+    foreach file $files {
+        if {[catch {kit::check_tech $file} message]} { lappend wrong $message }
+    }
+    list [expr {[llength $files] > 0}] $wrong
+} -result {1 {}}
 cleanupTests
+file delete -force $scratch

@@ -42,3 +42,28 @@ proc kit::get {table args} {
     }
     return $value
 }
+
+# Checks that a Magic layout was written in the loaded kit's technology:
+# its first line is "magic" and its second "tech NAME". Returns NAME.
+proc kit::check_tech {path} {
+    if {![info exists ::kit::magic_tech]} {
+        error "kit: no loaded kit names its Magic technology (kit::magic_tech)"
+    }
+    if {![file readable $path]} {
+        error "kit: no layout $path to check the technology of"
+    }
+    set channel [open $path]
+    set first [gets $channel]
+    set second [gets $channel]
+    close $channel
+    if {$first ne "magic"} {
+        error "kit: $path is not a Magic layout: its first line is '$first', not 'magic'"
+    }
+    if {![regexp {^tech (\S+)$} $second -> tech]} {
+        error "kit: $path has no tech line: its second line is '$second'"
+    }
+    if {$tech ne $::kit::magic_tech} {
+        error "kit: $path is in technology '$tech', not '$::kit::magic_tech' of kit $::kit::name"
+    }
+    return $tech
+}
