@@ -12,10 +12,19 @@ KIT     := ihp-sg13g2
 MAGICRC := $(shell echo 'source lib/kit/kit.tcl; kit::load $(KIT); puts $$kit::magicrc' | tclsh)
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
+# A kit that does not load prints its kit: line above and leaves MAGICRC
+# empty; tclsh exits 0 either way, so the output is what is checked
+ifeq ($(MAGICRC),)
+$(error kit '$(KIT)' did not load, so there is no Magic rc file to build with)
+endif
+ifeq ($(wildcard $(MAGICRC)),)
+$(error kit '$(KIT)' names the Magic rc file '$(MAGICRC)', which does not exist)
+endif
+
 LEAF    := $(wildcard cells/leaf/*.mag)
 TILES   := cascode_mirror_2x2 cascode_mirror_4x4
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
-            lib/kit/kit.tcl lib/kit/ihp-sg13g2.tcl \
+            lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl $(LEAF)
 LAYOUTS := $(TILES:%=build/tiles/%.mag)
 NETLISTS := $(TILES:%=build/tiles/%.spice)
@@ -29,11 +38,13 @@ NETLISTS := $(TILES:%=build/tiles/%.spice)
 
 all: $(LAYOUTS) $(NETLISTS)
 
-# One Magic session writes every tile with its netlist
+# One Magic session writes every tile with its netlist and checks the
+# technology of each written layout against the kit's (build.tcl); a
+# failed build leaves no layout or netlist behind
 $(LAYOUTS) $(NETLISTS) &: $(TILE_SRC)
 	@mkdir -p build/tiles
-	$(MAGIC) lib/tiles/build.tcl > build/tiles/build.log 2>&1 || \
-	    { cat build/tiles/build.log; exit 1; }
+	KIT='$(KIT)' $(MAGIC) lib/tiles/build.tcl < /dev/null > build/tiles/build.log 2>&1 || \
+	    { cat build/tiles/build.log; rm -f $(LAYOUTS) $(NETLISTS); exit 1; }
 	@grep '^build:' build/tiles/build.log
 
 # The I_spec,sq and gain tables are committed; these regenerate them

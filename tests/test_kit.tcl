@@ -176,5 +176,89 @@ test kit-leaf-tech "every leaf cell carries the kit's technology" -body {
     }
     list [expr {[llength $files] > 0}] $wrong
 } -result {1 {}}
+
+# ======================================================================
+# The build through make
+# ======================================================================
+
+# make in a copy of the build's sources, so that build/ of the checkout
+# stays as it is. MAKEFLAGS of an outer make are dropped; stdin is empty.
+# Returns the exit status of make (or the error code when make did not
+# run) and its output.
+set copy [file join $scratch copy]
+file mkdir $copy
+foreach item {Makefile lib cells} {
+    file copy [file join $root $item] $copy
+}
+
+proc make_in_copy {args} {
+    set status [catch {
+        exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+            make -C $::copy {*}$args < /dev/null 2>@1
+    } output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+            set code [lindex $errorcode 2]
+        } else {
+            set code $errorcode
+        }
+    }
+    return [list $code $output]
+}
+
+proc built_layouts {} {
+    lsort [glob -nocomplain -tails -directory [file join $::copy build tiles] *.mag]
+}
+
+test kit-make-nokit "make KIT=nokit all stops before Magic and names nokit" -body {
+    lassign [make_in_copy KIT=nokit all] code output
+    list $code \
+        [regexp {kit: no description of kit 'nokit'} $output] \
+        [regexp {\*\*\* kit 'nokit' did not load, so there is no Magic rc file to build with} $output] \
+        [file exists [file join $copy build]]
+} -result {2 1 1 0}
+
+test kit-make-default "make all with the default kit builds both tiles in its technology" -body {
+    lassign [make_in_copy all] code output
+    set techs {}
+    foreach name [built_layouts] {
+        lappend techs $name [kit::check_tech [file join $copy build tiles $name]]
+    }
+    list $code $techs
+} -result {0 {cascode_mirror_2x2.mag ihp-sg13g2 cascode_mirror_4x4.mag ihp-sg13g2}}
+
+test kit-make-nokit-built "make KIT=nokit all fails also when the layouts are up to date" -body {
+    lassign [make_in_copy KIT=nokit all] code output
+    list $code [regexp {\*\*\* kit 'nokit' did not load} $output] [built_layouts]
+} -result {2 1 {cascode_mirror_2x2.mag cascode_mirror_4x4.mag}}
+
+# An empty rc file leaves Magic in its default technology, minimum
+test kit-make-wrong-tech "a build in another technology fails and leaves no layout" -body {
+    set rc [write_file empty.magicrc ""]
+    lassign [make_in_copy -B MAGICRC=$rc all] code output
+    list $code \
+        [regexp {build: cascode_mirror_2x2: kit: build/tiles/cascode_mirror_2x2.mag is in technology 'minimum', not 'ihp-sg13g2'} $output] \
+        [built_layouts]
+} -result {2 1 {}}
+
+test kit-make-wrong-tech-again "the failed build is not taken as up to date" -body {
+    lassign [make_in_copy MAGICRC=[file join $scratch empty.magicrc] all] code output
+    list $code [regexp {is in technology 'minimum'} $output] [built_layouts]
+} -result {2 1 {}}
+
+test kit-make-no-rc "a Magic rc file that does not exist stops make" -body {
+    lassign [make_in_copy MAGICRC=[file join $scratch none.magicrc] all] code output
+    list $code [regexp {\*\*\* kit 'ihp-sg13g2' names the Magic rc file '[^']*none.magicrc', which does not exist} $output]
+} -result {2 1}
+
+test kit-build-names-no-kit "build.tcl takes the kit from make and names none" -body {
+    set channel [open [file join $root lib tiles build.tcl]]
+    set text [read $channel]
+    close $channel
+    list [string first ihp-sg13g2 $text] [regexp {kit::load \$::env\(KIT\)} $text]
+} -result {-1 1}
+
 cleanupTests
 file delete -force $scratch
