@@ -302,6 +302,35 @@ test err-nan {NaN and Inf are not numbers} -body {
     {headroom: IC must be a number above zero, got 'NaN'} \
     {headroom: IC must be a number above zero, got 'Inf'}]
 
+# Only plain decimal literals are numbers; leading zeros read as decimal
+test parse-decimal {plain decimals parse to their value} -body {
+    lmap value {12 -3.5 1e-6 .5 5. 1E+5 010 +2 0} { headroom::parse $value }
+} -result {12.0 -3.5 1e-6 0.5 5.0 100000.0 10.0 2.0 0.0}
+
+test parse-decimal-procs {plain decimals pass number, positive and open_unit} -body {
+    list [headroom::number x -3.5] [headroom::positive x 5.] \
+        [headroom::open_unit x .5] [headroom::positive x 1e-6] \
+        [expr {[reldiff [headroom::qs .5] [expr {(sqrt(3.0) - 1.0) / 2.0}]] < 1e-14}]
+} -result {-3.5 5.0 0.5 1e-6 1}
+
+# Forms that are not plain decimals; string is double takes all but
+# 1_000, 1e, . and 0X1p4
+set refused [list 0x10 0b101 0o17 1_000 " 1" "1 " "1\n" Inf NaN -inf \
+    1e400 1e . 0X1p4]
+set k 0
+foreach value $refused {
+    incr k
+    test err-form-$k "[list $value] is refused by parse, number, positive and open_unit" -body {
+        list [headroom::parse $value] \
+            [errmsg [list headroom::ut $value]] \
+            [errmsg [list headroom::qs $value]] \
+            [errmsg [list headroom::r_from_alpha 1 $value]]
+    } -result [list {} \
+        "headroom: temperature must be a finite number, got '$value'" \
+        "headroom: IC must be a number above zero, got '$value'" \
+        "headroom: alpha must be a number in (0, 1), got '$value'"]
+}
+
 test err-ispec-device {unknown device in ispec} -body {
     errmsg {headroom::ispec nokit_nmos 1e-6}
 } -result {headroom: no I_spec entry for device 'nokit_nmos' (L = 1e-6 m, corner tt); the table has: sg13_lv_nmos, sg13_lv_pmos}

@@ -35,14 +35,20 @@ namespace eval headroom {
 # Argument checks
 # ======================================================================
 
-# Finite double, or empty
+# Finite double of a plain decimal literal (12, -3.5, 1e-6, .5, 5.), or
+# empty. Hex, binary, octal and underscore forms, Inf, NaN and surrounding
+# white space are refused; leading zeros read as decimal (010 is 10).
 proc headroom::parse {value} {
-    if {![string is double -strict $value]
-            || [catch {expr {double($value)}} d]
-            || ($d != 0.0 && $d * 0.5 == $d)} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [scan $value %g d] != 1 || ![is_finite $d]} {
         return {}
     }
     return $d
+}
+
+# 1 when a double is finite; Inf times a half is Inf
+proc headroom::is_finite {d} {
+    return [expr {$d == 0.0 || $d * 0.5 != $d}]
 }
 
 proc headroom::number {what value} {
