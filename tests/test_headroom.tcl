@@ -349,6 +349,66 @@ test err-size-device {unknown device in size} -body {
 } -match glob -result {headroom: no I_spec entry for device 'nokit_nmos' *}
 
 # ======================================================================
+# Results that overflow
+# ======================================================================
+
+# 4 IC + 1 overflows past IC = 4.49e307
+test ovf-qs {q_s at IC = 1e308 fails; just below the limit it is finite} -body {
+    list [errmsg {headroom::qs 1e308}] [errmsg {headroom::qs 4.5e307}] \
+        [expr {[reldiff [headroom::qs 4.4e307] [expr {sqrt(4.4e307)}]] < 1e-9}]
+} -result [list \
+    {headroom: 4 IC + 1 at IC = 1e+308 is not a finite number (Inf)} \
+    {headroom: 4 IC + 1 at IC = 4.5e+307 is not a finite number (Inf)} 1]
+
+test ovf-huge-ic {v_dssat, r and A at IC = 1e308 fail} -body {
+    list [errmsg {headroom::vdssat 1e308 0.5}] \
+        [errmsg {headroom::vdssat_r 1e308 0.5}] \
+        [errmsg {headroom::r_from_alpha 1e308 0.5}] \
+        [errmsg {headroom::cg_gain 1e308 0.5}]
+} -result [lrepeat 4 {headroom: 4 IC + 1 at IC = 1e+308 is not a finite number (Inf)}]
+
+test ovf-vdssat-approx {sqrt(4 IC + 1) + 3 at IC = 1e308 fails; at 4.4e307 it is finite} -body {
+    list [errmsg {headroom::vdssat_approx 1e308}] \
+        [expr {[reldiff [headroom::vdssat_approx 4.4e307] [expr {sqrt(4 * 4.4e307)}]] < 1e-9}]
+} -result [list {headroom: 4 IC + 1 at IC = 1e308 is not a finite number (Inf)} 1]
+
+# r of 1.6e-309 makes 1/r overflow; at alpha = 1e-300 it is 6.18e299
+test ovf-cg-gain {A = 1/r past the largest double fails} -body {
+    list [errmsg {headroom::cg_gain 1 1e-309}] \
+        [expr {[reldiff [headroom::cg_gain 1 1e-300] 6.180339887498949e299] < 1e-9}]
+} -result [list {headroom: the common-gate gain 1/r at IC = 1, alpha = 1e-309 is not a finite number (Inf)} 1]
+
+test ovf-r-rounds {r that rounds to 0 or 1 fails} -body {
+    list [errmsg {headroom::r_from_alpha 1e-300 1e-30}] \
+        [errmsg {headroom::cg_gain 1e-300 1e-30}] \
+        [errmsg {headroom::r_from_alpha 5e-324 0.9}]
+} -result [list \
+    {headroom: r at IC = 1e-300, alpha = 1e-30 rounds to 0.0, outside (0, 1)} \
+    {headroom: r at IC = 1e-300, alpha = 1e-30 rounds to 0.0, outside (0, 1)} \
+    {headroom: r at IC = 5e-324, alpha = 0.9 rounds to 1.0, outside (0, 1)}]
+
+test ovf-size-tiny-ic {W/L at IC = 1e-310 fails; at IC = 1e-290 it is finite} -body {
+    set s [headroom::size sg13_lv_nmos 1e-6 1e-290 1e-6]
+    list [errmsg {headroom::size sg13_lv_nmos 1e-6 1e-310 1e-6}] \
+        [expr {[reldiff [dict get $s wl] \
+            [expr {1e-6 / (1e-290 * [headroom::ispec sg13_lv_nmos 1e-6])}]] < 1e-12}]
+} -result [list {headroom: W/L for I_D = 1e-6 A at IC = 1e-310 is not a finite number (Inf)} 1]
+
+test ovf-size-huge-id {W/L of I_D = 1e308 A at IC = 1e-10 fails} -body {
+    errmsg {headroom::size sg13_lv_nmos 1e308 1e-10 1e-6}
+} -result {headroom: W/L for I_D = 1e308 A at IC = 1e-10 is not a finite number (Inf)}
+
+test finite-check {the result check refuses Inf, -Inf, NaN and a non-number} -body {
+    list [headroom::finite x 1.5] [errmsg {headroom::finite x Inf}] \
+        [errmsg {headroom::finite x -Inf}] [errmsg {headroom::finite x NaN}] \
+        [errmsg {headroom::finite x abc}]
+} -result [list 1.5 \
+    {headroom: x is not a finite number (Inf)} \
+    {headroom: x is not a finite number (-Inf)} \
+    {headroom: x is not a finite number (NaN)} \
+    {headroom: x is not a finite number (abc)}]
+
+# ======================================================================
 # Locked corners
 # ======================================================================
 
@@ -507,6 +567,12 @@ test gain-table-not-dict {a gain table that is not a dict fails} -body {
 test gain-table-bad-figure {a gain that is not a number fails} -body {
     gain_from "set headroom::gain_table {sg13_lv_nmos {2e-06 {tt {0.1 20 1 abc}}}}\n"
 } -result {1 {headroom: gain in the gain table must be a number above zero, got 'abc'}}
+
+# IC keys 1e-300 and 1e300: their ratio overflows, their logs do not
+test gain-wide-keys {IC = 1 lies halfway in ln(IC) between keys 1e-300 and 1e300} -body {
+    lassign [gain_from "set headroom::gain_table {sg13_lv_nmos {2e-06 {tt {1e-300 10 1e300 30}}}}\n"] status gain
+    list $status [expr {abs($gain - 20.0) < 1e-9}]
+} -result {0 1}
 
 test read-columns-four {a four-column wrdata file reads as four lists} -body {
     set path [limits_file op.dat " g gm gmb gds\n 3.1e-01 1.8e-05 2.6e-06 1.4e-06\n"]

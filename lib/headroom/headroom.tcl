@@ -51,6 +51,15 @@ proc headroom::is_finite {d} {
     return [expr {$d == 0.0 || $d * 0.5 != $d}]
 }
 
+# A computed value, or an error naming it when it is not finite
+proc headroom::finite {what value} {
+    if {![string is double -strict $value]
+            || [catch {is_finite $value} ok] || !$ok} {
+        error "headroom: $what is not a finite number ($value)"
+    }
+    return $value
+}
+
 proc headroom::number {what value} {
     set d [parse $value]
     if {$d eq {}} {
@@ -79,6 +88,7 @@ proc headroom::open_unit {what value} {
 # sqrt(4 x + 1) - 1 is written as 4 x / (sqrt(4 x + 1) + 1) to keep full
 # precision deep in weak inversion (x down to 1e-300).
 proc headroom::root_minus_one {x} {
+    finite "4 IC + 1 at IC = $x" [expr {4.0 * $x + 1.0}]
     return [expr {4.0 * $x / (sqrt(4.0 * $x + 1.0) + 1.0)}]
 }
 
@@ -107,7 +117,12 @@ proc headroom::qs {ic} {
 proc headroom::r_from_alpha {ic alpha} {
     set c [positive "IC" $ic]
     set a [open_unit "alpha" $alpha]
-    return [expr {[root_minus_one [expr {$a * $c}]] / [root_minus_one $c]}]
+    set den [root_minus_one $c]
+    set r [expr {[root_minus_one [expr {$a * $c}]] / $den}]
+    if {$r <= 0.0 || $r >= 1.0} {
+        error "headroom: r at IC = $ic, alpha = $alpha rounds to $r, outside (0, 1)"
+    }
+    return $r
 }
 
 # v_dssat = 2 q_s (1 - r) - ln(r)
@@ -126,12 +141,14 @@ proc headroom::vdssat {ic alpha} {
 # Common-gate gain A = 1 / r
 proc headroom::cg_gain {ic alpha} {
     set r [r_from_alpha $ic $alpha]
-    return [expr {1.0 / $r}]
+    return [finite "the common-gate gain 1/r at IC = $ic, alpha = $alpha" \
+        [expr {1.0 / $r}]]
 }
 
 # v_dssat = sqrt(4 IC + 1) + 3
 proc headroom::vdssat_approx {ic} {
     set c [positive "IC" $ic]
+    finite "4 IC + 1 at IC = $ic" [expr {4.0 * $c + 1.0}]
     return [expr {sqrt(4.0 * $c + 1.0) + 3.0}]
 }
 
@@ -314,6 +331,7 @@ proc headroom::size {device id ic l {corner tt}} {
     set e   [entry $device $len $corner]
     set isq [dict get $e ispec]
     set wl  [expr {$i / ($c * $isq)}]
+    finite "W/L for I_D = $id A at IC = $ic" $wl
 
     return [dict create \
         device $device id $i ic $c l $len \
@@ -355,7 +373,7 @@ proc headroom::model_gain {device l ic {corner tt}} {
             if {$key == $key0} {
                 return $gain
             }
-            set frac [expr {log($c / $key0) / log($key / $key0)}]
+            set frac [expr {(log($c) - log($key0)) / (log($key) - log($key0))}]
             return [expr {$gain0 + $frac * ($gain - $gain0)}]
         }
         set previous $point
