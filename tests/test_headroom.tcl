@@ -589,6 +589,18 @@ test read-columns-no-header {a data file without its header fails} -body {
     errmsg {spice::read_columns $path 2}
 } -result "spice: [file join $work noheader.dat] line 1 is not the header of 2 vector names: ' 0.0 1e-12'"
 
+foreach {name field} {hex 0x10 inf Inf nan NaN underscore 1_0} {
+    test read-columns-$name "a data field $field fails" -body {
+        set path [limits_file $name.dat " v id\n 0.0 $field\n"]
+        errmsg {spice::read_columns $path 2}
+    } -result "spice: [file join $work $name.dat] line 2 has a non-numeric field '$field'"
+}
+
+test read-columns-leading-zero {a field with a leading zero reads as decimal} -body {
+    set path [limits_file zero.dat " v id\n 010 1e-12\n"]
+    lindex [spice::read_columns $path 2] 0
+} -result 10.0
+
 # ======================================================================
 # Generator checks
 # ======================================================================

@@ -101,8 +101,8 @@ proc spice::read_columns {path count} {
         }
         set k 0
         foreach x $line {
-            if {![string is double -strict $x]
-                    || [catch {expr {double($x)}} d]
+            if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $x]
+                    || [scan $x %g d] != 1
                     || ($d != 0.0 && $d * 0.5 == $d)} {
                 fail "$path line $lineno has a non-numeric field '$x'"
             }
