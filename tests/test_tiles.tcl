@@ -124,6 +124,57 @@ test netlist-ports "ports come in the documented order" -body {
 } -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VSS}}
 
 # ======================================================================
+# Two tiles in one Magic session
+# ======================================================================
+
+proc build_session {outdir cells} {
+    file mkdir $outdir
+    set script [makeFile [subst -nocommands {
+        source lib/kit/kit.tcl
+        kit::load ihp-sg13g2
+        source lib/tiles/sizes.tcl
+        source lib/tiles/tiles.tcl
+        addpath cells/leaf
+        if {[catch {
+            foreach cell {$cells} {
+                set sizing [tiles::mirror_sizing \$cell]
+                tiles::cascode_mirror [dict get \$sizing size] \$sizing {$outdir}
+            }
+        } message]} {
+            puts "session: \$message"
+            exit 1
+        }
+        quit -noprompt
+    }] session.tcl $outdir]
+    set here [pwd]
+    cd $::root
+    try {
+        exec magic -dnull -noconsole -rcfile $kit::magicrc $script << "" 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+# The 4x4 tile is built first, so that anything it leaves behind shows
+# up in the 2x2 netlist
+proc device_lines {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [count_devices $text {^XM\d+ }] [count_devices $text {^XD\d+ }] \
+        [count_devices $text {^X}]
+}
+
+test session-second-tile "a 2x2 built after a 4x4 in one session holds only its own devices" -setup {
+    set outdir [file join $::root build tests session]
+    file delete -force $outdir
+} -body {
+    build_session $outdir {cascode_mirror_4x4 cascode_mirror_2x2}
+    list [device_lines [file join $outdir cascode_mirror_4x4.spice]] \
+        [device_lines [file join $outdir cascode_mirror_2x2.spice]]
+} -result {{32 16 48} {8 8 16}}
+
+# ======================================================================
 # Benches agree with the sizing
 # ======================================================================
 

@@ -4,11 +4,7 @@
 
 package require Tcl 8.6
 
-namespace eval tiles {
-    variable devices {}
-    variable stubs {}
-    variable tracks {}
-}
+namespace eval tiles {}
 
 # ======================================================================
 # Geometry helpers
@@ -36,23 +32,31 @@ proc tiles::port_label {net layer x1 y1 x2 y2 index} {
 }
 
 # ======================================================================
+# Placement state
+# ======================================================================
+
+# Every tile proc starts from a fresh placement and hands it from band
+# to band: the devices for the netlist, the stubs and tracks for the
+# router, and top, the y of the highest band so far.
+proc tiles::placement {} {
+    return [dict create devices {} stubs {} tracks {} top 0.0]
+}
+
+# ======================================================================
 # Row bands
 # ======================================================================
 
-# Places one row of units above a channel of M2 tracks, and records
-# every stub that must reach a track.  slots is a list of
-# {kind net_map}: kind is unit or dummy, net_map maps S G D to nets.
-# Returns the y of the band's top edge.
-proc tiles::row_band {unit_key slots track_nets x0 y0} {
-    variable devices
-    variable stubs
-    variable tracks
-
+# Places one row of units above a channel of M2 tracks, from the top of
+# the placement, and records every stub that must reach a track.  slots
+# is a list of {kind net_map}: kind is unit or dummy, net_map maps S G D
+# to nets.
+proc tiles::row_band {placement unit_key slots track_nets x0} {
     set unit   [kit::get units $unit_key]
     set pitch  [dict get $unit pitch]
     set margin [kit::get grid band_margin]
     set tpitch [kit::get grid track_pitch]
     set nt     [llength $track_nets]
+    set y0     [dict get $placement top]
 
     # Tracks, lowest first
     set k 0
@@ -67,55 +71,54 @@ proc tiles::row_band {unit_key slots track_nets x0 y0} {
         lassign $slot kind nets
         if {$kind eq "dummy"} {
             place [dict get $unit dummy] $x $origin_y
-            lappend devices [list dummy [dict get $unit device] \
-                [dict get $unit w] [dict get $unit l] $nets]
             set pins [list S [dict get $nets S]]
         } else {
             place [dict get $unit cell] $x $origin_y
-            lappend devices [list unit [dict get $unit device] \
-                [dict get $unit w] [dict get $unit l] $nets]
             set pins {}
             foreach pin {S G D} { lappend pins $pin [dict get $nets $pin] }
         }
+        dict lappend placement devices [list $kind [dict get $unit device] \
+            [dict get $unit w] [dict get $unit l] $nets]
         foreach {pin net} $pins {
             set px [expr {$x + [dict get $unit pins $pin]}]
             if {![dict exists $track_y $net]} {
                 error "tiles: net $net of pin $pin has no track in this band"
             }
-            lappend stubs [list $px [expr {$origin_y + [dict get $unit stub_y]}] \
-                [dict get $track_y $net] $net]
+            dict lappend placement stubs [list $px \
+                [expr {$origin_y + [dict get $unit stub_y]}] [dict get $track_y $net] $net]
         }
         set x [expr {$x + $pitch}]
     }
 
     dict for {net y} $track_y {
-        lappend tracks [list $net $y]
+        dict lappend placement tracks [list $net $y]
     }
-    return [list [expr {$origin_y + [dict get $unit height] + $margin}] $x]
+    dict set placement top [expr {$origin_y + [dict get $unit height] + $margin}]
+    return $placement
 }
 
-# A strip of substrate or well tie segments, from x0 to x1
-proc tiles::tie_band {tie_key net x0 x1 y0} {
-    variable tracks
+# A strip of substrate or well tie segments from x0 to x1, on top of the
+# placement
+proc tiles::tie_band {placement tie_key net x0 x1} {
     set tie    [kit::get ties $tie_key]
     set length [dict get $tie length]
     set margin [kit::get grid band_margin]
-    set y [expr {$y0 + $margin}]
+    set y [expr {[dict get $placement top] + $margin}]
     for {set x $x0} {$x < $x1 - 1e-6} {set x [expr {$x + $length}]} {
         place [dict get $tie cell] $x $y
     }
-    lappend tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie]
-    return [expr {$y + [dict get $tie height] + $margin}]
+    dict lappend placement tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie]
+    dict set placement top [expr {$y + [dict get $tie height] + $margin}]
+    return $placement
 }
 
 # ======================================================================
 # Routing: stubs to tracks, tracks to straps
 # ======================================================================
 
-proc tiles::route {strap_nets x_right y_bottom y_top} {
-    variable stubs
-    variable tracks
-
+# Draws the straps from y_bottom to y_top and everything that reaches
+# them, and returns the placement with straps, the x of each net's strap
+proc tiles::route {placement strap_nets x_right y_bottom y_top} {
     set pad    [expr {[kit::get rules via_pad] / 2.0}]
     set m1half [expr {[kit::get rules m1_width] / 2.0}]
     set spitch [kit::get grid strap_pitch]
@@ -130,7 +133,7 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
     }
 
     # Stubs down to their track, with a via onto it
-    foreach stub $stubs {
+    foreach stub [dict get $placement stubs] {
         lassign $stub x ytop ytrack net
         paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
         place [kit::get vias via1] $x $ytrack
@@ -138,7 +141,7 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
     }
 
     # Tracks from their leftmost stub to their strap
-    foreach track $tracks {
+    foreach track [dict get $placement tracks] {
         lassign $track net y kind
         if {![dict exists $strap_x $net]} {
             error "tiles: net $net has a track but no strap"
@@ -156,19 +159,19 @@ proc tiles::route {strap_nets x_right y_bottom y_top} {
             [expr {$sx + $pad}] [expr {$y + $pad}]
         place [kit::get vias via2] $sx $y
     }
-    return $strap_x
+    dict set placement straps $strap_x
+    return $placement
 }
 
 # ======================================================================
 # SPICE from the placement
 # ======================================================================
 
-proc tiles::spice_text {cell ports} {
-    variable devices
+proc tiles::spice_text {placement cell ports} {
     set lines [list "* $cell: written by lib/tiles from the placement" \
         ".subckt $cell [join $ports]"]
     set n 0
-    foreach device $devices {
+    foreach device [dict get $placement devices] {
         lassign $device kind model w l nets
         incr n
         if {$kind eq "dummy"} {
@@ -215,10 +218,6 @@ proc tiles::cc_pattern {n r} {
 # dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
 # outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
-    variable devices
-    variable stubs
-    variable tracks
-
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
     }
@@ -243,9 +242,6 @@ proc tiles::cascode_mirror {size sizing outdir} {
     }
 
     set cell cascode_mirror_$size
-    set devices {}
-    set stubs {}
-    set tracks {}
     set ports {IIN IOUT VCASC VSS}
 
     cellname create $cell
@@ -272,8 +268,8 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
-    set y 0.0
-    set y [tie_band substrate VSS 0 $x_tie_end $y]
+    set placement [placement]
+    set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     foreach {role unit_key pitch} [list src nmos_src $src_pitch cas nmos_cas $cas_pitch] {
         set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
         for {set r 0} {$r < $n} {incr r} {
@@ -282,14 +278,16 @@ proc tiles::cascode_mirror {size sizing outdir} {
                 lappend slots [list unit $map($role,$device)]
             }
             lappend slots [list dummy $dummy]
-            lassign [row_band $unit_key $slots $tracks_of($role) $x0 $y] y
+            set placement [row_band $placement $unit_key $slots $tracks_of($role) $x0]
             if {$r % 2 == 1} {
-                set y [tie_band substrate VSS 0 $x_tie_end $y]
+                set placement [tie_band $placement substrate VSS 0 $x_tie_end]
             }
         }
     }
 
-    set strap_x [route $strap_nets $x_right 0.0 $y]
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
 
     # Ports on the straps, at the top edge
     set pad [expr {[kit::get rules via_pad] / 2.0}]
@@ -303,7 +301,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     file mkdir $outdir
     save [file join $outdir $cell]
     set out [open [file join $outdir $cell.spice] w]
-    puts -nonewline $out [spice_text $cell $ports]
+    puts -nonewline $out [spice_text $placement $cell $ports]
     close $out
     return $cell
 }
