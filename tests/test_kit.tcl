@@ -44,6 +44,10 @@ test kit-units "unit cells are sized in um" -body {
         [kit::get units nmos_cas w] [kit::get units nmos_cas l]
 } -result {1.0 2.0 4.0 1.0}
 
+test kit-grid "the router's grid, stub overlap and labels are kit values in um" -body {
+    list [kit::get grid snap] [kit::get grid stub_overlap]  [kit::get labels height] [kit::get labels text_size]
+} -result {0.005 0.01 0.60 0.20}
+
 test kit-missing-key "a missing key fails with the table and key" -body {
     kit::get units nmos_huge
 } -returnCodes error -result "kit: ihp-sg13g2 has no 'nmos_huge' in units"

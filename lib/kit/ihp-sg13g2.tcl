@@ -64,6 +64,14 @@ set kit::grid {
     strap_offset    0.40
     unit_offset     0.35
     band_margin     0.30
+    snap            0.005
+    stub_overlap    0.01
+}
+
+# Port labels, drawn at the top end of each strap
+set kit::labels {
+    height          0.60
+    text_size       0.20
 }
 
 # ======================================================================

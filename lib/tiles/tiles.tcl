@@ -11,8 +11,9 @@ namespace eval tiles {}
 # ======================================================================
 
 proc tiles::fmt {value} {
-    # Magic reads microns; snap to the 5 nm grid
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+    # Magic reads microns; snap to the kit's grid
+    set snap [kit::get grid snap]
+    return [format %.3f [expr {round($value / $snap) * $snap}]]
 }
 
 proc tiles::paint_rect {layer x1 y1 x2 y2} {
@@ -27,7 +28,7 @@ proc tiles::place {cell x y} {
 
 proc tiles::port_label {net layer x1 y1 x2 y2 index} {
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    label $net FreeSans 0.2um 0 0 0 c $layer
+    label $net FreeSans [kit::get labels text_size]um 0 0 0 c $layer
     port make $index
 }
 
@@ -122,6 +123,7 @@ proc tiles::route {placement strap_nets x_right y_bottom y_top} {
     set pad    [expr {[kit::get rules via_pad] / 2.0}]
     set m1half [expr {[kit::get rules m1_width] / 2.0}]
     set spitch [kit::get grid strap_pitch]
+    set overlap [kit::get grid stub_overlap]
 
     # Straps, one per net, right of the rows
     set k 0
@@ -135,7 +137,7 @@ proc tiles::route {placement strap_nets x_right y_bottom y_top} {
     # Stubs down to their track, with a via onto it
     foreach stub [dict get $placement stubs] {
         lassign $stub x ytop ytrack net
-        paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
+        paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + $overlap}]
         place [kit::get vias via1] $x $ytrack
         dict lappend reach $ytrack $x
     }
@@ -295,7 +297,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     foreach net $ports {
         incr index
         set sx [dict get $strap_x $net]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
     }
 
     file mkdir $outdir
