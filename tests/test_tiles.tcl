@@ -84,6 +84,83 @@ test mirror-missing-key "a sizing without the cascode is refused" -body {
     tiles::cascode_mirror 2x2 [dict remove [tiles::mirror_sizing cascode_mirror_2x2] cas] build/unused
 } -returnCodes error -result "tiles: cascode_mirror sizing has no 'cas'"
 
+test units-default "a sizing that names no unit draws nmos_src and nmos_cas" -body {
+    tiles::mirror_units [tiles::mirror_sizing cascode_mirror_2x2] 2
+} -result {src nmos_src cas nmos_cas}
+
+test units-named "the sizing's unit keys are taken" -body {
+    set s [tiles::mirror_sizing cascode_mirror_4x4]
+    dict set s src unit nmos_src
+    dict set s cas unit nmos_cas
+    tiles::mirror_units $s 8
+} -result {src nmos_src cas nmos_cas}
+
+test units-wrong-unit "a source entry that names the cascode unit is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s src unit nmos_cas
+    tiles::cascode_mirror 2x2 $s build/unused
+} -returnCodes error -result "tiles: src sizing W = 2e-6, L = 2e-6 does not match 2 units of nmos_cas"
+
+test units-unknown "a unit that the kit lacks is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s cas unit nmos_huge
+    tiles::mirror_units $s 2
+} -returnCodes error -result "kit: ihp-sg13g2 has no 'nmos_huge' in units"
+
+test units-pmos "a pmos unit is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s src unit pmos_src
+    tiles::mirror_units $s 2
+} -returnCodes error -result "tiles: cascode_mirror draws nmos units only, src unit pmos_src is sg13_lv_pmos"
+
+# ======================================================================
+# Dry runs, with the Magic commands recorded in place of drawn
+# ======================================================================
+
+proc dry_run {body} {
+    set child [interp create]
+    try {
+        $child eval [list set ::root $::root]
+        $child eval {
+            source [file join $::root lib tiles sizes.tcl]
+            source [file join $::root lib tiles tiles.tcl]
+            set ::calls {}
+            namespace eval tiles {
+                proc box {how args} { set ::box $args }
+                proc paint {layer} { lappend ::calls [list paint $layer {*}$::box] }
+                proc getcell {cell args} {
+                    lappend ::calls [list place $cell {*}[lrange $args end-1 end]]
+                    return $cell
+                }
+                proc label {net args} { lappend ::calls [list label $net {*}$::box] }
+                foreach command {port cellname load select save} {
+                    proc $command args {}
+                }
+            }
+        }
+        $child eval $body
+    } finally {
+        interp delete $child
+    }
+}
+
+test dry-unit-pitch "source units and dummies are placed at the pitch of the sizing's unit" -body {
+    dry_run {
+        dict set kit::units wide_src [dict replace [kit::get units nmos_src] pitch 3.50]
+        set sizing [tiles::mirror_sizing cascode_mirror_2x2]
+        dict set sizing src unit wide_src
+        tiles::cascode_mirror 2x2 $sizing [file join $::root build tests dry]
+        set found {}
+        foreach call $::calls {
+            lassign $call kind cell x
+            if {$kind eq "place" && [string match gs_nmos_src* $cell]} {
+                dict set found $x 1
+            }
+        }
+        lsort -real [dict keys $found]
+    }
+} -result {0.000 3.500 7.000 10.500}
+
 # ======================================================================
 # Built netlists
 # ======================================================================

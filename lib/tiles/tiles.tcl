@@ -215,6 +215,32 @@ proc tiles::cc_pattern {n r} {
 # Cascode mirror
 # ======================================================================
 
+# The kit unit of each role, as the sizing's src and cas entries name it
+# (nmos_src and nmos_cas where they name none), with the sizing's W equal
+# to units of the unit's w and its L the unit's l
+proc tiles::mirror_units {sizing units} {
+    set keys {}
+    foreach {role fallback} {src nmos_src cas nmos_cas} {
+        set unit_key $fallback
+        if {[dict exists $sizing $role unit]} {
+            set unit_key [dict get $sizing $role unit]
+        }
+        set unit [kit::get units $unit_key]
+        if {[dict get $unit device] ne [kit::get devices nmos]} {
+            error "tiles: cascode_mirror draws nmos units only, $role unit $unit_key is [dict get $unit device]"
+        }
+        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
+        set want_l [expr {[dict get $unit l] * 1e-6}]
+        set w [dict get $sizing $role w]
+        set l [dict get $sizing $role l]
+        if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
+            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
+        }
+        dict set keys $role $unit_key
+    }
+    return $keys
+}
+
 # size is 2x2 or 4x4: each array holds size x size unit slots, half for
 # each device, between a dummy at each end of every row.  sizing is the
 # dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
@@ -228,17 +254,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
             error "tiles: cascode_mirror sizing has no '$key'"
         }
     }
-    set units [expr {$n * $n / 2}]
-    foreach {role unit_key} {src nmos_src cas nmos_cas} {
-        set unit [kit::get units $unit_key]
-        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
-        set want_l [expr {[dict get $unit l] * 1e-6}]
-        set w [dict get $sizing $role w]
-        set l [dict get $sizing $role l]
-        if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
-            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
-        }
-    }
+    set unit_of [mirror_units $sizing [expr {$n * $n / 2}]]
     if {[dict get $sizing ratio] != 1} {
         error "tiles: cascode_mirror draws a ratio of 1 only"
     }
@@ -261,8 +277,8 @@ proc tiles::cascode_mirror {size sizing outdir} {
 
     # Bands from the bottom: tie, source rows, tie, cascode rows, tie,
     # with one more tie between every two rows
-    set src_pitch [kit::get units nmos_src pitch]
-    set cas_pitch [kit::get units nmos_cas pitch]
+    set src_pitch [kit::get units [dict get $unit_of src] pitch]
+    set cas_pitch [kit::get units [dict get $unit_of cas] pitch]
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
     set strap_nets {VSS D1 D2 IIN IOUT VCASC}
     set x_right [expr {$row_width}]
@@ -272,7 +288,9 @@ proc tiles::cascode_mirror {size sizing outdir} {
 
     set placement [placement]
     set placement [tie_band $placement substrate VSS 0 $x_tie_end]
-    foreach {role unit_key pitch} [list src nmos_src $src_pitch cas nmos_cas $cas_pitch] {
+    foreach role {src cas} {
+        set unit_key [dict get $unit_of $role]
+        set pitch [kit::get units $unit_key pitch]
         set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
         for {set r 0} {$r < $n} {incr r} {
             set slots [list [list dummy $dummy]]
