@@ -44,6 +44,45 @@ test pattern-bad-size "a 3-column pattern fails" -body {
 } -returnCodes error -result "tiles: no common-centroid pattern for 3 columns"
 
 # ======================================================================
+# Track order
+# ======================================================================
+
+test tracks-alternate "paired nets trade tracks on odd rows" -body {
+    list [tiles::mirror_tracks src 0] [tiles::mirror_tracks src 1] \
+        [tiles::mirror_tracks cas 0] [tiles::mirror_tracks cas 1]
+} -result {{IIN VSS D1 D2} {IIN VSS D2 D1} {VCASC D1 D2 IIN IOUT VSS} {VCASC D2 D1 IOUT IIN VSS}}
+
+# Over an array, each device's stub and track positions, seen from the
+# side of its own column, must equal those of its partner
+proc track_places {n role} {
+    set places {A {} B {}}
+    for {set r 0} {$r < $n} {incr r} {
+        set tracks [tiles::mirror_tracks $role $r]
+        set c 0
+        foreach device [tiles::cc_pattern $n $r] {
+            set net [expr {$device eq "A" ? "D1" : "D2"}]
+            set side [expr {$c < $n / 2 ? "left" : "right"}]
+            dict lappend places $device [list $side [lsearch -exact $tracks $net]]
+            incr c
+        }
+    }
+    list [lsort [dict get $places A]] [lsort [dict get $places B]]
+}
+
+foreach n {2 4} {
+    foreach role {src cas} {
+        test tracks-matched-$role-$n "in the $n x $n $role array D1 and D2 share track places" -body {
+            lassign [track_places $n $role] d1 d2
+            expr {$d1 eq $d2}
+        } -result 1
+    }
+}
+
+test tracks-bad-role "an unknown role has no tracks" -body {
+    tiles::mirror_tracks bias 0
+} -returnCodes error -result "tiles: no mirror tracks for role 'bias'"
+
+# ======================================================================
 # Sizing
 # ======================================================================
 

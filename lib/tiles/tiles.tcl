@@ -211,6 +211,30 @@ proc tiles::cc_pattern {n r} {
     return $row
 }
 
+# Track order of row r of the source (src) or cascode (cas) array.  The
+# matched nets trade places on every odd row, D1 with D2 and, in the
+# cascode rows, IIN with IOUT, so that each net of a pair has the same
+# neighbours and stub crossings as its partner over every two rows.
+proc tiles::mirror_tracks {role r} {
+    switch -- $role {
+        src     { set order {IIN VSS D1 D2} }
+        cas     { set order {VCASC D1 D2 IIN IOUT VSS} }
+        default { error "tiles: no mirror tracks for role '$role'" }
+    }
+    if {$r % 2 == 0} {
+        return $order
+    }
+    foreach {one other} {D1 D2 IIN IOUT} {
+        set i [lsearch -exact $order $one]
+        set j [lsearch -exact $order $other]
+        if {$i >= 0 && $j >= 0} {
+            lset order $i $other
+            lset order $j $one
+        }
+    }
+    return $order
+}
+
 # ======================================================================
 # Cascode mirror
 # ======================================================================
@@ -272,8 +296,6 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set map(cas,A) {S D1 G VCASC D IIN B VSS}
     set map(cas,B) {S D2 G VCASC D IOUT B VSS}
     set dummy {S VSS G VSS D VSS B VSS}
-    set tracks_of(src) {IIN VSS D1 D2}
-    set tracks_of(cas) {VCASC D1 D2 IIN IOUT VSS}
 
     # Bands from the bottom: tie, source rows, tie, cascode rows, tie,
     # with one more tie between every two rows
@@ -298,7 +320,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
                 lappend slots [list unit $map($role,$device)]
             }
             lappend slots [list dummy $dummy]
-            set placement [row_band $placement $unit_key $slots $tracks_of($role) $x0]
+            set placement [row_band $placement $unit_key $slots [mirror_tracks $role $r] $x0]
             if {$r % 2 == 1} {
                 set placement [tie_band $placement substrate VSS 0 $x_tie_end]
             }
