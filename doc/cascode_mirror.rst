@@ -16,8 +16,12 @@ cascode MC2 in a second one above it. The gates of M1 and M2 are tied to
 the input node, so that the output can swing down to the sum of the two
 saturation voltages. A shorted dummy closes every row at each end, and a
 substrate tie strip runs below the first row, after every second row and
-above the last one. The layout and the SPICE subcircuit are written by
-the proc tiles::cascode_mirror from one placement.
+above the last one. The Metal2 tracks of the source drains D1 and D2,
+and of IIN and IOUT in the cascode rows, trade places on every other row,
+and both tracks of a pair run on to the further of their two straps.
+The Metal3 straps of D1 and D2 each run between two VSS straps. The two
+branches thus see the same wiring. The layout and the SPICE subcircuit
+are written by the proc tiles::cascode_mirror from one placement.
 
 The source devices are sized for IC 10 and the cascodes for about IC 1.3.
 The lower cascode IC keeps the input cascode in saturation. Its

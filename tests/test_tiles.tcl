@@ -200,6 +200,39 @@ test dry-unit-pitch "source units and dummies are placed at the pitch of the siz
     }
 } -result {0.000 3.500 7.000 10.500}
 
+test dry-track-ends "paired tracks of a band name their partner; the rest none" -body {
+    dry_run {
+        set slots [list [list unit {S D1 G VCASC D IIN B VSS}] [list unit {S D2 G VCASC D IOUT B VSS}]]
+        set cas [tiles::row_band [tiles::placement] nmos_cas $slots \
+            {VCASC D1 D2 IIN IOUT VSS} 0 {D1 D2 IIN IOUT}]
+        set slots [list [list unit {S VSS G IIN D D1 B VSS}] [list unit {S VSS G IIN D D2 B VSS}]]
+        set src [tiles::row_band [tiles::placement] nmos_src $slots \
+            {IIN VSS D1 D2} 0 {D1 D2 IIN IOUT}]
+        lmap track [concat [dict get $cas tracks] [dict get $src tracks]] {
+            list [lindex $track 0] [lindex $track 3]
+        }
+    }
+} -result {{VCASC {}} {D1 D2} {D2 D1} {IIN IOUT} {IOUT IIN} {VSS {}} {IIN {}} {VSS {}} {D1 D2} {D2 D1}}
+
+test dry-strap-ends "in the 2x2 tile no track ends at the D1 strap, and the ties reach all three VSS straps" -body {
+    dry_run {
+        set sizing [tiles::mirror_sizing cascode_mirror_2x2]
+        tiles::cascode_mirror 2x2 $sizing [file join $::root build tests dry]
+        set ends {}
+        set ties {}
+        foreach call $::calls {
+            lassign $call kind what x1 y1 x2
+            if {$kind eq "paint" && $what eq [kit::get layers track]} {
+                dict set ends $x2 1
+            }
+            if {$kind eq "place" && $what eq [kit::get vias via123]} {
+                dict set ties $x1 1
+            }
+        }
+        list [lsort -real [dict keys $ends]] [lsort -real [dict keys $ties]]
+    }
+} -result {{12.550 14.350 15.550 16.150 16.750} {12.400 13.600 14.800}}
+
 # ======================================================================
 # Built netlists
 # ======================================================================

@@ -50,8 +50,9 @@ proc tiles::placement {} {
 # Places one row of units above a channel of M2 tracks, from the top of
 # the placement, and records every stub that must reach a track.  slots
 # is a list of {kind net_map}: kind is unit or dummy, net_map maps S G D
-# to nets.
-proc tiles::row_band {placement unit_key slots track_nets x0} {
+# to nets.  pairs lists matched nets two by two; where both have a track
+# in the band, each of the two tracks runs on to the further strap.
+proc tiles::row_band {placement unit_key slots track_nets x0 {pairs {}}} {
     set unit   [kit::get units $unit_key]
     set pitch  [dict get $unit pitch]
     set margin [kit::get grid band_margin]
@@ -91,8 +92,19 @@ proc tiles::row_band {placement unit_key slots track_nets x0} {
         set x [expr {$x + $pitch}]
     }
 
+    set partner {}
+    foreach {one other} $pairs {
+        if {$one in $track_nets && $other in $track_nets} {
+            dict set partner $one $other
+            dict set partner $other $one
+        }
+    }
     dict for {net y} $track_y {
-        dict lappend placement tracks [list $net $y]
+        set ends {}
+        if {[dict exists $partner $net]} {
+            lappend ends [dict get $partner $net]
+        }
+        dict lappend placement tracks [list $net $y row $ends]
     }
     dict set placement top [expr {$origin_y + [dict get $unit height] + $margin}]
     return $placement
@@ -108,7 +120,7 @@ proc tiles::tie_band {placement tie_key net x0 x1} {
     for {set x $x0} {$x < $x1 - 1e-6} {set x [expr {$x + $length}]} {
         place [dict get $tie cell] $x $y
     }
-    dict lappend placement tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie]
+    dict lappend placement tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie {}]
     dict set placement top [expr {$y + [dict get $tie height] + $margin}]
     return $placement
 }
@@ -118,18 +130,20 @@ proc tiles::tie_band {placement tie_key net x0 x1} {
 # ======================================================================
 
 # Draws the straps from y_bottom to y_top and everything that reaches
-# them, and returns the placement with straps, the x of each net's strap
+# them, and returns the placement with straps, the x of each net's
+# straps.  A net may have more than one strap, all of which its ties
+# reach; its tracks take the first.
 proc tiles::route {placement strap_nets x_right y_bottom y_top} {
     set pad    [expr {[kit::get rules via_pad] / 2.0}]
     set m1half [expr {[kit::get rules m1_width] / 2.0}]
     set spitch [kit::get grid strap_pitch]
     set overlap [kit::get grid stub_overlap]
 
-    # Straps, one per net, right of the rows
+    # Straps right of the rows
     set k 0
     foreach net $strap_nets {
         set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * $k}]
-        dict set strap_x $net $sx
+        dict lappend strap_x $net $sx
         paint_rect [kit::get layers strap] [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
         incr k
     }
@@ -142,23 +156,31 @@ proc tiles::route {placement strap_nets x_right y_bottom y_top} {
         dict lappend reach $ytrack $x
     }
 
-    # Tracks from their leftmost stub to their strap
+    # Tracks from their leftmost stub to the furthest strap they reach
     foreach track [dict get $placement tracks] {
-        lassign $track net y kind
-        if {![dict exists $strap_x $net]} {
-            error "tiles: net $net has a track but no strap"
+        lassign $track net y kind ends
+        foreach end [list $net {*}$ends] {
+            if {![dict exists $strap_x $end]} {
+                error "tiles: net $end has a track but no strap"
+            }
         }
-        set sx [dict get $strap_x $net]
         if {$kind eq "tie"} {
-            place [kit::get vias via123] $sx $y
+            foreach sx [dict get $strap_x $net] {
+                place [kit::get vias via123] $sx $y
+            }
             continue
         }
         if {![dict exists $reach $y]} {
             error "tiles: the $net track at y = $y reaches no stub"
         }
+        set sx [lindex [dict get $strap_x $net] 0]
+        set x_end $sx
+        foreach end $ends {
+            set x_end [expr {max($x_end, [lindex [dict get $strap_x $end] 0])}]
+        }
         set xs [lsort -real [dict get $reach $y]]
         paint_rect [kit::get layers track] [expr {[lindex $xs 0] - $pad}] [expr {$y - $pad}] \
-            [expr {$sx + $pad}] [expr {$y + $pad}]
+            [expr {$x_end + $pad}] [expr {$y + $pad}]
         place [kit::get vias via2] $sx $y
     }
     dict set placement straps $strap_x
@@ -302,7 +324,10 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set src_pitch [kit::get units [dict get $unit_of src] pitch]
     set cas_pitch [kit::get units [dict get $unit_of cas] pitch]
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
-    set strap_nets {VSS D1 D2 IIN IOUT VCASC}
+    # D1 and D2 each run between two VSS straps, and VCASC parts IIN
+    # from IOUT, so that the straps of a pair have the same neighbours
+    set strap_nets {VSS D1 VSS D2 VSS IIN VCASC IOUT}
+    set pairs {D1 D2 IIN IOUT}
     set x_right [expr {$row_width}]
     set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
     set tie_length [kit::get ties substrate length]
@@ -320,7 +345,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
                 lappend slots [list unit $map($role,$device)]
             }
             lappend slots [list dummy $dummy]
-            set placement [row_band $placement $unit_key $slots [mirror_tracks $role $r] $x0]
+            set placement [row_band $placement $unit_key $slots [mirror_tracks $role $r] $x0 $pairs]
             if {$r % 2 == 1} {
                 set placement [tie_band $placement substrate VSS 0 $x_tie_end]
             }
@@ -336,7 +361,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set index 0
     foreach net $ports {
         incr index
-        set sx [dict get $strap_x $net]
+        set sx [lindex [dict get $strap_x $net] 0]
         port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
     }
 
