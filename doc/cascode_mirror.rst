@@ -15,13 +15,18 @@ sit in one common-centroid array, and the input cascode MC1 and the output
 cascode MC2 in a second one above it. The gates of M1 and M2 are tied to
 the input node, so that the output can swing down to the sum of the two
 saturation voltages. A shorted dummy closes every row at each end, and a
-substrate tie strip runs below the first row, after every second row and
-above the last one. The Metal2 tracks of the source drains D1 and D2,
-and of IIN and IOUT in the cascode rows, trade places on every other row,
-and both tracks of a pair run on to the further of their two straps.
-The Metal3 straps of D1 and D2 each run between two VSS straps. The two
-branches thus see the same wiring. The layout and the SPICE subcircuit
-are written by the proc tiles::cascode_mirror from one placement.
+row of shorted dummies of the array's own unit lies below and above each
+array. A substrate tie strip runs below and above each array and after
+every second row inside it. The tile proc checks that no device row lies
+further than the kit's latch-up distance of 20 um from a tie strip. The
+largest distance is 14.5 um in the 2x2 tile and 11.9 um in the 4x4.
+
+The Metal2 tracks of the source drains D1 and D2, and of IIN and IOUT in
+the cascode rows, trade places on every other row, and both tracks of a
+pair run on to the further of their two straps. The Metal3 straps of D1
+and D2 each run between two VSS straps. The two branches thus see the
+same wiring. The layout and the SPICE subcircuit are written by the proc
+tiles::cascode_mirror from one placement.
 
 The source devices are sized for IC 10 and the cascodes for about IC 1.3.
 The lower cascode IC keeps the input cascode in saturation. Its
@@ -75,12 +80,12 @@ sg13_lv_nmos, tt).
      - 2 units of 1/2 um, W/L = 1, IC 10
      - 2 units of 4/1 um, W/L = 8, IC 1.29
      - 7.70 uA
-     - 8
+     - 24
    * - cascode_mirror_4x4
      - 8 units of 1/2 um, W/L = 4, IC 10
      - 8 units of 4/1 um, W/L = 32, IC 1.29
      - 30.8 uA
-     - 16
+     - 40
 
 4. Bias
 =======

@@ -188,7 +188,7 @@ written" where the part or test does not exist.
      - The rule check would fail the landed mirrors, which have row-end dummies but no dummy rows.
      - medium
      - A dummy at each row end and a dummy row above and below every transistor array; the mirror gains its rows.
-     - not yet written (rule check on every built tile); todo:rules:dummy_row_removed stands in signoff/pending
+     - The mirror tiles draw a dummy row below and above each array (netlist-dummy-rows-2x2 and netlist-dummy-rows-4x4 in tests/test_tiles.tcl). The rule check on every built tile is not yet written; todo:rules:dummy_row_removed stands in signoff/pending
    * - R24
      - The I_spec,sq table held L = 0.5, 1 and 2 um at tt only.
      - medium

@@ -83,6 +83,44 @@ test tracks-bad-role "an unknown role has no tracks" -body {
 } -returnCodes error -result "tiles: no mirror tracks for role 'bias'"
 
 # ======================================================================
+# Latch-up distance
+# ======================================================================
+
+proc spans {rows ties} {
+    dict create rows $rows ties $ties
+}
+
+test latchup-between-met "a row halfway between strips 40 um apart lies 20 um from both" -body {
+    format %.3f [tiles::latchup_check [spans {{0.3 40.3}} {{0 0.3} {40.3 40.6}}] 20.0]
+} -result 20.000
+
+test latchup-between-past "strips 40.02 um apart leave the middle 20.01 um away" -body {
+    tiles::latchup_check [spans {{0.3 40.32}} {{0 0.3} {40.32 40.62}}] 20.0
+} -returnCodes error -match glob -result "tiles: the row at y = 0.300 .. 40.320 um lies 20.010 um from a tie strip, past the latch-up distance of 20.0 um"
+
+test latchup-below-only "a row with a strip on one side only is measured from its far edge" -body {
+    list [format %.3f [tiles::latchup_check [spans {{0.5 20.3}} {{0 0.3}}] 20.0]] \
+        [catch {tiles::latchup_check [spans {{0.5 20.31}} {{0 0.3}}] 20.0}]
+} -result {20.000 1}
+
+test latchup-above-only "a row under its only strip is measured from its low edge" -body {
+    list [format %.3f [tiles::latchup_check [spans {{10.0 12.0}} {{30.0 30.3}}] 20.0]] \
+        [catch {tiles::latchup_check [spans {{9.99 12.0}} {{30.0 30.3}}] 20.0}]
+} -result {20.000 1}
+
+test latchup-no-tie "a placement without tie strips fails" -body {
+    tiles::latchup_check [spans {{0.3 1.3}} {}] 20.0
+} -returnCodes error -result "tiles: the placement has no tie strip"
+
+test latchup-garbled-row "a row span that is not two ascending numbers fails" -body {
+    tiles::latchup_check [spans {{2.0 x}} {{0 0.3}}] 20.0
+} -returnCodes error -result "tiles: row span '2.0 x' is not a low and a high y"
+
+test latchup-overlap "a strip across a row fails" -body {
+    tiles::latchup_check [spans {{1.0 2.0}} {{1.5 1.8}}] 20.0
+} -returnCodes error -result "tiles: tie strip 1.5 .. 1.8 overlaps the row at 1.0 .. 2.0"
+
+# ======================================================================
 # Sizing
 # ======================================================================
 
@@ -200,6 +238,20 @@ test dry-unit-pitch "source units and dummies are placed at the pitch of the siz
     }
 } -result {0.000 3.500 7.000 10.500}
 
+test dry-latchup "the furthest point of any row from a tie strip, both tiles" -body {
+    dry_run {
+        rename tiles::latchup_check tiles::latchup_measured
+        proc tiles::latchup_check {placement limit} {
+            lappend ::worst [format %.3f [tiles::latchup_measured $placement $limit]]
+        }
+        foreach cell {cascode_mirror_2x2 cascode_mirror_4x4} {
+            set sizing [tiles::mirror_sizing $cell]
+            tiles::cascode_mirror [dict get $sizing size] $sizing [file join $::root build tests dry]
+        }
+        set ::worst
+    }
+} -result {14.460 11.895}
+
 test dry-track-ends "paired tracks of a band name their partner; the rest none" -body {
     dry_run {
         set slots [list [list unit {S D1 G VCASC D IIN B VSS}] [list unit {S D2 G VCASC D IOUT B VSS}]]
@@ -250,23 +302,46 @@ proc count_devices {text pattern} {
     llength [regexp -all -inline -line $pattern $text]
 }
 
-test netlist-2x2 "the 2x2 netlist has 4 units and 4 dummies in each array" -body {
+test netlist-2x2 "the 2x2 netlist has 2 units a device and 12 dummies in each array" -body {
     set text [read_built cascode_mirror_2x2]
     list [count_devices $text {^XM\d+ D1 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
         [count_devices $text {^XM\d+ D2 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {2 2 2 2 8}
+} -result {2 2 2 2 24}
 
-test netlist-4x4 "the 4x4 netlist has 8 units a device and 16 dummies" -body {
+test netlist-4x4 "the 4x4 netlist has 8 units a device and 20 dummies in each array" -body {
     set text [read_built cascode_mirror_4x4]
     list [count_devices $text {^XM\d+ D1 IIN VSS VSS }] \
         [count_devices $text {^XM\d+ D2 IIN VSS VSS }] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS }] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS }] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {8 8 8 8 16}
+} -result {8 8 8 8 40}
+
+# Device rows in the netlist's order, a letter a slot: D dummy, M unit
+proc row_kinds {cell n} {
+    set kinds {}
+    foreach line [split [read_built $cell] \n] {
+        if {[regexp {^X([DM])\d+ } $line -> kind]} {
+            append kinds $kind
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < [string length $kinds]} {incr i [expr {$n + 2}]} {
+        lappend rows [string range $kinds $i [expr {$i + $n + 1}]]
+    }
+    return $rows
+}
+
+test netlist-dummy-rows-2x2 "each 2x2 array lies between two dummy rows" -body {
+    row_kinds cascode_mirror_2x2 2
+} -result {DDDD DMMD DMMD DDDD DDDD DMMD DMMD DDDD}
+
+test netlist-dummy-rows-4x4 "each 4x4 array lies between two dummy rows" -body {
+    row_kinds cascode_mirror_4x4 4
+} -result {DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD}
 
 test netlist-ports "ports come in the documented order" -body {
     regexp -line -inline {^\.subckt .*$} [read_built cascode_mirror_2x2]
@@ -321,7 +396,7 @@ test session-second-tile "a 2x2 built after a 4x4 in one session holds only its 
     build_session $outdir {cascode_mirror_4x4 cascode_mirror_2x2}
     list [device_lines [file join $outdir cascode_mirror_4x4.spice]] \
         [device_lines [file join $outdir cascode_mirror_2x2.spice]]
-} -result {{32 16 48} {8 8 16}}
+} -result {{32 40 72} {8 24 32}}
 
 # ======================================================================
 # Benches agree with the sizing

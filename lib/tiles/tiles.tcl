@@ -38,9 +38,10 @@ proc tiles::port_label {net layer x1 y1 x2 y2 index} {
 
 # Every tile proc starts from a fresh placement and hands it from band
 # to band: the devices for the netlist, the stubs and tracks for the
-# router, and top, the y of the highest band so far.
+# router, the y spans of the device rows and of the tie strips, and
+# top, the y of the highest band so far.
 proc tiles::placement {} {
-    return [dict create devices {} stubs {} tracks {} top 0.0]
+    return [dict create devices {} stubs {} tracks {} rows {} ties {} top 0.0]
 }
 
 # ======================================================================
@@ -106,6 +107,7 @@ proc tiles::row_band {placement unit_key slots track_nets x0 {pairs {}}} {
         }
         dict lappend placement tracks [list $net $y row $ends]
     }
+    dict lappend placement rows [list $origin_y [expr {$origin_y + [dict get $unit height]}]]
     dict set placement top [expr {$origin_y + [dict get $unit height] + $margin}]
     return $placement
 }
@@ -121,8 +123,59 @@ proc tiles::tie_band {placement tie_key net x0 x1} {
         place [dict get $tie cell] $x $y
     }
     dict lappend placement tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie {}]
+    dict lappend placement ties [list $y [expr {$y + [dict get $tie height]}]]
     dict set placement top [expr {$y + [dict get $tie height] + $margin}]
     return $placement
+}
+
+# ======================================================================
+# Latch-up distance
+# ======================================================================
+
+# Returns the largest distance (um) from any point of a device row to
+# the nearest tie strip, and fails past limit.  Rows and strips span the
+# tile's width, so the distance is vertical.  A row is taken at its
+# cell's full height, which errs on the safe side.
+proc tiles::latchup_check {placement limit} {
+    set ties [dict get $placement ties]
+    if {[llength $ties] == 0} {
+        error "tiles: the placement has no tie strip"
+    }
+    set worst 0.0
+    foreach row [dict get $placement rows] {
+        lassign $row y1 y2
+        if {![string is double -strict $y1] || ![string is double -strict $y2] || $y2 <= $y1} {
+            error "tiles: row span '$row' is not a low and a high y"
+        }
+        set below {}
+        set above {}
+        foreach tie $ties {
+            lassign $tie t1 t2
+            if {$t2 <= $y1} {
+                if {$below eq {} || $t2 > $below} { set below $t2 }
+            } elseif {$t1 >= $y2} {
+                if {$above eq {} || $t1 < $above} { set above $t1 }
+            } else {
+                error "tiles: tie strip $t1 .. $t2 overlaps the row at $y1 .. $y2"
+            }
+        }
+
+        # The point furthest from both strips lies halfway between them
+        if {$below ne {} && $above ne {}} {
+            set middle [expr {min(max(($below + $above) / 2.0, $y1), $y2)}]
+            set distance [expr {min($middle - $below, $above - $middle)}]
+        } elseif {$below ne {}} {
+            set distance [expr {$y2 - $below}]
+        } else {
+            set distance [expr {$above - $y1}]
+        }
+        if {$distance > $limit + 1e-9} {
+            error "tiles: the row at y = [format %.3f $y1] .. [format %.3f $y2] um lies\
+                [format %.3f $distance] um from a tie strip, past the latch-up distance of $limit um"
+        }
+        set worst [expr {max($worst, $distance)}]
+    }
+    return $worst
 }
 
 # ======================================================================
@@ -319,8 +372,7 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set map(cas,B) {S D2 G VCASC D IOUT B VSS}
     set dummy {S VSS G VSS D VSS B VSS}
 
-    # Bands from the bottom: tie, source rows, tie, cascode rows, tie,
-    # with one more tie between every two rows
+    # Width of the rows and of the strap channel
     set src_pitch [kit::get units [dict get $unit_of src] pitch]
     set cas_pitch [kit::get units [dict get $unit_of cas] pitch]
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
@@ -333,12 +385,18 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
+    # Bands from the bottom, for the source array and then the cascode
+    # array: a tie, a dummy row, the array's rows with a tie after every
+    # second one, a dummy row, and a tie at the top
     set placement [placement]
     set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     foreach role {src cas} {
         set unit_key [dict get $unit_of $role]
         set pitch [kit::get units $unit_key pitch]
         set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
+        set dummy_row [lrepeat [expr {$n + 2}] [list dummy $dummy]]
+
+        set placement [row_band $placement $unit_key $dummy_row VSS $x0]
         for {set r 0} {$r < $n} {incr r} {
             set slots [list [list dummy $dummy]]
             foreach device [cc_pattern $n $r] {
@@ -346,11 +404,14 @@ proc tiles::cascode_mirror {size sizing outdir} {
             }
             lappend slots [list dummy $dummy]
             set placement [row_band $placement $unit_key $slots [mirror_tracks $role $r] $x0 $pairs]
-            if {$r % 2 == 1} {
+            if {$r % 2 == 1 && $r < $n - 1} {
                 set placement [tie_band $placement substrate VSS 0 $x_tie_end]
             }
         }
+        set placement [row_band $placement $unit_key $dummy_row VSS $x0]
+        set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     }
+    latchup_check $placement [kit::get rules latchup_um]
 
     set y [dict get $placement top]
     set placement [route $placement $strap_nets $x_right 0.0 $y]
