@@ -44,6 +44,83 @@ test pattern-bad-size "a 3-column pattern fails" -body {
 } -returnCodes error -result "tiles: no common-centroid pattern for 3 columns"
 
 # ======================================================================
+# Track order
+# ======================================================================
+
+test tracks-alternate "paired nets trade tracks on odd rows" -body {
+    list [tiles::mirror_tracks src 0] [tiles::mirror_tracks src 1] \
+        [tiles::mirror_tracks cas 0] [tiles::mirror_tracks cas 1]
+} -result {{IIN VSS D1 D2} {IIN VSS D2 D1} {VCASC D1 D2 IIN IOUT VSS} {VCASC D2 D1 IOUT IIN VSS}}
+
+# Over an array, each device's stub and track positions, seen from the
+# side of its own column, must equal those of its partner
+proc track_places {n role} {
+    set places {A {} B {}}
+    for {set r 0} {$r < $n} {incr r} {
+        set tracks [tiles::mirror_tracks $role $r]
+        set c 0
+        foreach device [tiles::cc_pattern $n $r] {
+            set net [expr {$device eq "A" ? "D1" : "D2"}]
+            set side [expr {$c < $n / 2 ? "left" : "right"}]
+            dict lappend places $device [list $side [lsearch -exact $tracks $net]]
+            incr c
+        }
+    }
+    list [lsort [dict get $places A]] [lsort [dict get $places B]]
+}
+
+foreach n {2 4} {
+    foreach role {src cas} {
+        test tracks-matched-$role-$n "in the $n x $n $role array D1 and D2 share track places" -body {
+            lassign [track_places $n $role] d1 d2
+            expr {$d1 eq $d2}
+        } -result 1
+    }
+}
+
+test tracks-bad-role "an unknown role has no tracks" -body {
+    tiles::mirror_tracks bias 0
+} -returnCodes error -result "tiles: no mirror tracks for role 'bias'"
+
+# ======================================================================
+# Latch-up distance
+# ======================================================================
+
+proc spans {rows ties} {
+    dict create rows $rows ties $ties
+}
+
+test latchup-between-met "a row halfway between strips 40 um apart lies 20 um from both" -body {
+    format %.3f [tiles::latchup_check [spans {{0.3 40.3}} {{0 0.3} {40.3 40.6}}] 20.0]
+} -result 20.000
+
+test latchup-between-past "strips 40.02 um apart leave the middle 20.01 um away" -body {
+    tiles::latchup_check [spans {{0.3 40.32}} {{0 0.3} {40.32 40.62}}] 20.0
+} -returnCodes error -match glob -result "tiles: the row at y = 0.300 .. 40.320 um lies 20.010 um from a tie strip, past the latch-up distance of 20.0 um"
+
+test latchup-below-only "a row with a strip on one side only is measured from its far edge" -body {
+    list [format %.3f [tiles::latchup_check [spans {{0.5 20.3}} {{0 0.3}}] 20.0]] \
+        [catch {tiles::latchup_check [spans {{0.5 20.31}} {{0 0.3}}] 20.0}]
+} -result {20.000 1}
+
+test latchup-above-only "a row under its only strip is measured from its low edge" -body {
+    list [format %.3f [tiles::latchup_check [spans {{10.0 12.0}} {{30.0 30.3}}] 20.0]] \
+        [catch {tiles::latchup_check [spans {{9.99 12.0}} {{30.0 30.3}}] 20.0}]
+} -result {20.000 1}
+
+test latchup-no-tie "a placement without tie strips fails" -body {
+    tiles::latchup_check [spans {{0.3 1.3}} {}] 20.0
+} -returnCodes error -result "tiles: the placement has no tie strip"
+
+test latchup-garbled-row "a row span that is not two ascending numbers fails" -body {
+    tiles::latchup_check [spans {{2.0 x}} {{0 0.3}}] 20.0
+} -returnCodes error -result "tiles: row span '2.0 x' is not a low and a high y"
+
+test latchup-overlap "a strip across a row fails" -body {
+    tiles::latchup_check [spans {{1.0 2.0}} {{1.5 1.8}}] 20.0
+} -returnCodes error -result "tiles: tie strip 1.5 .. 1.8 overlaps the row at 1.0 .. 2.0"
+
+# ======================================================================
 # Sizing
 # ======================================================================
 
@@ -84,6 +161,130 @@ test mirror-missing-key "a sizing without the cascode is refused" -body {
     tiles::cascode_mirror 2x2 [dict remove [tiles::mirror_sizing cascode_mirror_2x2] cas] build/unused
 } -returnCodes error -result "tiles: cascode_mirror sizing has no 'cas'"
 
+test units-default "a sizing that names no unit draws nmos_src and nmos_cas" -body {
+    tiles::mirror_units [tiles::mirror_sizing cascode_mirror_2x2] 2
+} -result {src nmos_src cas nmos_cas}
+
+test units-named "the sizing's unit keys are taken" -body {
+    set s [tiles::mirror_sizing cascode_mirror_4x4]
+    dict set s src unit nmos_src
+    dict set s cas unit nmos_cas
+    tiles::mirror_units $s 8
+} -result {src nmos_src cas nmos_cas}
+
+test units-wrong-unit "a source entry that names the cascode unit is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s src unit nmos_cas
+    tiles::cascode_mirror 2x2 $s build/unused
+} -returnCodes error -result "tiles: src sizing W = 2e-6, L = 2e-6 does not match 2 units of nmos_cas"
+
+test units-unknown "a unit that the kit lacks is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s cas unit nmos_huge
+    tiles::mirror_units $s 2
+} -returnCodes error -result "kit: ihp-sg13g2 has no 'nmos_huge' in units"
+
+test units-pmos "a pmos unit is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s src unit pmos_src
+    tiles::mirror_units $s 2
+} -returnCodes error -result "tiles: cascode_mirror draws nmos units only, src unit pmos_src is sg13_lv_pmos"
+
+# ======================================================================
+# Dry runs, with the Magic commands recorded in place of drawn
+# ======================================================================
+
+proc dry_run {body} {
+    set child [interp create]
+    try {
+        $child eval [list set ::root $::root]
+        $child eval {
+            source [file join $::root lib tiles sizes.tcl]
+            source [file join $::root lib tiles tiles.tcl]
+            set ::calls {}
+            namespace eval tiles {
+                proc box {how args} { set ::box $args }
+                proc paint {layer} { lappend ::calls [list paint $layer {*}$::box] }
+                proc getcell {cell args} {
+                    lappend ::calls [list place $cell {*}[lrange $args end-1 end]]
+                    return $cell
+                }
+                proc label {net args} { lappend ::calls [list label $net {*}$::box] }
+                foreach command {port cellname load select save} {
+                    proc $command args {}
+                }
+            }
+        }
+        $child eval $body
+    } finally {
+        interp delete $child
+    }
+}
+
+test dry-unit-pitch "source units and dummies are placed at the pitch of the sizing's unit" -body {
+    dry_run {
+        dict set kit::units wide_src [dict replace [kit::get units nmos_src] pitch 3.50]
+        set sizing [tiles::mirror_sizing cascode_mirror_2x2]
+        dict set sizing src unit wide_src
+        tiles::cascode_mirror 2x2 $sizing [file join $::root build tests dry]
+        set found {}
+        foreach call $::calls {
+            lassign $call kind cell x
+            if {$kind eq "place" && [string match gs_nmos_src* $cell]} {
+                dict set found $x 1
+            }
+        }
+        lsort -real [dict keys $found]
+    }
+} -result {0.000 3.500 7.000 10.500}
+
+test dry-latchup "the furthest point of any row from a tie strip, both tiles" -body {
+    dry_run {
+        rename tiles::latchup_check tiles::latchup_measured
+        proc tiles::latchup_check {placement limit} {
+            lappend ::worst [format %.3f [tiles::latchup_measured $placement $limit]]
+        }
+        foreach cell {cascode_mirror_2x2 cascode_mirror_4x4} {
+            set sizing [tiles::mirror_sizing $cell]
+            tiles::cascode_mirror [dict get $sizing size] $sizing [file join $::root build tests dry]
+        }
+        set ::worst
+    }
+} -result {14.460 11.895}
+
+test dry-track-ends "paired tracks of a band name their partner; the rest none" -body {
+    dry_run {
+        set slots [list [list unit {S D1 G VCASC D IIN B VSS}] [list unit {S D2 G VCASC D IOUT B VSS}]]
+        set cas [tiles::row_band [tiles::placement] nmos_cas $slots \
+            {VCASC D1 D2 IIN IOUT VSS} 0 {D1 D2 IIN IOUT}]
+        set slots [list [list unit {S VSS G IIN D D1 B VSS}] [list unit {S VSS G IIN D D2 B VSS}]]
+        set src [tiles::row_band [tiles::placement] nmos_src $slots \
+            {IIN VSS D1 D2} 0 {D1 D2 IIN IOUT}]
+        lmap track [concat [dict get $cas tracks] [dict get $src tracks]] {
+            list [lindex $track 0] [lindex $track 3]
+        }
+    }
+} -result {{VCASC {}} {D1 D2} {D2 D1} {IIN IOUT} {IOUT IIN} {VSS {}} {IIN {}} {VSS {}} {D1 D2} {D2 D1}}
+
+test dry-strap-ends "in the 2x2 tile no track ends at the D1 strap, and the ties reach all three VSS straps" -body {
+    dry_run {
+        set sizing [tiles::mirror_sizing cascode_mirror_2x2]
+        tiles::cascode_mirror 2x2 $sizing [file join $::root build tests dry]
+        set ends {}
+        set ties {}
+        foreach call $::calls {
+            lassign $call kind what x1 y1 x2
+            if {$kind eq "paint" && $what eq [kit::get layers track]} {
+                dict set ends $x2 1
+            }
+            if {$kind eq "place" && $what eq [kit::get vias via123]} {
+                dict set ties $x1 1
+            }
+        }
+        list [lsort -real [dict keys $ends]] [lsort -real [dict keys $ties]]
+    }
+} -result {{12.550 14.350 15.550 16.150 16.750} {12.400 13.600 14.800}}
+
 # ======================================================================
 # Built netlists
 # ======================================================================
@@ -101,27 +302,101 @@ proc count_devices {text pattern} {
     llength [regexp -all -inline -line $pattern $text]
 }
 
-test netlist-2x2 "the 2x2 netlist has 4 units and 4 dummies in each array" -body {
+test netlist-2x2 "the 2x2 netlist has 2 units a device and 12 dummies in each array" -body {
     set text [read_built cascode_mirror_2x2]
     list [count_devices $text {^XM\d+ D1 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
         [count_devices $text {^XM\d+ D2 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {2 2 2 2 8}
+} -result {2 2 2 2 24}
 
-test netlist-4x4 "the 4x4 netlist has 8 units a device and 16 dummies" -body {
+test netlist-4x4 "the 4x4 netlist has 8 units a device and 20 dummies in each array" -body {
     set text [read_built cascode_mirror_4x4]
     list [count_devices $text {^XM\d+ D1 IIN VSS VSS }] \
         [count_devices $text {^XM\d+ D2 IIN VSS VSS }] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS }] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS }] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {8 8 8 8 16}
+} -result {8 8 8 8 40}
+
+# Device rows in the netlist's order, a letter a slot: D dummy, M unit
+proc row_kinds {cell n} {
+    set kinds {}
+    foreach line [split [read_built $cell] \n] {
+        if {[regexp {^X([DM])\d+ } $line -> kind]} {
+            append kinds $kind
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < [string length $kinds]} {incr i [expr {$n + 2}]} {
+        lappend rows [string range $kinds $i [expr {$i + $n + 1}]]
+    }
+    return $rows
+}
+
+test netlist-dummy-rows-2x2 "each 2x2 array lies between two dummy rows" -body {
+    row_kinds cascode_mirror_2x2 2
+} -result {DDDD DMMD DMMD DDDD DDDD DMMD DMMD DDDD}
+
+test netlist-dummy-rows-4x4 "each 4x4 array lies between two dummy rows" -body {
+    row_kinds cascode_mirror_4x4 4
+} -result {DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD}
 
 test netlist-ports "ports come in the documented order" -body {
     regexp -line -inline {^\.subckt .*$} [read_built cascode_mirror_2x2]
 } -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VSS}}
+
+# ======================================================================
+# Two tiles in one Magic session
+# ======================================================================
+
+proc build_session {outdir cells} {
+    file mkdir $outdir
+    set script [makeFile [subst -nocommands {
+        source lib/kit/kit.tcl
+        kit::load ihp-sg13g2
+        source lib/tiles/sizes.tcl
+        source lib/tiles/tiles.tcl
+        addpath cells/leaf
+        if {[catch {
+            foreach cell {$cells} {
+                set sizing [tiles::mirror_sizing \$cell]
+                tiles::cascode_mirror [dict get \$sizing size] \$sizing {$outdir}
+            }
+        } message]} {
+            puts "session: \$message"
+            exit 1
+        }
+        quit -noprompt
+    }] session.tcl $outdir]
+    set here [pwd]
+    cd $::root
+    try {
+        exec magic -dnull -noconsole -rcfile $kit::magicrc $script << "" 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+# The 4x4 tile is built first, so that anything it leaves behind shows
+# up in the 2x2 netlist
+proc device_lines {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [count_devices $text {^XM\d+ }] [count_devices $text {^XD\d+ }] \
+        [count_devices $text {^X}]
+}
+
+test session-second-tile "a 2x2 built after a 4x4 in one session holds only its own devices" -setup {
+    set outdir [file join $::root build tests session]
+    file delete -force $outdir
+} -body {
+    build_session $outdir {cascode_mirror_4x4 cascode_mirror_2x2}
+    list [device_lines [file join $outdir cascode_mirror_4x4.spice]] \
+        [device_lines [file join $outdir cascode_mirror_2x2.spice]]
+} -result {{32 40 72} {8 24 32}}
 
 # ======================================================================
 # Benches agree with the sizing

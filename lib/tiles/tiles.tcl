@@ -4,19 +4,16 @@
 
 package require Tcl 8.6
 
-namespace eval tiles {
-    variable devices {}
-    variable stubs {}
-    variable tracks {}
-}
+namespace eval tiles {}
 
 # ======================================================================
 # Geometry helpers
 # ======================================================================
 
 proc tiles::fmt {value} {
-    # Magic reads microns; snap to the 5 nm grid
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+    # Magic reads microns; snap to the kit's grid
+    set snap [kit::get grid snap]
+    return [format %.3f [expr {round($value / $snap) * $snap}]]
 }
 
 proc tiles::paint_rect {layer x1 y1 x2 y2} {
@@ -31,28 +28,38 @@ proc tiles::place {cell x y} {
 
 proc tiles::port_label {net layer x1 y1 x2 y2 index} {
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    label $net FreeSans 0.2um 0 0 0 c $layer
+    label $net FreeSans [kit::get labels text_size]um 0 0 0 c $layer
     port make $index
+}
+
+# ======================================================================
+# Placement state
+# ======================================================================
+
+# Every tile proc starts from a fresh placement and hands it from band
+# to band: the devices for the netlist, the stubs and tracks for the
+# router, the y spans of the device rows and of the tie strips, and
+# top, the y of the highest band so far.
+proc tiles::placement {} {
+    return [dict create devices {} stubs {} tracks {} rows {} ties {} top 0.0]
 }
 
 # ======================================================================
 # Row bands
 # ======================================================================
 
-# Places one row of units above a channel of M2 tracks, and records
-# every stub that must reach a track.  slots is a list of
-# {kind net_map}: kind is unit or dummy, net_map maps S G D to nets.
-# Returns the y of the band's top edge.
-proc tiles::row_band {unit_key slots track_nets x0 y0} {
-    variable devices
-    variable stubs
-    variable tracks
-
+# Places one row of units above a channel of M2 tracks, from the top of
+# the placement, and records every stub that must reach a track.  slots
+# is a list of {kind net_map}: kind is unit or dummy, net_map maps S G D
+# to nets.  pairs lists matched nets two by two; where both have a track
+# in the band, each of the two tracks runs on to the further strap.
+proc tiles::row_band {placement unit_key slots track_nets x0 {pairs {}}} {
     set unit   [kit::get units $unit_key]
     set pitch  [dict get $unit pitch]
     set margin [kit::get grid band_margin]
     set tpitch [kit::get grid track_pitch]
     set nt     [llength $track_nets]
+    set y0     [dict get $placement top]
 
     # Tracks, lowest first
     set k 0
@@ -67,108 +74,181 @@ proc tiles::row_band {unit_key slots track_nets x0 y0} {
         lassign $slot kind nets
         if {$kind eq "dummy"} {
             place [dict get $unit dummy] $x $origin_y
-            lappend devices [list dummy [dict get $unit device] \
-                [dict get $unit w] [dict get $unit l] $nets]
             set pins [list S [dict get $nets S]]
         } else {
             place [dict get $unit cell] $x $origin_y
-            lappend devices [list unit [dict get $unit device] \
-                [dict get $unit w] [dict get $unit l] $nets]
             set pins {}
             foreach pin {S G D} { lappend pins $pin [dict get $nets $pin] }
         }
+        dict lappend placement devices [list $kind [dict get $unit device] \
+            [dict get $unit w] [dict get $unit l] $nets]
         foreach {pin net} $pins {
             set px [expr {$x + [dict get $unit pins $pin]}]
             if {![dict exists $track_y $net]} {
                 error "tiles: net $net of pin $pin has no track in this band"
             }
-            lappend stubs [list $px [expr {$origin_y + [dict get $unit stub_y]}] \
-                [dict get $track_y $net] $net]
+            dict lappend placement stubs [list $px \
+                [expr {$origin_y + [dict get $unit stub_y]}] [dict get $track_y $net] $net]
         }
         set x [expr {$x + $pitch}]
     }
 
-    dict for {net y} $track_y {
-        lappend tracks [list $net $y]
+    set partner {}
+    foreach {one other} $pairs {
+        if {$one in $track_nets && $other in $track_nets} {
+            dict set partner $one $other
+            dict set partner $other $one
+        }
     }
-    return [list [expr {$origin_y + [dict get $unit height] + $margin}] $x]
+    dict for {net y} $track_y {
+        set ends {}
+        if {[dict exists $partner $net]} {
+            lappend ends [dict get $partner $net]
+        }
+        dict lappend placement tracks [list $net $y row $ends]
+    }
+    dict lappend placement rows [list $origin_y [expr {$origin_y + [dict get $unit height]}]]
+    dict set placement top [expr {$origin_y + [dict get $unit height] + $margin}]
+    return $placement
 }
 
-# A strip of substrate or well tie segments, from x0 to x1
-proc tiles::tie_band {tie_key net x0 x1 y0} {
-    variable tracks
+# A strip of substrate or well tie segments from x0 to x1, on top of the
+# placement
+proc tiles::tie_band {placement tie_key net x0 x1} {
     set tie    [kit::get ties $tie_key]
     set length [dict get $tie length]
     set margin [kit::get grid band_margin]
-    set y [expr {$y0 + $margin}]
+    set y [expr {[dict get $placement top] + $margin}]
     for {set x $x0} {$x < $x1 - 1e-6} {set x [expr {$x + $length}]} {
         place [dict get $tie cell] $x $y
     }
-    lappend tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie]
-    return [expr {$y + [dict get $tie height] + $margin}]
+    dict lappend placement tracks [list $net [expr {$y + [dict get $tie rail_y]}] tie {}]
+    dict lappend placement ties [list $y [expr {$y + [dict get $tie height]}]]
+    dict set placement top [expr {$y + [dict get $tie height] + $margin}]
+    return $placement
+}
+
+# ======================================================================
+# Latch-up distance
+# ======================================================================
+
+# Returns the largest distance (um) from any point of a device row to
+# the nearest tie strip, and fails past limit.  Rows and strips span the
+# tile's width, so the distance is vertical.  A row is taken at its
+# cell's full height, which errs on the safe side.
+proc tiles::latchup_check {placement limit} {
+    set ties [dict get $placement ties]
+    if {[llength $ties] == 0} {
+        error "tiles: the placement has no tie strip"
+    }
+    set worst 0.0
+    foreach row [dict get $placement rows] {
+        lassign $row y1 y2
+        if {![string is double -strict $y1] || ![string is double -strict $y2] || $y2 <= $y1} {
+            error "tiles: row span '$row' is not a low and a high y"
+        }
+        set below {}
+        set above {}
+        foreach tie $ties {
+            lassign $tie t1 t2
+            if {$t2 <= $y1} {
+                if {$below eq {} || $t2 > $below} { set below $t2 }
+            } elseif {$t1 >= $y2} {
+                if {$above eq {} || $t1 < $above} { set above $t1 }
+            } else {
+                error "tiles: tie strip $t1 .. $t2 overlaps the row at $y1 .. $y2"
+            }
+        }
+
+        # The point furthest from both strips lies halfway between them
+        if {$below ne {} && $above ne {}} {
+            set middle [expr {min(max(($below + $above) / 2.0, $y1), $y2)}]
+            set distance [expr {min($middle - $below, $above - $middle)}]
+        } elseif {$below ne {}} {
+            set distance [expr {$y2 - $below}]
+        } else {
+            set distance [expr {$above - $y1}]
+        }
+        if {$distance > $limit + 1e-9} {
+            error "tiles: the row at y = [format %.3f $y1] .. [format %.3f $y2] um lies\
+                [format %.3f $distance] um from a tie strip, past the latch-up distance of $limit um"
+        }
+        set worst [expr {max($worst, $distance)}]
+    }
+    return $worst
 }
 
 # ======================================================================
 # Routing: stubs to tracks, tracks to straps
 # ======================================================================
 
-proc tiles::route {strap_nets x_right y_bottom y_top} {
-    variable stubs
-    variable tracks
-
+# Draws the straps from y_bottom to y_top and everything that reaches
+# them, and returns the placement with straps, the x of each net's
+# straps.  A net may have more than one strap, all of which its ties
+# reach; its tracks take the first.
+proc tiles::route {placement strap_nets x_right y_bottom y_top} {
     set pad    [expr {[kit::get rules via_pad] / 2.0}]
     set m1half [expr {[kit::get rules m1_width] / 2.0}]
     set spitch [kit::get grid strap_pitch]
+    set overlap [kit::get grid stub_overlap]
 
-    # Straps, one per net, right of the rows
+    # Straps right of the rows
     set k 0
     foreach net $strap_nets {
         set sx [expr {$x_right + [kit::get grid strap_offset] + $spitch * $k}]
-        dict set strap_x $net $sx
+        dict lappend strap_x $net $sx
         paint_rect [kit::get layers strap] [expr {$sx - $pad}] $y_bottom [expr {$sx + $pad}] $y_top
         incr k
     }
 
     # Stubs down to their track, with a via onto it
-    foreach stub $stubs {
+    foreach stub [dict get $placement stubs] {
         lassign $stub x ytop ytrack net
-        paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + 0.01}]
+        paint_rect [kit::get layers stub] [expr {$x - $m1half}] $ytrack [expr {$x + $m1half}] [expr {$ytop + $overlap}]
         place [kit::get vias via1] $x $ytrack
         dict lappend reach $ytrack $x
     }
 
-    # Tracks from their leftmost stub to their strap
-    foreach track $tracks {
-        lassign $track net y kind
-        if {![dict exists $strap_x $net]} {
-            error "tiles: net $net has a track but no strap"
+    # Tracks from their leftmost stub to the furthest strap they reach
+    foreach track [dict get $placement tracks] {
+        lassign $track net y kind ends
+        foreach end [list $net {*}$ends] {
+            if {![dict exists $strap_x $end]} {
+                error "tiles: net $end has a track but no strap"
+            }
         }
-        set sx [dict get $strap_x $net]
         if {$kind eq "tie"} {
-            place [kit::get vias via123] $sx $y
+            foreach sx [dict get $strap_x $net] {
+                place [kit::get vias via123] $sx $y
+            }
             continue
         }
         if {![dict exists $reach $y]} {
             error "tiles: the $net track at y = $y reaches no stub"
         }
+        set sx [lindex [dict get $strap_x $net] 0]
+        set x_end $sx
+        foreach end $ends {
+            set x_end [expr {max($x_end, [lindex [dict get $strap_x $end] 0])}]
+        }
         set xs [lsort -real [dict get $reach $y]]
         paint_rect [kit::get layers track] [expr {[lindex $xs 0] - $pad}] [expr {$y - $pad}] \
-            [expr {$sx + $pad}] [expr {$y + $pad}]
+            [expr {$x_end + $pad}] [expr {$y + $pad}]
         place [kit::get vias via2] $sx $y
     }
-    return $strap_x
+    dict set placement straps $strap_x
+    return $placement
 }
 
 # ======================================================================
 # SPICE from the placement
 # ======================================================================
 
-proc tiles::spice_text {cell ports} {
-    variable devices
+proc tiles::spice_text {placement cell ports} {
     set lines [list "* $cell: written by lib/tiles from the placement" \
         ".subckt $cell [join $ports]"]
     set n 0
-    foreach device $devices {
+    foreach device [dict get $placement devices] {
         lassign $device kind model w l nets
         incr n
         if {$kind eq "dummy"} {
@@ -206,19 +286,65 @@ proc tiles::cc_pattern {n r} {
     return $row
 }
 
+# Track order of row r of the source (src) or cascode (cas) array.  The
+# matched nets trade places on every odd row, D1 with D2 and, in the
+# cascode rows, IIN with IOUT, so that each net of a pair has the same
+# neighbours and stub crossings as its partner over every two rows.
+proc tiles::mirror_tracks {role r} {
+    switch -- $role {
+        src     { set order {IIN VSS D1 D2} }
+        cas     { set order {VCASC D1 D2 IIN IOUT VSS} }
+        default { error "tiles: no mirror tracks for role '$role'" }
+    }
+    if {$r % 2 == 0} {
+        return $order
+    }
+    foreach {one other} {D1 D2 IIN IOUT} {
+        set i [lsearch -exact $order $one]
+        set j [lsearch -exact $order $other]
+        if {$i >= 0 && $j >= 0} {
+            lset order $i $other
+            lset order $j $one
+        }
+    }
+    return $order
+}
+
 # ======================================================================
 # Cascode mirror
 # ======================================================================
+
+# The kit unit of each role, as the sizing's src and cas entries name it
+# (nmos_src and nmos_cas where they name none), with the sizing's W equal
+# to units of the unit's w and its L the unit's l
+proc tiles::mirror_units {sizing units} {
+    set keys {}
+    foreach {role fallback} {src nmos_src cas nmos_cas} {
+        set unit_key $fallback
+        if {[dict exists $sizing $role unit]} {
+            set unit_key [dict get $sizing $role unit]
+        }
+        set unit [kit::get units $unit_key]
+        if {[dict get $unit device] ne [kit::get devices nmos]} {
+            error "tiles: cascode_mirror draws nmos units only, $role unit $unit_key is [dict get $unit device]"
+        }
+        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
+        set want_l [expr {[dict get $unit l] * 1e-6}]
+        set w [dict get $sizing $role w]
+        set l [dict get $sizing $role l]
+        if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
+            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
+        }
+        dict set keys $role $unit_key
+    }
+    return $keys
+}
 
 # size is 2x2 or 4x4: each array holds size x size unit slots, half for
 # each device, between a dummy at each end of every row.  sizing is the
 # dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
 # outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
-    variable devices
-    variable stubs
-    variable tracks
-
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
     }
@@ -227,25 +353,12 @@ proc tiles::cascode_mirror {size sizing outdir} {
             error "tiles: cascode_mirror sizing has no '$key'"
         }
     }
-    set units [expr {$n * $n / 2}]
-    foreach {role unit_key} {src nmos_src cas nmos_cas} {
-        set unit [kit::get units $unit_key]
-        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
-        set want_l [expr {[dict get $unit l] * 1e-6}]
-        set w [dict get $sizing $role w]
-        set l [dict get $sizing $role l]
-        if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
-            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
-        }
-    }
+    set unit_of [mirror_units $sizing [expr {$n * $n / 2}]]
     if {[dict get $sizing ratio] != 1} {
         error "tiles: cascode_mirror draws a ratio of 1 only"
     }
 
     set cell cascode_mirror_$size
-    set devices {}
-    set stubs {}
-    set tracks {}
     set ports {IIN IOUT VCASC VSS}
 
     cellname create $cell
@@ -258,52 +371,65 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set map(cas,A) {S D1 G VCASC D IIN B VSS}
     set map(cas,B) {S D2 G VCASC D IOUT B VSS}
     set dummy {S VSS G VSS D VSS B VSS}
-    set tracks_of(src) {IIN VSS D1 D2}
-    set tracks_of(cas) {VCASC D1 D2 IIN IOUT VSS}
 
-    # Bands from the bottom: tie, source rows, tie, cascode rows, tie,
-    # with one more tie between every two rows
-    set src_pitch [kit::get units nmos_src pitch]
-    set cas_pitch [kit::get units nmos_cas pitch]
+    # Width of the rows and of the strap channel
+    set src_pitch [kit::get units [dict get $unit_of src] pitch]
+    set cas_pitch [kit::get units [dict get $unit_of cas] pitch]
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
-    set strap_nets {VSS D1 D2 IIN IOUT VCASC}
+    # D1 and D2 each run between two VSS straps, and VCASC parts IIN
+    # from IOUT, so that the straps of a pair have the same neighbours
+    set strap_nets {VSS D1 VSS D2 VSS IIN VCASC IOUT}
+    set pairs {D1 D2 IIN IOUT}
     set x_right [expr {$row_width}]
     set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
     set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
-    set y 0.0
-    set y [tie_band substrate VSS 0 $x_tie_end $y]
-    foreach {role unit_key pitch} [list src nmos_src $src_pitch cas nmos_cas $cas_pitch] {
+    # Bands from the bottom, for the source array and then the cascode
+    # array: a tie, a dummy row, the array's rows with a tie after every
+    # second one, a dummy row, and a tie at the top
+    set placement [placement]
+    set placement [tie_band $placement substrate VSS 0 $x_tie_end]
+    foreach role {src cas} {
+        set unit_key [dict get $unit_of $role]
+        set pitch [kit::get units $unit_key pitch]
         set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
+        set dummy_row [lrepeat [expr {$n + 2}] [list dummy $dummy]]
+
+        set placement [row_band $placement $unit_key $dummy_row VSS $x0]
         for {set r 0} {$r < $n} {incr r} {
             set slots [list [list dummy $dummy]]
             foreach device [cc_pattern $n $r] {
                 lappend slots [list unit $map($role,$device)]
             }
             lappend slots [list dummy $dummy]
-            lassign [row_band $unit_key $slots $tracks_of($role) $x0 $y] y
-            if {$r % 2 == 1} {
-                set y [tie_band substrate VSS 0 $x_tie_end $y]
+            set placement [row_band $placement $unit_key $slots [mirror_tracks $role $r] $x0 $pairs]
+            if {$r % 2 == 1 && $r < $n - 1} {
+                set placement [tie_band $placement substrate VSS 0 $x_tie_end]
             }
         }
+        set placement [row_band $placement $unit_key $dummy_row VSS $x0]
+        set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     }
+    latchup_check $placement [kit::get rules latchup_um]
 
-    set strap_x [route $strap_nets $x_right 0.0 $y]
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
 
     # Ports on the straps, at the top edge
     set pad [expr {[kit::get rules via_pad] / 2.0}]
     set index 0
     foreach net $ports {
         incr index
-        set sx [dict get $strap_x $net]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - 0.60}] [expr {$sx + $pad}] $y $index
+        set sx [lindex [dict get $strap_x $net] 0]
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
     }
 
     file mkdir $outdir
     save [file join $outdir $cell]
     set out [open [file join $outdir $cell.spice] w]
-    puts -nonewline $out [spice_text $cell $ports]
+    puts -nonewline $out [spice_text $placement $cell $ports]
     close $out
     return $cell
 }
