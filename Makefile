@@ -21,7 +21,7 @@ LAYOUTS := $(TILES:%=build/tiles/%.mag)
 NETLISTS := $(TILES:%=build/tiles/%.spice)
 
 .PHONY: all check test signoff pending compliance crossings ispec gains \
-        headroom clean
+        headroom caps clean
 
 # ======================================================================
 # Build
@@ -80,6 +80,13 @@ crossings: all
 	        signoff sim build/crossings/tiles.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
+
+# Extracted capacitance of D1 and D2 of every tile, outside CI
+caps: all
+	@mkdir -p build/caps
+	$(MAGIC) benches/tile_caps.tcl < /dev/null > build/caps/tile_caps.log 2>&1 || \
+	    { cat build/caps/tile_caps.log; exit 1; }
+	@grep '^caps:' build/caps/tile_caps.log
 
 pending:
 	@echo "signoff/pending: rows not yet met or not yet built"

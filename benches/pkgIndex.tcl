@@ -3,3 +3,4 @@
 # ----------------------------------------------------------------------
 
 package ifneeded mirror_measure 0.1 [list source [file join $dir mirror_measure.tcl]]
+package ifneeded caps_measure 0.1 [list source [file join $dir caps_measure.tcl]]

@@ -11,7 +11,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | `make` | builds every tile layout (Magic, under build/tiles) and its SPICE netlist from source |
 | `make check` | runs the project's tests, builds everything, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror compliance with the headroom rule, and prints signoff/pending |
 
-`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI), `make ispec` regenerates the I_spec,sq table from ngspice, and `make gains` regenerates the table of the model's gms/gds from the headroom study. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
+`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI), `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
 ## 2. Tools
 
