@@ -142,3 +142,63 @@ v_dssat(cas)) = 0.632, because the output cascode enters triode well
 before the source device leaves its own 1.832 % point. The largest ratio
 error is at fast_hot_low, where the gate voltage of M1 is lowest and the
 input cascode has the least drain-source voltage.
+
+6. Capacitance of the matched nodes
+===================================
+
+The source drains D1 and D2 are the nodes whose capacitance must match
+for the two branches to settle alike. The table below gives their
+capacitance as printed by `make caps` on commit 835b2a4, from Magic's
+extraction of each built tile with coupling capacitance and without
+resistance. The VSS column includes the substrate, which the tie strips
+join to VSS, and the last column is the coupling between D1 and D2. No
+capacitance of either node goes to any other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Node
+     - Total (fF)
+     - To VSS (fF)
+     - To IIN (fF)
+     - To IOUT (fF)
+     - To VCASC (fF)
+     - D1 to D2 (fF)
+   * - cascode_mirror_2x2
+     - D1
+     - 26.40
+     - 17.06
+     - 0.76
+     - 1.79
+     - 2.26
+     - 4.53
+   * - cascode_mirror_2x2
+     - D2
+     - 26.38
+     - 16.96
+     - 2.31
+     - 0.30
+     - 2.27
+     - 4.53
+   * - cascode_mirror_4x4
+     - D1
+     - 65.89
+     - 32.67
+     - 3.87
+     - 5.79
+     - 7.54
+     - 16.03
+   * - cascode_mirror_4x4
+     - D2
+     - 65.85
+     - 32.31
+     - 7.92
+     - 2.05
+     - 7.54
+     - 16.03
+
+The totals of D1 and D2 agree within 0.1 % and their parts to VSS within
+1.1 %. The IIN and IOUT columns are not expected to agree between D1 and
+D2, because IIN is both the drain of the input cascode and the gate of
+both source devices, while IOUT is the drain of the output cascode only.
