@@ -341,9 +341,9 @@ proc tiles::mirror_units {sizing units} {
 }
 
 # size is 2x2 or 4x4: each array holds size x size unit slots, half for
-# each device, between a dummy at each end of every row.  sizing is the
-# dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
-# outdir and returns the cell name.
+# each device, between a dummy at each end of every row and a dummy row
+# below and above.  sizing is the dict of tiles::mirror_sizing.  Writes
+# NAME.mag and NAME.spice into outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
