@@ -1,0 +1,30 @@
+magic
+tech ihp-sg13g2
+timestamp 1798156800
+<< nwell >>
+rect -31 -31 149 231
+<< pdiff >>
+rect 0 0 118 200
+<< pdc >>
+rect 7 7 23 193
+rect 95 7 111 193
+<< pmos >>
+rect 34 0 84 200
+<< poly >>
+rect 34 -37 84 0
+rect 34 200 84 218
+<< pc >>
+rect 48 -30 70 -14
+<< metal1 >>
+rect 7 -50 23 198
+rect 95 -50 111 198
+rect 43 -40 75 -14
+rect 51 -50 67 -40
+<< labels >>
+flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 S
+port 1 nsew signal bidirectional
+flabel metal1 51 -50 67 -34 0 FreeSans 80 0 0 0 G
+port 2 nsew signal input
+flabel metal1 95 -50 111 -34 0 FreeSans 80 0 0 0 D
+port 3 nsew signal bidirectional
+<< end >>
