@@ -89,6 +89,46 @@ set kit::units {
         w 2.0 l 2.0 pitch 3.00 height 2.18 stub_y -0.50
         pins {S 0.15 G 1.34 D 2.53}
     }
+    nmos_w1_l0p5 {
+        cell gs_nmos_w1_l0p5  dummy gs_nmos_w1_l0p5_dummy  device sg13_lv_nmos
+        w 1.0 l 0.5 pitch 1.50 height 1.18 stub_y -0.50
+        pins {S 0.15 G 0.59 D 1.03}
+    }
+    nmos_w1_l1 {
+        cell gs_nmos_w1_l1    dummy gs_nmos_w1_l1_dummy    device sg13_lv_nmos
+        w 1.0 l 1.0 pitch 2.00 height 1.18 stub_y -0.50
+        pins {S 0.15 G 0.84 D 1.53}
+    }
+    nmos_w1_l5 {
+        cell gs_nmos_w1_l5    dummy gs_nmos_w1_l5_dummy    device sg13_lv_nmos
+        w 1.0 l 5.0 pitch 6.00 height 1.18 stub_y -0.50
+        pins {S 0.15 G 2.84 D 5.53}
+    }
+    nmos_w4_l0p5 {
+        cell gs_nmos_w4_l0p5  dummy gs_nmos_w4_l0p5_dummy  device sg13_lv_nmos
+        w 4.0 l 0.5 pitch 1.50 height 4.18 stub_y -0.50
+        pins {S 0.15 G 0.59 D 1.03}
+    }
+    nmos_w4_l2 {
+        cell gs_nmos_w4_l2    dummy gs_nmos_w4_l2_dummy    device sg13_lv_nmos
+        w 4.0 l 2.0 pitch 3.00 height 4.18 stub_y -0.50
+        pins {S 0.15 G 1.34 D 2.53}
+    }
+    pmos_w2_l0p5 {
+        cell gs_pmos_w2_l0p5  dummy gs_pmos_w2_l0p5_dummy  device sg13_lv_pmos
+        w 2.0 l 0.5 pitch 1.50 height 2.18 stub_y -0.50
+        pins {S 0.15 G 0.59 D 1.03}
+    }
+    pmos_w2_l1 {
+        cell gs_pmos_w2_l1    dummy gs_pmos_w2_l1_dummy    device sg13_lv_pmos
+        w 2.0 l 1.0 pitch 2.00 height 2.18 stub_y -0.50
+        pins {S 0.15 G 0.84 D 1.53}
+    }
+    pmos_w2_l5 {
+        cell gs_pmos_w2_l5    dummy gs_pmos_w2_l5_dummy    device sg13_lv_pmos
+        w 2.0 l 5.0 pitch 6.00 height 2.18 stub_y -0.50
+        pins {S 0.15 G 2.84 D 5.53}
+    }
 }
 
 set kit::ties {
