@@ -22,7 +22,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Magic 8.3 | leaf cells, tile generation, and the extraction inside `signoff` |
 | Netgen | LVS inside `signoff` |
-| KLayout | the kit's DRC deck inside `signoff` |
+| KLayout | the kit's DRC deck, inside `signoff` and on every unit cell in tests/test_leaf.tcl |
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
