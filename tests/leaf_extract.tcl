@@ -14,9 +14,10 @@ file mkdir $out
 set leaf [file join $root cells leaf]
 addpath $leaf
 
-# ext2spice reads the .ext file from the current folder, whatever the
-# extract path, so the extraction runs in the output folder
+# ext2spice reads the .ext file from the current folder, and extract
+# writes it beside the .mag file unless given a path
 cd $out
+extract path $out
 foreach unit [dict values $kit::units] {
     foreach field {cell dummy} {
         set cell [dict get $unit $field]
