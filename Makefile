@@ -25,7 +25,8 @@ LEAF    := $(wildcard cells/leaf/*.mag)
 TILES   := cascode_mirror_2x2 cascode_mirror_4x4
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
-            lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl $(LEAF)
+            lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \
+            signoff/tiles.limits.toml $(LEAF)
 LAYOUTS := $(TILES:%=build/tiles/%.mag)
 NETLISTS := $(TILES:%=build/tiles/%.spice)
 

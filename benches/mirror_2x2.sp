@@ -1,22 +1,24 @@
-* mirror_2x2: output compliance and ratio of cascode_mirror_2x2
+* mirror_2x2: compliance, output resistance and ratio of cascode_mirror_2x2
 
 * ----------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------
-.param iin    = 7.704u
-.param vd_src = 9.4031
+.param iin = 7.704u
+.param ir  = 3.852u
+.param wr  = 0.715u
+.param lr  = 5u
 
-Vdd   vdd   0      {vdd}
-Vsense vdd  isrc   0
-Iin   isrc  iin    {iin}
+Vdd    vdd   0      {vdd}
+Vsense vdd   isrc   0
+Iin    isrc  iin    {iin}
 
-* The cascode gate stands in for the high-swing bias cell: it holds the
-* input source device at U_T v_dssat(IC 10) at the corner's temperature.
-Bref  vref  0      V = {vd_src} * 8.617333262e-5 * (temper + 273.15)
-Ecas  vcasc 0      vref xdut.d1 1000
+* A diode-connected 5 um replica, sized by tiles::mirror_sizing, sets
+* VCASC so that the cascodes hold the sources 0.6 U_T above v_dssat
+Ir     vdd   vcasc  {ir}
+XR     vcasc vcasc  0 0 sg13_lv_nmos w={wr} l={lr}
 
-Xdut  iin iout vcasc 0 cascode_mirror_2x2
-Vout  iout  0      {vdd / 2}
+Xdut   iin   iout   vcasc vdd 0 cascode_mirror_2x2
+Vout   iout  0      {vdd / 2}
 
 * ----------------------------------------------------------------------
 * Output sweep

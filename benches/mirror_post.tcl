@@ -19,7 +19,7 @@ if {$cell ni {cascode_mirror_2x2 cascode_mirror_4x4}} {
     die "unknown cell '$cell', expected cascode_mirror_2x2 or\
         cascode_mirror_4x4"
 }
-foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)] || [string trim $env($name)] eq {}} {
         die "environment variable $name is not set"
     }
@@ -40,6 +40,17 @@ if {[catch {
     tiles::mirror_sizing $cell
 } sizing]} {
     die "tile sizing of $cell failed: $sizing"
+}
+
+# Each device's IC at this corner, for the current sized at tt, sets its
+# v_dssat
+if {[catch {
+    set point [tiles::mirror_corner $sizing $env(SIGNOFF_CORNER)]
+    foreach role {src cas} {
+        dict set sizing $role ic [dict get $point $role ic]
+    }
+} msg]} {
+    die "no operating point of $cell at corner $env(SIGNOFF_CORNER): $msg"
 }
 
 # Figures for the sign-off tool

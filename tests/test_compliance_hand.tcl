@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_compliance_hand.tcl: hand check of the mirror compliance figures
+# test_compliance_hand.tcl: early_v check against the two-device estimate
 # ----------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -15,33 +15,22 @@ set scratch [file join \
 file mkdir [file join $scratch tmp]
 configure -tmpdir [file join $scratch tmp] {*}$argv
 
-source [file join $root lib tiles sizes.tcl]
-
-set script  [file join $here compliance_hand.tcl]
-set header  "row,where,value,unit,netlist"
-set corners [dict keys [headroom::corners]]
-set sizing  [tiles::mirror_sizing cascode_mirror_2x2]
-set hand    [expr {[dict get $sizing src vdssat] /
-    ([dict get $sizing src vdssat] + [dict get $sizing cas vdssat])}]
+set script [file join $here compliance_hand.tcl]
+set header "row,where,value,unit,netlist"
 
 # ======================================================================
 # Helpers
 # ======================================================================
 
-# values.csv with every figure at hand * scale, and one figure replaced
-# by odd when given
-proc values {name scale {odd {}}} {
-    global scratch header corners hand
-    set lines [list $header]
-    foreach size {2x2 4x4} {
-        foreach corner $corners {
-            set value [format %.6f [expr {$hand * $scale}]]
-            lappend lines "mirror_compliance_$size,$corner,$value,,x.spice"
-            lappend lines "mirror_ratio_error_$size,$corner,0.1,%,x.spice"
-        }
+# values.csv from {row where value} triples
+proc values {name rows {first {}}} {
+    global scratch header
+    if {$first eq {}} {
+        set first $header
     }
-    if {$odd ne {}} {
-        lset lines 1 $odd
+    set lines [list $first]
+    foreach {row where value} $rows {
+        lappend lines "$row,$where,$value,V,layout"
     }
     set path [file join $scratch $name.csv]
     set f [open $path w]
@@ -50,80 +39,101 @@ proc values {name scale {odd {}}} {
     return $path
 }
 
-# exit status and the last line of the run
+# Exit status, the printed lines and the last line of the run
 proc check {path} {
     set status [catch {exec tclsh $::script $path 2>@1} output]
     set output [string trim [regsub {\n?child process exited abnormally$} \
         $output {}]]
-    return [list $status [lindex [split $output \n] end]]
+    return [list $status [lindex [split $output \n] end] $output]
+}
+
+# The estimate of each size, read from one run at 40 V
+lassign [check [values probe {mirror_early_2x2 tt 40 mirror_early_4x4 tt 40}]] \
+    status - output
+if {$status} {
+    error "compliance_hand.tcl did not run: $output"
+}
+foreach line [split $output \n] {
+    if {[regexp {^mirror_early_(\dx\d)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} \
+            $line -> size hand]} {
+        set estimate($size) $hand
+    }
+}
+
+proc scaled {name factor2 {factor4 {}}} {
+    global estimate
+    if {$factor4 eq {}} {
+        set factor4 $factor2
+    }
+    return [values $name [list \
+        mirror_early_2x2 tt [expr {$estimate(2x2) * $factor2}] \
+        mirror_early_4x4 tt [expr {$estimate(4x4) * $factor4}] \
+        mirror_early_2x2 slow_hot 1.0]]
 }
 
 # ======================================================================
 # Cases
 # ======================================================================
 
-test hand-ratio {the hand figure lies near 0.632 for the built sizing} -body {
-    format %.3f $hand
-} -result 0.632
+test estimate-range {the estimates lie between 20 and 100 V} -body {
+    list [expr {$estimate(2x2) > 20 && $estimate(2x2) < 100}] \
+        [expr {$estimate(4x4) > 20 && $estimate(4x4) < 100}]
+} -result {1 1}
 
-test within {figures at the hand value pass} -body {
-    check [values within 1.0]
-} -match glob -result {0 *every figure within 10 %*}
+test at-estimate {figures at the estimate pass} -body {
+    lrange [check [scaled at 1.0]] 0 1
+} -match glob -result {0 {*within 35 %*}}
 
-test just-inside-high {figures 9.9 % above pass} -body {
-    lindex [check [values inside_high 1.099]] 0
+test inside-high {figures 34 % above pass} -body {
+    lindex [check [scaled inside_high 1.34]] 0
 } -result 0
 
-test just-past-high {figures 10.1 % above fail} -body {
-    check [values past_high 1.101]
-} -match glob -result {1 *more than 10 %*}
+test past-high {figures 36 % above fail} -body {
+    lrange [check [scaled past_high 1.36]] 0 1
+} -match glob -result {1 {*more than 35 %*}}
 
-test just-inside-low {figures 9.9 % below pass} -body {
-    lindex [check [values inside_low 0.901]] 0
+test inside-low {figures 34 % below pass} -body {
+    lindex [check [scaled inside_low 0.66]] 0
 } -result 0
 
-test just-past-low {figures 10.1 % below fail} -body {
-    check [values past_low 0.899]
-} -match glob -result {1 *more than 10 %*}
-
-# One figure past the limit among good ones, first and then last
-test one-bad-first {one bad figure in the first row fails} -body {
-    set corner [lindex $corners 0]
-    lindex [check [values bad_first 1.0 \
-        "mirror_compliance_2x2,$corner,[expr {$hand * 1.5}],,x.spice"]] 0
+test past-low {figures 36 % below fail} -body {
+    lindex [check [scaled past_low 0.64]] 0
 } -result 1
 
-test one-bad-last {one bad figure in the last row fails} -body {
-    set path [values bad_last 1.0]
-    set f [open $path a]
-    puts $f "mirror_compliance_4x4,extra,[expr {$hand * 1.5}],,x.spice"
-    close $f
-    lindex [check $path] 0
+# A factor of 2 in one size only, first in the 2x2 and then in the 4x4
+test half-2x2 {half the estimate in the 2x2 alone fails} -body {
+    lindex [check [scaled half_2x2 0.5 1.0]] 0
 } -result 1
+
+test half-4x4 {half the estimate in the 4x4 alone fails} -body {
+    lindex [check [scaled half_4x4 1.0 0.5]] 0
+} -result 1
+
+test other-corner {a figure at another corner is not read} -body {
+    lindex [check [values other {mirror_early_2x2 slow_hot 40 \
+        mirror_early_4x4 tt 40}]] 1
+} -match glob -result {compliance_hand: * has no mirror_early_2x2 at tt}
 
 test garbled {a garbled figure fails} -body {
-    set corner [lindex $corners 0]
-    check [values garbled 1.0 "mirror_compliance_2x2,$corner,0.6x,,x.spice"]
-} -match glob -result {1 *garbled figure*}
+    lindex [check [values garbled {mirror_early_2x2 tt 40x mirror_early_4x4 tt 40}]] 1
+} -match glob -result {compliance_hand: garbled figure in 'mirror_early_2x2,tt,40x*}
 
-test missing-figure {a missing corner fails} -body {
-    check [values missing 1.0 "mirror_ratio_error_2x2,tt,0.1,%,x.spice"]
-} -match glob -result {1 *expected [0-9]* compliance figures*}
+test hex {a hexadecimal figure fails} -body {
+    lindex [check [values hex {mirror_early_2x2 tt 0x28 mirror_early_4x4 tt 40}]] 1
+} -match glob -result {compliance_hand: garbled figure*}
+
+test twice {a figure given twice fails} -body {
+    lindex [check [values twice {mirror_early_2x2 tt 40 mirror_early_2x2 tt 41 \
+        mirror_early_4x4 tt 40}]] 1
+} -match glob -result {*gives mirror_early_2x2 at tt twice}
 
 test missing-file {a missing values file fails} -body {
-    check [file join $scratch none.csv]
-} -match glob -result {1 *no figures at*}
+    lrange [check [file join $scratch none.csv]] 0 1
+} -match glob -result {1 {compliance_hand: no figures at *}}
 
 test wrong-header {a file with another header fails} -body {
-    set path [values header 1.0]
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set f [open $path w]
-    puts -nonewline $f [string map [list $header "row,value"] $text]
-    close $f
-    check $path
-} -match glob -result {1 *expected header*}
+    lrange [check [values header {mirror_early_2x2 tt 40} "row,value"]] 0 1
+} -match glob -result {1 {*expected header}}
 
 cleanupTests
 file delete -force $scratch

@@ -195,6 +195,10 @@ foreach item {Makefile lib cells} {
     file copy [file join $root $item] $copy
 }
 
+# The sizing checks every locked corner
+file mkdir [file join $copy signoff]
+file copy [file join $root signoff tiles.limits.toml] [file join $copy signoff]
+
 proc make_in_copy {args} {
     set status [catch {
         exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \

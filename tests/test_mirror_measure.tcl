@@ -517,23 +517,35 @@ file mkdir [file join $fake_root lib tiles]
 set f [open [file join $fake_root lib tiles sizes.tcl] w]
 puts $f [list namespace eval tiles [list proc mirror_sizing {cell} \
     [list return $mirror_cases::sizing]]]
+puts $f [list namespace eval tiles [list proc mirror_corner {sizing corner} {
+    if {$corner ne "tt"} {
+        error "no corner '$corner'"
+    }
+    return $sizing
+}]]
 close $f
 
 set good_env [list SIGNOFF_DIR [file join $cases_dir mirror_compliance_above] \
-    SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27]
+    SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_CORNER tt]
 
 test post-script-output {the script prints exactly the four lines} -body {
     set early [dict get [post_case compliance_above] early_v]
     run_post $fake_root $good_env cascode_mirror_2x2
 } -result [list 0 "compliance_ratio = [format %.4f [design compliance_above compliance_ratio]]\nearly_v = [format %.4f [dict get [post_case compliance_above] early_v]]\nratio_error_pct = 0.0000\nratio_signed_pct = 0.0000" {}]
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     test post-script-no-$name "the script fails without $name" -body {
         set e $good_env
         dict unset e $name
         run_post $fake_root $e cascode_mirror_4x4
     } -result [list 1 {} "mirror_post: environment variable $name is not set"]
 }
+
+test post-script-unknown-corner {the script fails at a corner without an operating point} -body {
+    set e $good_env
+    dict set e SIGNOFF_CORNER nokit_corner
+    run_post $fake_root $e cascode_mirror_2x2
+} -result [list 1 {} "mirror_post: no operating point of cascode_mirror_2x2 at corner nokit_corner: no corner 'nokit_corner'"]
 
 test post-script-garbled {the script fails on a garbled mirror.dat} -body {
     set dir [file join $scratch garbled_run]

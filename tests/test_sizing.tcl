@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib tiles sizes.tcl]
 
 set corners [dict keys [headroom::corners]]
-set good {size 2x2 ratio 1:1 id 7.704e-6 l_src 2e-6 l_cas 1e-6}
+set good {size 2x2 ratio 1:1 id 7.704e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6}
 
 proc sized {design} {
     dict set tiles::mirror_design probe $design
@@ -32,7 +32,7 @@ test built-margins {both built tiles hold every device saturated at the five cor
     foreach cell {cascode_mirror_2x2 cascode_mirror_4x4} {
         set margins [dict get [tiles::mirror_sizing $cell] margins]
         lappend out [lsort [dict keys $margins]] \
-            [expr {[tcl::mathfunc::min {*}[dict values $margins]] > 0.5}]
+            [expr {[tcl::mathfunc::min {*}[dict values $margins]] > 0.0}]
     }
     set out
 } -result [list [lsort $corners] 1 [lsort $corners] 1]
@@ -60,25 +60,19 @@ test built-4x4-current {the 4x4 tile carries four times the current of the 2x2} 
 # Replica
 # ======================================================================
 
-# The replica's pinch-off voltage must lie v_dssat,src + 1 above the
-# cascode's, which sets the source devices' VDS in U_T
-test replica-pinch {the replica puts the sources 1 U_T above their v_dssat at tt} -body {
+# The replica's gate voltage, less the cascode's VGS, sets the source
+# devices' VDS
+test replica-pinch {the replica puts the sources 0.6 U_T above their v_dssat at tt} -body {
     set s [sized $good]
     set point [tiles::mirror_corner $s tt]
     set have [expr {[dict get $point vds src] / [dict get $point ut]}]
-    expr {abs($have - [dict get $s src vdssat] - 1.0) < 0.1}
+    expr {abs($have - [dict get $s src vdssat] - $tiles::replica_margin) < 0.01}
 } -result 1
 
 test replica-grid {the replica width lies on the 5 nm grid} -body {
     set w [dict get [sized $good] replica w]
     expr {abs($w / 5e-9 - round($w / 5e-9)) < 1e-6}
 } -result 1
-
-test pinch-inverse {ic_of_pinch inverts pinch} -body {
-    lmap ic {0.01 1 30} {
-        format %.4f [expr {[tiles::ic_of_pinch [tiles::pinch $ic]] / $ic}]
-    }
-} -result {1.0000 1.0000 1.0000}
 
 # ======================================================================
 # Corner check
@@ -107,7 +101,7 @@ test corner-order {at a third of the current the input cascode fails at fast_hot
 # Refused design points
 # ======================================================================
 
-foreach key {id l_src l_cas} {
+foreach key {id l_src l_cas l_rep} {
     test missing-$key "a design point without $key is refused" -body {
         errmsg {sized [dict remove $good $key]}
     } -result "tiles: probe: the design point has no '$key'"

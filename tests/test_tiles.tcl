@@ -50,7 +50,7 @@ test pattern-bad-size "a 3-column pattern fails" -body {
 test tracks-alternate "paired nets trade tracks on odd rows" -body {
     list [tiles::mirror_tracks src 0] [tiles::mirror_tracks src 1] \
         [tiles::mirror_tracks cas 0] [tiles::mirror_tracks cas 1]
-} -result {{IIN VSS D1 D2} {IIN VSS D2 D1} {VCASC D1 D2 IIN IOUT VSS} {VCASC D2 D1 IOUT IIN VSS}}
+} -result {{VG VSS D1 D2} {VG VSS D2 D1} {VCASC D1 D2 IIN IOUT VSS} {VCASC D2 D1 IOUT IIN VSS}}
 
 # Over an array, each device's stub and track positions, seen from the
 # side of its own column, must equal those of its partner
@@ -161,16 +161,30 @@ test mirror-missing-key "a sizing without the cascode is refused" -body {
     tiles::cascode_mirror 2x2 [dict remove [tiles::mirror_sizing cascode_mirror_2x2] cas] build/unused
 } -returnCodes error -result "tiles: cascode_mirror sizing has no 'cas'"
 
+test mirror-missing-follower "a sizing without the follower is refused" -body {
+    tiles::cascode_mirror 2x2 [dict remove [tiles::mirror_sizing cascode_mirror_2x2] follower] build/unused
+} -returnCodes error -result "tiles: cascode_mirror sizing has no 'follower'"
+
+test mirror-follower-width "a follower of two units is refused" -body {
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    dict set s follower w 8e-6
+    tiles::cascode_mirror 2x2 $s build/unused
+} -returnCodes error -result "tiles: follower sizing W = 8e-6, L = 1e-6 does not match 1 units of nmos_cas"
+
 test units-default "a sizing that names no unit draws nmos_src and nmos_cas" -body {
-    tiles::mirror_units [tiles::mirror_sizing cascode_mirror_2x2] 2
-} -result {src nmos_src cas nmos_cas}
+    set s [tiles::mirror_sizing cascode_mirror_2x2]
+    foreach role {src cas sink follower} {
+        dict unset s $role unit
+    }
+    tiles::mirror_units $s 2
+} -result {src nmos_src cas nmos_cas sink nmos_src follower nmos_cas}
 
 test units-named "the sizing's unit keys are taken" -body {
     set s [tiles::mirror_sizing cascode_mirror_4x4]
     dict set s src unit nmos_src
     dict set s cas unit nmos_cas
     tiles::mirror_units $s 8
-} -result {src nmos_src cas nmos_cas}
+} -result {src nmos_src cas nmos_cas sink nmos_src follower nmos_cas}
 
 test units-wrong-unit "a source entry that names the cascode unit is refused" -body {
     set s [tiles::mirror_sizing cascode_mirror_2x2]
@@ -221,11 +235,14 @@ proc dry_run {body} {
     }
 }
 
+# The array rows start at 0 and the sink's row of three slots is centred
+# in the 14 um rows, at 1.75 um
 test dry-unit-pitch "source units and dummies are placed at the pitch of the sizing's unit" -body {
     dry_run {
         dict set kit::units wide_src [dict replace [kit::get units nmos_src] pitch 3.50]
         set sizing [tiles::mirror_sizing cascode_mirror_2x2]
         dict set sizing src unit wide_src
+        dict set sizing sink unit wide_src
         tiles::cascode_mirror 2x2 $sizing [file join $::root build tests dry]
         set found {}
         foreach call $::calls {
@@ -236,7 +253,7 @@ test dry-unit-pitch "source units and dummies are placed at the pitch of the siz
         }
         lsort -real [dict keys $found]
     }
-} -result {0.000 3.500 7.000 10.500}
+} -result {0.000 1.750 3.500 5.250 7.000 8.750 10.500}
 
 test dry-latchup "the furthest point of any row from a tie strip, both tiles" -body {
     dry_run {
@@ -257,14 +274,14 @@ test dry-track-ends "paired tracks of a band name their partner; the rest none" 
         set slots [list [list unit {S D1 G VCASC D IIN B VSS}] [list unit {S D2 G VCASC D IOUT B VSS}]]
         set cas [tiles::row_band [tiles::placement] nmos_cas $slots \
             {VCASC D1 D2 IIN IOUT VSS} 0 {D1 D2 IIN IOUT}]
-        set slots [list [list unit {S VSS G IIN D D1 B VSS}] [list unit {S VSS G IIN D D2 B VSS}]]
+        set slots [list [list unit {S VSS G VG D D1 B VSS}] [list unit {S VSS G VG D D2 B VSS}]]
         set src [tiles::row_band [tiles::placement] nmos_src $slots \
-            {IIN VSS D1 D2} 0 {D1 D2 IIN IOUT}]
+            {VG VSS D1 D2} 0 {D1 D2 IIN IOUT}]
         lmap track [concat [dict get $cas tracks] [dict get $src tracks]] {
             list [lindex $track 0] [lindex $track 3]
         }
     }
-} -result {{VCASC {}} {D1 D2} {D2 D1} {IIN IOUT} {IOUT IIN} {VSS {}} {IIN {}} {VSS {}} {D1 D2} {D2 D1}}
+} -result {{VCASC {}} {D1 D2} {D2 D1} {IIN IOUT} {IOUT IIN} {VSS {}} {VG {}} {VSS {}} {D1 D2} {D2 D1}}
 
 test dry-strap-ends "in the 2x2 tile no track ends at the D1 strap, and the ties reach all three VSS straps" -body {
     dry_run {
@@ -283,7 +300,7 @@ test dry-strap-ends "in the 2x2 tile no track ends at the D1 strap, and the ties
         }
         list [lsort -real [dict keys $ends]] [lsort -real [dict keys $ties]]
     }
-} -result {{12.550 14.350 15.550 16.150 16.750} {12.400 13.600 14.800}}
+} -result {{12.550 14.350 15.550 16.150 16.750 17.350 17.950} {12.400 13.600 14.800}}
 
 # ======================================================================
 # Built netlists
@@ -302,25 +319,30 @@ proc count_devices {text pattern} {
     llength [regexp -all -inline -line $pattern $text]
 }
 
-test netlist-2x2 "the 2x2 netlist has 2 units a device and 12 dummies in each array" -body {
+test netlist-2x2 "the 2x2 netlist has 2 units a device, the sink, the follower and 28 dummies" -body {
     set text [read_built cascode_mirror_2x2]
-    list [count_devices $text {^XM\d+ D1 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
-        [count_devices $text {^XM\d+ D2 IIN VSS VSS sg13_lv_nmos w=1u l=2u$}] \
+    list [count_devices $text {^XM\d+ D1 VG VSS VSS sg13_lv_nmos w=1u l=2u$}] \
+        [count_devices $text {^XM\d+ D2 VG VSS VSS sg13_lv_nmos w=1u l=2u$}] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS sg13_lv_nmos w=4u l=1u$}] \
+        [count_devices $text {^XM\d+ VG VG VSS VSS sg13_lv_nmos w=1u l=2u$}] \
+        [count_devices $text {^XM\d+ VDD IIN VG VSS sg13_lv_nmos w=4u l=1u$}] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {2 2 2 2 24}
+} -result {2 2 2 2 1 1 28}
 
-test netlist-4x4 "the 4x4 netlist has 8 units a device and 20 dummies in each array" -body {
+test netlist-4x4 "the 4x4 netlist has 8 units a device, the sink, the follower and 44 dummies" -body {
     set text [read_built cascode_mirror_4x4]
-    list [count_devices $text {^XM\d+ D1 IIN VSS VSS }] \
-        [count_devices $text {^XM\d+ D2 IIN VSS VSS }] \
+    list [count_devices $text {^XM\d+ D1 VG VSS VSS }] \
+        [count_devices $text {^XM\d+ D2 VG VSS VSS }] \
         [count_devices $text {^XM\d+ IIN VCASC D1 VSS }] \
         [count_devices $text {^XM\d+ IOUT VCASC D2 VSS }] \
+        [count_devices $text {^XM\d+ VG VG VSS VSS }] \
+        [count_devices $text {^XM\d+ VDD IIN VG VSS }] \
         [count_devices $text {^XD\d+ VSS VSS VSS VSS }]
-} -result {8 8 8 8 40}
+} -result {8 8 8 8 1 1 44}
 
-# Device rows in the netlist's order, a letter a slot: D dummy, M unit
+# Device rows in the netlist's order, a letter a slot: D dummy, M unit.
+# The sink's row comes first and the follower's last, three slots each.
 proc row_kinds {cell n} {
     set kinds {}
     foreach line [split [read_built $cell] \n] {
@@ -328,24 +350,26 @@ proc row_kinds {cell n} {
             append kinds $kind
         }
     }
-    set rows {}
-    for {set i 0} {$i < [string length $kinds]} {incr i [expr {$n + 2}]} {
+    set rows [list [string range $kinds 0 2]]
+    set last [expr {[string length $kinds] - 4}]
+    for {set i 3} {$i <= $last} {incr i [expr {$n + 2}]} {
         lappend rows [string range $kinds $i [expr {$i + $n + 1}]]
     }
+    lappend rows [string range $kinds end-2 end]
     return $rows
 }
 
 test netlist-dummy-rows-2x2 "each 2x2 array lies between two dummy rows" -body {
     row_kinds cascode_mirror_2x2 2
-} -result {DDDD DMMD DMMD DDDD DDDD DMMD DMMD DDDD}
+} -result {DMD DDDD DMMD DMMD DDDD DDDD DMMD DMMD DDDD DMD}
 
 test netlist-dummy-rows-4x4 "each 4x4 array lies between two dummy rows" -body {
     row_kinds cascode_mirror_4x4 4
-} -result {DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD}
+} -result {DMD DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD DDDDDD DMMMMD DMMMMD DMMMMD DMMMMD DDDDDD DMD}
 
 test netlist-ports "ports come in the documented order" -body {
     regexp -line -inline {^\.subckt .*$} [read_built cascode_mirror_2x2]
-} -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VSS}}
+} -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VDD VSS}}
 
 # ======================================================================
 # Two tiles in one Magic session
@@ -396,7 +420,7 @@ test session-second-tile "a 2x2 built after a 4x4 in one session holds only its 
     build_session $outdir {cascode_mirror_4x4 cascode_mirror_2x2}
     list [device_lines [file join $outdir cascode_mirror_4x4.spice]] \
         [device_lines [file join $outdir cascode_mirror_2x2.spice]]
-} -result {{32 40 72} {8 24 32}}
+} -result {{34 44 78} {10 28 38}}
 
 # ======================================================================
 # Benches agree with the sizing
@@ -413,11 +437,14 @@ proc deck_param {bench name} {
 }
 
 foreach size {2x2 4x4} {
-    test bench-$size "mirror_$size drives the sized current and source headroom" -body {
+    test bench-$size "mirror_$size drives the sized currents and replica" -body {
         set s [tiles::mirror_sizing cascode_mirror_$size]
-        list [expr {abs([deck_param mirror_$size iin] / [dict get $s id] - 1) < 1e-4}] \
-            [expr {abs([deck_param mirror_$size vd_src] / [dict get $s src vdssat] - 1) < 1e-4}]
-    } -result {1 1}
+        set r [dict get $s replica]
+        lmap {param value} [list iin [dict get $s id] ir [dict get $r id] \
+                wr [dict get $r w] lr [dict get $r l]] {
+            expr {abs([deck_param mirror_$size $param] / $value - 1) < 1e-4}
+        }
+    } -result {1 1 1 1}
 }
 
 cleanupTests

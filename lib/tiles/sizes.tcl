@@ -17,13 +17,14 @@ if {![info exists ::kit::name]} {
 # ======================================================================
 
 # id is the drain current of each mirror device (A), ratio the output
-# to input current as N:M, l_src and l_cas the lengths (m). The input
+# to input current as N:M, l_src, l_cas and l_rep the lengths (m) of the
+# source devices, the cascodes and the bench's replica. The input
 # branch drives the source gates through a follower, so that the input
 # cascode keeps its saturation voltage at fast_hot_low, where the
 # threshold is too low for a source gate tied to the cascode drain.
 set tiles::mirror_design {
-    cascode_mirror_2x2 {size 2x2 ratio 1:1 id 7.704e-6 l_src 2e-6 l_cas 1e-6}
-    cascode_mirror_4x4 {size 4x4 ratio 1:1 id 30.816e-6 l_src 2e-6 l_cas 1e-6}
+    cascode_mirror_2x2 {size 2x2 ratio 1:1 id 7.704e-6  l_src 2e-6 l_cas 1e-6 l_rep 5e-6}
+    cascode_mirror_4x4 {size 4x4 ratio 1:1 id 30.816e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6}
 }
 
 # ======================================================================
@@ -105,40 +106,52 @@ proc tiles::pinch {ic} {
     return [expr {2.0 * $q + log($q)}]
 }
 
-# IC whose pinch-off voltage is v, by bisection in ln(IC)
-proc tiles::ic_of_pinch {v} {
-    set low -30.0
-    set high 15.0
-    for {set k 0} {$k < 100} {incr k} {
+# Source voltage of a cascode whose gate sits at vg, in V: the EKV
+# pinch-off voltage (vg - V_T0) / n less the cascode's own v_p - v_s
+proc tiles::cascode_source {cas vg ic corner} {
+    set device [dict get $cas device]
+    set l [dict get $cas l]
+    set ut [headroom::ut [dict get [headroom::corners] $corner temp]]
+    set n [headroom::slope $device $l $corner]
+    set vt0 [expr {[headroom::vgs $device $l 1.0 $corner] - $n * $ut * [pinch 1.0]}]
+    return [expr {($vg - $vt0) / $n - $ut * [pinch $ic]}]
+}
+
+# A diode-connected device of length l_rep, fed with id, sets VCASC so
+# that the cascodes hold the source devices v_dssat,src plus a margin
+# (in U_T) above ground. A replica of the cascode's length runs at IC 30
+# and up, where mobility reduction bends its VGS away from the EKV form,
+# and holds the sources 3.6 U_T too high at slow_cold. A 5 um replica
+# tracks within about 1 U_T, and the margin covers the EKV estimate at
+# slow_cold, where the sources' IC rises by 17 % for the current sized
+# at tt.
+set tiles::replica_margin 0.6
+
+proc tiles::replica {cas vd_src id l_rep corner} {
+    variable replica_margin
+    set device [dict get $cas device]
+    set ut [headroom::ut [dict get [headroom::corners] $corner temp]]
+    set target [expr {$ut * ($vd_src + $replica_margin)}]
+
+    # IC of the replica, by bisection in ln(IC)
+    set low -10.0
+    set high 8.0
+    for {set k 0} {$k < 80} {incr k} {
         set mid [expr {($low + $high) / 2.0}]
-        if {[pinch [expr {exp($mid)}]] < $v} {
+        set vg [headroom::vgs $device $l_rep [expr {exp($mid)}] $corner]
+        if {[cascode_source $cas $vg [dict get $cas ic] $corner] < $target} {
             set low $mid
         } else {
             set high $mid
         }
     }
-    return [expr {exp(($low + $high) / 2.0)}]
-}
-
-# A diode-connected device of the cascode's length sets VCASC. Its
-# pinch-off voltage lies v_dssat,src plus a margin above that of the
-# cascode, so that the source devices sit at that voltage whatever the
-# threshold. The margin covers the IC of the source devices, which
-# rises by 17 % at slow_cold for the current sized at tt.
-set tiles::replica_margin 1.0
-
-proc tiles::replica {cas vd_src id corner} {
-    variable replica_margin
-    set device [dict get $cas device]
-    set l [dict get $cas l]
-    set v [expr {$vd_src + $replica_margin + [pinch [dict get $cas ic]]}]
-    set ispec [headroom::ispec $device $l $corner]
-    set wl [expr {$id / ([ic_of_pinch $v] * $ispec)}]
+    set ispec [headroom::ispec $device $l_rep $corner]
+    set wl [expr {$id / (exp(($low + $high) / 2.0) * $ispec)}]
 
     # Width on the 5 nm grid
-    set w [expr {round($wl * $l / 5e-9) * 5e-9}]
-    return [dict create device $device id $id l $l w $w \
-        ic [expr {$id * $l / ($w * $ispec)}]]
+    set w [expr {round($wl * $l_rep / 5e-9) * 5e-9}]
+    return [dict create device $device id $id l $l_rep w $w \
+        ic [expr {$id * $l_rep / ($w * $ispec)}]]
 }
 
 # ======================================================================
@@ -150,7 +163,12 @@ proc tiles::replica {cas vd_src id corner} {
 # them, the input cascode between that and the input node, which lies a
 # follower's VGS (with its body effect) above the source gates.
 proc tiles::mirror_corner {sizing corner} {
-    set ut [headroom::ut [dict get [headroom::corners] $corner temp]]
+    set corners [headroom::corners]
+    if {![dict exists $corners $corner]} {
+        fail "no corner '$corner' in the locked limits (known:\
+            [join [dict keys $corners] {, }])"
+    }
+    set ut [headroom::ut [dict get $corners $corner temp]]
     set point [dict create corner $corner ut $ut]
     foreach role {src cas follower replica} {
         set entry [dict get $sizing $role]
@@ -166,8 +184,8 @@ proc tiles::mirror_corner {sizing corner} {
     }
 
     set vgs_src [dict get $point src vgs]
-    set vds_src [expr {$ut * ([pinch [dict get $point replica ic]]
-        - [pinch [dict get $point cas ic]])}]
+    set vds_src [cascode_source [dict get $sizing cas] \
+        [dict get $point replica vgs] [dict get $point cas ic] $corner]
     set shift [expr {[dict get $point follower vgs]
         + ([dict get $point follower n] - 1.0) * $vgs_src}]
     set vdd [dict get [headroom::corners] $corner vdd]
@@ -233,6 +251,7 @@ proc tiles::mirror_size {cell {corner tt}} {
     set id    [positive_value $cell $design id]
     set l_src [positive_value $cell $design l_src]
     set l_cas [positive_value $cell $design l_cas]
+    set l_rep [positive_value $cell $design l_rep]
 
     # Units of the input device
     set slots [expr {$n * $n}]
@@ -253,7 +272,7 @@ proc tiles::mirror_size {cell {corner tt}} {
         src $src cas $cas \
         sink [unit_size $src_key 1 $unit_id $corner] \
         follower [unit_size $cas_key 1 $unit_id $corner] \
-        replica [replica $cas [dict get $src vdssat] $unit_id $corner]]
+        replica [replica $cas [dict get $src vdssat] $unit_id $l_rep $corner]]
     return $sizing
 }
 

@@ -292,7 +292,7 @@ proc tiles::cc_pattern {n r} {
 # neighbours and stub crossings as its partner over every two rows.
 proc tiles::mirror_tracks {role r} {
     switch -- $role {
-        src     { set order {IIN VSS D1 D2} }
+        src     { set order {VG VSS D1 D2} }
         cas     { set order {VCASC D1 D2 IIN IOUT VSS} }
         default { error "tiles: no mirror tracks for role '$role'" }
     }
@@ -314,12 +314,15 @@ proc tiles::mirror_tracks {role r} {
 # Cascode mirror
 # ======================================================================
 
-# The kit unit of each role, as the sizing's src and cas entries name it
-# (nmos_src and nmos_cas where they name none), with the sizing's W equal
-# to units of the unit's w and its L the unit's l
+# The kit unit of each role, as the sizing's entries name it (nmos_src
+# and nmos_cas where they name none), with the sizing's W equal to the
+# role's count of units of the unit's w and its L the unit's l. The
+# arrays hold units of each matched device, the sink and the follower
+# one unit each.
 proc tiles::mirror_units {sizing units} {
     set keys {}
-    foreach {role fallback} {src nmos_src cas nmos_cas} {
+    foreach {role fallback count} [list src nmos_src $units cas nmos_cas $units \
+            sink nmos_src 1 follower nmos_cas 1] {
         set unit_key $fallback
         if {[dict exists $sizing $role unit]} {
             set unit_key [dict get $sizing $role unit]
@@ -328,27 +331,38 @@ proc tiles::mirror_units {sizing units} {
         if {[dict get $unit device] ne [kit::get devices nmos]} {
             error "tiles: cascode_mirror draws nmos units only, $role unit $unit_key is [dict get $unit device]"
         }
-        set want_w [expr {$units * [dict get $unit w] * 1e-6}]
+        set want_w [expr {$count * [dict get $unit w] * 1e-6}]
         set want_l [expr {[dict get $unit l] * 1e-6}]
         set w [dict get $sizing $role w]
         set l [dict get $sizing $role l]
         if {abs($w / $want_w - 1) > 1e-6 || abs($l / $want_l - 1) > 1e-6} {
-            error "tiles: $role sizing W = $w, L = $l does not match $units units of $unit_key"
+            error "tiles: $role sizing W = $w, L = $l does not match $count units of $unit_key"
         }
         dict set keys $role $unit_key
     }
     return $keys
 }
 
+# One unit between two dummies, centred in the rows
+proc tiles::bias_band {placement unit_key nets tracks row_width dummy} {
+    set x0 [expr {($row_width - 3 * [kit::get units $unit_key pitch]) / 2.0}]
+    set slots [list [list dummy $dummy] [list unit $nets] [list dummy $dummy]]
+    return [row_band $placement $unit_key $slots $tracks $x0]
+}
+
 # size is 2x2 or 4x4: each array holds size x size unit slots, half for
 # each device, between a dummy at each end of every row and a dummy row
-# below and above.  sizing is the dict of tiles::mirror_sizing.  Writes
-# NAME.mag and NAME.spice into outdir and returns the cell name.
+# below and above.  The input branch drives the source gates VG through
+# a follower from IIN, which runs on a diode-connected sink of one source
+# unit, so that IIN stands a follower's VGS above VG and the input
+# cascode keeps its headroom where the threshold is low.  sizing is the
+# dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
+# outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
     }
-    foreach key {src cas ratio} {
+    foreach key {src cas sink follower ratio} {
         if {![dict exists $sizing $key]} {
             error "tiles: cascode_mirror sizing has no '$key'"
         }
@@ -359,15 +373,17 @@ proc tiles::cascode_mirror {size sizing outdir} {
     }
 
     set cell cascode_mirror_$size
-    set ports {IIN IOUT VCASC VSS}
+    set ports {IIN IOUT VCASC VDD VSS}
 
     cellname create $cell
     load $cell
     select top cell
 
-    # Net maps of the four devices and the dummies
-    set map(src,A) {S VSS G IIN D D1 B VSS}
-    set map(src,B) {S VSS G IIN D D2 B VSS}
+    # Net maps of the six devices and the dummies
+    set map(src,A) {S VSS G VG D D1 B VSS}
+    set map(src,B) {S VSS G VG D D2 B VSS}
+    set sink       {S VSS G VG D VG B VSS}
+    set follower   {S VG G IIN D VDD B VSS}
     set map(cas,A) {S D1 G VCASC D IIN B VSS}
     set map(cas,B) {S D2 G VCASC D IOUT B VSS}
     set dummy {S VSS G VSS D VSS B VSS}
@@ -378,18 +394,21 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
     # D1 and D2 each run between two VSS straps, and VCASC parts IIN
     # from IOUT, so that the straps of a pair have the same neighbours
-    set strap_nets {VSS D1 VSS D2 VSS IIN VCASC IOUT}
+    set strap_nets {VSS D1 VSS D2 VSS IIN VCASC IOUT VG VDD}
     set pairs {D1 D2 IIN IOUT}
     set x_right [expr {$row_width}]
     set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
     set tie_length [kit::get ties substrate length]
     set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
 
-    # Bands from the bottom, for the source array and then the cascode
-    # array: a tie, a dummy row, the array's rows with a tie after every
-    # second one, a dummy row, and a tie at the top
+    # Bands from the bottom: a tie and the sink's row, then for the
+    # source array and the cascode array a dummy row, the array's rows
+    # with a tie after every second one, a dummy row and a tie, and the
+    # follower's row and a tie at the top
     set placement [placement]
     set placement [tie_band $placement substrate VSS 0 $x_tie_end]
+    set placement [bias_band $placement [dict get $unit_of sink] $sink \
+        {VG VSS} $row_width $dummy]
     foreach role {src cas} {
         set unit_key [dict get $unit_of $role]
         set pitch [kit::get units $unit_key pitch]
@@ -411,6 +430,9 @@ proc tiles::cascode_mirror {size sizing outdir} {
         set placement [row_band $placement $unit_key $dummy_row VSS $x0]
         set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     }
+    set placement [bias_band $placement [dict get $unit_of follower] \
+        $follower {VDD IIN VG VSS} $row_width $dummy]
+    set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     latchup_check $placement [kit::get rules latchup_um]
 
     set y [dict get $placement top]
