@@ -12,14 +12,25 @@ Cascode mirror tiles
 cascode_mirror is a 1:1 low-voltage cascode current mirror of
 sg13_lv_nmos. The input source device M1 and the output source device M2
 sit in one common-centroid array, and the input cascode MC1 and the output
-cascode MC2 in a second one above it. The gates of M1 and M2 are tied to
-the input node, so that the output can swing down to the sum of the two
-saturation voltages. A shorted dummy closes every row at each end, and a
-row of shorted dummies of the array's own unit lies below and above each
-array. A substrate tie strip runs below and above each array and after
-every second row inside it. The tile proc checks that no device row lies
-further than the kit's latch-up distance of 20 um from a tie strip. The
-largest distance is 14.5 um in the 2x2 tile and 11.9 um in the 4x4.
+cascode MC2 in a second one above it. A shorted dummy closes every row at
+each end, and a row of shorted dummies of the array's own unit lies below
+and above each array. A substrate tie strip runs below and above each
+array and after every second row inside it. The tile proc checks that no
+device row lies further than the kit's latch-up distance of 20 um from a
+tie strip. The largest distance is 14.5 um in the 2x2 tile and 11.9 um in
+the 4x4.
+
+The gates of M1 and M2 (net VG) are driven from the input node through a
+follower MF, which runs on a diode-connected sink MK of one source unit.
+The input node therefore stands a follower's VGS above VG. With the gates
+tied straight to the input node, as in the plain low-voltage mirror, the
+input cascode keeps only VGS(M1) less VDS(M1) of drain-source voltage.
+At fast_hot_low the threshold is so low that this falls 2 to 3 U_T short
+of the cascode's own saturation voltage for any source IC up to 30, and
+at slow_hot it falls about 1 U_T short at IC 10. The follower adds 0.2 to
+0.4 V. MK sits in a row of its own below the source array and MF in a row
+above the cascode array, each between two dummies. Neither carries the
+mirrored current, so their mismatch does not enter the ratio.
 
 The Metal2 tracks of the source drains D1 and D2, and of IIN and IOUT in
 the cascode rows, trade places on every other row, and both tracks of a
@@ -27,14 +38,6 @@ pair run on to the further of their two straps. The Metal3 straps of D1
 and D2 each run between two VSS straps. The two branches thus see the
 same wiring. The layout and the SPICE subcircuit are written by the proc
 tiles::cascode_mirror from one placement.
-
-The source devices are sized for IC 10 and the cascodes for about IC 1.3.
-The lower cascode IC keeps the input cascode in saturation. Its
-drain-source voltage is the gate voltage of M1 less the drain voltage of
-M1, and with equal devices at a low IC that difference falls below the
-cascode's own saturation voltage at slow_hot, where the threshold is
-lowest and U_T largest. The two cascodes then run at different gate
-overdrives, and the drain voltages of M1 and M2 part.
 
 2. Ports
 ========
@@ -49,110 +52,206 @@ The ports are labelled on Metal3 straps at the top edge of the tile.
      - Function
    * - IIN
      - input
-     - input current, into the drain of MC1 and the gates of M1 and M2
+     - input current, into the drain of MC1 and the gate of MF
    * - IOUT
      - output
      - mirrored current, from the drain of MC2
    * - VCASC
      - input
      - cascode gate voltage
+   * - VDD
+     - supply
+     - drain of the follower MF, which draws the current of one source unit
    * - VSS
      - supply
-     - sources of M1 and M2, dummies and substrate ties
+     - sources of M1, M2 and MK, dummies and substrate ties
+
+The input node sits at 0.66 V (fast_hot_low) to 0.99 V (slow_cold, VDD
+1.08 V) in the EKV estimate of lib/tiles/sizes.tcl, and at 0.93 V in the
+slow_cold simulation of the extracted 2x2 tile. A current source feeding
+IIN at slow_cold has about 0.15 V of headroom.
 
 3. Sizes
 ========
 
-Each tile is built from two leaf units of the kit file. The table below
-gives the devices of each size, as written by lib/tiles/sizes.tcl from the
-first I_spec,sq estimate (0.770 uA at L = 2 um and 0.749 uA at L = 1 um,
-sg13_lv_nmos, tt).
+tiles::mirror_sizing takes a design point of drain current, ratio N:M and
+the lengths of the source devices, the cascodes and the bench's replica.
+It picks the narrowest unit of the kit's family at the source length and
+the widest at the cascode length, and sets IC from the I_spec,sq table.
+At each of the five locked corners, with that corner's I_spec,sq, n and
+gate voltage at IC = 1, and the current sized at tt, it then checks that
+M1, MC1 and MF each keep U_T v_dssat = U_T (sqrt(4 IC + 1) + 3) of
+drain-source voltage, and refuses the design point otherwise. The table
+below gives the design points and devices.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Design point
      - Source device (each)
      - Cascode (each)
-     - Drain current
+     - MK, MF
      - Dummies
    * - cascode_mirror_2x2
-     - 2 units of 1/2 um, W/L = 1, IC 10
-     - 2 units of 4/1 um, W/L = 8, IC 1.29
-     - 7.70 uA
-     - 24
+     - 7.704 uA, 1:1, L 2 / 1 um, replica 5 um
+     - 2 units of 1/2 um, IC 10
+     - 2 units of 4/1 um, IC 1.29
+     - 1/2 um, 4/1 um at 3.85 uA
+     - 28
    * - cascode_mirror_4x4
-     - 8 units of 1/2 um, W/L = 4, IC 10
-     - 8 units of 4/1 um, W/L = 32, IC 1.29
-     - 30.8 uA
-     - 40
+     - 30.816 uA, 1:1, L 2 / 1 um, replica 5 um
+     - 8 units of 1/2 um, IC 10
+     - 8 units of 4/1 um, IC 1.29
+     - 1/2 um, 4/1 um at 3.85 uA
+     - 44
+
+The table below gives the drain-source voltage of each checked device
+over its v_dssat, both in U_T, as the sizing estimates them at each
+corner. The two sizes give the same figures because they run at the same
+current density. The smallest margin is that of the source devices at
+slow_cold, 0.06 U_T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1
+     - MC1
+     - MF
+   * - tt
+     - 10.01 / 9.40
+     - 22.44 / 5.48
+     - 29.30 / 5.48
+   * - slow_hot
+     - 10.36 / 9.51
+     - 15.19 / 5.51
+     - 17.38 / 5.51
+   * - slow_cold
+     - 9.96 / 9.90
+     - 39.48 / 5.68
+     - 29.00 / 5.68
+   * - fast_cold
+     - 10.08 / 9.53
+     - 28.95 / 5.53
+     - 45.74 / 5.53
+   * - fast_hot_low
+     - 10.26 / 9.17
+     - 8.98 / 5.38
+     - 20.29 / 5.38
 
 4. Bias
 =======
 
-The cascode gate must hold the source devices at U_T v_dssat(IC 10) =
-U_T (sqrt(41) + 3) = 9.40 U_T, which is 0.244 V at 27 C and 0.323 V at
-125 C. In the benches an ideal loop holds the input source drain at that
-voltage, standing in for the high-swing bias cell of the modulator, which
-is not drawn yet.
+In the benches VCASC comes from a diode-connected sg13_lv_nmos replica of
+0.715/5 um fed with 3.85 uA, sized by tiles::mirror_sizing so that the
+cascodes hold the source devices 0.6 U_T above their v_dssat at tt. A
+replica of the cascode's own 1 um length runs at IC 30 and up, where
+mobility reduction bends its VGS away from the EKV form. Such a replica
+held the source drains at 13.5 U_T at slow_cold, 3.6 U_T above the
+estimate, and left early_v at 5.6 V there. The 5 um replica tracks within
+about 1 U_T. The replica is a bench device and is not part of the tile.
 
 5. Measured figures
 ===================
 
-The figures below are the extracted layouts at the four corners of
-signoff/tiles.limits.toml and at the three crossing corners, with the
-output swept from 0 V to VDD. The compliance ratio is the lowest output
-voltage at which the output current lies within 1.832 % of the straight
-line fitted to its upper half, over U_T (v_dssat(src) + v_dssat(cas)).
-The ratio error is taken at VOUT = VDD / 2. Both sizes give the same
-figures to four digits, because the 4x4 tile is four times the 2x2 one in
-every device and its wiring carries no DC current. The runs are recorded
-in runs/tiles_signoff.md.
+The figures below come from `signoff run signoff/tiles.toml` on the
+extracted layouts at the five corners of signoff/tiles.limits.toml, with
+the output swept from 0 V to VDD (runs/tiles_signoff.md). Each figure
+takes v_dssat of the source device and of the cascode at that corner's
+IC, for the current sized at tt. The compliance ratio is the lowest
+output voltage at which the output current lies within 1.832 % of the
+straight line fitted to its upper half, over U_T (v_dssat(src) +
+v_dssat(cas)). early_v is I_out / (dI_out/dV_out) at V_out = U_T
+(v_dssat(src) + v_dssat(cas)), the rule's compliance. The ratio error is
+taken at VOUT = VDD / 2. Both sizes give the same figures to four digits.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Compliance ratio (max 1.25)
+     - early_v, V (min 20)
      - Ratio error, % (max 1)
    * - tt
-     - 0.643
-     - 0.24
+     - 0.683
+     - 30.1
+     - 0.21
    * - slow_hot
-     - 0.635
-     - 0.09
+     - 0.677
+     - 36.7
+     - 0.34
    * - slow_cold
-     - 0.673
-     - 0.06
+     - 0.681
+     - 29.3
+     - 0.44
    * - fast_cold
-     - 0.672
-     - 0.42
-   * - fast_hot_low (crossing)
-     - 0.644
-     - 0.74
-   * - slow_devices_small_caps (crossing)
-     - 0.642
-     - 0.07
-   * - fast_devices_large_caps (crossing)
-     - 0.643
-     - 0.40
+     - 0.699
+     - 24.0
+     - 0.08
+   * - fast_hot_low
+     - 0.685
+     - 32.5
+     - 0.10
 
-The compliance ratio lies near v_dssat(src) / (v_dssat(src) +
-v_dssat(cas)) = 0.632, because the output cascode enters triode well
-before the source device leaves its own 1.832 % point. The largest ratio
-error is at fast_hot_low, where the gate voltage of M1 is lowest and the
-input cascode has the least drain-source voltage.
+The compliance ratio says where the source device leaves its own 1.832 %
+point, not where the cascode saturates. A cascode in triode still passes
+the source device's current, so the ratio stays near v_dssat(src) /
+(v_dssat(src) + v_dssat(cas)) = 0.63 whatever the cascode does, and a
+tile with shorted cascodes would still meet it. early_v sees the cascode.
+On copies of the 2x2 schematic netlist at tt, tests/test_early_cases.tcl
+reads 30.1 V for the unbroken copy, 3.5 V with both cascodes shorted and
+6.8 V with 0.5 um wide cascodes.
 
-6. Capacitance of the matched nodes
+tests/compliance_hand.tcl (run by `make check`) compares early_v at tt
+with an estimate from two single-device simulations at the drain-source
+voltages that the sizing gives, R_out = r_o1 (1 + (gm2 + gmb2) r_o2) +
+r_o2 times I_D. The estimate was 40.6 V (2x2) and 41.9 V (4x4) against
+30.1 V measured, 26 % and 28 % below, inside the 35 % that the check
+allows. The estimate reads high because the replica holds the source
+drains slightly higher in the simulation than in the EKV estimate, which
+leaves the output cascode less drain-source voltage at the measured
+point.
+
+6. Mismatch
+===========
+
+The sigma rows run 40 mismatch samples of each tile at tt with fixed
+seeds. The kit's mismatch model gives each instance a threshold shift of
+3.9 mV / sqrt(W L in um2), a mobility factor of 0.5 % / sqrt(W L) and
+width and length shifts of 4 nm and 2 nm. The estimate below takes the
+units of each source device as averaging, gm/ID = 8.57 /V at IC 10, and
+leaves out the cascodes, whose mismatch is divided by their gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - sigma of VT difference
+     - Estimate of sigma
+     - Measured sigma, 40 samples
+     - Limit
+   * - cascode_mirror_2x2
+     - 2.76 mV
+     - 2.42 %
+     - 2.48 %
+     - 3 %
+   * - cascode_mirror_4x4
+     - 1.38 mV
+     - 1.21 %
+     - 1.08 %
+     - 1.5 %
+
+7. Capacitance of the matched nodes
 ===================================
 
 The source drains D1 and D2 are the nodes whose capacitance must match
 for the two branches to settle alike. The table below gives their
-capacitance as printed by `make caps` on commit 835b2a4, from Magic's
+capacitance as printed by `make caps` on commit b53adce, from Magic's
 extraction of each built tile with coupling capacitance and without
 resistance. The VSS column includes the substrate, which the tie strips
-join to VSS, and the last column is the coupling between D1 and D2. No
-capacitance of either node goes to any other net.
+join to VSS, the D1 to D2 column is the coupling between the two, and
+the last column holds every other net (VG among them).
 
 .. list-table::
    :header-rows: 1
@@ -165,40 +264,45 @@ capacitance of either node goes to any other net.
      - To IOUT (fF)
      - To VCASC (fF)
      - D1 to D2 (fF)
+     - Other (fF)
    * - cascode_mirror_2x2
      - D1
-     - 26.40
-     - 17.06
-     - 0.76
+     - 29.98
+     - 20.53
+     - 0.32
      - 1.79
      - 2.26
      - 4.53
+     - 0.54
    * - cascode_mirror_2x2
      - D2
-     - 26.38
-     - 16.96
-     - 2.31
+     - 29.95
+     - 20.43
+     - 1.81
      - 0.30
      - 2.27
      - 4.53
+     - 0.60
    * - cascode_mirror_4x4
      - D1
-     - 65.89
-     - 32.67
-     - 3.87
+     - 69.47
+     - 36.14
+     - 2.08
      - 5.79
      - 7.54
      - 16.03
+     - 1.90
    * - cascode_mirror_4x4
      - D2
-     - 65.85
-     - 32.31
-     - 7.92
+     - 69.42
+     - 35.78
+     - 5.81
      - 2.05
      - 7.54
      - 16.03
+     - 2.21
 
 The totals of D1 and D2 agree within 0.1 % and their parts to VSS within
-1.1 %. The IIN and IOUT columns are not expected to agree between D1 and
-D2, because IIN is both the drain of the input cascode and the gate of
-both source devices, while IOUT is the drain of the output cascode only.
+1 %. The IIN and IOUT columns do not agree between D1 and D2 (0.32
+against 1.81 fF to IIN in the 2x2 tile). The difference is 1.5 fF, 5 %
+of the total, and its cause in the routing has not been traced.

@@ -62,7 +62,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - Transmission-gate settling at slow_cold: a gate sized for slow_hot leaves 2.2 time constants.
      - medium
      - slow_cold is a locked corner, switches sized for 10 time constants there, row int1_settling.
-     - slow_cold is one of the four corners of every tile bench in signoff/tiles.toml; the settle bench is not yet written
+     - slow_cold is one of the five corners of every tile bench in signoff/tiles.toml; the settle bench is not yet written
    * - R9
      - The combined yield hides failures, and one voided sample fails the whole row.
      - medium
@@ -148,27 +148,27 @@ written" where the part or test does not exist.
      - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
      - high
      - Locked rows mirror_early_2x2 and mirror_early_4x4, at least 20 V; the hand test points at the rule's compliance.
-     - not yet written (mirror benches with shorted and starved cascode copies); both rows stand in signoff/pending
+     - Rows mirror_early_2x2 and mirror_early_4x4 in `signoff run signoff/tiles.toml`, met at the five corners (24.0 to 36.7 V, runs/tiles_signoff.md); tests/test_early_cases.tcl reads 3.5 V with shorted cascodes and 6.8 V with 0.5 um cascodes on copies of the 2x2 netlist; tests/compliance_hand.tcl compares early_v at tt with a two-device estimate.
    * - R16
      - Mirror mismatch is not simulated: 40 samples give a signed ratio sigma of 2.44 % (2x2) and 1.20 % (4x4).
      - medium
      - Locked sigma rows for mirrors and capacitor arrays with 40 samples.
-     - not yet written (signoff Monte Carlo on the tile benches); the sigma rows stand in signoff/pending
+     - Rows mirror_sigma_2x2 and mirror_sigma_4x4, 40 fixed-seed samples at tt in `signoff run`, met at 2.48 % and 1.08 % against a Pelgrom estimate of 2.42 % and 1.21 % (doc/cascode_mirror.rst, section 6). The capacitor sigma rows wait for the capacitor array and stand in signoff/pending.
    * - R17
      - Tile sizing is fixed by one unit geometry, and the input cascode leaves saturation at slow_hot and fast_hot_low.
      - high
      - Unit family and sizing from the block's current, ratio and length; the cascode saturation inequality asserted at every corner with that corner's I_spec,sq; fast_hot_low locked.
-     - fast_hot_low is a corner of every tile bench in signoff/tiles.toml, and the mirror rows are met there (runs/tiles_signoff.md); the I_spec,sq table has every corner (ispec-table-rows in tests/test_headroom.tcl); the unit family and the sizing tests at every corner are not yet written
+     - The unit family of eight more nmos and pmos units (tests/test_leaf.tcl); tiles::mirror_sizing from a design point of current, ratio and lengths, refused unless every device keeps its v_dssat at each of the five corners (tests/test_sizing.tcl, with a design point that fails at fast_hot_low alone); a follower input branch that keeps the input cascode saturated at slow_hot and fast_hot_low; tile rows met at fast_hot_low.
    * - R18
      - Common centroid is never checked: swapping two source units leaves LVS, the tests and sign-off green.
      - high
      - The project rule check computes each matched device's centroid per array from the built layout.
-     - not yet written (rule check test on a unit-swap patch)
+     - not yet written (the centroid of each matched device is checked on the slot pattern by pattern-centroid in tests/test_tiles.tcl, not on the built layout); todo:rules rows stand in signoff/pending
    * - R19
      - `make KIT=nokit all` exits 0 and writes layouts in technology minimum.
      - medium
      - make stops on a failed kit lookup, the build checks the technology of every cell, and a test builds with nokit and expects failure.
-     - not yet written
+     - tests/test_kit.tcl runs `make KIT=nokit all` in a copy and expects failure, and checks that a build in another technology fails and leaves no layout; build.tcl checks the technology of every written tile.
    * - R20
      - No tile can draw the OTA's folding or output stage, so boosters act on common mode only.
      - high
@@ -183,17 +183,17 @@ written" where the part or test does not exist.
      - Feeding the mirror benches from the modulator's bias cell moves the tile off the operating point of its rows.
      - medium
      - The tile benches take their cascode gate from a replica device sized by the tile's own sizing.
-     - not yet written (mirror benches)
+     - The mirror benches take VCASC from a diode-connected 5 um replica sized by tiles::mirror_sizing (benches/mirror_2x2.sp, benches/mirror_4x4.sp); bench-2x2 and bench-4x4 in tests/test_tiles.tcl check the deck against the sizing.
    * - R23
      - The rule check would fail the landed mirrors, which have row-end dummies but no dummy rows.
      - medium
      - A dummy at each row end and a dummy row above and below every transistor array; the mirror gains its rows.
-     - The mirror tiles draw a dummy row below and above each array (netlist-dummy-rows-2x2 and netlist-dummy-rows-4x4 in tests/test_tiles.tcl). The rule check on every built tile is not yet written; todo:rules:dummy_row_removed stands in signoff/pending
+     - Both mirror arrays have a dummy row below and above (netlist-dummy-rows tests in tests/test_tiles.tcl); the rule check on every built tile is not yet written and todo:rules:dummy_row_removed stands in signoff/pending.
    * - R24
      - The I_spec,sq table held L = 0.5, 1 and 2 um at tt only.
      - medium
      - The table covers every length of the unit family and all five tile corners.
-     - The table holds L = 0.5, 1, 2 and 5 um at all five corners for both devices (ispec-table-rows and ispec-table-corners in tests/test_headroom.tcl, and a fresh run compared by `make headroom`); the sizing tests at five corners are not yet written
+     - The I_spec,sq table holds L = 0.5, 1, 2 and 5 um at all five corners for both devices (ispec-table-rows in tests/test_headroom.tcl, and a fresh run compared by `make headroom`); the sizing is checked at the five corners in tests/test_sizing.tcl.
    * - R25
      - The unboosted OTA gains of R1 were 1 to 3 dB optimistic, and compensated boosters leave a slow doublet.
      - high
