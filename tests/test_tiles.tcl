@@ -171,6 +171,31 @@ test mirror-follower-width "a follower of two units is refused" -body {
     tiles::cascode_mirror 2x2 $s build/unused
 } -returnCodes error -result "tiles: follower sizing W = 8e-6, L = 1e-6 does not match 1 units of nmos_cas"
 
+# A refused sizing stops before Magic is called, so no folder is made
+foreach role {src follower} {
+    foreach key {ic id w l} {
+        test sizing-missing-$role-$key "a $role entry without $key is refused and writes nothing" -body {
+            set outdir [file join $::root build tests refused]
+            file delete -force $outdir
+            set s [tiles::mirror_sizing cascode_mirror_2x2]
+            dict unset s $role $key
+            list [catch {tiles::cascode_mirror 2x2 $s $outdir} msg] $msg \
+                [file exists $outdir]
+        } -result [list 1 "tiles: cascode_mirror sizing of $role has no '$key'" 0]
+
+        foreach bad {0 -1e-6 NaN Inf 0x10} {
+            test sizing-bad-$role-$key-$bad "a $role entry with $key = $bad is refused and writes nothing" -body {
+                set outdir [file join $::root build tests refused]
+                file delete -force $outdir
+                set s [tiles::mirror_sizing cascode_mirror_2x2]
+                dict set s $role $key $bad
+                list [catch {tiles::cascode_mirror 2x2 $s $outdir} msg] $msg \
+                    [file exists $outdir]
+            } -result [list 1 "tiles: cascode_mirror sizing of $role has $key = '$bad', not a finite number above zero" 0]
+        }
+    }
+}
+
 test units-default "a sizing that names no unit draws nmos_src and nmos_cas" -body {
     set s [tiles::mirror_sizing cascode_mirror_2x2]
     foreach role {src cas sink follower} {

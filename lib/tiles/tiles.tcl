@@ -367,6 +367,20 @@ proc tiles::cascode_mirror {size sizing outdir} {
             error "tiles: cascode_mirror sizing has no '$key'"
         }
     }
+
+    # Every device entry, before any cell is drawn
+    foreach role {src cas sink follower} {
+        foreach key {ic id w l} {
+            if {[catch {dict exists [dict get $sizing $role] $key} has] || !$has} {
+                error "tiles: cascode_mirror sizing of $role has no '$key'"
+            }
+            set value [dict get $sizing $role $key]
+            if {[headroom::parse $value] eq {} || $value <= 0.0} {
+                error "tiles: cascode_mirror sizing of $role has $key = '$value',\
+                    not a finite number above zero"
+            }
+        }
+    }
     set unit_of [mirror_units $sizing [expr {$n * $n / 2}]]
     if {[dict get $sizing ratio] != 1} {
         error "tiles: cascode_mirror draws a ratio of 1 only"
