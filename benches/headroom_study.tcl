@@ -126,44 +126,44 @@ proc headroom_study::alpha_list {vss ids} {
 # Source voltage at which alpha first falls to eps, interpolated in
 # log(alpha)
 proc headroom_study::alpha_vds {vss ids eps} {
-    set e [headroom::open_unit "eps" $eps]
+    set target [headroom::open_unit "eps" $eps]
     set alpha [alpha_list $vss $ids]
     for {set k 1} {$k < [llength $alpha]} {incr k} {
         set a1 [lindex $alpha $k]
-        if {$a1 <= $e} {
+        if {$a1 <= $target} {
             set a0 [lindex $alpha $k-1]
             set v0 [lindex $vss $k-1]
             set v1 [lindex $vss $k]
             if {$a1 <= 0.0} {
-                return [expr {$v0 + ($v1 - $v0) * ($a0 - $e) / ($a0 - $a1)}]
+                return [expr {$v0 + ($v1 - $v0) * ($a0 - $target) / ($a0 - $a1)}]
             }
-            set frac [expr {log($a0 / $e) / log($a0 / $a1)}]
+            set frac [expr {log($a0 / $target) / log($a0 / $a1)}]
             return [expr {$v0 + $frac * ($v1 - $v0)}]
         }
     }
-    fail "source sweep: alpha = I_R / I_F never falls to $e (smallest\
+    fail "source sweep: alpha = I_R / I_F never falls to $target (smallest\
         [format %.4g [tcl::mathfunc::min {*}$alpha]] at\
         [lindex $vss end] V)"
 }
 
 # alpha at one source voltage, interpolated in log(alpha)
 proc headroom_study::alpha_at {vss ids vs} {
-    set v [headroom::number "VS" $vs]
+    set voltage [headroom::number "VS" $vs]
     set alpha [alpha_list $vss $ids]
-    if {$v < [lindex $vss 0] || $v > [lindex $vss end]} {
-        fail "source sweep: $v V lies outside the sweep\
+    if {$voltage < [lindex $vss 0] || $voltage > [lindex $vss end]} {
+        fail "source sweep: $voltage V lies outside the sweep\
             [lindex $vss 0] .. [lindex $vss end] V"
     }
     for {set k 1} {$k < [llength $vss]} {incr k} {
-        if {$v <= [lindex $vss $k]} {
+        if {$voltage <= [lindex $vss $k]} {
             set v0 [lindex $vss $k-1]
             set v1 [lindex $vss $k]
             set a0 [lindex $alpha $k-1]
             set a1 [lindex $alpha $k]
             if {$a0 <= 0.0 || $a1 <= 0.0} {
-                fail "source sweep: alpha is not positive near $v V"
+                fail "source sweep: alpha is not positive near $voltage V"
             }
-            set frac [expr {($v - $v0) / ($v1 - $v0)}]
+            set frac [expr {($voltage - $v0) / ($v1 - $v0)}]
             return [expr {exp(log($a0) + $frac * (log($a1) - log($a0)))}]
         }
     }
@@ -184,9 +184,9 @@ proc headroom_study::central {what xs ys} {
 
 # gms / gds, both positive
 proc headroom_study::cg_gain {gms gds} {
-    set s [headroom::positive "gms" $gms]
-    set d [headroom::positive "gds" $gds]
-    return [expr {$s / $d}]
+    set source [headroom::positive "gms" $gms]
+    set drain  [headroom::positive "gds" $gds]
+    return [expr {$source / $drain}]
 }
 
 # ======================================================================
@@ -304,26 +304,26 @@ proc headroom_study::case {name l ic} {
             [join [dict keys $corners] {, }])"
     }
     set corner [dict get $corners $name]
-    set len [headroom::positive "L" $l]
-    set c [headroom::positive "IC" $ic]
+    set length [headroom::positive "L" $l]
+    set inversion [headroom::positive "IC" $ic]
     set ut [headroom::ut [dict get $corner temp]]
-    set ispec [headroom::ispec $device $len $name]
-    set target [expr {$c * $ispec * $width / $len}]
+    set ispec [headroom::ispec $device $length $name]
+    set target [expr {$inversion * $ispec * $width / $length}]
 
-    set tag [format "%s_l%dn_ic%g" $name [expr {round($len * 1e9)}] $c]
+    set tag [format "%s_l%dn_ic%g" $name [expr {round($length * 1e9)}] $inversion]
     set rundir [file join $root build headroom study $tag]
-    set title "$device L = [format %g [expr {$len * 1e6}]] um, IC $c, $name"
+    set title "$device L = [format %g [expr {$length * 1e6}]] um, IC $inversion, $name"
 
     # Gate for I_F = IC I_spec
-    write_deck $rundir [gate_deck $len $corner $title]
+    write_deck $rundir [gate_deck $length $corner $title]
     spice::run $rundir
     lassign [spice::read_columns [file join $rundir gate.dat] 2] vgs ids
     set vg [gate_for $vgs $ids $target]
 
     # Sweeps at that gate, the bias point at the rule's v_dssat
-    set vdssat [headroom::vdssat $c $epsilon]
+    set vdssat [headroom::vdssat $inversion $epsilon]
     set predicted [expr {$ut * $vdssat}]
-    write_deck $rundir [point_deck $len $corner $vg $predicted $title]
+    write_deck $rundir [point_deck $length $corner $vg $predicted $title]
     spice::run $rundir
     lassign [spice::read_columns [file join $rundir op.dat] 4] - gm gmb gds
     lassign [spice::read_columns [file join $rundir drain.dat] 2] vds id_drain
@@ -343,14 +343,14 @@ proc headroom_study::case {name l ic} {
     set gms_point [expr {-[central "$tag gms" $vs4 $id4]}]
     set op_gms [expr {[lindex $gm 0] + [lindex $gmb 0] + [lindex $gds 0]}]
 
-    return [dict create corner $name l $len ic $c ut $ut ispec $ispec \
+    return [dict create corner $name l $length ic $inversion ut $ut ispec $ispec \
         vg $vg forward $forward \
         gm [lindex $gm 0] gmb [lindex $gmb 0] gds [lindex $gds 0] \
         literal $literal charge $charge predicted $predicted \
-        approx [expr {$ut * [headroom::vdssat_approx $c]}] \
+        approx [expr {$ut * [headroom::vdssat_approx $inversion]}] \
         gain [cg_gain $gms_point $gds_point] \
         op_gain [cg_gain $op_gms [lindex $gds 0]] \
-        a_rule [headroom::cg_gain $c $epsilon]]
+        a_rule [headroom::cg_gain $inversion $epsilon]]
 }
 
 # ======================================================================

@@ -224,8 +224,8 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
     if {$eps eq {}} {
         set eps [headroom::epsilon 4]
     }
-    set e [parse $eps]
-    if {$e eq {} || $e <= 0.0 || $e >= 1.0} {
+    set fraction [parse $eps]
+    if {$fraction eq {} || $fraction <= 0.0 || $fraction >= 1.0} {
         error "mirror_measure: eps must be a number in (0, 1), got '$eps'"
     }
 
@@ -247,7 +247,7 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
     set prev {}
     for {set k 0} {$k < $n} {incr k} {
         set vk [lindex $v $k]
-        set d [expr {[lindex $y $k] - (1.0 - $e) * ($a + $b * $vk)}]
+        set d [expr {[lindex $y $k] - (1.0 - $fraction) * ($a + $b * $vk)}]
         if {$d >= 0.0} {
             if {$k == 0} {
                 error "mirror_measure: iout is already within eps of the\
@@ -260,7 +260,7 @@ proc mirror_measure::compliance {vout iout {eps {}}} {
         set prev $d
     }
     error "mirror_measure: the output current never reaches the target\
-        (1 - $e) times the fitted line over the sweep"
+        (1 - $fraction) times the fitted line over the sweep"
 }
 
 # Linear interpolation at v0
@@ -327,10 +327,10 @@ proc mirror_measure::early_v {vout iout v0} {
 
 # 100 (iout / (ratio iin) - 1)
 proc mirror_measure::ratio_signed_pct {iout iin ratio} {
-    set o [number iout $iout]
-    set i [positive iin $iin]
-    set r [positive ratio $ratio]
-    return [expr {100.0 * ($o / ($r * $i) - 1.0)}]
+    set output [number iout $iout]
+    set input  [positive iin $iin]
+    set drawn  [positive ratio $ratio]
+    return [expr {100.0 * ($output / ($drawn * $input) - 1.0)}]
 }
 
 # 100 |iout / (ratio iin) - 1|
@@ -340,11 +340,11 @@ proc mirror_measure::ratio_error_pct {iout iin ratio} {
 
 # vcomp / (ut (vd_src + vd_cas)), v_dssat normalised to U_T
 proc mirror_measure::compliance_ratio {vcomp ut vd_src vd_cas} {
-    set c [positive vcomp $vcomp]
-    set u [positive ut $ut]
-    set s [positive vd_src $vd_src]
-    set k [positive vd_cas $vd_cas]
-    return [expr {$c / ($u * ($s + $k))}]
+    set voltage [positive vcomp $vcomp]
+    set thermal [positive ut $ut]
+    set source  [positive vd_src $vd_src]
+    set cascode [positive vd_cas $vd_cas]
+    return [expr {$voltage / ($thermal * ($source + $cascode))}]
 }
 
 # ======================================================================
@@ -384,8 +384,8 @@ proc mirror_measure::post {dir vdd temp sizing} {
 
     set vcomp [compliance $vout $iout]
     set mid   [expr {$supply / 2.0}]
-    set io    [interp $vout $iout $mid]
-    set ii    [interp $vout $iin $mid]
+    set output_mid [interp $vout $iout $mid]
+    set input_mid  [interp $vout $iin $mid]
 
     # Output resistance at the rule's compliance
     set vrule [expr {$ut * ($vd_src + $vd_cas)}]
@@ -393,10 +393,10 @@ proc mirror_measure::post {dir vdd temp sizing} {
     return [dict create \
         compliance_ratio [compliance_ratio $vcomp $ut $vd_src $vd_cas] \
         early_v [early_v $vout $iout $vrule] \
-        ratio_error_pct [ratio_error_pct $io $ii $ratio] \
-        ratio_signed_pct [ratio_signed_pct $io $ii $ratio] \
+        ratio_error_pct [ratio_error_pct $output_mid $input_mid $ratio] \
+        ratio_signed_pct [ratio_signed_pct $output_mid $input_mid $ratio] \
         vcomp $vcomp vrule $vrule ut $ut vd_src $vd_src vd_cas $vd_cas \
-        iout_mid $io iin_mid $ii]
+        iout_mid $output_mid iin_mid $input_mid]
 }
 
 package provide mirror_measure 0.1

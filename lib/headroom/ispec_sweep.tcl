@@ -138,37 +138,37 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
     }
 
     # Plateau inside the sweep
-    set best -1.0
-    set ibest -1
+    set plateau -1.0
+    set peak -1
     set j 0
     foreach g $gmid {
-        if {$g > $best} {
-            set best $g
-            set ibest $j
+        if {$g > $plateau} {
+            set plateau $g
+            set peak $j
         }
         incr j
     }
-    if {$ibest <= 0 || $ibest >= [llength $gmid] - 1} {
+    if {$peak <= 0 || $peak >= [llength $gmid] - 1} {
         fail "$what: the gm/ID maximum lies at the sweep edge\
-            (VGS = [lindex $vgs [expr {$ibest + 1}]] V): no weak-inversion\
+            (VGS = [lindex $vgs [expr {$peak + 1}]] V): no weak-inversion\
             plateau inside the sweep"
     }
-    if {$best <= 0.0} {
+    if {$plateau <= 0.0} {
         fail "$what: gm/ID never rises above zero"
     }
 
     # Slope factor
     set ut [headroom::ut $temp_c]
-    set n [expr {1.0 / ($best * $ut)}]
+    set n [expr {1.0 / ($plateau * $ut)}]
     if {$n < 1.0 || $n > 3.0} {
         fail "$what: slope factor n = $n from the gm/ID plateau is outside\
             1 .. 3; the sweep is not a MOS transfer curve"
     }
 
     # First fall below the target
-    set target [expr {$fall * $best}]
+    set target [expr {$fall * $plateau}]
     set cross -1
-    for {set j [expr {$ibest + 1}]} {$j < [llength $gmid]} {incr j} {
+    for {set j [expr {$peak + 1}]} {$j < [llength $gmid]} {incr j} {
         if {[lindex $gmid $j] < $target} {
             set cross $j
             break
@@ -176,7 +176,7 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
     }
     if {$cross < 0} {
         fail "$what: gm/ID never falls to [format %.3f $fall] of its\
-            plateau ([format %.4g $best] 1/V) within the sweep: no IC = 1\
+            plateau ([format %.4g $plateau] 1/V) within the sweep: no IC = 1\
             crossing"
     }
 
@@ -187,13 +187,13 @@ proc ispec_sweep::extract {vgs id w l temp_c what} {
     set v0 [lindex $vgs $cross]
     set v1 [lindex $vgs $cross+1]
     set frac [expr {($g0 - $target) / ($g0 - $g1)}]
-    set vx [expr {$v0 + $frac * ($v1 - $v0)}]
-    set lx [expr {log([lindex $id $cross])
+    set vg_cross [expr {$v0 + $frac * ($v1 - $v0)}]
+    set log_id [expr {log([lindex $id $cross])
         + $frac * (log([lindex $id $cross+1]) - log([lindex $id $cross]))}]
-    set idx [expr {exp($lx)}]
-    set ispec [expr {$idx / ($w / $l)}]
+    set id_cross [expr {exp($log_id)}]
+    set ispec [expr {$id_cross / ($w / $l)}]
 
-    return [list $n $ispec [lindex $vgs [expr {$ibest + 1}]] $vx $idx]
+    return [list $n $ispec [lindex $vgs [expr {$peak + 1}]] $vg_cross $id_cross]
 }
 
 # Run folder build/headroom/<device>_l<L in nm>n_<corner>
@@ -296,14 +296,14 @@ proc ispec_sweep::main {{path {}}} {
     foreach device $devices {
         foreach l $lengths {
             foreach corner [dict keys $corners] {
-                lassign [sweep $device $l $corner] n ispec vpl vx idx
+                lassign [sweep $device $l $corner] n ispec vg_plateau vg_cross
                 set key [format %g $l]
                 dict set table $device $key $corner \
                     [dict create ispec [format %.4g $ispec] n [format %.4g $n] \
-                        vg1 [format %.4f $vx]]
+                        vg1 [format %.4f $vg_cross]]
                 puts [format "%-13s L = %-6s %-13s n = %.4f, I_spec,sq =\
                     %.4g A (plateau at %.3f V, IC = 1 at %.4f V)" \
-                    $device $key $corner $n $ispec $vpl $vx]
+                    $device $key $corner $n $ispec $vg_plateau $vg_cross]
             }
         }
     }
