@@ -27,11 +27,11 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \
             signoff/tiles.limits.toml $(LEAF)
-LAYOUTS := $(TILES:%=build/tiles/%.mag)
-NETLISTS := $(TILES:%=build/tiles/%.spice)
+LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
+NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: all check test signoff pending compliance crossings ispec gains \
-        headroom caps clean
+.PHONY: all check test kit-lvs signoff pending compliance crossings ispec \
+        gains headroom caps clean
 
 # ======================================================================
 # Build
@@ -62,6 +62,11 @@ gains:
 
 test: all
 	tclsh tests/run.tcl
+
+# The kit's KLayout LVS deck, strict on ports, on every built tile, each
+# in its own run folder; signoff's own LVS is Magic with Netgen
+kit-lvs: all
+	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
 
 signoff: all
 	signoff run signoff/tiles.toml
@@ -106,7 +111,7 @@ pending:
 
 # The pending list is printed whatever the result
 check:
-	@status=0; $(MAKE) --no-print-directory all test headroom signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all test kit-lvs headroom signoff compliance || status=$$?; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:

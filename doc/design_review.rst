@@ -203,9 +203,9 @@ written" where the part or test does not exist.
      - The kit's KLayout LVS deck fails on the landed mirror: no circuit from the X-form netlist, leaf labels as extra pins, dummies without extracted counterparts.
      - high
      - `make check` runs the kit's KLayout LVS deck on every tile and block in strict port mode, with the reader's netlist form, no leaf labels and dummies alike in both views.
-     - not yet written (kit LVS in make check; the IOUT-open patch fails it)
+     - `make kit-lvs` in `make check` runs the kit's deck in strict port mode on every built tile (checks/kit_lvs.tcl); the tiles write the .cdl form and GDS beside the simulation netlist, the leaf cells carry no labels, and the dummies are in neither the .cdl netlist nor the deck's simplified extraction. tests/test_kit_lvs.tcl runs the deck on both tiles and on a copy built with tests/faults/mirror_output_open.patch, which fails it, and checks recorded runs, a missing GDS or netlist and output cut before the summary. The modulator's blocks are not drawn yet.
    * - R27
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - not yet written (signoff pex notes; the compute budget table)
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (runs/tiles_signoff.md, section 5). The compute budget table is not yet written.

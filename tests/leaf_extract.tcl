@@ -14,6 +14,22 @@ file mkdir $out
 set leaf [file join $root cells leaf]
 addpath $leaf
 
+# The leaf cells carry no labels, so that none becomes a pin of the tile
+# that places them.  Each unit gets S, G and D here, in memory only, at
+# the stub positions of the kit's table: a label that misses its stub
+# names the wrong terminal and fails the test.
+proc label_pins {unit} {
+    set y0 [dict get $unit stub_y]
+    set index 0
+    foreach {name x} [dict get $unit pins] {
+        incr index
+        box values [format %.3fum [expr {$x - 0.08}]] [format %.3fum $y0] \
+            [format %.3fum [expr {$x + 0.08}]] [format %.3fum [expr {$y0 + 0.16}]]
+        label $name FreeSans 0.08um 0 0 0 c [kit::get layers stub]
+        port make $index
+    }
+}
+
 # ext2spice reads the .ext file from the current folder, and extract
 # writes it beside the .mag file unless given a path
 cd $out
@@ -27,6 +43,7 @@ foreach unit [dict values $kit::units] {
         }
         if {[catch {
             load $cell
+            if {$field eq "cell"} { label_pins $unit }
             extract all
             ext2spice lvs
             ext2spice -o [file join $out $cell.spice]

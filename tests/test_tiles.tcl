@@ -249,7 +249,7 @@ proc dry_run {body} {
                     return $cell
                 }
                 proc label {net args} { lappend ::calls [list label $net {*}$::box] }
-                foreach command {port cellname load select save} {
+                foreach command {port cellname load select save gds} {
                     proc $command args {}
                 }
             }
@@ -395,6 +395,33 @@ test netlist-dummy-rows-4x4 "each 4x4 array lies between two dummy rows" -body {
 test netlist-ports "ports come in the documented order" -body {
     regexp -line -inline {^\.subckt .*$} [read_built cascode_mirror_2x2]
 } -result {{.subckt cascode_mirror_2x2 IIN IOUT VCASC VDD VSS}}
+
+# The kit's form holds the simulation netlist's units as M lines, in the
+# same order, and no dummy
+foreach cell {cascode_mirror_2x2 cascode_mirror_4x4} {
+    test netlist-kit-form-$cell "the .cdl of $cell holds the units of the .spice as M lines" -body {
+        set units {}
+        foreach line [split [read_built $cell] \n] {
+            if {[regsub {^XM} $line M line]} { lappend units $line }
+        }
+        set channel [open [file join $::root build tiles $cell.cdl]]
+        set kit {}
+        set other {}
+        foreach line [split [read $channel] \n] {
+            if {[string match M* $line]} {
+                lappend kit $line
+            } elseif {![regexp {^(\*|\.subckt |\.ends|$)} $line]} {
+                lappend other $line
+            }
+        }
+        close $channel
+        list [expr {$kit eq $units}] [llength $kit] $other
+    } -result [list 1 [expr {$cell eq "cascode_mirror_2x2" ? 10 : 34}] {}]
+}
+
+test netlist-bad-form "a netlist form other than sim or kit is refused" -body {
+    tiles::spice_text [dict create devices {}] cell {A} cdl
+} -returnCodes error -result "tiles: netlist form must be sim or kit, got 'cdl'"
 
 # ======================================================================
 # Two tiles in one Magic session

@@ -18,11 +18,4 @@ rect 7 -50 23 98
 rect 145 -50 161 98
 rect 43 -30 125 -14
 rect 76 -50 92 -30
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 S
-port 1 nsew signal bidirectional
-flabel metal1 76 -50 92 -34 0 FreeSans 80 0 0 0 G
-port 2 nsew signal input
-flabel metal1 145 -50 161 -34 0 FreeSans 80 0 0 0 D
-port 3 nsew signal bidirectional
 << end >>

@@ -18,7 +18,4 @@ rect 7 -50 23 98
 rect 145 -50 161 98
 rect 43 -34 125 -14
 rect 7 -50 161 -34
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 VSS
-port 1 nsew ground bidirectional
 << end >>

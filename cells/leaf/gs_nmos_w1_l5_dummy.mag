@@ -18,7 +18,4 @@ rect 7 -50 23 98
 rect 545 -50 561 98
 rect 43 -34 525 -14
 rect 7 -50 561 -34
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 VSS
-port 1 nsew ground bidirectional
 << end >>

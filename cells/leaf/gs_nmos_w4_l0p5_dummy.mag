@@ -18,7 +18,4 @@ rect 7 -50 23 398
 rect 95 -50 111 398
 rect 43 -34 75 -14
 rect 7 -50 111 -34
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 VSS
-port 1 nsew ground bidirectional
 << end >>

@@ -18,11 +18,4 @@ rect 7 -50 23 398
 rect 245 -50 261 398
 rect 43 -30 225 -14
 rect 126 -50 142 -30
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 S
-port 1 nsew signal bidirectional
-flabel metal1 126 -50 142 -34 0 FreeSans 80 0 0 0 G
-port 2 nsew signal input
-flabel metal1 245 -50 261 -34 0 FreeSans 80 0 0 0 D
-port 3 nsew signal bidirectional
 << end >>

@@ -18,7 +18,4 @@ rect 7 -50 23 398
 rect 245 -50 261 398
 rect 43 -34 225 -14
 rect 7 -50 261 -34
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 VSS
-port 1 nsew ground bidirectional
 << end >>

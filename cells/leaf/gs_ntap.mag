@@ -9,7 +9,4 @@ rect 0 0 200 30
 rect 9 7 191 23
 << metal1 >>
 rect 0 2 200 28
-<< labels >>
-flabel metal1 0 2 200 28 0 FreeSans 80 0 0 0 VDD
-port 1 nsew power bidirectional
 << end >>

@@ -20,11 +20,4 @@ rect 7 -50 23 198
 rect 95 -50 111 198
 rect 43 -40 75 -14
 rect 51 -50 67 -40
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 S
-port 1 nsew signal bidirectional
-flabel metal1 51 -50 67 -34 0 FreeSans 80 0 0 0 G
-port 2 nsew signal input
-flabel metal1 95 -50 111 -34 0 FreeSans 80 0 0 0 D
-port 3 nsew signal bidirectional
 << end >>

@@ -20,7 +20,4 @@ rect 7 -50 23 198
 rect 145 -50 161 198
 rect 43 -34 125 -14
 rect 7 -50 161 -34
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 VDD
-port 1 nsew power bidirectional
 << end >>

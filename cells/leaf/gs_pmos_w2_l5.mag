@@ -20,11 +20,4 @@ rect 7 -50 23 198
 rect 545 -50 561 198
 rect 43 -30 525 -14
 rect 276 -50 292 -30
-<< labels >>
-flabel metal1 7 -50 23 -34 0 FreeSans 80 0 0 0 S
-port 1 nsew signal bidirectional
-flabel metal1 276 -50 292 -34 0 FreeSans 80 0 0 0 G
-port 2 nsew signal input
-flabel metal1 545 -50 561 -34 0 FreeSans 80 0 0 0 D
-port 3 nsew signal bidirectional
 << end >>

@@ -12,6 +12,10 @@ set kit::name        ihp-sg13g2
 set kit::magicrc     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set kit::spiceinit   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
+# The kit's KLayout LVS deck, run by checks/kit_lvs.tcl
+set kit::lvs [dict create \
+    script [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]]
+
 # Technology that the magicrc loads (the tech section of ihp-sg13g2.tech),
 # which Magic writes on the tech line of every saved layout
 set kit::magic_tech  ihp-sg13g2

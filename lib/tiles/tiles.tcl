@@ -244,21 +244,31 @@ proc tiles::route {placement strap_nets x_right y_bottom y_top} {
 # SPICE from the placement
 # ======================================================================
 
-proc tiles::spice_text {placement cell ports} {
-    set lines [list "* $cell: written by lib/tiles from the placement" \
+# Two forms from one placement.  sim is the simulation netlist, whose
+# devices are the kit's subcircuits (X lines) and which keeps every
+# dummy.  kit is the form that the kit's KLayout LVS reader takes (M
+# lines), without the dummies: the deck simplifies the extracted layout,
+# which removes every device whose terminals all join one net, so a tied
+# dummy is in neither the netlist nor the extraction that it compares.
+proc tiles::spice_text {placement cell ports {form sim}} {
+    if {$form ni {sim kit}} {
+        error "tiles: netlist form must be sim or kit, got '$form'"
+    }
+    set lines [list "* $cell: written by lib/tiles from the placement ($form form)" \
         ".subckt $cell [join $ports]"]
     set n 0
     foreach device [dict get $placement devices] {
         lassign $device kind model w l nets
         incr n
         if {$kind eq "dummy"} {
+            if {$form eq "kit"} { continue }
             set net [dict get $nets S]
             set terms [list $net $net $net $net]
             set prefix XD
         } else {
             set terms [list [dict get $nets D] [dict get $nets G] \
                 [dict get $nets S] [dict get $nets B]]
-            set prefix XM
+            set prefix [expr {$form eq "kit" ? "M" : "XM"}]
         }
         lappend lines [format "%s%d %s %s w=%gu l=%gu" $prefix $n [join $terms] $model $w $l]
     }
@@ -356,8 +366,8 @@ proc tiles::bias_band {placement unit_key nets tracks row_width dummy} {
 # a follower from IIN, which runs on a diode-connected sink of one source
 # unit, so that IIN stands a follower's VGS above VG and the input
 # cascode keeps its headroom where the threshold is low.  sizing is the
-# dict of tiles::mirror_sizing.  Writes NAME.mag and NAME.spice into
-# outdir and returns the cell name.
+# dict of tiles::mirror_sizing.  Writes NAME.mag, NAME.gds, NAME.spice and
+# NAME.cdl into outdir and returns the cell name.
 proc tiles::cascode_mirror {size sizing outdir} {
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
@@ -462,10 +472,15 @@ proc tiles::cascode_mirror {size sizing outdir} {
         port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
     }
 
+    # Magic names the cell after the path it is saved to, so the GDS is
+    # written first, under the cell's own name
     file mkdir $outdir
+    gds write [file join $outdir $cell.gds]
     save [file join $outdir $cell]
-    set out [open [file join $outdir $cell.spice] w]
-    puts -nonewline $out [spice_text $placement $cell $ports]
-    close $out
+    foreach {form extension} {sim spice kit cdl} {
+        set out [open [file join $outdir $cell.$extension] w]
+        puts -nonewline $out [spice_text $placement $cell $ports $form]
+        close $out
+    }
     return $cell
 }

@@ -8,8 +8,8 @@ Two commands do everything on a machine that has the tools listed in section 2.
 
 | Command | Does |
 |---|---|
-| `make` | builds every tile layout (Magic, under build/tiles) and its SPICE netlist from source |
-| `make check` | runs the project's tests, builds everything, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror compliance with the headroom rule, and prints signoff/pending |
+| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl) |
+| `make check` | builds everything, runs the project's tests and the kit's KLayout LVS deck on every built tile, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
@@ -22,11 +22,12 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Magic 8.3 | leaf cells, tile generation, and the extraction inside `signoff` |
 | Netgen | LVS inside `signoff` |
-| KLayout | the kit's DRC deck, inside `signoff` and on every unit cell in tests/test_leaf.tcl |
+| KLayout | the kit's DRC deck, inside `signoff` and on every unit cell in tests/test_leaf.tcl, and the kit's LVS deck in `make kit-lvs` |
+| Python 3 with the klayout module | the kit's run_lvs.py ($PYTHON_EXE when set, else python3) |
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. LVS is the command's own, Magic extraction matched by Netgen with the kit's set-up. The kit's KLayout LVS deck is not run on its own.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc").
 
 ## 3. Layout of the repository
 
@@ -37,10 +38,11 @@ The folders below hold the project.
 | lib/headroom | EKV headroom procs, the ngspice runner, and the generated I_spec,sq and gain tables (the I_spec,sq generator sits beside them) |
 | lib/kit | one file a kit: layer names, rule values, device names and unit sizes |
 | lib/tiles | tile procs, the sizing of each built tile, and the build script run by Magic |
+| checks | the driver of the kit's KLayout LVS deck |
 | cells/leaf | hand-drawn Magic leaf cells |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
-| tests | tests (tests/cases holds inputs written here) |
+| tests | tests (tests/cases holds inputs written here, tests/fixtures recorded output of the kit's tools) |
 | doc | datasheets of the tiles and of the headroom rule, and the design review table |
 | runs | short reports of runs that made the figures in doc |
 
