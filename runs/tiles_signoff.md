@@ -57,3 +57,24 @@ compliance_hand: early_v at tt within 35 % of the two-device estimate
 ```
 
 The estimate reads high by 26 to 28 % at both sizes. It takes the gms/gds of a lone device at the cascode's bias and leaves out the body effect and the drain junction load of the source array, so a figure below it is expected, and a broken cascode reads far below it (3.52 V with the cascodes shorted, 6.76 V with 0.5 um cascodes, in tests/test_early_cases.tcl of the same run).
+
+## 5. RC extraction and the kit's LVS deck
+
+A second `PDK_ROOT=/opt/pdk make check` ran on commit f021ab9, where both configurations extract wire resistance and capacitance (parasitics = "rc"), the leaf cells carry no labels, and `make kit-lvs` runs the kit's KLayout LVS deck. Its verdict was SIGNOFF OPEN with the same open items, and the project's tests gave 565 passed and the same 4 listed misses. The kit's deck printed the lines below.
+
+```
+kit_lvs: cascode_mirror_2x2       PASS: netlists match in strict port mode, 10 devices in the netlist, 6 after the deck merged parallel ones
+kit_lvs: cascode_mirror_4x4       PASS: netlists match in strict port mode, 34 devices in the netlist, 6 after the deck merged parallel ones
+```
+
+The mirror rows on the RC extraction are given below. Against the C-only figures of section 3, compliance_ratio rose by at most 0.5 %, ratio_error_pct by at most 0.004 percentage points, and early_v fell by 0.4 to 0.8 % for the 2x2 tile and by 1.1 to 2.1 % for the 4x4 tile.
+
+| Corner | compliance_ratio, 2x2 / 4x4 | ratio_error_pct, 2x2 / 4x4 | early_v, 2x2 / 4x4 (V) |
+|---|---|---|---|
+| tt | 0.6841 / 0.6857 | 0.2116 / 0.2132 | 29.91 / 29.61 |
+| slow_hot | 0.6775 / 0.6787 | 0.3372 / 0.3391 | 36.56 / 36.30 |
+| slow_cold | 0.6826 / 0.6847 | 0.4457 / 0.4481 | 29.09 / 28.71 |
+| fast_cold | 0.6998 / 0.7020 | 0.0790 / 0.0804 | 23.81 / 23.49 |
+| fast_hot_low | 0.6855 / 0.6867 | 0.0977 / 0.0992 | 32.41 / 32.17 |
+
+The sigma rows gave 2.478 % (2x2, limit 3 %) and 1.075 % (4x4, limit 1.5 %). The two-device estimate of section 4 read 26.3 % and 29.3 % above early_v at tt. In one earlier `signoff run` of the same configuration, one mismatch sample of the 4x4 bench (tt, sample 14) reached its operating point only through ngspice's transient fallback, which signoff noted; the same deck rerun by hand converged without it and wrote identical sweep data, and the note did not recur in the run above.
