@@ -155,16 +155,19 @@ about 1 U_T. The replica is a bench device and is not part of the tile.
 5. Measured figures
 ===================
 
-The figures below come from `signoff run signoff/tiles.toml` on the
-extracted layouts at the five corners of signoff/tiles.limits.toml, with
-the output swept from 0 V to VDD (runs/tiles_signoff.md). Each figure
-takes v_dssat of the source device and of the cascode at that corner's
-IC, for the current sized at tt. The compliance ratio is the lowest
-output voltage at which the output current lies within 1.832 % of the
-straight line fitted to its upper half, over U_T (v_dssat(src) +
-v_dssat(cas)). early_v is I_out / (dI_out/dV_out) at V_out = U_T
-(v_dssat(src) + v_dssat(cas)), the rule's compliance. The ratio error is
-taken at VOUT = VDD / 2. Both sizes give the same figures to four digits.
+The figures below come from `signoff run signoff/tiles.toml` within
+`make check` on commit f021ab9, on the layouts extracted with wire
+resistance and capacitance, at the five corners of
+signoff/tiles.limits.toml, with the output swept from 0 V to VDD. The
+tile sign-off report (Tile sign-off, cascode mirrors, sections 3 and 5)
+keeps them with the C-only figures of the run before. Each figure takes
+v_dssat of the source device and of the cascode at that corner's IC, for
+the current sized at tt. The compliance ratio is the lowest output
+voltage at which the output current lies within 1.832 % of the straight
+line fitted to its upper half, over U_T (v_dssat(src) + v_dssat(cas)).
+early_v is I_out / (dI_out/dV_out) at V_out = U_T (v_dssat(src) +
+v_dssat(cas)), the rule's compliance. The ratio error is taken at VOUT =
+VDD / 2. Each cell of the table gives the 2x2 figure, then the 4x4.
 
 .. list-table::
    :header-rows: 1
@@ -174,25 +177,25 @@ taken at VOUT = VDD / 2. Both sizes give the same figures to four digits.
      - early_v, V (min 20)
      - Ratio error, % (max 1)
    * - tt
-     - 0.683
-     - 30.1
-     - 0.21
+     - 0.684, 0.686
+     - 29.9, 29.6
+     - 0.21, 0.21
    * - slow_hot
-     - 0.677
-     - 36.7
-     - 0.34
+     - 0.678, 0.679
+     - 36.6, 36.3
+     - 0.34, 0.34
    * - slow_cold
-     - 0.681
-     - 29.3
-     - 0.44
+     - 0.683, 0.685
+     - 29.1, 28.7
+     - 0.45, 0.45
    * - fast_cold
-     - 0.699
-     - 24.0
-     - 0.08
+     - 0.700, 0.702
+     - 23.8, 23.5
+     - 0.08, 0.08
    * - fast_hot_low
-     - 0.685
-     - 32.5
-     - 0.10
+     - 0.686, 0.687
+     - 32.4, 32.2
+     - 0.10, 0.10
 
 The compliance ratio says where the source device leaves its own 1.832 %
 point, not where the cascode saturates. A cascode in triode still passes
@@ -206,9 +209,9 @@ reads 30.1 V for the unbroken copy, 3.5 V with both cascodes shorted and
 tests/compliance_hand.tcl (run by `make check`) compares early_v at tt
 with an estimate from two single-device simulations at the drain-source
 voltages that the sizing gives, R_out = r_o1 (1 + (gm2 + gmb2) r_o2) +
-r_o2 times I_D. The estimate was 40.6 V (2x2) and 41.9 V (4x4) against
-30.1 V measured, 26 % and 28 % below, inside the 35 % that the check
-allows. The estimate reads high because the replica holds the source
+r_o2 times I_D. In the same run the estimate was 40.6 V (2x2) and
+41.9 V (4x4) against 29.9 V and 29.6 V measured, which lie 26 % and 29 %
+below it, inside the 35 % that the check allows. The estimate reads high because the replica holds the source
 drains slightly higher in the simulation than in the EKV estimate, which
 leaves the output cascode less drain-source voltage at the measured
 point.
@@ -217,7 +220,7 @@ point.
 ===========
 
 The sigma rows run 40 mismatch samples of each tile at tt with fixed
-seeds. The kit's mismatch model gives each instance a threshold shift of
+seeds. The measured sigma below is that of the run of section 5. The kit's mismatch model gives each instance a threshold shift of
 3.9 mV / sqrt(W L in um2), a mobility factor of 0.5 % / sqrt(W L) and
 width and length shifts of 4 nm and 2 nm. The estimate below takes the
 units of each source device as averaging, gm/ID = 8.57 /V at IC 10, and
@@ -239,7 +242,7 @@ leaves out the cascodes, whose mismatch is divided by their gain.
    * - cascode_mirror_4x4
      - 1.38 mV
      - 1.21 %
-     - 1.08 %
+     - 1.07 %
      - 1.5 %
 
 7. Capacitance of the matched nodes

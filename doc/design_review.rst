@@ -32,7 +32,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
      - Print the literal and the charge-based VDS, and the model's gain beside 54.60, and use that gain in budgets.
-     - The headroom study table printed by `make check` (benches/headroom_study.tcl, runs/headroom_study.md); the alpha test sim-alpha-4ut in tests/test_study.tcl (2.32 % at 4 U_T, 1.27 times 1.832 %); the model's gain in lib/headroom/gain_table.tcl, read by headroom::model_gain. No gain budget exists yet to take it.
+     - The headroom study table printed by `make check` (benches/headroom_study.tcl, and the report Headroom study, sg13_lv_nmos); the alpha test sim-alpha-4ut in tests/test_study.tcl (2.32 % at 4 U_T, 1.27 times 1.832 %); the model's gain in lib/headroom/gain_table.tcl, read by headroom::model_gain. No gain budget exists yet to take it.
    * - R3
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
@@ -148,12 +148,12 @@ written" where the part or test does not exist.
      - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
      - high
      - Locked rows mirror_early_2x2 and mirror_early_4x4, at least 20 V; the hand test points at the rule's compliance.
-     - Rows mirror_early_2x2 and mirror_early_4x4 in `signoff run signoff/tiles.toml`, met at the five corners (24.0 to 36.7 V, runs/tiles_signoff.md); tests/test_early_cases.tcl reads 3.5 V with shorted cascodes and 6.8 V with 0.5 um cascodes on copies of the 2x2 netlist; tests/compliance_hand.tcl compares early_v at tt with a two-device estimate.
+     - Rows mirror_early_2x2 and mirror_early_4x4 in `signoff run signoff/tiles.toml`, met at the five corners (23.5 to 36.6 V on the RC extraction, Tile sign-off, cascode mirrors, section 5); tests/test_early_cases.tcl reads 3.5 V with shorted cascodes and 6.8 V with 0.5 um cascodes on copies of the 2x2 netlist; tests/compliance_hand.tcl compares early_v at tt with a two-device estimate.
    * - R16
      - Mirror mismatch is not simulated: 40 samples give a signed ratio sigma of 2.44 % (2x2) and 1.20 % (4x4).
      - medium
      - Locked sigma rows for mirrors and capacitor arrays with 40 samples.
-     - Rows mirror_sigma_2x2 and mirror_sigma_4x4, 40 fixed-seed samples at tt in `signoff run`, met at 2.48 % and 1.08 % against a Pelgrom estimate of 2.42 % and 1.21 % (doc/cascode_mirror.rst, section 6). The capacitor sigma rows wait for the capacitor array and stand in signoff/pending.
+     - Rows mirror_sigma_2x2 and mirror_sigma_4x4, 40 fixed-seed samples at tt in `signoff run`, met at 2.48 % and 1.07 % against a Pelgrom estimate of 2.42 % and 1.21 % (Cascode mirror tiles, section 6). The capacitor sigma rows wait for the capacitor array and stand in signoff/pending.
    * - R17
      - Tile sizing is fixed by one unit geometry, and the input cascode leaves saturation at slow_hot and fast_hot_low.
      - high
@@ -208,4 +208,4 @@ written" where the part or test does not exist.
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (runs/tiles_signoff.md, section 5). The compute budget table is not yet written.
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The compute budget table is not yet written.

@@ -78,7 +78,7 @@ and 10 at L = 0.5 and 2 um and at every locked corner, and measures the
 literal VDS (where I_D reaches 1 - epsilon of the line fitted over the
 upper half of a drain sweep), the charge-based VDS (where alpha = I_R /
 I_F falls to epsilon) and gms/gds at the rule's VDS. `make check` prints
-the full table, and runs/headroom_study.md keeps it with the run that
+the full table, and the report Headroom study, sg13_lv_nmos, keeps it with the run that
 made it (`make headroom` on commit ee194f3). The table below gives the
 tt rows of that run.
 
