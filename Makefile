@@ -22,7 +22,7 @@ $(error kit '$(KIT)' names the Magic rc file '$(MAGICRC)', which does not exist)
 endif
 
 LEAF    := $(wildcard cells/leaf/*.mag)
-TILES   := cascode_mirror_2x2 cascode_mirror_4x4
+TILES   := cascode_mirror_2x2 cascode_mirror_4x4 caps_2x2 caps_4x4
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \

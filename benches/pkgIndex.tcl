@@ -4,3 +4,4 @@
 
 package ifneeded mirror_measure 0.1 [list source [file join $dir mirror_measure.tcl]]
 package ifneeded caps_measure 0.1 [list source [file join $dir caps_measure.tcl]]
+package ifneeded cap_ratio 0.1 [list source [file join $dir cap_ratio.tcl]]

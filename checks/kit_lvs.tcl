@@ -65,11 +65,12 @@ proc kit_lvs::verdict {cell output log} {
     return {}
 }
 
-# Devices of a SPICE netlist in the kit's form: its M lines
+# Devices of a SPICE netlist in the kit's form: its M, C, R, D and Q
+# lines
 proc kit_lvs::device_count {text} {
     set count 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^M} $line]} { incr count }
+        if {[regexp -nocase {^[MCRDQ]} $line]} { incr count }
     }
     return $count
 }
@@ -128,6 +129,10 @@ proc kit_lvs::run_cell {python script dir out cell} {
     }
     set found [device_count [read_text $extracted]]
     set drawn [device_count [read_text $netlist]]
+    if {$drawn == 0 || $found == 0} {
+        return [list FAIL "nothing was compared: $drawn devices in the netlist,\
+            $found extracted"]
+    }
     return [list PASS "netlists match in strict port mode, $drawn devices\
         in the netlist, $found after the deck merged parallel ones"]
 }

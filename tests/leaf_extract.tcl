@@ -34,7 +34,7 @@ proc label_pins {unit} {
 # writes it beside the .mag file unless given a path
 cd $out
 extract path $out
-foreach unit [dict values $kit::units] {
+foreach unit [concat [dict values $kit::units] [dict values $kit::cap_units]] {
     foreach field {cell dummy} {
         set cell [dict get $unit $field]
         if {![file exists [file join $leaf $cell.mag]]} {

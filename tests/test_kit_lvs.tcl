@@ -140,9 +140,20 @@ test run-no-cell "a GDS without the cell fails" -setup {
     kit_lvs::run_cell $python $script $dir [file join $scratch out] cascode_mirror_9x9
 } -match glob -result {FAIL {run_lvs.py failed: *}}
 
-test device-count "M lines are counted, continuations and X lines are not" -body {
-    kit_lvs::device_count "M1 a b c d n\n+ w=1u\nXD2 a a a a n\nm3 a b c d n\n"
-} -result 2
+test device-count "M and C lines are counted, continuations and X lines are not" -body {
+    kit_lvs::device_count "M1 a b c d n\n+ w=1u\nXD2 a a a a n\nm3 a b c d n\nC4 a b cap_cmim\n"
+} -result 3
+
+# The deck itself reports an empty cell as a mismatch, so the check's own
+# guard against a comparison of no devices is not reached here
+test run-no-devices "an empty cell with an empty netlist fails" -setup {
+    set dir [makeDirectory no_devices]
+    exec $python -c "import klayout.db as db; layout = db.Layout(); layout.dbu = 0.001;\
+        layout.create_cell('empty_cell'); layout.write('[file join $dir empty_cell.gds]')"
+    makeFile ".subckt empty_cell\n.ends\n" empty_cell.cdl $dir
+} -body {
+    kit_lvs::run_cell $python $script $dir [file join $scratch out] empty_cell
+} -match glob -result {FAIL *}
 
 # ======================================================================
 # Leaf labels

@@ -44,6 +44,13 @@ dict for {key unit} $kit::units {
     }
 }
 
+# A capacitor unit has no active area, so it breaks no rule alone
+dict for {key unit} $kit::cap_units {
+    foreach field {cell dummy} {
+        dict set context_rules [dict get $unit $field] {}
+    }
+}
+
 # ======================================================================
 # Magic DRC of every leaf cell
 # ======================================================================
@@ -139,8 +146,10 @@ foreach line [split $output \n] {
     if {[regexp {^leaf (\S+) extracted$} $line -> cell]} { lappend extracted $cell }
 }
 set unit_cells {}
-dict for {key unit} $kit::units {
-    lappend unit_cells [dict get $unit cell] [dict get $unit dummy]
+foreach table [list $kit::units $kit::cap_units] {
+    dict for {key unit} $table {
+        lappend unit_cells [dict get $unit cell] [dict get $unit dummy]
+    }
 }
 
 test leaf-all-extracted "Magic extracted every unit and dummy" -body {
@@ -155,6 +164,69 @@ dict for {key unit} $kit::units {
         } -result {}
     }
 }
+
+# The one capacitor of a netlist as {model w l {top bottom}}
+proc leaf_capacitor {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {![string match X* $line]} { continue }
+        if {![regexp {^X\S+ (\S+) (\S+) ([A-Za-z]\S*)((?: \S+=\S+)*)\s*$} \
+                $line -> top bottom model params]} {
+            error "leaf: unreadable capacitor line '$line'"
+        }
+        set size {}
+        foreach pair $params {
+            lassign [split $pair =] name value
+            if {$name in {w l}} { dict set size $name [to_um $value] }
+        }
+        foreach name {w l} {
+            if {![dict exists $size $name]} { error "leaf: no $name in '$line'" }
+        }
+        lappend devices [list $model [dict get $size w] [dict get $size l] [list $top $bottom]]
+    }
+    if {[llength $devices] != 1} {
+        error "leaf: [llength $devices] capacitors where one was expected"
+    }
+    return [lindex $devices 0]
+}
+
+dict for {key unit} $kit::cap_units {
+    foreach field {cell dummy} {
+        set cell [dict get $unit $field]
+        test leaf-capacitor-$cell "$cell holds the capacitor of unit $key" -body {
+            lassign [leaf_capacitor [read_text [file join $leaf_out $cell.spice]]] model w l nets
+            set found {}
+            if {$model ne [dict get $unit device]} {
+                lappend found "device $model drawn, [dict get $unit device] in the table"
+            }
+            foreach {name value} [list w $w l $l] {
+                if {abs($value - [dict get $unit $name]) > 0.0005} {
+                    lappend found [format "%s %.3f um drawn, %.3f um in the table" \
+                        $name $value [dict get $unit $name]]
+                }
+            }
+            if {$field eq "cell" && $nets ne {T B}} {
+                lappend found "plates $nets where T B was expected"
+            }
+            if {$field eq "dummy" && [llength [lsort -unique $nets]] != 1} {
+                lappend found "dummy plates $nets are not tied"
+            }
+            set found
+        } -result {}
+    }
+}
+
+test capacitor-read "a capacitor line gives its model, W, L and plates" -body {
+    leaf_capacitor "X0 T B cap_cmim l=5u w=5u\n"
+} -result {cap_cmim 5.0 5.0 {T B}}
+
+test capacitor-two "a netlist with two capacitors fails" -body {
+    leaf_capacitor "X0 T B cap_cmim l=5u w=5u\nX1 T B cap_cmim l=5u w=5u\n"
+} -returnCodes error -result "leaf: 2 capacitors where one was expected"
+
+test capacitor-garbled "a capacitor line without its model fails" -body {
+    leaf_capacitor "X0 T\n"
+} -returnCodes error -result "leaf: unreadable capacitor line 'X0 T'"
 
 # ======================================================================
 # Checks of the netlist reader
@@ -273,7 +345,7 @@ foreach cell $unit_cells {
 while {[llength $running] > 0} { drc_finish }
 
 
-dict for {key unit} $kit::units {
+dict for {key unit} [dict merge $kit::units $kit::cap_units] {
     foreach field {cell dummy} {
         set cell [dict get $unit $field]
         test leaf-klayout-$cell "$cell passes the kit's deck but for the rules its tile settles" -body {

@@ -147,6 +147,17 @@ set kit::units {
     }
 }
 
+# MIM capacitor units: w and l of the mimcap, pins B (bottom plate,
+# Metal5) and T (top plate, TopMetal1), each brought down to an M1 stub
+# by a via stack outside the plate; the dummy joins both plates at B
+set kit::cap_units {
+    cmim_5 {
+        cell gs_cmim  dummy gs_cmim_dummy  device cap_cmim
+        w 5.0 l 5.0 pitch 6.60 height 8.00 stub_y -0.50
+        pins {B 0.30 T 4.58}
+    }
+}
+
 set kit::ties {
     substrate {cell gs_ptap  length 2.00 height 0.30 rail_y 0.15}
     well      {cell gs_ntap  length 2.00 height 0.30 rail_y 0.15}

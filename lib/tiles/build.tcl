@@ -34,5 +34,16 @@ foreach cell [dict keys $tiles::mirror_design] {
         puts "build: $cell written to build/tiles in technology $kit::magic_tech"
     }
 }
+dict for {cell design} $tiles::cap_design {
+    if {[catch {
+        tiles::cap_array $cell $design build/tiles
+        kit::check_tech [file join build tiles $cell.mag]
+    } message]} {
+        puts stderr "build: $cell: $message"
+        set failed 1
+    } else {
+        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
+    }
+}
 if {$failed} { exit 1 }
 quit -noprompt

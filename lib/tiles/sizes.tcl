@@ -27,6 +27,14 @@ set tiles::mirror_design {
     cascode_mirror_4x4 {size 4x4 ratio 1:1 id 30.816e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6}
 }
 
+# Capacitor arrays of two equal capacitors.  A 25 um2 unit has a
+# mismatch of 0.2 %, so the ratio of two capacitors of n units each
+# spreads by 0.2 % sqrt(2 / n): 0.2 % at 2x2 and 0.1 % at 4x4.
+set tiles::cap_design {
+    caps_2x2 {unit cmim_5 caps {A 2 B 2} rows 2 cols 2}
+    caps_4x4 {unit cmim_5 caps {A 8 B 8} rows 4 cols 4}
+}
+
 # ======================================================================
 # Checks
 # ======================================================================

@@ -48,13 +48,24 @@ proc tiles::placement {} {
 # Row bands
 # ======================================================================
 
+# A transistor or capacitor unit of the kit.  A dummy joins all its pins
+# at the first pin of the entry (S of a transistor, B of a capacitor).
+proc tiles::unit_entry {key} {
+    foreach table {units cap_units} {
+        if {[info exists ::kit::$table] && [dict exists [set ::kit::$table] $key]} {
+            return [dict get [set ::kit::$table] $key]
+        }
+    }
+    error "tiles: the kit has no unit '$key'"
+}
+
 # Places one row of units above a channel of M2 tracks, from the top of
 # the placement, and records every stub that must reach a track.  slots
 # is a list of {kind net_map}: kind is unit or dummy, net_map maps S G D
 # to nets.  pairs lists matched nets two by two; where both have a track
 # in the band, each of the two tracks runs on to the further strap.
 proc tiles::row_band {placement unit_key slots track_nets x0 {pairs {}}} {
-    set unit   [kit::get units $unit_key]
+    set unit   [unit_entry $unit_key]
     set pitch  [dict get $unit pitch]
     set margin [kit::get grid band_margin]
     set tpitch [kit::get grid track_pitch]
@@ -72,13 +83,15 @@ proc tiles::row_band {placement unit_key slots track_nets x0 {pairs {}}} {
     set x $x0
     foreach slot $slots {
         lassign $slot kind nets
+        set unit_pins [dict keys [dict get $unit pins]]
         if {$kind eq "dummy"} {
             place [dict get $unit dummy] $x $origin_y
-            set pins [list S [dict get $nets S]]
+            set first [lindex $unit_pins 0]
+            set pins [list $first [dict get $nets $first]]
         } else {
             place [dict get $unit cell] $x $origin_y
             set pins {}
-            foreach pin {S G D} { lappend pins $pin [dict get $nets $pin] }
+            foreach pin $unit_pins { lappend pins $pin [dict get $nets $pin] }
         }
         dict lappend placement devices [list $kind [dict get $unit device] \
             [dict get $unit w] [dict get $unit l] $nets]
@@ -246,8 +259,8 @@ proc tiles::route {placement strap_nets x_right y_bottom y_top} {
 
 # Two forms from one placement.  sim is the simulation netlist, whose
 # devices are the kit's subcircuits (X lines) and which keeps every
-# dummy.  kit is the form that the kit's KLayout LVS reader takes (M
-# lines), without the dummies: the deck simplifies the extracted layout,
+# dummy.  kit is the form that the kit's KLayout LVS reader takes (M and
+# C lines), without the dummies: the deck simplifies the extracted layout,
 # which removes every device whose terminals all join one net, so a tied
 # dummy is in neither the netlist nor the extraction that it compares.
 proc tiles::spice_text {placement cell ports {form sim}} {
@@ -260,15 +273,21 @@ proc tiles::spice_text {placement cell ports {form sim}} {
     foreach device [dict get $placement devices] {
         lassign $device kind model w l nets
         incr n
+        if {$model eq [kit::get devices mim]} {
+            set order {T B}
+            set letter C
+        } else {
+            set order {D G S B}
+            set letter M
+        }
         if {$kind eq "dummy"} {
             if {$form eq "kit"} { continue }
-            set net [dict get $nets S]
-            set terms [list $net $net $net $net]
+            set terms [lrepeat [llength $order] [lindex [dict values $nets] 0]]
             set prefix XD
         } else {
-            set terms [list [dict get $nets D] [dict get $nets G] \
-                [dict get $nets S] [dict get $nets B]]
-            set prefix [expr {$form eq "kit" ? "M" : "XM"}]
+            set terms {}
+            foreach pin $order { lappend terms [dict get $nets $pin] }
+            set prefix [expr {$form eq "kit" ? $letter : "X$letter"}]
         }
         lappend lines [format "%s%d %s %s w=%gu l=%gu" $prefix $n [join $terms] $model $w $l]
     }
@@ -474,6 +493,210 @@ proc tiles::cascode_mirror {size sizing outdir} {
 
     # Magic names the cell after the path it is saved to, so the GDS is
     # written first, under the cell's own name
+    file mkdir $outdir
+    gds write [file join $outdir $cell.gds]
+    save [file join $outdir $cell]
+    foreach {form extension} {sim spice kit cdl} {
+        set out [open [file join $outdir $cell.$extension] w]
+        puts -nonewline $out [spice_text $placement $cell $ports $form]
+        close $out
+    }
+    return $cell
+}
+
+# ======================================================================
+# Capacitor arrays
+# ======================================================================
+
+# Assigns capacitors to a rows x cols grid so that every capacitor has
+# its centroid at the grid's centre: cells are taken in pairs mirrored
+# through the centre, nearest the centre first, each pair going to the
+# capacitor with the largest share of its pairs still to place.  caps
+# is a list of name and unit count.  Returns the grid as rows of names,
+# row 0 first, with "" where no capacitor sits.
+proc tiles::cc_assign {caps rows cols} {
+    if {![string is integer -strict $rows] || ![string is integer -strict $cols] ||
+            $rows < 1 || $cols < 1} {
+        error "tiles: cap array grid must be whole rows and columns above zero, got $rows x $cols"
+    }
+    if {[llength $caps] < 2 || [llength $caps] % 2} {
+        error "tiles: cap array needs a list of names and unit counts, got '$caps'"
+    }
+    set total 0
+    set odd {}
+    foreach {name count} $caps {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "tiles: capacitor $name has unit count '$count', not a whole number above zero"
+        }
+        incr total $count
+        if {$count % 2} { lappend odd $name }
+    }
+    set centre_cell [expr {$rows % 2 == 1 && $cols % 2 == 1}]
+    if {[llength $odd] > $centre_cell} {
+        error "tiles: capacitors [join $odd {, }] have odd unit counts, and a\
+            $rows x $cols grid has [expr {$centre_cell ? {one centre cell} : {no centre cell}}]"
+    }
+    if {$total > $rows * $cols} {
+        error "tiles: $total units do not fit a $rows x $cols grid"
+    }
+
+    # Mirrored pairs, nearest the centre first
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mr [expr {$rows - 1 - $r}]
+            set mc [expr {$cols - 1 - $c}]
+            if {$r * $cols + $c > $mr * $cols + $mc} { continue }
+            set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($cols - 1) / 2.0)}]
+            lappend pairs [list [format %.6f $distance] $r $c $mr $mc]
+        }
+    }
+    set pairs [lsort -index 0 -real [lsort -index 2 -integer [lsort -index 1 -integer $pairs]]]
+
+    set grid [lrepeat $rows [lrepeat $cols ""]]
+    foreach name $odd {
+        lset grid [expr {$rows / 2}] [expr {$cols / 2}] $name
+        set pairs [lrange $pairs 1 end]
+    }
+    foreach {name count} $caps {
+        dict set left $name [expr {$count / 2}]
+        dict set share $name [expr {$count / 2}]
+    }
+    foreach pair $pairs {
+        set best {}
+        foreach {name count} $caps {
+            if {[dict get $left $name] == 0} { continue }
+            set fraction [expr {double([dict get $left $name]) / [dict get $share $name]}]
+            if {$best eq {} || $fraction > $best_fraction + 1e-12} {
+                set best $name
+                set best_fraction $fraction
+            }
+        }
+        if {$best eq {}} { break }
+        lassign $pair distance r c mr mc
+        lset grid $r $c $best
+        lset grid $mr $mc $best
+        dict incr left $best -1
+    }
+    return $grid
+}
+
+# Plate nets in the order of the straps, and of the tracks of even rows:
+# VSS between capacitors and the plates of every second capacitor
+# reversed, so that A_TOP and B_TOP each run between their own bottom
+# plate and VSS.  Odd rows take the tracks in reverse.
+proc tiles::cap_nets {names} {
+    set nets {}
+    set index 0
+    foreach name $names {
+        if {$index > 0} { lappend nets VSS }
+        if {$index % 2 == 0} {
+            lappend nets ${name}_BOT ${name}_TOP
+        } else {
+            lappend nets ${name}_TOP ${name}_BOT
+        }
+        incr index
+    }
+    if {"VSS" ni $nets} { lappend nets VSS }
+    return $nets
+}
+
+proc tiles::cap_tracks {names row} {
+    set nets [cap_nets $names]
+    if {$row % 2 == 1} { set nets [lreverse $nets] }
+    return $nets
+}
+
+# Draws a capacitor array: the capacitors of the design dict (name and
+# unit count), common-centroid in a rows x cols grid of one unit, with a
+# dummy at each end of every row and a dummy row below and above, all
+# tied to VSS, and a substrate tie strip below and above.  Writes
+# NAME.mag, NAME.gds, NAME.spice and NAME.cdl into outdir and returns the
+# cell name.  The ports are NAME_TOP and NAME_BOT of each capacitor, then
+# VSS.
+proc tiles::cap_array {cell design outdir} {
+    foreach key {unit caps rows cols} {
+        if {![dict exists $design $key]} {
+            error "tiles: cap_array design of $cell has no '$key'"
+        }
+    }
+    set unit_key [dict get $design unit]
+    if {![dict exists $::kit::cap_units $unit_key]} {
+        error "tiles: cap_array unit '$unit_key' is not a capacitor unit of the kit"
+    }
+    set rows [dict get $design rows]
+    set cols [dict get $design cols]
+    set caps [dict get $design caps]
+    set grid [cc_assign $caps $rows $cols]
+    set names [dict keys $caps]
+
+    set ports {}
+    foreach name $names {
+        lappend ports ${name}_TOP ${name}_BOT
+    }
+    lappend ports VSS
+
+    set strap_nets [cap_nets $names]
+
+    # Matched tracks of two capacitors run on to the further strap
+    set pairs {}
+    if {[llength $names] == 2} {
+        lassign $names one other
+        set pairs [list ${one}_TOP ${other}_TOP ${one}_BOT ${other}_BOT]
+    }
+
+    cellname create $cell
+    load $cell
+    select top cell
+
+    set unit [unit_entry $unit_key]
+    set pitch [dict get $unit pitch]
+    set row_width [expr {($cols + 2) * $pitch}]
+    set x_right $row_width
+    set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
+    set tie_length [kit::get ties substrate length]
+    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
+    set dummy {B VSS T VSS}
+    set dummy_row [lrepeat [expr {$cols + 2}] [list dummy $dummy]]
+
+    set placement [placement]
+    set placement [tie_band $placement substrate VSS 0 $x_tie_end]
+    set placement [row_band $placement $unit_key $dummy_row VSS 0]
+    for {set r 0} {$r < $rows} {incr r} {
+        set slots [list [list dummy $dummy]]
+        set present {}
+        foreach name [lindex $grid $r] {
+            if {$name eq ""} {
+                lappend slots [list dummy $dummy]
+            } else {
+                lappend slots [list unit [list B ${name}_BOT T ${name}_TOP]]
+                if {$name ni $present} { lappend present $name }
+            }
+        }
+        lappend slots [list dummy $dummy]
+        set tracks {}
+        foreach net [cap_tracks $names $r] {
+            if {$net eq "VSS" || [string range $net 0 end-4] in $present} {
+                lappend tracks $net
+            }
+        }
+        set placement [row_band $placement $unit_key $slots $tracks 0 $pairs]
+    }
+    set placement [row_band $placement $unit_key $dummy_row VSS 0]
+    set placement [tie_band $placement substrate VSS 0 $x_tie_end]
+
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
+
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    set index 0
+    foreach net $ports {
+        incr index
+        set sx [lindex [dict get $strap_x $net] 0]
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
+    }
+
     file mkdir $outdir
     gds write [file join $outdir $cell.gds]
     save [file join $outdir $cell]

@@ -1,0 +1,28 @@
+* caps_4x4: capacitance ratio of the two capacitors of caps_4x4
+
+* ----------------------------------------------------------------------
+* Drive and sense
+* ----------------------------------------------------------------------
+* Both bottom plates follow one AC source.  Each top plate is held at
+* 0 V by a source whose current gives that capacitor alone, because the
+* plates' capacitance to VSS draws on the driving source only.
+Vdrive bot    0      dc 0 ac 1
+Vtopa  a_top  0      0
+Vtopb  b_top  0      0
+Xdut   a_top  bot    b_top  bot  0  caps_4x4
+
+* ----------------------------------------------------------------------
+* Capacitance at 1 MHz
+* ----------------------------------------------------------------------
+.ac lin 1 1meg 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let cap_a = imag(i(Vtopa)) / (2 * pi * 1e6)
+let cap_b = imag(i(Vtopb)) / (2 * pi * 1e6)
+wrdata caps.dat cap_a cap_b
+.endc
+
+.end
