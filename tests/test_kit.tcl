@@ -228,19 +228,19 @@ test kit-make-nokit "make KIT=nokit all stops before Magic and names nokit" -bod
         [file exists [file join $copy build]]
 } -result {2 1 1 0}
 
-test kit-make-default "make all with the default kit builds both tiles in its technology" -body {
+test kit-make-default "make all with the default kit builds every tile in its technology" -body {
     lassign [make_in_copy all] code output
     set techs {}
     foreach name [built_layouts] {
         lappend techs $name [kit::check_tech [file join $copy build tiles $name]]
     }
     list $code $techs
-} -result {0 {cascode_mirror_2x2.mag ihp-sg13g2 cascode_mirror_4x4.mag ihp-sg13g2}}
+} -result {0 {caps_2x2.mag ihp-sg13g2 caps_4x4.mag ihp-sg13g2 cascode_mirror_2x2.mag ihp-sg13g2 cascode_mirror_4x4.mag ihp-sg13g2}}
 
 test kit-make-nokit-built "make KIT=nokit all fails also when the layouts are up to date" -body {
     lassign [make_in_copy KIT=nokit all] code output
     list $code [regexp {\*\*\* kit 'nokit' did not load} $output] [built_layouts]
-} -result {2 1 {cascode_mirror_2x2.mag cascode_mirror_4x4.mag}}
+} -result {2 1 {caps_2x2.mag caps_4x4.mag cascode_mirror_2x2.mag cascode_mirror_4x4.mag}}
 
 # An empty rc file leaves Magic in its default technology, minimum
 test kit-make-wrong-tech "a build in another technology fails and leaves no layout" -body {
