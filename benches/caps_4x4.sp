@@ -3,12 +3,13 @@
 * ----------------------------------------------------------------------
 * Drive and sense
 * ----------------------------------------------------------------------
-* Both bottom plates follow one AC source.  Each top plate is held at
-* 0 V by a source whose current gives that capacitor alone, because the
-* plates' capacitance to VSS draws on the driving source only.
-Vdrive bot    0      dc 0 ac 1
-Vtopa  a_top  0      0
-Vtopb  b_top  0      0
+* Both bottom plates follow one AC source.  Each top plate is held by a
+* source whose current gives that capacitor alone, because the plates'
+* capacitance to VSS draws on the driving source only.  Every plate sits
+* at VDD / 2, the modulator's common mode.
+Vdrive bot    0      dc {vdd / 2} ac 1
+Vtopa  a_top  0      {vdd / 2}
+Vtopb  b_top  0      {vdd / 2}
 Xdut   a_top  bot    b_top  bot  0  caps_4x4
 
 * ----------------------------------------------------------------------

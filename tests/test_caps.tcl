@@ -251,7 +251,7 @@ proc run_bench {name {patch {}} {seed {}}} {
     } else {
         lappend lines ".lib $models cap_typ_mismatch" ".option seed=$seed"
     }
-    lappend lines ".include caps_2x2.spice" {*}$body
+    lappend lines ".param vdd = 1.2" ".include caps_2x2.spice" {*}$body
     write_file [file join $dir deck.sp] [join $lines \n]
     spice::run $dir
     lassign [cap_ratio::read_caps [file join $dir caps.dat]] cap_a cap_b
