@@ -30,8 +30,8 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: all check test kit-lvs signoff pending compliance crossings ispec \
-        gains headroom caps clean
+.PHONY: all check test kit-lvs rules signoff pending compliance crossings \
+        ispec gains headroom caps clean
 
 # ======================================================================
 # Build
@@ -67,6 +67,17 @@ test: all
 # in its own run folder; signoff's own LVS is Magic with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
+
+# The project's own LU.b and wide-metal spacing scripts on every built
+# tile, one line a tile and rule
+PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+rules: all
+	@status=0; \
+	    for cell in $(TILES); do \
+	        $(PYTHON) rules/lu_b.py build/tiles/$$cell.gds $$cell || status=1; \
+	        $(PYTHON) rules/wide_metal.py build/tiles/$$cell.gds $$cell || status=1; \
+	    done; \
+	    exit $$status
 
 signoff: all
 	signoff run signoff/tiles.toml
@@ -111,7 +122,7 @@ pending:
 
 # The pending list is printed whatever the result
 check:
-	@status=0; $(MAKE) --no-print-directory all test kit-lvs headroom signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all test kit-lvs rules headroom signoff compliance || status=$$?; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:

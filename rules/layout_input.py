@@ -42,12 +42,20 @@ def read_cell(path, cell_name):
     if head != GDS_HEADER:
         raise CheckFailed("%s is not a GDS file (no HEADER record)" % path)
 
+    # The reader prints its warnings on stdout, which must carry the one
+    # line of the verdict, so they are sent to stderr
     layout = db.Layout()
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
     try:
         layout.read(path)
     except Exception as error:
         message = str(error).splitlines()[0] if str(error) else type(error).__name__
         raise CheckFailed("%s is unreadable: %s" % (path, message))
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
 
     cell = layout.cell(cell_name)
     if cell is None:

@@ -17,9 +17,8 @@ PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
 
-LIMIT_UM      = 20.0
-DISC_POINTS   = 1024
-RESOLUTION_UM = 0.01
+LIMIT_UM    = 20.0
+DISC_POINTS = 1024
 
 
 # A disc inside the circle of the radius (points truncated towards the
@@ -55,26 +54,26 @@ def measure(layout, cell):
     if ties.is_empty():
         places = [point_text(box.center().x, box.center().y, dbu)
                   for box in (piece.bbox() for piece in nplus.each())]
-        return "FAIL", ("%d places of N+ active and no substrate tie (no pSD active outside N-well): %s"
-                        % (len(places), places_text(places)))
+        return "FAIL", ("no substrate tie (pSD active outside N-well) for the N+ active at %s"
+                        % places_text(places))
 
     limit = int(round(LIMIT_UM / dbu))
-    step = 1
     far = beyond(nplus, ties, limit)
 
-    # Least reach that covers every N+ active, by bisection
+    # Least reach that covers every N+ active, by bisection to one
+    # database unit
     if far.is_empty():
         low, high = 0, limit
     else:
         span = (nplus.bbox() + ties.bbox())
-        low, high = limit, int(math.ceil(1.01 * math.hypot(span.width(), span.height()))) + step
-    while high - low > step:
+        low, high = limit, int(math.ceil(1.01 * math.hypot(span.width(), span.height()))) + 1
+    while high - low > 1:
         middle = (low + high) // 2
         if beyond(nplus, ties, middle).is_empty():
             high = middle
         else:
             low = middle
-    worst = "%.2f um" % (math.ceil(high * dbu / RESOLUTION_UM - 1e-9) * RESOLUTION_UM)
+    worst = "%.3f um" % (high * dbu)
 
     if far.is_empty():
         return "PASS", "worst %s" % worst
