@@ -77,7 +77,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - Area budget low for the capacitor arrays.
      - low
      - About 52000 um2 in all, under the 80000 um2 row.
-     - not yet written (area row; the tile areas are reported by signoff as CELL.area_um2)
+     - The capacitor arrays of the tiles take 1436.3 um2 (caps_2x2) and 3026.9 um2 (caps_4x4) as signoff reports them (Capacitor array tiles, section 4); the area row of the modulator is not yet written.
 
 2. Cases of the second review
 =============================
@@ -153,7 +153,7 @@ written" where the part or test does not exist.
      - Mirror mismatch is not simulated: 40 samples give a signed ratio sigma of 2.44 % (2x2) and 1.20 % (4x4).
      - medium
      - Locked sigma rows for mirrors and capacitor arrays with 40 samples.
-     - Rows mirror_sigma_2x2 and mirror_sigma_4x4, 40 fixed-seed samples at tt in `signoff run`, met at 2.48 % and 1.07 % against a Pelgrom estimate of 2.42 % and 1.21 % (Cascode mirror tiles, section 6). The capacitor sigma rows wait for the capacitor array and stand in signoff/pending.
+     - Rows mirror_sigma_2x2 and mirror_sigma_4x4, 40 fixed-seed samples at tt in `signoff run`, met at 2.48 % and 1.07 % against a Pelgrom estimate of 2.42 % and 1.21 % (Cascode mirror tiles, section 6). Rows cap_sigma_2x2 and cap_sigma_4x4, 40 samples at tt, met at 0.146 % and 0.090 % against an estimate of 0.20 % and 0.10 % (Capacitor array tiles, section 4).
    * - R17
      - Tile sizing is fixed by one unit geometry, and the input cascode leaves saturation at slow_hot and fast_hot_low.
      - high

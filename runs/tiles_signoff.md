@@ -78,3 +78,25 @@ The mirror rows on the RC extraction are given below. Against the C-only figures
 | fast_hot_low | 0.6855 / 0.6867 | 0.0977 / 0.0992 | 32.41 / 32.17 |
 
 The sigma rows gave 2.478 % (2x2, limit 3 %) and 1.075 % (4x4, limit 1.5 %). The two-device estimate of section 4 read 26.3 % and 29.3 % above early_v at tt. In one earlier `signoff run` of the same configuration, one mismatch sample of the 4x4 bench (tt, sample 14) reached its operating point only through ngspice's transient fallback, which signoff noted; the same deck rerun by hand converged without it and wrote identical sweep data, and the note did not recur in the run above.
+
+## 6. Capacitor arrays and the rule scripts
+
+`OMP_NUM_THREADS=1 PDK_ROOT=/opt/pdk make check` on commit b5869e9 added caps_2x2 and caps_4x4 and the project's LU.b and wide-metal scripts. The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock, drc, lvs and pex 4 of 4, spec 13 of 13 and faults 2 of 2. The project's tests gave 738 passed and 8 failures, each a listed miss of tests/misses. The kit's LVS deck matched all four tiles, and the rule scripts printed the lines below.
+
+```
+lu_b: cascode_mirror_2x2 PASS worst 14.280 um
+wide_metal: cascode_mirror_2x2 PASS 28 wide edges, no neighbour inside the space
+lu_b: cascode_mirror_4x4 PASS worst 11.895 um
+wide_metal: cascode_mirror_4x4 PASS 44 wide edges, no neighbour inside the space
+lu_b: caps_2x2 PASS nothing to measure, no N+ active outside N-well
+wide_metal: caps_2x2 PASS 116 wide edges, no neighbour inside the space
+lu_b: caps_4x4 PASS nothing to measure, no N+ active outside N-well
+wide_metal: caps_4x4 PASS 240 wide edges, no neighbour inside the space
+```
+
+The capacitor rows are given below, with the areas and the wiring capacitance of the lvs and pex checks. The mirror rows were those of section 5 to four digits.
+
+| Cell | ratio_error_pct, worst of five corners (max 0.5) | sigma of ratio_signed_pct, 40 samples (max 0.3 / 0.15) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| caps_2x2 | 0.0193 % | 0.146 % | 1436.3 | 72.0 |
+| caps_4x4 | 0.0098 % | 0.090 % | 3026.9 | 185.7 |
