@@ -22,7 +22,11 @@ $(error kit '$(KIT)' names the Magic rc file '$(MAGICRC)', which does not exist)
 endif
 
 LEAF    := $(wildcard cells/leaf/*.mag)
-TILES   := cascode_mirror_2x2 cascode_mirror_4x4 caps_2x2 caps_4x4
+TILES   := cascode_mirror_2x2 cascode_mirror_4x4 caps_2x2 caps_4x4 \
+           cc_pair_nmos_2x2 cc_pair_nmos_4x4 cc_pair_pmos_2x2 cc_pair_pmos_4x4 \
+           cascode_mirror_2x2_ring cascode_mirror_4x4_ring \
+           cc_pair_nmos_2x2_ring cc_pair_nmos_4x4_ring \
+           cc_pair_pmos_2x2_ring cc_pair_pmos_4x4_ring
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \

@@ -45,6 +45,7 @@ set kit::layers {
     stub   metal1
     track  metal2
     strap  metal3
+    well   nwell
 }
 
 # ======================================================================
@@ -63,6 +64,7 @@ set kit::rules {
     diff_space      0.21
     nfet_tap_space  0.30
     latchup_um      20.0
+    well_margin     0.50
 }
 
 # Routing grid of the tiles: tracks and straps are via_pad wide
@@ -161,6 +163,18 @@ set kit::cap_units {
 set kit::ties {
     substrate {cell gs_ptap  length 2.00 height 0.30 rail_y 0.15}
     well      {cell gs_ntap  length 2.00 height 0.30 rail_y 0.15}
+}
+
+# Guard rings: a closed tie ring gap um outside the ringed cell, width
+# um wide, its contact and Metal1 inset from the tie's edges; a well
+# ring's N-well covers the ring and everything inside it
+set kit::rings {
+    substrate {tap ptap  contact ptapc}
+    well      {tap ntap  contact ntapc  well nwell  well_margin 0.31}
+    gap             1.00
+    width           0.30
+    contact_inset   0.07
+    metal_inset     0.02
 }
 
 set kit::vias {

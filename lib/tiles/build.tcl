@@ -34,6 +34,39 @@ foreach cell [dict keys $tiles::mirror_design] {
         puts "build: $cell written to build/tiles in technology $kit::magic_tech"
     }
 }
+foreach cell [dict keys $tiles::pair_design] {
+    if {[catch {
+        tiles::cc_pair [tiles::pair_sizing $cell] build/tiles
+        kit::check_tech [file join build tiles $cell.mag]
+    } message]} {
+        puts stderr "build: $cell: $message"
+        set failed 1
+    } else {
+        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
+    }
+}
+# Ringed tiles: a substrate ring around the nmos tiles, a well ring
+# around the pmos ones
+foreach {cell kind} {
+    cascode_mirror_2x2 substrate  cascode_mirror_4x4 substrate
+    cc_pair_nmos_2x2   substrate  cc_pair_nmos_4x4   substrate
+    cc_pair_pmos_2x2   well       cc_pair_pmos_4x4   well
+} {
+    if {[catch {
+        if {[string match cascode_mirror_* $cell]} {
+            set sizing [tiles::mirror_sizing $cell]
+            set name [tiles::cascode_mirror [dict get $sizing size] $sizing build/tiles $kind]
+        } else {
+            set name [tiles::cc_pair [tiles::pair_sizing $cell] build/tiles $kind]
+        }
+        kit::check_tech [file join build tiles $name.mag]
+    } message]} {
+        puts stderr "build: ${cell}_ring: $message"
+        set failed 1
+    } else {
+        puts "build: $name written to build/tiles in technology $kit::magic_tech"
+    }
+}
 dict for {cell design} $tiles::cap_design {
     if {[catch {
         tiles::cap_array $cell $design build/tiles

@@ -27,6 +27,17 @@ set tiles::mirror_design {
     cascode_mirror_4x4 {size 4x4 ratio 1:1 id 30.816e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6}
 }
 
+# Differential pairs: device nmos or pmos, id the drain current of each
+# side (A), l the unit length (m).  Each side takes half the size x size
+# slots of the widest unit of that length, and the 4x4 pair carries four
+# times the current of the 2x2, so both sit at one IC.
+set tiles::pair_design {
+    cc_pair_nmos_2x2 {device nmos size 2x2 id 2e-6 l 2e-6}
+    cc_pair_nmos_4x4 {device nmos size 4x4 id 8e-6 l 2e-6}
+    cc_pair_pmos_2x2 {device pmos size 2x2 id 2e-6 l 2e-6}
+    cc_pair_pmos_4x4 {device pmos size 4x4 id 8e-6 l 2e-6}
+}
+
 # Capacitor arrays of two equal capacitors.  A 25 um2 unit has a
 # mismatch of 0.2 %, so the ratio of two capacitors of n units each
 # spreads by 0.2 % sqrt(2 / n): 0.2 % at 2x2 and 0.1 % at 4x4.
@@ -290,4 +301,38 @@ proc tiles::mirror_sizing {cell {corner tt}} {
     set sizing [mirror_size $cell $corner]
     dict set sizing margins [mirror_check $sizing]
     return $sizing
+}
+
+# ======================================================================
+# Differential pairs
+# ======================================================================
+
+# Sizing of a pair tile from its design point: the unit, the units of
+# each side and the IC that the current sets at the corner
+proc tiles::pair_sizing {cell {corner tt}} {
+    variable pair_design
+    if {![dict exists $pair_design $cell]} {
+        fail "no design point for '$cell' (known: [dict keys $pair_design])"
+    }
+    set design [dict get $pair_design $cell]
+    foreach key {device size} {
+        if {![dict exists $design $key]} {
+            fail "$cell: the design point has no '$key'"
+        }
+    }
+    set kind [dict get $design device]
+    if {$kind ni {nmos pmos}} {
+        fail "$cell: device must be nmos or pmos, got '$kind'"
+    }
+    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
+        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
+    }
+    set id [positive_value $cell $design id]
+    set l  [positive_value $cell $design l]
+
+    set device [kit::get devices $kind]
+    set count [expr {$n * $n / 2}]
+    set unit [unit_size [unit_for $device $l widest] $count $id $corner]
+    return [dict create cell $cell kind $kind size [dict get $design size] \
+        n $n id $id pair $unit]
 }

@@ -26,6 +26,19 @@ proc tiles::place {cell x y} {
     return [getcell $cell child 0 0 parent [fmt $x] [fmt $y]]
 }
 
+namespace eval tiles {
+    variable drawing {}
+}
+
+# Creates and loads a new cell to draw in
+proc tiles::start_cell {cell} {
+    variable drawing
+    cellname create $cell
+    load $cell
+    select top cell
+    set drawing $cell
+}
+
 proc tiles::port_label {net layer x1 y1 x2 y2 index} {
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     label $net FreeSans [kit::get labels text_size]um 0 0 0 c $layer
@@ -385,9 +398,10 @@ proc tiles::bias_band {placement unit_key nets tracks row_width dummy} {
 # a follower from IIN, which runs on a diode-connected sink of one source
 # unit, so that IIN stands a follower's VGS above VG and the input
 # cascode keeps its headroom where the threshold is low.  sizing is the
-# dict of tiles::mirror_sizing.  Writes NAME.mag, NAME.gds, NAME.spice and
-# NAME.cdl into outdir and returns the cell name.
-proc tiles::cascode_mirror {size sizing outdir} {
+# dict of tiles::mirror_sizing.  With ring substrate, the mirror is drawn
+# as NAME_ring inside a substrate ring.  Writes NAME.mag, NAME.gds,
+# NAME.spice and NAME.cdl into outdir and returns the cell name.
+proc tiles::cascode_mirror {size sizing outdir {ring {}}} {
     if {![regexp {^([24])x\1$} $size -> n]} {
         error "tiles: cascode_mirror size must be 2x2 or 4x4, got '$size'"
     }
@@ -416,11 +430,10 @@ proc tiles::cascode_mirror {size sizing outdir} {
     }
 
     set cell cascode_mirror_$size
+    if {$ring ne {}} { append cell _ring }
     set ports {IIN IOUT VCASC VDD VSS}
 
-    cellname create $cell
-    load $cell
-    select top cell
+    start_cell $cell
 
     # Net maps of the six devices and the dummies
     set map(src,A) {S VSS G VG D D1 B VSS}
@@ -481,6 +494,9 @@ proc tiles::cascode_mirror {size sizing outdir} {
     set y [dict get $placement top]
     set placement [route $placement $strap_nets $x_right 0.0 $y]
     set strap_x [dict get $placement straps]
+    if {$ring ne {}} {
+        guard_ring $ring [lindex [dict get $strap_x VSS] 0]
+    }
 
     # Ports on the straps, at the top edge
     set pad [expr {[kit::get rules via_pad] / 2.0}]
@@ -645,9 +661,7 @@ proc tiles::cap_array {cell design outdir} {
         set pairs [list ${one}_TOP ${other}_TOP ${one}_BOT ${other}_BOT]
     }
 
-    cellname create $cell
-    load $cell
-    select top cell
+    start_cell $cell
 
     set unit [unit_entry $unit_key]
     set pitch [dict get $unit pitch]
@@ -706,4 +720,174 @@ proc tiles::cap_array {cell design outdir} {
         close $out
     }
     return $cell
+}
+
+# ======================================================================
+# Common-centroid pairs
+# ======================================================================
+
+# Track order of a pair row, the matched nets mirrored about S and
+# swapped on odd rows
+proc tiles::pair_tracks {body r} {
+    if {$r % 2 == 0} {
+        return [list $body DA GA S GB DB]
+    }
+    return [list $body DB GB S GA DA]
+}
+
+# A differential pair of sizing's unit, size x size slots in the rows of
+# tiles::cc_pattern between a dummy at each end of every row and a dummy
+# row below and above, with tie strips below, above and after every
+# second row.  An nmos pair ties its body and dummies to VSS through
+# substrate ties; a pmos pair sits in one N-well tied to VDD.  sizing is
+# the dict of tiles::pair_sizing.  With ring substrate or well, the pair
+# is drawn as NAME_ring inside a guard ring.  Writes NAME.mag, NAME.gds,
+# NAME.spice and NAME.cdl into outdir and returns the cell name.
+proc tiles::cc_pair {sizing outdir {ring {}}} {
+    foreach key {cell kind n pair} {
+        if {![dict exists $sizing $key]} {
+            error "tiles: cc_pair sizing has no '$key'"
+        }
+    }
+    set cell [dict get $sizing cell]
+    if {$ring ne {}} { append cell _ring }
+    set n [dict get $sizing n]
+    set unit_key [dict get $sizing pair unit]
+    if {[dict get $sizing kind] eq "nmos"} {
+        set body VSS
+        set tie substrate
+    } else {
+        set body VDD
+        set tie well
+    }
+    set ports [list DA DB GA GB S $body]
+
+    start_cell $cell
+
+    set map(A) [list S S G GA D DA B $body]
+    set map(B) [list S S G GB D DB B $body]
+    set dummy  [list S $body G $body D $body B $body]
+    set strap_nets [list $body DA $body GA S GB $body DB $body]
+    set pairs {DA DB GA GB}
+
+    set pitch [kit::get units $unit_key pitch]
+    set row_width [expr {($n + 2) * $pitch}]
+    set x_right $row_width
+    set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
+    set tie_length [kit::get ties $tie length]
+    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
+    set dummy_row [lrepeat [expr {$n + 2}] [list dummy $dummy]]
+
+    set placement [placement]
+    set placement [tie_band $placement $tie $body 0 $x_tie_end]
+    set placement [row_band $placement $unit_key $dummy_row $body 0]
+    for {set r 0} {$r < $n} {incr r} {
+        set slots [list [list dummy $dummy]]
+        foreach device [cc_pattern $n $r] {
+            lappend slots [list unit $map($device)]
+        }
+        lappend slots [list dummy $dummy]
+        set placement [row_band $placement $unit_key $slots [pair_tracks $body $r] 0 $pairs]
+        if {$r % 2 == 1 && $r < $n - 1} {
+            set placement [tie_band $placement $tie $body 0 $x_tie_end]
+        }
+    }
+    set placement [row_band $placement $unit_key $dummy_row $body 0]
+    set placement [tie_band $placement $tie $body 0 $x_tie_end]
+    latchup_check $placement [kit::get rules latchup_um]
+
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
+
+    # One N-well under the whole pmos pair, so that every unit's well
+    # reaches the well ties
+    if {$tie eq "well"} {
+        set margin [kit::get rules well_margin]
+        paint_rect [kit::get layers well] -$margin -$margin \
+            [expr {$x_tie_end + $margin}] [expr {$y + $margin}]
+    }
+    if {$ring ne {}} {
+        guard_ring $ring [lindex [dict get $strap_x $body] 0]
+    }
+
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    set index 0
+    foreach net $ports {
+        incr index
+        set sx [lindex [dict get $strap_x $net] 0]
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
+    }
+
+    file mkdir $outdir
+    gds write [file join $outdir $cell.gds]
+    save [file join $outdir $cell]
+    foreach {form extension} {sim spice kit cdl} {
+        set out [open [file join $outdir $cell.$extension] w]
+        puts -nonewline $out [spice_text $placement $cell $ports $form]
+        close $out
+    }
+    return $cell
+}
+
+# ======================================================================
+# Guard rings
+# ======================================================================
+
+# Draws the closed ring of tie around x0 y0 x1 y1 (the ringed cell's
+# box), gap outside it, as four sides that overlap at the corners
+proc tiles::ring_sides {x0 y0 x1 y1 gap width} {
+    set ox0 [expr {$x0 - $gap - $width}]
+    set oy0 [expr {$y0 - $gap - $width}]
+    set ox1 [expr {$x1 + $gap + $width}]
+    set oy1 [expr {$y1 + $gap + $width}]
+    return [list \
+        [list $ox0 $oy0 $ox1 [expr {$oy0 + $width}]] \
+        [list $ox0 [expr {$oy1 - $width}] $ox1 $oy1] \
+        [list $ox0 $oy0 [expr {$ox0 + $width}] $oy1] \
+        [list [expr {$ox1 - $width}] $oy0 $ox1 $oy1]]
+}
+
+# Draws a closed substrate ring (kind substrate) or N-well tie ring
+# (kind well) around everything drawn so far in the current cell, and
+# runs the strap at strap_x, which starts at y = 0, down to the ring's
+# lower side
+proc tiles::guard_ring {kind strap_x} {
+    if {$kind ni {substrate well}} {
+        error "tiles: guard ring kind must be substrate or well, got '$kind'"
+    }
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+
+    set ring [kit::get rings $kind]
+    set gap   [kit::get rings gap]
+    set width [kit::get rings width]
+    set contact_inset [kit::get rings contact_inset]
+    set metal_inset   [kit::get rings metal_inset]
+    set sides [ring_sides $x0 $y0 $x1 $y1 $gap $width]
+
+    # N-well first, so that the tie is painted inside it
+    if {$kind eq "well"} {
+        set margin [dict get $ring well_margin]
+        lassign [lindex $sides 0] ox0 oy0
+        lassign [lindex $sides 1] - - ox1 oy1
+        paint_rect [dict get $ring well] [expr {$ox0 - $margin}] [expr {$oy0 - $margin}] \
+            [expr {$ox1 + $margin}] [expr {$oy1 + $margin}]
+    }
+    foreach side $sides {
+        lassign $side sx0 sy0 sx1 sy1
+        paint_rect [dict get $ring tap] $sx0 $sy0 $sx1 $sy1
+    }
+    foreach side $sides {
+        lassign $side sx0 sy0 sx1 sy1
+        paint_rect [dict get $ring contact] [expr {$sx0 + $contact_inset}] [expr {$sy0 + $contact_inset}] \
+            [expr {$sx1 - $contact_inset}] [expr {$sy1 - $contact_inset}]
+        paint_rect [kit::get layers stub] [expr {$sx0 + $metal_inset}] [expr {$sy0 + $metal_inset}] \
+            [expr {$sx1 - $metal_inset}] [expr {$sy1 - $metal_inset}]
+    }
+
+    set ring_y [expr {$y0 - $gap - $width / 2.0}]
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    paint_rect [kit::get layers strap] [expr {$strap_x - $pad}] $ring_y [expr {$strap_x + $pad}] $pad
+    place [kit::get vias via123] $strap_x $ring_y
 }
