@@ -68,14 +68,15 @@ test: all
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
 
-# The project's own LU.b and wide-metal spacing scripts on every built
-# tile, one line a tile and rule
+# The project's own LU.b, wide-metal spacing and tile scripts on every
+# built tile, one line a tile and rule
 PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 rules: all
 	@status=0; \
 	    for cell in $(TILES); do \
 	        $(PYTHON) rules/lu_b.py build/tiles/$$cell.gds $$cell || status=1; \
 	        $(PYTHON) rules/wide_metal.py build/tiles/$$cell.gds $$cell || status=1; \
+	        $(PYTHON) rules/tile_check.py build/tiles/$$cell.gds $$cell || status=1; \
 	    done; \
 	    exit $$status
 

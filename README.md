@@ -9,7 +9,8 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | Command | Does |
 |---|---|
 | `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl) |
-| `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
+| `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) and the tile check (rules/tile_check.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
+| `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
 | `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck and `make rules` on every built tile, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
@@ -40,7 +41,7 @@ The folders below hold the project.
 | lib/kit | one file a kit: layer names, rule values, device names and unit sizes |
 | lib/tiles | tile procs, the sizing of each built tile, and the build script run by Magic |
 | checks | the driver of the kit's KLayout LVS deck |
-| rules | KLayout Python scripts that measure LU.b and the wide-metal spacing rules on a GDS, apart from the kit's deck |
+| rules | KLayout Python scripts that measure LU.b, the wide-metal spacing rules, array edges, common centroids and guard rings on a GDS, apart from the kit's deck |
 | cells/leaf | hand-drawn Magic leaf cells |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
