@@ -193,29 +193,34 @@ def check_edges(rows, run, dbu):
 # Nets of the units
 # ======================================================================
 
+# Flat extraction, so that a probed net is always the tile's own net and
+# its shapes are in the tile's coordinates.  A deep extractor returns the
+# leaf's net for a stub that connects to nothing above the leaf.
 class Nets:
     def __init__(self, layout, top):
-        self.layout = layout
-        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
         self.layers = []
         for name, (number, datatype) in CONDUCTORS:
-            index = layout.find_layer(number, datatype)
-            if index is None:
-                layer = self.extractor.make_layer(name)
-            else:
-                layer = self.extractor.make_layer(index, name)
-            self.layers.append(layer)
+            shapes = region(layout, top, number, datatype)
+            self.extractor.register(shapes, name)
+            self.layers.append(shapes)
         for position, layer in enumerate(self.layers):
             self.extractor.connect(layer)
             if position > 0:
                 self.extractor.connect(self.layers[position - 1], layer)
+
+        # Labels on the metals name their nets
+        self.texts = []
         for position in range(0, len(CONDUCTORS), 2):
             number = CONDUCTORS[position][1][0]
             for datatype in TEXT_DATATYPES:
                 index = layout.find_layer(number, datatype)
-                if index is not None:
-                    text = self.extractor.make_text_layer(index, "text_%d_%d" % (number, datatype))
-                    self.extractor.connect(self.layers[position], text)
+                if index is None:
+                    continue
+                labels = db.Texts(top.begin_shapes_rec(index))
+                self.extractor.register(labels, "text_%d_%d" % (number, datatype))
+                self.extractor.connect(self.layers[position], labels)
+                self.texts.append(labels)
         self.extractor.extract_netlist()
         self.extent = {}
 
@@ -351,8 +356,9 @@ def measure(layout, cell):
     if not loose.is_empty():
         places = [point_text(box.center().x, box.center().y, dbu)
                   for box in (piece.bbox() for piece in loose.each())]
-        problems.append("%d devices outside the leaf units (gs_nmos_*, gs_pmos_*, gs_cmim): %s"
-                        % (len(places), places_text(places)))
+        problems.append("%d %s outside the leaf units (gs_nmos_*, gs_pmos_*, gs_cmim): %s"
+                        % (len(places), "device" if len(places) == 1 else "devices",
+                           places_text(places)))
     if not units:
         problems.append("no leaf unit (gs_nmos_*, gs_pmos_*, gs_cmim) in the tile")
 
