@@ -305,11 +305,18 @@ def devices(layout, cell):
     return (gates + region(layout, cell, *MIM)).merged()
 
 
+# The holes of each closed ring, one region a ring.  A tie strip that
+# crosses the ring splits its inside into several holes, and every one
+# of them counts as inside the ring.
 def holes_of(rings):
     found = []
     for polygon in rings.each():
+        if polygon.holes() == 0:
+            continue
+        inside = db.Region()
         for hole in range(polygon.holes()):
-            found.append(db.Region(db.Polygon(list(polygon.each_point_hole(hole)))))
+            inside.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+        found.append(inside)
     return found
 
 

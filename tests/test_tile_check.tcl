@@ -226,6 +226,13 @@ ringed well_closed_ring well 0
 ringed well_gap_ring well 0.1
 ringed plain none 0
 
+# A tie strip across the closed ring, with a unit on either side of it
+ringed strip_ring substrate 0
+leaf strip_ring gs_nmos_u
+place strip_ring strip_ring gs_nmos_u 0 -1.75
+rect strip_ring strip_ring activ -2.3 -0.45 4.3 -0.25
+rect strip_ring strip_ring psd -2.3 -0.45 4.3 -0.25
+
 # A substrate ring drawn inside N-well is no tie ring
 ringed in_nwell_ring substrate 0
 rect in_nwell_ring in_nwell_ring nwell -3.0 -3.0 5.0 3.7
@@ -335,6 +342,10 @@ test edges-loose-device "a transistor outside the leaf units fails" -body {
 test ring-closed "a closed substrate ring passes" -body {
     generated_run closed_ring
 } -result {0 {tile_check: closed_ring PASS 0 arrays, centroids within 0.000 um, closed substrate ring around 1 device}}
+
+test ring-strip "a closed ring split by a tie strip holds the units on both sides" -body {
+    generated_run strip_ring
+} -result {0 {tile_check: strip_ring PASS 0 arrays, centroids within 0.000 um, closed substrate ring around 2 devices}}
 
 test ring-gap "a substrate ring with a gap of 0.1 um fails" -body {
     generated_run gap_ring
