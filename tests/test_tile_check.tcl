@@ -419,6 +419,22 @@ foreach {name patch reason} {
     }
 }
 
+foreach {name patch cells reason} {
+    no_ring          tile_check_no_ring.patch
+        {cascode_mirror_2x2_ring cc_pair_nmos_4x4_ring cc_pair_pmos_2x2_ring}
+        {*no closed ring of tie active*}
+    caps_no_dummy_row tile_check_caps_no_dummy_row.patch
+        {caps_2x2 caps_4x4}
+        {*gs_cmim array at y * has no dummy row above*}
+} {
+    lassign [build_patched $name $patch] status tiles
+    foreach cell $cells {
+        test patched-$name-$cell "$patch fails $cell" -body {
+            list $status {*}[check_run [file join $tiles $cell.gds] $cell]
+        } -match glob -result [list 0 1 "tile_check: $cell FAIL $reason"]
+    }
+}
+
 # ======================================================================
 # Inputs that cannot be checked
 # ======================================================================
