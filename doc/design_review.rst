@@ -163,7 +163,7 @@ written" where the part or test does not exist.
      - Common centroid is never checked: swapping two source units leaves LVS, the tests and sign-off green.
      - high
      - The project rule check computes each matched device's centroid per array from the built layout.
-     - not yet written (the centroid of each matched device is checked on the slot pattern by pattern-centroid in tests/test_tiles.tcl, not on the built layout); todo:rules rows stand in signoff/pending
+     - rules/tile_check.py, run by `make rules` in `make check` on every built tile, groups the placed units of each array by the net of their drain (or top plate) stub and fails an array whose groups' centroids lie more than 5 nm apart; tests/test_tile_check.tcl fails copies of both mirrors built with two source units swapped (3.0 um apart at 2x2, 0.75 um at 4x4), and centroid offsets of 6 nm in both directions.
    * - R19
      - `make KIT=nokit all` exits 0 and writes layouts in technology minimum.
      - medium
@@ -188,7 +188,7 @@ written" where the part or test does not exist.
      - The rule check would fail the landed mirrors, which have row-end dummies but no dummy rows.
      - medium
      - A dummy at each row end and a dummy row above and below every transistor array; the mirror gains its rows.
-     - Both mirror arrays have a dummy row below and above (netlist-dummy-rows tests in tests/test_tiles.tcl); the rule check on every built tile is not yet written and todo:rules:dummy_row_removed stands in signoff/pending.
+     - Both mirror arrays, the pair arrays and the capacitor arrays have a dummy at each row end and a dummy row below and above (netlist-dummy-rows tests in tests/test_tiles.tcl and the pattern tests of tests/test_pair.tcl); rules/tile_check.py checks this on every built tile, and tests/test_tile_check.tcl fails copies built without the mirror's dummy row above its source array, without a row-end dummy, and without the top dummy row of a capacitor array.
    * - R24
      - The I_spec,sq table held L = 0.5, 1 and 2 um at tt only.
      - medium
