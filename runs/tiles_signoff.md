@@ -100,3 +100,16 @@ The capacitor rows are given below, with the areas and the wiring capacitance of
 |---|---|---|---|---|
 | caps_2x2 | 0.0193 % | 0.146 % | 1436.3 | 72.0 |
 | caps_4x4 | 0.0098 % | 0.090 % | 3026.9 | 185.7 |
+
+## 7. Pairs, guard rings and the rule check
+
+`OMP_NUM_THREADS=1 PDK_ROOT=/opt/pdk make check` on commit d90229a added the four pair tiles, the six ringed tiles and the project's rule check (rules/tile_check.py). The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock 3 of 3, drc, lvs and pex 14 of 14, spec 13 of 13 and faults 2 of 2. The project's tests gave 818 passed and 8 failures, each a listed miss of tests/misses. All 56 lines of `make kit-lvs` and `make rules` (14 tiles, four checks) said PASS. The worst LU.b distance was 14.280 um, in cascode_mirror_2x2 and cc_pair_nmos_2x2, and the rule check found every centroid within 0.000 um and each ringed tile inside one closed ring.
+
+The pair rows are stretch rows, printed and not gating. Both were met with 40 samples at tt.
+
+| Row | Figure | Limit |
+|---|---|---|
+| pair_offset_2x2 (cc_pair_pmos_2x2) | 0.777 mV | 3 mV |
+| pair_offset_4x4 (cc_pair_pmos_4x4) | 0.596 mV | 1.5 mV |
+
+The mirror and capacitor rows were those of sections 5 and 6 to four digits, and signoff noted that no bench measures the ringed tiles, whose netlists are those of the tiles inside them.
