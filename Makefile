@@ -52,6 +52,22 @@ $(LAYOUTS) $(NETLISTS) &: $(TILE_SRC)
 	    { cat build/tiles/build.log; rm -f $(LAYOUTS) $(NETLISTS); exit 1; }
 	@grep '^build:' build/tiles/build.log
 
+# Schematics of the modulator's cells: xschem writes each as a .subckt
+# with its sizes as {NAME}, and netlist.tcl fills them in from the
+# cell's generated parameter file, cells/schematic/CELL_params.spice
+XSCHEMRC   := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(notdir $(basename $(wildcard cells/schematic/*.sch)))
+SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/schematic/%.spice)
+
+all: $(SCHEMATIC_NETLISTS)
+
+build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
+	@mkdir -p build/schematic/raw
+	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \
+	    -o build/schematic/raw --netlist_filename $*.spice $< \
+	    > build/schematic/raw/$*.log 2>&1 || { cat build/schematic/raw/$*.log; exit 1; }
+	tclsh lib/dsm2/netlist.tcl build/schematic/raw/$*.spice cells/schematic/$*_params.spice $@
+
 # The I_spec,sq and gain tables are committed; these regenerate them
 ispec:
 	tclsh lib/headroom/ispec_sweep.tcl
