@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 660 -600 2 1 {name=l_660_-600 sig_type=std_logic lab=VDD
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -320 0 0 {name=MNB
 l=\{L_NB\}
 w=\{W_NB\}
-ng=1
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1100 -320 2 1 {name=l_1100_-320 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -460 0 0 {name=MPB
 l=\{L_PB\}
 w=\{W_PB\}
-ng=1
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -30,7 +30,7 @@ set bias_design::point {
     ic_lower    4.0
     r_lower     0.011108997
     vcmi        0.35
-    l_source    2e-6
+    l_source    5e-6
     l_cascode   1e-6
     l_vcmi      5e-6
     w_startup   0.3e-6
