@@ -26,7 +26,11 @@ TILES   := cascode_mirror_2x2 cascode_mirror_4x4 caps_2x2 caps_4x4 \
            cc_pair_nmos_2x2 cc_pair_nmos_4x4 cc_pair_pmos_2x2 cc_pair_pmos_4x4 \
            cascode_mirror_2x2_ring cascode_mirror_4x4_ring \
            cc_pair_nmos_2x2_ring cc_pair_nmos_4x4_ring \
-           cc_pair_pmos_2x2_ring cc_pair_pmos_4x4_ring
+           cc_pair_pmos_2x2_ring cc_pair_pmos_4x4_ring \
+           cascode_sources_nmos_2x2 cascode_sources_nmos_4x4 \
+           cascode_sources_pmos_2x2 cascode_sources_pmos_4x4 \
+           cascode_sources_nmos_2x2_ring cascode_sources_nmos_4x4_ring \
+           cascode_sources_pmos_2x2_ring cascode_sources_pmos_4x4_ring
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \
@@ -35,7 +39,7 @@ LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
 .PHONY: all check test kit-lvs rules signoff pending compliance crossings \
-        ispec gains headroom caps clean
+        sources ispec gains headroom caps clean
 
 # ======================================================================
 # Build
@@ -112,6 +116,16 @@ crossings: all
 	    for bench in mirror_2x2 mirror_4x4; do \
 	        signoff sim build/crossings/tiles.toml $$bench --corner $$corner || exit 1; \
 	    done; \
+	done
+
+# The cascode source benches at the five corners and over 40 mismatch
+# samples, outside CI: no locked row takes their figures, so signoff run
+# leaves them out
+SOURCES := sources_nmos_2x2 sources_nmos_4x4 sources_pmos_2x2 sources_pmos_4x4
+sources: all
+	for bench in $(SOURCES); do \
+	    signoff sim signoff/tiles.toml $$bench || exit 1; \
+	    signoff sim signoff/tiles.toml $$bench --samples 40 || exit 1; \
 	done
 
 # Extracted capacitance of D1 and D2 of every tile, outside CI

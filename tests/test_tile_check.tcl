@@ -426,6 +426,9 @@ foreach {name patch cells reason} {
     caps_no_dummy_row tile_check_caps_no_dummy_row.patch
         {caps_2x2 caps_4x4}
         {*gs_cmim array at y * has no dummy row above*}
+    sources_swapped  tile_check_sources_swapped.patch
+        {cascode_sources_nmos_2x2 cascode_sources_pmos_4x4}
+        {*_src array at y *: centroids of net 1 (* units) and net 2 (* units) lie * um apart*}
 } {
     lassign [build_patched $name $patch] status tiles
     foreach cell $cells {

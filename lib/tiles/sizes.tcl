@@ -38,6 +38,18 @@ set tiles::pair_design {
     cc_pair_pmos_4x4 {device pmos size 4x4 id 8e-6 l 2e-6}
 }
 
+# Cascode current sources of two branches: device nmos or pmos, id the
+# drain current of each branch (A), ratio branch 2 to branch 1, l_src,
+# l_cas and l_rep the lengths (m) of the sources, the cascodes and the
+# bench's replica, and headroom the least voltage (V) that the block
+# leaves across source and cascode together, from the rail to the drain.
+set tiles::sources_design {
+    cascode_sources_nmos_2x2 {device nmos size 2x2 ratio 1:1 id 2e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6 headroom 0.45}
+    cascode_sources_nmos_4x4 {device nmos size 4x4 ratio 1:1 id 8e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6 headroom 0.45}
+    cascode_sources_pmos_2x2 {device pmos size 2x2 ratio 1:1 id 2e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6 headroom 0.45}
+    cascode_sources_pmos_4x4 {device pmos size 4x4 ratio 1:1 id 8e-6 l_src 2e-6 l_cas 1e-6 l_rep 5e-6 headroom 0.45}
+}
+
 # Capacitor arrays of two equal capacitors.  A 25 um2 unit has a
 # mismatch of 0.2 %, so the ratio of two capacitors of n units each
 # spreads by 0.2 % sqrt(2 / n): 0.2 % at 2x2 and 0.1 % at 4x4.
@@ -335,4 +347,109 @@ proc tiles::pair_sizing {cell {corner tt}} {
     set unit [unit_size [unit_for $device $l widest] $count $id $corner]
     return [dict create cell $cell kind $kind size [dict get $design size] \
         n $n id $id pair $unit]
+}
+
+# ======================================================================
+# Cascode current sources
+# ======================================================================
+
+# Sizing of a two-branch source tile from its design point, not yet
+# checked at the corners.  The bench biases the source gates from one
+# diode-connected source unit and each cascode gate from a replica, both
+# fed with the current of one unit.
+proc tiles::sources_size {cell {corner tt}} {
+    variable sources_design
+    if {![dict exists $sources_design $cell]} {
+        fail "no design point for '$cell' (known: [dict keys $sources_design])"
+    }
+    set design [dict get $sources_design $cell]
+    foreach key {device size ratio} {
+        if {![dict exists $design $key]} {
+            fail "$cell: the design point has no '$key'"
+        }
+    }
+    set kind [dict get $design device]
+    if {$kind ni {nmos pmos}} {
+        fail "$cell: device must be nmos or pmos, got '$kind'"
+    }
+    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
+        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
+    }
+    lassign [parse_ratio $cell [dict get $design ratio]] first second
+    if {$first != $second} {
+        fail "$cell: the tile draws a ratio of 1:1 only, got [dict get $design ratio]"
+    }
+    set id       [positive_value $cell $design id]
+    set l_src    [positive_value $cell $design l_src]
+    set l_cas    [positive_value $cell $design l_cas]
+    set l_rep    [positive_value $cell $design l_rep]
+    set headroom [positive_value $cell $design headroom]
+
+    set count [expr {$n * $n / 2}]
+    set device [kit::get devices $kind]
+    set src_key [unit_for $device $l_src narrowest]
+    set cas_key [unit_for $device $l_cas widest]
+    set src [unit_size $src_key $count $id $corner]
+    set cas [unit_size $cas_key $count $id $corner]
+    set unit_id [expr {$id / $count}]
+    return [dict create cell $cell kind $kind size [dict get $design size] n $n \
+        ratio 1.0 id $id headroom $headroom src $src cas $cas \
+        diode [unit_size $src_key 1 $unit_id $corner] \
+        replica [replica $cas [dict get $src vdssat] $unit_id $l_rep $corner]]
+}
+
+# Drain-source voltages of a source tile at one corner, for the currents
+# and widths sized at tt: the replica sets the sources' drains, and the
+# cascode takes what is left of the headroom
+proc tiles::sources_corner {sizing corner} {
+    set corners [headroom::corners]
+    if {![dict exists $corners $corner]} {
+        fail "no corner '$corner' in the locked limits (known:\
+            [join [dict keys $corners] {, }])"
+    }
+    set ut [headroom::ut [dict get $corners $corner temp]]
+    set point [dict create corner $corner ut $ut]
+    foreach role {src cas replica} {
+        set entry [dict get $sizing $role]
+        set device [dict get $entry device]
+        set l [dict get $entry l]
+        set wl [expr {[dict get $entry w] / $l}]
+        set ic [expr {[dict get $entry id] / ([headroom::ispec $device $l $corner] * $wl)}]
+        dict set point $role [dict create ic $ic \
+            vdssat [headroom::vdssat_approx $ic] \
+            vgs [headroom::vgs $device $l $ic $corner]]
+    }
+    set vds_src [cascode_source [dict get $sizing cas] \
+        [dict get $point replica vgs] [dict get $point cas ic] $corner]
+    dict set point vds [dict create src $vds_src \
+        cas [expr {[dict get $sizing headroom] - $vds_src}]]
+    return $point
+}
+
+# Sizing of a source tile, refused unless the sources and the cascodes
+# keep their saturation voltage at every locked corner
+proc tiles::sources_sizing {cell {corner tt}} {
+    set sizing [sources_size $cell $corner]
+    set margins [dict create]
+    foreach name [dict keys [headroom::corners]] {
+        set point [sources_corner $sizing $name]
+        set ut [dict get $point ut]
+        set worst {}
+        foreach role {src cas} {
+            set need [dict get $point $role vdssat]
+            set have [expr {[dict get $point vds $role] / $ut}]
+            set margin [expr {$have - $need}]
+            if {$margin < 0.0} {
+                fail "$cell: at $name the $role device has\
+                    [format %.2f $have] U_T of drain-source voltage, below\
+                    its v_dssat of [format %.2f $need] U_T"
+            }
+            if {$worst eq {} || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        dict set margins $name $worst
+    }
+    dict set sizing margins $margins
+    return $sizing
 }

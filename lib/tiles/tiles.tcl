@@ -891,3 +891,137 @@ proc tiles::guard_ring {kind strap_x} {
     paint_rect [kit::get layers strap] [expr {$strap_x - $pad}] $ring_y [expr {$strap_x + $pad}] $pad
     place [kit::get vias via123] $strap_x $ring_y
 }
+
+# ======================================================================
+# Cascode current sources
+# ======================================================================
+
+# Track order of a source tile's rows, the two branches' nets swapped on
+# odd rows
+proc tiles::sources_tracks {role body r} {
+    switch -- $role {
+        src     { set order [list $body X1 VB X2] }
+        cas     { set order [list $body VC1 D1 X1 X2 D2 VC2] }
+        default { error "tiles: no source tile tracks for role '$role'" }
+    }
+    if {$r % 2 == 0} {
+        return $order
+    }
+    foreach {one other} {X1 X2 D1 D2 VC1 VC2} {
+        set i [lsearch -exact $order $one]
+        set j [lsearch -exact $order $other]
+        if {$i >= 0 && $j >= 0} {
+            lset order $i $other
+            lset order $j $one
+        }
+    }
+    return $order
+}
+
+# Two cascode current sources: a source array with the gates of both
+# branches on VB and a cascode array with a gate port for each branch,
+# each array size x size slots in the rows of tiles::cc_pattern between
+# a dummy at each end of every row and a dummy row below and above, with
+# tie strips below and above each array and after every second row.  An
+# nmos tile ties its body and dummies to VSS; a pmos tile sits in one
+# N-well tied to VDD.  sizing is the dict of tiles::sources_sizing, and
+# with ring substrate or well the tile is drawn as NAME_ring inside a
+# guard ring.  Writes NAME.mag, NAME.gds, NAME.spice and NAME.cdl into
+# outdir and returns the cell name.
+proc tiles::cascode_sources {sizing outdir {ring {}}} {
+    foreach key {cell kind n src cas} {
+        if {![dict exists $sizing $key]} {
+            error "tiles: cascode_sources sizing has no '$key'"
+        }
+    }
+    set cell [dict get $sizing cell]
+    if {$ring ne {}} { append cell _ring }
+    set n [dict get $sizing n]
+    if {[dict get $sizing kind] eq "nmos"} {
+        set body VSS
+        set tie substrate
+    } else {
+        set body VDD
+        set tie well
+    }
+    set ports [list D1 D2 VB VC1 VC2 $body]
+
+    start_cell $cell
+
+    set map(src,A) [list S $body G VB D X1 B $body]
+    set map(src,B) [list S $body G VB D X2 B $body]
+    set map(cas,A) [list S X1 G VC1 D D1 B $body]
+    set map(cas,B) [list S X2 G VC2 D D2 B $body]
+    set dummy [list S $body G $body D $body B $body]
+    set strap_nets [list $body X1 $body X2 $body D1 VC1 VB VC2 D2 $body]
+    set pairs {X1 X2 D1 D2 VC1 VC2}
+
+    set unit_of(src) [dict get $sizing src unit]
+    set unit_of(cas) [dict get $sizing cas unit]
+    set src_pitch [kit::get units $unit_of(src) pitch]
+    set cas_pitch [kit::get units $unit_of(cas) pitch]
+    set row_width [expr {max(($n + 2) * $src_pitch, ($n + 2) * $cas_pitch)}]
+    set x_right $row_width
+    set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset] + [kit::get grid strap_pitch] * [llength $strap_nets]}]
+    set tie_length [kit::get ties $tie length]
+    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
+
+    set placement [placement]
+    set placement [tie_band $placement $tie $body 0 $x_tie_end]
+    foreach role {src cas} {
+        set unit_key $unit_of($role)
+        set pitch [kit::get units $unit_key pitch]
+        set x0 [expr {($row_width - ($n + 2) * $pitch) / 2.0}]
+        set dummy_row [lrepeat [expr {$n + 2}] [list dummy $dummy]]
+
+        set placement [row_band $placement $unit_key $dummy_row $body $x0]
+        for {set r 0} {$r < $n} {incr r} {
+            set slots [list [list dummy $dummy]]
+            foreach device [cc_pattern $n $r] {
+                lappend slots [list unit $map($role,$device)]
+            }
+            lappend slots [list dummy $dummy]
+            set placement [row_band $placement $unit_key $slots \
+                [sources_tracks $role $body $r] $x0 $pairs]
+            if {$r % 2 == 1 && $r < $n - 1} {
+                set placement [tie_band $placement $tie $body 0 $x_tie_end]
+            }
+        }
+        set placement [row_band $placement $unit_key $dummy_row $body $x0]
+        set placement [tie_band $placement $tie $body 0 $x_tie_end]
+    }
+    latchup_check $placement [kit::get rules latchup_um]
+
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
+
+    # One N-well under the whole pmos tile, so that every unit's well
+    # reaches the well ties
+    if {$tie eq "well"} {
+        set margin [kit::get rules well_margin]
+        paint_rect [kit::get layers well] -$margin -$margin \
+            [expr {$x_tie_end + $margin}] [expr {$y + $margin}]
+    }
+    if {$ring ne {}} {
+        guard_ring $ring [lindex [dict get $strap_x $body] 0]
+    }
+
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    set index 0
+    foreach net $ports {
+        incr index
+        set sx [lindex [dict get $strap_x $net] 0]
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
+    }
+
+    file mkdir $outdir
+    gds write [file join $outdir $cell.gds]
+    save [file join $outdir $cell]
+    foreach {form extension} {sim spice kit cdl} {
+        set out [open [file join $outdir $cell.$extension] w]
+        puts -nonewline $out [spice_text $placement $cell $ports $form]
+        close $out
+    }
+    return $cell
+}
