@@ -309,3 +309,150 @@ The totals of D1 and D2 agree within 0.1 % and their parts to VSS within
 1 %. The IIN and IOUT columns do not agree between D1 and D2 (0.32
 against 1.81 fF to IIN in the 2x2 tile). The difference is 1.5 fF, 5 %
 of the total, and its cause in the routing has not been traced.
+
+8. Cascode current sources
+==========================
+
+The source tiles draw two cascode current sources for the OTA's folding
+and output stages, where a booster must drive each branch's cascode
+gate on its own. The source array of both branches shares the gate VB,
+and the cascode array has a gate for each branch (VC1, VC2). Both
+arrays follow the mirror's pattern and edge: common-centroid rows
+between a dummy at each row end and a dummy row below and above, with
+tie strips below, above and inside. A pmos tile sits in one N-well tied
+to VDD. The ringed variants are the same tiles inside a guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - D1, D2
+     - drains of the two branches' cascodes (the outputs)
+   * - VB
+     - gates of both branches' source devices
+   * - VC1, VC2
+     - cascode gates of branch 1 and branch 2
+   * - VSS or VDD
+     - the rail of the sources, body, dummies and ties
+
+tiles::sources_sizing takes the design point of each tile: device,
+size, drain current of each branch, ratio (1:1 only), the lengths of the
+sources, the cascodes and the bench's replica, and the headroom, the
+least voltage that the block leaves across source and cascode together.
+At every locked corner the replica sets the source devices' drains, and
+the cascode keeps what remains of the headroom. The sizing is refused
+unless both keep U_T v_dssat there. The table below gives the built
+design points, with the IC of each device at tt and the least margin
+over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source units a branch
+     - Cascode units a branch
+     - I_D a branch
+     - IC of source, cascode
+     - Headroom
+     - Least margin
+   * - cascode_sources_nmos_2x2
+     - 2 nmos_src (1 / 2 um)
+     - 2 nmos_cas (4 / 1 um)
+     - 2 uA
+     - 2.60, 0.33
+     - 0.45 V
+     - 0.03 U_T at slow_cold
+   * - cascode_sources_nmos_4x4
+     - 8 nmos_src
+     - 8 nmos_cas
+     - 8 uA
+     - 2.60, 0.33
+     - 0.45 V
+     - 0.03 U_T at slow_cold
+   * - cascode_sources_pmos_2x2
+     - 2 pmos_src (2 / 2 um)
+     - 2 pmos_w2_l1 (2 / 1 um)
+     - 2 uA
+     - 4.30, 2.09
+     - 0.45 V
+     - 0.16 U_T at fast_hot_low
+   * - cascode_sources_pmos_4x4
+     - 8 pmos_src
+     - 8 pmos_w2_l1
+     - 8 uA
+     - 4.30, 2.09
+     - 0.45 V
+     - 0.16 U_T at fast_hot_low
+
+Each bench feeds VB from one diode-connected source unit and each
+cascode gate from its own diode-connected 5 um replica, all at the
+current of one unit, and sweeps both drains together from the sources'
+rail across VDD. early_v is read for each branch at the rule's
+compliance, U_T (v_dssat,src + v_dssat,cas) from the rail, and the worse
+branch is reported. ratio_signed_pct is the error of branch 2 against
+branch 1 at VDD / 2. No locked row takes these figures, so `signoff run`
+leaves the benches out and `make sources` runs them. The figures below
+come from `signoff sim signoff/tiles.toml` at the five corners and with
+40 samples at tt, on commit a237bce, on the layouts extracted with wire
+resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - early_v, nmos 2x2 / 4x4 (V)
+     - early_v, pmos 2x2 / 4x4 (V)
+   * - tt
+     - 20.4 / 20.3
+     - 66.9 / 66.8
+   * - slow_hot
+     - 21.7 / 21.7
+     - 91.7 / 91.6
+   * - slow_cold
+     - 16.8 / 16.8
+     - 40.9 / 40.8
+   * - fast_cold
+     - 18.6 / 18.5
+     - 38.9 / 38.9
+   * - fast_hot_low
+     - 23.3 / 23.3
+     - 91.1 / 91.0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sigma of ratio_signed_pct, 40 samples
+     - Worst early_v over the samples
+   * - cascode_sources_nmos_2x2
+     - 4.97 %
+     - 17.2 V
+   * - cascode_sources_nmos_4x4
+     - 2.29 %
+     - 17.4 V
+   * - cascode_sources_pmos_2x2
+     - 1.01 %
+     - 63.6 V
+   * - cascode_sources_pmos_4x4
+     - 0.53 %
+     - 64.4 V
+
+The nmos sources fall below the mirror's 20 V mark at slow_cold and
+fast_cold, and their sizing margin at slow_cold is 0.03 U_T, so the
+replica holds the source devices at the edge of saturation there. A
+cascode of L = 2 um raised early_v at tt and the hot corners but gave
+12.7 V at slow_cold, in a `signoff sim` of an uncommitted design point,
+and a higher current left the cascode short of its v_dssat at slow_hot.
+The nmos source devices run at IC 2.6, where gm/ID is 13 /V against the
+mirror's 8.6 /V at IC 10, so their threshold mismatch of 2.76 mV between
+branches gives a current mismatch near 5 % at 2x2. The OTA's folding
+sources will need larger units or a lower gm/ID than these test design
+points.
+
+tests/test_sources.tcl checks the sizing, including a pmos design point
+with 0.425 V of headroom, which is refused at slow_hot alone, the bench
+parameters against the sizing, and the post-processing with branches
+just above and just below 20 V in both orders. rules/tile_check.py
+passes all eight source tiles, and fails copies built with two source
+units swapped (tests/test_tile_check.tcl).

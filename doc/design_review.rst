@@ -173,7 +173,7 @@ written" where the part or test does not exist.
      - No tile can draw the OTA's folding or output stage, so boosters act on common mode only.
      - high
      - A cascode_sources tile, nmos and pmos, with the source gates as one port and a cascode gate per branch.
-     - not yet written (sources tile benches; ota_dc on the extracted OTA)
+     - tiles::cascode_sources draws nmos and pmos source tiles at 2x2 and 4x4, plain and ringed, signed off for drc, lvs and pex; their benches give early_v and the branch mismatch at five corners (Cascode mirror tiles, section 8, from `make sources`). ota_dc on the extracted OTA is not yet written.
    * - R21
      - The lock defined record_gap against noiseless loop runs while R12 puts seeded noise into both.
      - high
