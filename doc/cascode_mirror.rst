@@ -446,7 +446,8 @@ cascode of L = 2 um raised early_v at tt and the hot corners but gave
 and a higher current left the cascode short of its v_dssat at slow_hot.
 The nmos source devices run at IC 2.6, where gm/ID is 13 /V against the
 mirror's 8.6 /V at IC 10, so their threshold mismatch of 2.76 mV between
-branches gives a current mismatch near 5 % at 2x2. The OTA's folding
+branches alone gives 3.8 % of current mismatch at 2x2, against the
+4.97 % measured. The OTA's folding
 sources will need larger units or a lower gm/ID than these test design
 points.
 
