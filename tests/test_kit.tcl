@@ -235,12 +235,12 @@ test kit-make-default "make all with the default kit builds every tile in its te
         lappend techs $name [kit::check_tech [file join $copy build tiles $name]]
     }
     list $code $techs
-} -result [list 0 [concat {*}[lmap name {caps_2x2 caps_4x4 cascode_mirror_2x2 cascode_mirror_2x2_ring cascode_mirror_4x4 cascode_mirror_4x4_ring cc_pair_nmos_2x2 cc_pair_nmos_2x2_ring cc_pair_nmos_4x4 cc_pair_nmos_4x4_ring cc_pair_pmos_2x2 cc_pair_pmos_2x2_ring cc_pair_pmos_4x4 cc_pair_pmos_4x4_ring} {list $name.mag ihp-sg13g2}]]]
+} -result [list 0 [concat {*}[lmap name {caps_2x2 caps_4x4 cascode_mirror_2x2 cascode_mirror_2x2_ring cascode_mirror_4x4 cascode_mirror_4x4_ring cascode_sources_nmos_2x2 cascode_sources_nmos_2x2_ring cascode_sources_nmos_4x4 cascode_sources_nmos_4x4_ring cascode_sources_pmos_2x2 cascode_sources_pmos_2x2_ring cascode_sources_pmos_4x4 cascode_sources_pmos_4x4_ring cc_pair_nmos_2x2 cc_pair_nmos_2x2_ring cc_pair_nmos_4x4 cc_pair_nmos_4x4_ring cc_pair_pmos_2x2 cc_pair_pmos_2x2_ring cc_pair_pmos_4x4 cc_pair_pmos_4x4_ring} {list $name.mag ihp-sg13g2}]]]
 
 test kit-make-nokit-built "make KIT=nokit all fails also when the layouts are up to date" -body {
     lassign [make_in_copy KIT=nokit all] code output
     list $code [regexp {\*\*\* kit 'nokit' did not load} $output] [built_layouts]
-} -result [list 2 1 [lmap name {caps_2x2 caps_4x4 cascode_mirror_2x2 cascode_mirror_2x2_ring cascode_mirror_4x4 cascode_mirror_4x4_ring cc_pair_nmos_2x2 cc_pair_nmos_2x2_ring cc_pair_nmos_4x4 cc_pair_nmos_4x4_ring cc_pair_pmos_2x2 cc_pair_pmos_2x2_ring cc_pair_pmos_4x4 cc_pair_pmos_4x4_ring} {string cat $name .mag}]]
+} -result [list 2 1 [lmap name {caps_2x2 caps_4x4 cascode_mirror_2x2 cascode_mirror_2x2_ring cascode_mirror_4x4 cascode_mirror_4x4_ring cascode_sources_nmos_2x2 cascode_sources_nmos_2x2_ring cascode_sources_nmos_4x4 cascode_sources_nmos_4x4_ring cascode_sources_pmos_2x2 cascode_sources_pmos_2x2_ring cascode_sources_pmos_4x4 cascode_sources_pmos_4x4_ring cc_pair_nmos_2x2 cc_pair_nmos_2x2_ring cc_pair_nmos_4x4 cc_pair_nmos_4x4_ring cc_pair_pmos_2x2 cc_pair_pmos_2x2_ring cc_pair_pmos_4x4 cc_pair_pmos_4x4_ring} {string cat $name .mag}]]
 
 # An empty rc file leaves Magic in its default technology, minimum
 test kit-make-wrong-tech "a build in another technology fails and leaves no layout" -body {

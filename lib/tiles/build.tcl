@@ -19,80 +19,53 @@ if {[catch {
     exit 1
 }
 
-# Each saved layout must carry the kit's Magic technology
-addpath cells/leaf
+# Draws one tile with the script, which returns the cell name, and checks
+# that the saved layout carries the kit's Magic technology
 set failed 0
-foreach cell [dict keys $tiles::mirror_design] {
+proc build_tile {label script} {
+    global failed
     if {[catch {
-        set sizing [tiles::mirror_sizing $cell]
-        set name [tiles::cascode_mirror [dict get $sizing size] $sizing build/tiles]
+        set name [uplevel #0 $script]
         kit::check_tech [file join build tiles $name.mag]
     } message]} {
-        puts stderr "build: $cell: $message"
-        set failed 1
-    } else {
-        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
-    }
-}
-foreach cell [dict keys $tiles::pair_design] {
-    if {[catch {
-        tiles::cc_pair [tiles::pair_sizing $cell] build/tiles
-        kit::check_tech [file join build tiles $cell.mag]
-    } message]} {
-        puts stderr "build: $cell: $message"
-        set failed 1
-    } else {
-        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
-    }
-}
-foreach cell [dict keys $tiles::sources_design] {
-    if {[catch {
-        tiles::cascode_sources [tiles::sources_sizing $cell] build/tiles
-        kit::check_tech [file join build tiles $cell.mag]
-    } message]} {
-        puts stderr "build: $cell: $message"
-        set failed 1
-    } else {
-        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
-    }
-}
-
-# Ringed tiles: a substrate ring around the nmos tiles, a well ring
-# around the pmos ones
-foreach {cell kind} {
-    cascode_mirror_2x2 substrate  cascode_mirror_4x4 substrate
-    cc_pair_nmos_2x2   substrate  cc_pair_nmos_4x4   substrate
-    cc_pair_pmos_2x2   well       cc_pair_pmos_4x4   well
-    cascode_sources_nmos_2x2 substrate  cascode_sources_nmos_4x4 substrate
-    cascode_sources_pmos_2x2 well       cascode_sources_pmos_4x4 well
-} {
-    if {[catch {
-        if {[string match cascode_mirror_* $cell]} {
-            set sizing [tiles::mirror_sizing $cell]
-            set name [tiles::cascode_mirror [dict get $sizing size] $sizing build/tiles $kind]
-        } elseif {[string match cascode_sources_* $cell]} {
-            set name [tiles::cascode_sources [tiles::sources_sizing $cell] build/tiles $kind]
-        } else {
-            set name [tiles::cc_pair [tiles::pair_sizing $cell] build/tiles $kind]
-        }
-        kit::check_tech [file join build tiles $name.mag]
-    } message]} {
-        puts stderr "build: ${cell}_ring: $message"
+        puts stderr "build: $label: $message"
         set failed 1
     } else {
         puts "build: $name written to build/tiles in technology $kit::magic_tech"
     }
 }
-dict for {cell design} $tiles::cap_design {
-    if {[catch {
-        tiles::cap_array $cell $design build/tiles
-        kit::check_tech [file join build tiles $cell.mag]
-    } message]} {
-        puts stderr "build: $cell: $message"
-        set failed 1
-    } else {
-        puts "build: $cell written to build/tiles in technology $kit::magic_tech"
+
+# A tile of each design point, then the nmos tiles again inside a
+# substrate ring and the pmos ones inside a well ring
+proc draw {cell {ring {}}} {
+    switch -glob -- $cell {
+        cascode_mirror_* {
+            set sizing [tiles::mirror_sizing $cell]
+            return [tiles::cascode_mirror [dict get $sizing size] $sizing build/tiles $ring]
+        }
+        cc_pair_* {
+            return [tiles::cc_pair [tiles::pair_sizing $cell] build/tiles $ring]
+        }
+        cascode_sources_* {
+            return [tiles::cascode_sources [tiles::sources_sizing $cell] build/tiles $ring]
+        }
+        caps_* {
+            return [tiles::cap_array $cell [dict get $tiles::cap_design $cell] build/tiles]
+        }
     }
+    error "no tile proc draws '$cell'"
+}
+
+addpath cells/leaf
+set designs [concat [dict keys $tiles::mirror_design] [dict keys $tiles::pair_design] \
+    [dict keys $tiles::sources_design] [dict keys $tiles::cap_design]]
+foreach cell $designs {
+    build_tile $cell [list draw $cell]
+}
+foreach cell $designs {
+    if {[string match caps_* $cell]} { continue }
+    set ring [expr {[string match *pmos* $cell] ? "well" : "substrate"}]
+    build_tile ${cell}_ring [list draw $cell $ring]
 }
 if {$failed} { exit 1 }
 quit -noprompt

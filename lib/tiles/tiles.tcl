@@ -309,6 +309,53 @@ proc tiles::spice_text {placement cell ports {form sim}} {
 }
 
 # ======================================================================
+# Finishing a tile
+# ======================================================================
+
+# Routes the placement to its straps, draws the N-well of a pmos tile
+# (well_end, the x where its tie strips end) and the guard ring (ring
+# substrate or well, joined to the strap of ring_net), labels the ports
+# at the top of their straps, and writes NAME.gds, NAME.mag, NAME.spice
+# and NAME.cdl into outdir.  Returns the cell name.
+proc tiles::finish_tile {cell placement strap_nets x_right ports outdir {well_end {}} {ring {}} {ring_net {}}} {
+    set y [dict get $placement top]
+    set placement [route $placement $strap_nets $x_right 0.0 $y]
+    set strap_x [dict get $placement straps]
+
+    # One N-well under the whole pmos tile, so that every unit's well
+    # reaches the well ties
+    if {$well_end ne {}} {
+        set margin [kit::get rules well_margin]
+        paint_rect [kit::get layers well] -$margin -$margin \
+            [expr {$well_end + $margin}] [expr {$y + $margin}]
+    }
+    if {$ring ne {}} {
+        guard_ring $ring [lindex [dict get $strap_x $ring_net] 0]
+    }
+
+    # Ports on the straps, at the top edge
+    set pad [expr {[kit::get rules via_pad] / 2.0}]
+    set index 0
+    foreach net $ports {
+        incr index
+        set sx [lindex [dict get $strap_x $net] 0]
+        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
+    }
+
+    # Magic names the cell after the path it is saved to, so the GDS is
+    # written first, under the cell's own name
+    file mkdir $outdir
+    gds write [file join $outdir $cell.gds]
+    save [file join $outdir $cell]
+    foreach {form extension} {sim spice kit cdl} {
+        set out [open [file join $outdir $cell.$extension] w]
+        puts -nonewline $out [spice_text $placement $cell $ports $form]
+        close $out
+    }
+    return $cell
+}
+
+# ======================================================================
 # Common-centroid slot patterns
 # ======================================================================
 
@@ -491,33 +538,7 @@ proc tiles::cascode_mirror {size sizing outdir {ring {}}} {
     set placement [tie_band $placement substrate VSS 0 $x_tie_end]
     latchup_check $placement [kit::get rules latchup_um]
 
-    set y [dict get $placement top]
-    set placement [route $placement $strap_nets $x_right 0.0 $y]
-    set strap_x [dict get $placement straps]
-    if {$ring ne {}} {
-        guard_ring $ring [lindex [dict get $strap_x VSS] 0]
-    }
-
-    # Ports on the straps, at the top edge
-    set pad [expr {[kit::get rules via_pad] / 2.0}]
-    set index 0
-    foreach net $ports {
-        incr index
-        set sx [lindex [dict get $strap_x $net] 0]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
-    }
-
-    # Magic names the cell after the path it is saved to, so the GDS is
-    # written first, under the cell's own name
-    file mkdir $outdir
-    gds write [file join $outdir $cell.gds]
-    save [file join $outdir $cell]
-    foreach {form extension} {sim spice kit cdl} {
-        set out [open [file join $outdir $cell.$extension] w]
-        puts -nonewline $out [spice_text $placement $cell $ports $form]
-        close $out
-    }
-    return $cell
+    return [finish_tile $cell $placement $strap_nets $x_right $ports $outdir {} $ring VSS]
 }
 
 # ======================================================================
@@ -699,27 +720,7 @@ proc tiles::cap_array {cell design outdir} {
     set placement [row_band $placement $unit_key $dummy_row VSS 0]
     set placement [tie_band $placement substrate VSS 0 $x_tie_end]
 
-    set y [dict get $placement top]
-    set placement [route $placement $strap_nets $x_right 0.0 $y]
-    set strap_x [dict get $placement straps]
-
-    set pad [expr {[kit::get rules via_pad] / 2.0}]
-    set index 0
-    foreach net $ports {
-        incr index
-        set sx [lindex [dict get $strap_x $net] 0]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
-    }
-
-    file mkdir $outdir
-    gds write [file join $outdir $cell.gds]
-    save [file join $outdir $cell]
-    foreach {form extension} {sim spice kit cdl} {
-        set out [open [file join $outdir $cell.$extension] w]
-        puts -nonewline $out [spice_text $placement $cell $ports $form]
-        close $out
-    }
-    return $cell
+    return [finish_tile $cell $placement $strap_nets $x_right $ports $outdir]
 }
 
 # ======================================================================
@@ -796,38 +797,8 @@ proc tiles::cc_pair {sizing outdir {ring {}}} {
     set placement [tie_band $placement $tie $body 0 $x_tie_end]
     latchup_check $placement [kit::get rules latchup_um]
 
-    set y [dict get $placement top]
-    set placement [route $placement $strap_nets $x_right 0.0 $y]
-    set strap_x [dict get $placement straps]
-
-    # One N-well under the whole pmos pair, so that every unit's well
-    # reaches the well ties
-    if {$tie eq "well"} {
-        set margin [kit::get rules well_margin]
-        paint_rect [kit::get layers well] -$margin -$margin \
-            [expr {$x_tie_end + $margin}] [expr {$y + $margin}]
-    }
-    if {$ring ne {}} {
-        guard_ring $ring [lindex [dict get $strap_x $body] 0]
-    }
-
-    set pad [expr {[kit::get rules via_pad] / 2.0}]
-    set index 0
-    foreach net $ports {
-        incr index
-        set sx [lindex [dict get $strap_x $net] 0]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
-    }
-
-    file mkdir $outdir
-    gds write [file join $outdir $cell.gds]
-    save [file join $outdir $cell]
-    foreach {form extension} {sim spice kit cdl} {
-        set out [open [file join $outdir $cell.$extension] w]
-        puts -nonewline $out [spice_text $placement $cell $ports $form]
-        close $out
-    }
-    return $cell
+    set well_end [expr {$tie eq "well" ? $x_tie_end : {}}]
+    return [finish_tile $cell $placement $strap_nets $x_right $ports $outdir $well_end $ring $body]
 }
 
 # ======================================================================
@@ -992,36 +963,6 @@ proc tiles::cascode_sources {sizing outdir {ring {}}} {
     }
     latchup_check $placement [kit::get rules latchup_um]
 
-    set y [dict get $placement top]
-    set placement [route $placement $strap_nets $x_right 0.0 $y]
-    set strap_x [dict get $placement straps]
-
-    # One N-well under the whole pmos tile, so that every unit's well
-    # reaches the well ties
-    if {$tie eq "well"} {
-        set margin [kit::get rules well_margin]
-        paint_rect [kit::get layers well] -$margin -$margin \
-            [expr {$x_tie_end + $margin}] [expr {$y + $margin}]
-    }
-    if {$ring ne {}} {
-        guard_ring $ring [lindex [dict get $strap_x $body] 0]
-    }
-
-    set pad [expr {[kit::get rules via_pad] / 2.0}]
-    set index 0
-    foreach net $ports {
-        incr index
-        set sx [lindex [dict get $strap_x $net] 0]
-        port_label $net [kit::get layers strap] [expr {$sx - $pad}] [expr {$y - [kit::get labels height]}] [expr {$sx + $pad}] $y $index
-    }
-
-    file mkdir $outdir
-    gds write [file join $outdir $cell.gds]
-    save [file join $outdir $cell]
-    foreach {form extension} {sim spice kit cdl} {
-        set out [open [file join $outdir $cell.$extension] w]
-        puts -nonewline $out [spice_text $placement $cell $ports $form]
-        close $out
-    }
-    return $cell
+    set well_end [expr {$tie eq "well" ? $x_tie_end : {}}]
+    return [finish_tile $cell $placement $strap_nets $x_right $ports $outdir $well_end $ring $body]
 }
