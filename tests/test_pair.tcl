@@ -5,35 +5,13 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-
-# Scratch files outside the checkout
-set scratch [file join \
-    [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    giantswing_test_pair_[pid]]
-file mkdir [file join $scratch tmp]
-configure -tmpdir [file join $scratch tmp] {*}$argv
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 source [file join $root lib headroom spice.tcl]
 source [file join $root lib tiles sizes.tcl]
 source [file join $root lib tiles tiles.tcl]
 lappend auto_path [file join $root benches]
 package require pair_offset 0.1
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # ======================================================================
 # Sizing

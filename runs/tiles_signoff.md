@@ -1,6 +1,6 @@
 # Tile sign-off, cascode mirrors
 
-These figures come from `PDK_ROOT=/opt/pdk make check` on commit 0fcfa3c, which builds both tiles and runs the tests, the headroom study, `signoff run signoff/tiles.toml` (signoff 1.6c) and `tests/compliance_hand.tcl`, with ngspice-45 on one thread per run. The benches ran on Magic's extracted netlists of both tiles with C parasitics, the default of that commit's signoff/tiles.toml. `make crossings` was not run on this commit: it fails, because the I_spec,sq table holds the locked corners only and the benches size their replica from the table at the corner they run.
+These figures come from `make check` on commit 0fcfa3c, with PDK_ROOT naming the kits' folder, which builds both tiles and runs the tests, the headroom study, `signoff run signoff/tiles.toml` (signoff 1.6c) and `tests/compliance_hand.tcl`, with ngspice-45 on one thread per run. The benches ran on Magic's extracted netlists of both tiles with C parasitics, the default of that commit's signoff/tiles.toml. `make crossings` was not run on this commit: it fails, because the I_spec,sq table holds the locked corners only and the benches size their replica from the table at the corner they run.
 
 ## 1. Checks
 
@@ -60,7 +60,7 @@ The estimate reads high by 26 to 28 % at both sizes. It takes the gms/gds of a l
 
 ## 5. RC extraction and the kit's LVS deck
 
-A second `PDK_ROOT=/opt/pdk make check` ran on commit f021ab9, where both configurations extract wire resistance and capacitance (parasitics = "rc"), the leaf cells carry no labels, and `make kit-lvs` runs the kit's KLayout LVS deck. Its verdict was SIGNOFF OPEN with the same open items, and the project's tests gave 565 passed and the same 4 listed misses. The kit's deck printed the lines below.
+A second `make check` ran on commit f021ab9, where both configurations extract wire resistance and capacitance (parasitics = "rc"), the leaf cells carry no labels, and `make kit-lvs` runs the kit's KLayout LVS deck. Its verdict was SIGNOFF OPEN with the same open items, and the project's tests gave 565 passed and the same 4 listed misses. The kit's deck printed the lines below.
 
 ```
 kit_lvs: cascode_mirror_2x2       PASS: netlists match in strict port mode, 10 devices in the netlist, 6 after the deck merged parallel ones
@@ -77,11 +77,11 @@ The mirror rows on the RC extraction are given below. Against the C-only figures
 | fast_cold | 0.6998 / 0.7020 | 0.0790 / 0.0804 | 23.81 / 23.49 |
 | fast_hot_low | 0.6855 / 0.6867 | 0.0977 / 0.0992 | 32.41 / 32.17 |
 
-The sigma rows gave 2.478 % (2x2, limit 3 %) and 1.075 % (4x4, limit 1.5 %). The two-device estimate of section 4 read 26.3 % and 29.3 % above early_v at tt. In one earlier `signoff run` of the same configuration, one mismatch sample of the 4x4 bench (tt, sample 14) reached its operating point only through ngspice's transient fallback, which signoff noted; the same deck rerun by hand converged without it and wrote identical sweep data, and the note did not recur in the run above.
+The sigma rows gave 2.478 % (2x2, limit 3 %) and 1.075 % (4x4, limit 1.5 %). The two-device estimate of section 4 read 26.3 % and 29.3 % above early_v at tt. In one earlier `signoff run` of the same configuration, one mismatch sample of the 4x4 bench (tt, sample 14) reached its operating point only through ngspice's transient fallback, which signoff noted; the same deck, run again outside signoff, converged without it and wrote identical sweep data, and the note did not recur in the run above.
 
 ## 6. Capacitor arrays and the rule scripts
 
-`OMP_NUM_THREADS=1 PDK_ROOT=/opt/pdk make check` on commit b5869e9 added caps_2x2 and caps_4x4 and the project's LU.b and wide-metal scripts. The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock, drc, lvs and pex 4 of 4, spec 13 of 13 and faults 2 of 2. The project's tests gave 738 passed and 8 failures, each a listed miss of tests/misses. The kit's LVS deck matched all four tiles, and the rule scripts printed the lines below.
+`make check` with OMP_NUM_THREADS=1 on commit b5869e9 added caps_2x2 and caps_4x4 and the project's LU.b and wide-metal scripts. The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock, drc, lvs and pex 4 of 4, spec 13 of 13 and faults 2 of 2. The project's tests gave 738 passed and 8 failures, each a listed miss of tests/misses. The kit's LVS deck matched all four tiles, and the rule scripts printed the lines below.
 
 ```
 lu_b: cascode_mirror_2x2 PASS worst 14.280 um
@@ -103,7 +103,7 @@ The capacitor rows are given below, with the areas and the wiring capacitance of
 
 ## 7. Pairs, guard rings and the rule check
 
-`OMP_NUM_THREADS=1 PDK_ROOT=/opt/pdk make check` on commit d90229a added the four pair tiles, the six ringed tiles and the project's rule check (rules/tile_check.py). The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock 3 of 3, drc, lvs and pex 14 of 14, spec 13 of 13 and faults 2 of 2. The project's tests gave 818 passed and 8 failures, each a listed miss of tests/misses. All 56 lines of `make kit-lvs` and `make rules` (14 tiles, four checks) said PASS. The worst LU.b distance was 14.280 um, in cascode_mirror_2x2 and cc_pair_nmos_2x2, and the rule check found every centroid within 0.000 um and each ringed tile inside one closed ring.
+`make check` with OMP_NUM_THREADS=1 on commit d90229a added the four pair tiles, the six ringed tiles and the project's rule check (rules/tile_check.py). The verdict of `signoff run signoff/tiles.toml` was SIGNOFF PASS: lock 3 of 3, drc, lvs and pex 14 of 14, spec 13 of 13 and faults 2 of 2. The project's tests gave 818 passed and 8 failures, each a listed miss of tests/misses. All 56 lines of `make kit-lvs` and `make rules` (14 tiles, four checks) said PASS. The worst LU.b distance was 14.280 um, in cascode_mirror_2x2 and cc_pair_nmos_2x2, and the rule check found every centroid within 0.000 um and each ringed tile inside one closed ring.
 
 The pair rows are stretch rows, printed and not gating. Both were met with 40 samples at tt.
 
