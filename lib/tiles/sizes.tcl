@@ -78,6 +78,24 @@ proc tiles::positive_value {cell design key} {
     return [expr {double($value)}]
 }
 
+# The design point of cell in table, which must hold keys and a size of
+# 2x2 or 4x4.  Returns the design point and n, the side of the array.
+proc tiles::design_point {table cell keys} {
+    if {![dict exists $table $cell]} {
+        fail "no design point for '$cell' (known: [dict keys $table])"
+    }
+    set design [dict get $table $cell]
+    foreach key [list size {*}$keys] {
+        if {![dict exists $design $key]} {
+            fail "$cell: the design point has no '$key'"
+        }
+    }
+    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
+        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
+    }
+    return [list $design $n]
+}
+
 # N:M with N and M whole numbers above zero
 proc tiles::parse_ratio {cell text} {
     if {![regexp {^([1-9][0-9]*):([1-9][0-9]*)$} $text -> input output]} {
@@ -266,18 +284,7 @@ proc tiles::mirror_check {sizing} {
 # not yet checked at the corners.
 proc tiles::mirror_size {cell {corner tt}} {
     variable mirror_design
-    if {![dict exists $mirror_design $cell]} {
-        fail "no design point for '$cell' (known: [dict keys $mirror_design])"
-    }
-    set design [dict get $mirror_design $cell]
-    foreach key {size ratio} {
-        if {![dict exists $design $key]} {
-            fail "$cell: the design point has no '$key'"
-        }
-    }
-    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
-        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
-    }
+    lassign [design_point $mirror_design $cell {ratio}] design n
     lassign [parse_ratio $cell [dict get $design ratio]] input output
     set id    [positive_value $cell $design id]
     set l_src [positive_value $cell $design l_src]
@@ -323,21 +330,10 @@ proc tiles::mirror_sizing {cell {corner tt}} {
 # each side and the IC that the current sets at the corner
 proc tiles::pair_sizing {cell {corner tt}} {
     variable pair_design
-    if {![dict exists $pair_design $cell]} {
-        fail "no design point for '$cell' (known: [dict keys $pair_design])"
-    }
-    set design [dict get $pair_design $cell]
-    foreach key {device size} {
-        if {![dict exists $design $key]} {
-            fail "$cell: the design point has no '$key'"
-        }
-    }
+    lassign [design_point $pair_design $cell {device}] design n
     set kind [dict get $design device]
     if {$kind ni {nmos pmos}} {
         fail "$cell: device must be nmos or pmos, got '$kind'"
-    }
-    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
-        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
     }
     set id [positive_value $cell $design id]
     set l  [positive_value $cell $design l]
@@ -359,21 +355,10 @@ proc tiles::pair_sizing {cell {corner tt}} {
 # fed with the current of one unit.
 proc tiles::sources_size {cell {corner tt}} {
     variable sources_design
-    if {![dict exists $sources_design $cell]} {
-        fail "no design point for '$cell' (known: [dict keys $sources_design])"
-    }
-    set design [dict get $sources_design $cell]
-    foreach key {device size ratio} {
-        if {![dict exists $design $key]} {
-            fail "$cell: the design point has no '$key'"
-        }
-    }
+    lassign [design_point $sources_design $cell {device ratio}] design n
     set kind [dict get $design device]
     if {$kind ni {nmos pmos}} {
         fail "$cell: device must be nmos or pmos, got '$kind'"
-    }
-    if {![regexp {^([24])x\1$} [dict get $design size] -> n]} {
-        fail "$cell: size must be 2x2 or 4x4, got '[dict get $design size]'"
     }
     lassign [parse_ratio $cell [dict get $design ratio]] first second
     if {$first != $second} {
