@@ -6,3 +6,4 @@ package ifneeded mirror_measure 0.1 [list source [file join $dir mirror_measure.
 package ifneeded caps_measure 0.1 [list source [file join $dir caps_measure.tcl]]
 package ifneeded cap_ratio 0.1 [list source [file join $dir cap_ratio.tcl]]
 package ifneeded pair_offset 0.1 [list source [file join $dir pair_offset.tcl]]
+package ifneeded ota_measure 0.1 [list source [file join $dir ota_measure.tcl]]
