@@ -1,0 +1,368 @@
+# ----------------------------------------------------------------------
+# test_ota.tcl: ota_dc figures on synthetic and simulated runs
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# Scratch files outside the checkout
+set scratch [file join \
+    [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    giantswing_test_ota_[pid]]
+file mkdir [file join $scratch tmp]
+configure -tmpdir [file join $scratch tmp] {*}$argv
+
+source [file join $root lib kit kit.tcl]
+kit::load ihp-sg13g2
+source [file join $root lib headroom spice.tcl]
+lappend auto_path [file join $root benches] [file join $root lib headroom]
+package require headroom 0.1
+package require ota_measure 0.1
+
+set netlist [file join $root build schematic ota.spice]
+set limits_path [file join $root signoff dsm2.limits.toml]
+
+# ======================================================================
+# Helpers
+# ======================================================================
+
+proc errmsg {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error: $message"
+}
+
+# min of a [[spec]] row by its figure; any other shape fails
+proc limit_min {figure} {
+    global limits_path
+    set channel [open $limits_path]
+    set text [read $channel]
+    close $channel
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {[regexp -line "^figure\\s*=\\s*\"$figure\"\\s*$" $block]} {
+            if {![regexp -line {^min\s*=\s*(\S+)\s*$} $block -> value]
+                    || ![string is double -strict $value]} {
+                error "the $figure row of $limits_path has no numeric min"
+            }
+            return $value
+        }
+    }
+    error "no row for $figure in $limits_path"
+}
+
+# Step gain in dB at a step centre: flat, then falling linearly by
+# slope dB/V beyond a knee
+proc profile {flat knee slope centre} {
+    return [expr {$flat - $slope * max(0.0, abs($centre) - $knee)}]
+}
+
+# Synthetic ota_dc.dat. Outputs run from -1.04 V in 0.08 V steps, one a
+# sample time of ota_measure, so that step centres fall at -1.00, -0.92
+# .. 1.00 V; each step's error follows from its gain. The virtual ground
+# starts 2 mV off to show that an offset does not matter.
+proc write_case {name gains {extra {}}} {
+    global scratch
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    set outputs {}
+    set errors {}
+    set out -1.04
+    set error 2e-3
+    lappend outputs $out
+    lappend errors $error
+    foreach gain $gains {
+        set out [expr {$out + 0.08}]
+        set error [expr {$error + 0.08 / pow(10.0, $gain / 20.0)}]
+        lappend outputs $out
+        lappend errors $error
+    }
+    set lines [list "time vout vx vcmo" "0 0 0 0.6"]
+    set k $ota_measure::first
+    foreach out $outputs error $errors {
+        set centre [expr {$k * $ota_measure::period + $ota_measure::offset}]
+        foreach shift {-2e-9 -1e-9 1e-9 2e-9} {
+            lappend lines [format "%.9e %.12e %.12e 0.6" \
+                [expr {$centre + $shift}] $out $error]
+        }
+        incr k
+    }
+    set channel [open [file join $dir ota_dc.dat] w]
+    puts $channel [join [concat $lines $extra] \n]
+    close $channel
+    return $dir
+}
+
+proc centres {} {
+    set list {}
+    for {set j 0} {$j < 26} {incr j} {
+        lappend list [expr {-1.0 + 0.08 * $j}]
+    }
+    return $list
+}
+
+# Gains of a profile at every step centre
+proc gains_of {flat knee slope} {
+    set list {}
+    foreach centre [centres] {
+        lappend list [profile $flat $knee $slope $centre]
+    }
+    return $list
+}
+
+# The bench deck under one corner's models with a copy of the netlist,
+# patched or not, run by ngspice; control lines may be added before and
+# after its run
+proc run_bench {name corner {patch {}} {before {}} {after {}}} {
+    global root scratch netlist
+    if {![file exists $netlist]} {
+        error "no $netlist: run make build/schematic/ota.spice first"
+    }
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    file copy -force $netlist [file join $dir ota.spice]
+    if {$patch ne {}} {
+        exec patch -p1 -s -d $dir -i [file join $root tests cases $patch]
+    }
+
+    set channel [open [file join $root benches ota_dc.sp]]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set at [lsearch -exact $body run]
+    if {$at < 0} {
+        error "benches/ota_dc.sp has no 'run' line in its control block"
+    }
+    set body [linsert $body [expr {$at + 1}] {*}$after]
+    set body [linsert $body $at {*}$before]
+    set conditions [dict get [headroom::corners] $corner]
+    set process [dict get $conditions process]
+    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
+    set channel [open [file join $dir deck.sp] w]
+    puts $channel [join [list \
+        "* test_ota: ota_dc on $name at $corner" \
+        ".lib $kit::mos_lib [kit::get process_section $process]" \
+        ".lib cornerCAP.lib $caps" \
+        ".temp [dict get $conditions temp]" \
+        ".param vdd = [dict get $conditions vdd]" \
+        ".include ota.spice" \
+        {*}$body] \n]
+    close $channel
+    spice::run $dir
+    return $dir
+}
+
+# ======================================================================
+# Cases just past each limit
+# ======================================================================
+
+set gain_limit  [limit_min ota_dc.gain_db]
+set swing_limit [limit_min ota_dc.swing_vpp]
+
+test limits {both rows have a numeric min} -body {
+    list $gain_limit $swing_limit
+} -result {50 0.9}
+
+# A knee at 0.36 V puts the last step inside the window and the first
+# outside on the falling slope, so the swing is 2 (0.36 + 3 / slope)
+test gain-below {a flat 49.9 dB reads below the row} -body {
+    set result [ota_measure::post [write_case gain_below [gains_of 49.9 0.36 31.58]]]
+    set gain [dict get $result gain_db]
+    list [expr {$gain < $gain_limit}] [format %.4f $gain]
+} -result {1 49.9000}
+
+test gain-above {a flat 50.1 dB meets the row} -body {
+    set result [ota_measure::post [write_case gain_above [gains_of 50.1 0.36 31.58]]]
+    set gain [dict get $result gain_db]
+    list [expr {$gain >= $gain_limit}] [format %.4f $gain]
+} -result {1 50.1000}
+
+test swing-above {a window edge at 0.455 V reads 0.91 Vpp} -body {
+    set result [ota_measure::post [write_case swing_above [gains_of 60 0.36 [expr {3.0 / 0.095}]]]]
+    set swing [dict get $result swing_vpp]
+    list [expr {$swing >= $swing_limit}] [format %.4f $swing]
+} -result {1 0.9100}
+
+test swing-below {a window edge at 0.445 V reads 0.89 Vpp} -body {
+    set result [ota_measure::post [write_case swing_below [gains_of 60 0.36 [expr {3.0 / 0.085}]]]]
+    set swing [dict get $result swing_vpp]
+    list [expr {$swing < $swing_limit}] [format %.4f $swing]
+} -result {1 0.8900}
+
+# ======================================================================
+# Lowest gain around midscale, in both orders
+# ======================================================================
+
+proc midscale_case {name low_side high_side} {
+    set gains {}
+    foreach centre [centres] {
+        if {abs($centre + 0.04) < 1e-9} {
+            lappend gains $low_side
+        } elseif {abs($centre - 0.04) < 1e-9} {
+            lappend gains $high_side
+        } else {
+            lappend gains 56.0
+        }
+    }
+    return [dict get [ota_measure::post [write_case $name $gains]] gain_db]
+}
+
+test midscale-low-first {49.5 dB below midscale and 52 dB above give 49.5} -body {
+    format %.3f [midscale_case low_first 49.5 52.0]
+} -result 49.500
+
+test midscale-low-second {52 dB below midscale and 49.5 dB above give 49.5} -body {
+    format %.3f [midscale_case low_second 52.0 49.5]
+} -result 49.500
+
+test swing-lowest-side {the narrower side sets the edge on both orders} -body {
+    set gains {}
+    foreach centre [centres] {
+        lappend gains [expr {$centre < 0
+            ? [profile 55 0.36 [expr {3.0 / 0.095}] $centre]
+            : [profile 55 0.20 [expr {3.0 / 0.095}] $centre]}]
+    }
+    set first [dict get [ota_measure::post [write_case lowest_a $gains]] swing_vpp]
+    set mirrored [lreverse $gains]
+    set second [dict get [ota_measure::post [write_case lowest_b $mirrored]] swing_vpp]
+    list [format %.4f $first] [format %.4f $second]
+} -result {0.7500 0.7500}
+
+# ======================================================================
+# Missing or garbled runs
+# ======================================================================
+
+test missing-file {no ota_dc.dat fails} -body {
+    file mkdir [file join $scratch missing]
+    errmsg {ota_measure::post [file join $scratch missing]}
+} -match glob -result {*no waveform file*}
+
+test garbled-field {a field that is not a number fails} -body {
+    set dir [write_case garbled [gains_of 55 0.36 30] [list "1.6e-5 0.1x 0.0 0.6"]]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*is not a number*}
+
+test short-row {a row with a missing field fails} -body {
+    set dir [write_case short_row [gains_of 55 0.36 30] [list "1.6e-5 0.1"]]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*expected 4 fields*}
+
+test header-only {a header with no rows fails} -body {
+    set dir [file join $scratch header_only]
+    file mkdir $dir
+    set channel [open [file join $dir ota_dc.dat] w]
+    puts $channel "time vout vx vcmo"
+    close $channel
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*fewer than 100*}
+
+test wrong-header {a file without the vector names fails} -body {
+    set dir [file join $scratch wrong_header]
+    file mkdir $dir
+    set channel [open [file join $dir ota_dc.dat] w]
+    puts $channel "0 0 0 0.6"
+    close $channel
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*header must begin*}
+
+test cut-short {a run that stops before the last sample fails} -body {
+    set dir [write_case cut_short [lrange [gains_of 55 0.36 30] 0 23]]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*outside the waveform*}
+
+test stuck-output {an output that never moves fails at midscale} -body {
+    set dir [file join $scratch stuck]
+    file mkdir $dir
+    set lines [list "time vout vx vcmo"]
+    for {set k 0} {$k < 200} {incr k} {
+        lappend lines "[expr {$k * 1e-7}] -0.5 [expr {$k * 1e-6}] 0.6"
+    }
+    set channel [open [file join $dir ota_dc.dat] w]
+    puts $channel [join $lines \n]
+    close $channel
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*never crosses midscale*}
+
+test empty-output {an empty file fails} -body {
+    set dir [file join $scratch empty]
+    file mkdir $dir
+    close [open [file join $dir ota_dc.dat] w]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*is empty*}
+
+# ======================================================================
+# Simulated runs at slow_hot
+# ======================================================================
+
+# gm1 R_out from the operating point at the midscale sample, with
+# R_N = (gm + gmb) / gds of the nmos cascode over gds of the source and
+# the input device, and R_P the same of the pmos pair of devices
+set probes {
+    gm1   xm1.nsg13_lv_pmos[gm]
+    gds1  xm1.nsg13_lv_pmos[gds]
+    gdsns xmns1.nsg13_lv_nmos[gds]
+    gmnc  xmnc1.nsg13_lv_nmos[gm]
+    gmbnc xmnc1.nsg13_lv_nmos[gmb]
+    gdsnc xmnc1.nsg13_lv_nmos[gds]
+    gdsps xmps1.nsg13_lv_pmos[gds]
+    gmpc  xmpc1.nsg13_lv_pmos[gm]
+    gmbpc xmpc1.nsg13_lv_pmos[gmb]
+    gdspc xmpc1.nsg13_lv_pmos[gds]
+}
+
+test hand-gain {gain_db within 2 dB of gm1 R_out at slow_hot} -body {
+    set saves {}
+    set measures {}
+    set midscale [expr {28 * $ota_measure::period + $ota_measure::offset}]
+    dict for {name probe} $probes {
+        lappend saves "@n.xota.$probe"
+        lappend measures "meas tran $name find @n.xota.$probe at=$midscale"
+    }
+    set dir [run_bench intact slow_hot {} [list "save all [join $saves { }]"] $measures]
+
+    set channel [open [file join $dir ngspice.log]]
+    set log [read $channel]
+    close $channel
+    set values {}
+    foreach name [dict keys $probes] {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value]
+                || ![string is double -strict $value]} {
+            error "no $name in the operating-point log"
+        }
+        dict set values $name $value
+    }
+    dict with values {
+        set r_n [expr {($gmnc + $gmbnc) / $gdsnc / ($gdsns + $gds1) + 1.0 / $gdsnc}]
+        set r_p [expr {($gmpc + $gmbpc) / $gdspc / $gdsps + 1.0 / $gdspc}]
+        set hand [expr {20.0 * log10($gm1 * $r_n * $r_p / ($r_n + $r_p))}]
+    }
+    set bench [dict get [ota_measure::post $dir] gain_db]
+    puts [format "  slow_hot: gain_db %.2f dB, gm1 R_out %.2f dB (gm1 %.1f uS, R_N %.2f MOhm, R_P %.1f MOhm)" \
+        $bench $hand [expr {[dict get $values gm1] * 1e6}] [expr {$r_n * 1e-6}] [expr {$r_p * 1e-6}]]
+    list [expr {abs($bench - $hand) <= 2.0}] [expr {$bench >= $gain_limit}]
+} -result {1 1}
+
+test shorted-cascodes {nmos cascodes shorted into diodes read below 50 dB} -body {
+    set result [ota_measure::post [run_bench shorted slow_hot ota_shorted_cascodes.patch]]
+    puts [format "  shorted cascodes: gain_db %.2f dB" [dict get $result gain_db]]
+    expr {[dict get $result gain_db] < $gain_limit}
+} -result 1
+
+test narrow-pmos-cascodes {8 um pmos cascodes read below 0.9 Vpp} -body {
+    set result [ota_measure::post [run_bench narrow slow_hot ota_narrow_pcas.patch]]
+    puts [format "  8 um pmos cascodes: swing_vpp %.4f Vpp" [dict get $result swing_vpp]]
+    expr {[dict get $result swing_vpp] < $swing_limit}
+} -result 1
+
+test patch-applies-once {a patch that does not apply fails} -body {
+    set dir [file join $scratch twice]
+    file mkdir $dir
+    file copy -force $netlist [file join $dir ota.spice]
+    exec patch -p1 -s -d $dir -i [file join $root tests cases ota_shorted_cascodes.patch]
+    catch {exec patch -p1 -s -f -d $dir -i [file join $root tests cases ota_shorted_cascodes.patch]}
+} -result 1
+
+cleanupTests
+file delete -force $scratch
