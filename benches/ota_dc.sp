@@ -29,23 +29,11 @@ Einp    inp    vcm    vin 0 0.5
 Einn    inn    vcm    vin 0 -0.5
 
 * ----------------------------------------------------------------------
-* Bench-only bias
+* Bias
 * ----------------------------------------------------------------------
-* Diode-connected kit devices stand in for the bias cell, sized by
-* lib/dsm2/ota_design.tcl; VREFB has no load while the OTA runs
-* without boosters.
-Itail   vtail  0      {12u * 9 / 37}
-Xtail   vtail  vtail  vdd  vdd  sg13_lv_pmos w=18u l=1u ng=9
-Ibn     vdd    vbn    {10u * 21 / 82}
-Xbn     vbn    vbn    0    0    sg13_lv_nmos w=84u l=5u ng=21
-Ibp     vbp    0      {4u * 8 / 31}
-Xbp     vbp    vbp    vdd  vdd  sg13_lv_pmos w=16u l=1u ng=8
-Icn     vdd    vcn    1u
-Xcn     vcn    vcn    0    0    sg13_lv_nmos w=1.12u l=2u
-Icp     vcp    0      1u
-Xcp     vcp    vcp    vdd  vdd  sg13_lv_pmos w=1.27u l=1u
-Icmi    vdd    vcmi   1u
-Xcmi    vcmi   vcmi   0    0    sg13_lv_nmos w=0.67u l=2u
+* VREFB has no load while the OTA runs without boosters.
+Ibias   vdd    ibias  1u
+Xbias   ibias  vbn    vcn  vbp  vcp  vtail  vrefb  vcmi  vdd  0  bias
 
 * ----------------------------------------------------------------------
 * Integrator

@@ -23,6 +23,7 @@ package require headroom 0.1
 package require ota_measure 0.1
 
 set netlist [file join $root build schematic ota.spice]
+set bias_netlist [file join $root build schematic bias.spice]
 set limits_path [file join $root signoff dsm2.limits.toml]
 
 # ======================================================================
@@ -113,17 +114,20 @@ proc gains_of {flat knee slope} {
     return $list
 }
 
-# The bench deck under one corner's models with a copy of the netlist,
+# The bench deck under one corner's models with copies of the netlists,
 # patched or not, run by ngspice; control lines may be added before and
 # after its run
 proc run_bench {name corner {patch {}} {before {}} {after {}}} {
-    global root scratch netlist
-    if {![file exists $netlist]} {
-        error "no $netlist: run make build/schematic/ota.spice first"
+    global root scratch netlist bias_netlist
+    foreach path [list $netlist $bias_netlist] {
+        if {![file exists $path]} {
+            error "no $path: run make first"
+        }
     }
     set dir [file join $scratch $name]
     file mkdir $dir
     file copy -force $netlist [file join $dir ota.spice]
+    file copy -force $bias_netlist [file join $dir bias.spice]
     if {$patch ne {}} {
         exec patch -p1 -s -d $dir -i [file join $root tests cases $patch]
     }
@@ -148,6 +152,7 @@ proc run_bench {name corner {patch {}} {before {}} {after {}}} {
         ".temp [dict get $conditions temp]" \
         ".param vdd = [dict get $conditions vdd]" \
         ".include ota.spice" \
+        ".include bias.spice" \
         {*}$body] \n]
     close $channel
     spice::run $dir

@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -180 0 0 {name=MNI
 l=\{L_MNS\}
 w=\{W_MNS\}
-ng=1
+ng=\{NG_MNS\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -17,9 +17,9 @@ C {devices/lab_pin.sym} 220 -150 2 1 {name=l_220_-150 sig_type=std_logic lab=VSS
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l_180_-180 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 220 -180 2 1 {name=l_220_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 0 {name=MNS1
-l=\{L_MNS\}
-w=\{W_MNS\}
-ng=1
+l=\{L_NSP\}
+w=\{W_NSP\}
+ng=\{NG_NSP\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} 440 -150 2 1 {name=l_440_-150 sig_type=std_logic lab=VSS
 C {devices/lab_pin.sym} 400 -180 0 0 {name=l_400_-180 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 440 -180 2 1 {name=l_440_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -320 0 0 {name=MNC1
-l=\{L_MNC\}
-w=\{W_MNC\}
-ng=1
+l=\{L_NCP\}
+w=\{W_NCP\}
+ng=\{NG_NCP\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -41,9 +41,9 @@ C {devices/lab_pin.sym} 440 -290 2 1 {name=l_440_-290 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 -320 0 0 {name=l_400_-320 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 440 -320 2 1 {name=l_440_-320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -600 0 0 {name=MPD1
-l=\{L_MPS\}
-w=\{W_MPS\}
-ng=1
+l=\{L_DP\}
+w=\{W_DP\}
+ng=\{NG_DP\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 440 -600 2 1 {name=l_440_-600 sig_type=std_logic lab=VDD
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -600 0 0 {name=MPS2
 l=\{L_MPS\}
 w=\{W_MPS\}
-ng=1
+ng=\{NG_MPS\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 660 -600 2 1 {name=l_660_-600 sig_type=std_logic lab=VDD
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -320 0 0 {name=MNB
 l=\{L_NB\}
 w=\{W_NB\}
-ng=8
+ng=\{NG_NB\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 660 -320 2 1 {name=l_660_-320 sig_type=std_logic lab=VSS
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -180 0 0 {name=MNA
 l=\{L_NA\}
 w=\{W_NA\}
-ng=1
+ng=\{NG_NA\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,9 +89,9 @@ C {devices/lab_pin.sym} 660 -150 2 1 {name=l_660_-150 sig_type=std_logic lab=VSS
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l_620_-180 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 660 -180 2 1 {name=l_660_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -600 0 0 {name=MPS3
-l=\{L_MPS\}
-w=\{W_MPS\}
-ng=1
+l=\{L_MPN\}
+w=\{W_MPN\}
+ng=\{NG_MPN\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -101,9 +101,9 @@ C {devices/lab_pin.sym} 880 -630 2 1 {name=l_880_-630 sig_type=std_logic lab=VDD
 C {devices/lab_pin.sym} 840 -600 0 0 {name=l_840_-600 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 880 -600 2 1 {name=l_880_-600 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -180 0 0 {name=MNB3
-l=\{L_MNS\}
-w=\{W_MNS\}
-ng=1
+l=\{L_DN\}
+w=\{W_DN\}
+ng=\{NG_DN\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 880 -180 2 1 {name=l_880_-180 sig_type=std_logic lab=VSS
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -180 0 0 {name=MNS4
 l=\{L_MNS\}
 w=\{W_MNS\}
-ng=1
+ng=\{NG_MNS\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1100 -180 2 1 {name=l_1100_-180 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -320 0 0 {name=MNC4
 l=\{L_MNC\}
 w=\{W_MNC\}
-ng=1
+ng=\{NG_MNC\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1100 -320 2 1 {name=l_1100_-320 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -460 0 0 {name=MPB
 l=\{L_PB\}
 w=\{W_PB\}
-ng=8
+ng=\{NG_PB\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1100 -460 2 1 {name=l_1100_-460 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -600 0 0 {name=MPA
 l=\{L_PA\}
 w=\{W_PA\}
-ng=1
+ng=\{NG_PA\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -161,9 +161,9 @@ C {devices/lab_pin.sym} 1100 -630 2 1 {name=l_1100_-630 sig_type=std_logic lab=V
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l_1060_-600 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1100 -600 2 1 {name=l_1100_-600 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MNS5
-l=\{L_MNS\}
-w=\{W_MNS\}
-ng=1
+l=\{L_NST\}
+w=\{W_NST\}
+ng=\{NG_NST\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -173,9 +173,9 @@ C {devices/lab_pin.sym} 1320 -150 2 1 {name=l_1320_-150 sig_type=std_logic lab=V
 C {devices/lab_pin.sym} 1280 -180 0 0 {name=l_1280_-180 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1320 -180 2 1 {name=l_1320_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -320 0 0 {name=MNC5
-l=\{L_MNC\}
-w=\{W_MNC\}
-ng=1
+l=\{L_NCT\}
+w=\{W_NCT\}
+ng=\{NG_NCT\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -185,9 +185,9 @@ C {devices/lab_pin.sym} 1320 -290 2 1 {name=l_1320_-290 sig_type=std_logic lab=n
 C {devices/lab_pin.sym} 1280 -320 0 0 {name=l_1280_-320 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1320 -320 2 1 {name=l_1320_-320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=MPT
-l=\{L_MPS\}
-w=\{W_MPS\}
-ng=1
+l=\{L_DT\}
+w=\{W_DT\}
+ng=\{NG_DT\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1320 -600 2 1 {name=l_1320_-600 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -600 0 0 {name=MPS6
 l=\{L_MPS\}
 w=\{W_MPS\}
-ng=1
+ng=\{NG_MPS\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1540 -600 2 1 {name=l_1540_-600 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -180 0 0 {name=MCM
 l=\{L_CM\}
 w=\{W_CM\}
-ng=1
+ng=\{NG_CM\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 1540 -180 2 1 {name=l_1540_-180 sig_type=std_logic lab=V
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -320 0 0 {name=MSU
 l=\{L_SU\}
 w=\{W_SU\}
-ng=1
+ng=\{NG_SU\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
