@@ -85,7 +85,7 @@ MPC     sg13_lv_pmos  122      1        61    0.100
 ======  ============  =======  =======  ====  =====
 
 The same run predicts the drain-source voltage of each lower device from
-the bench-only bias of section 5, against U_T v_dssat at that corner.
+the bench-only bias that ota_design.tcl still sizes, against U_T v_dssat at that corner.
 Every device meets its v_dssat at every corner.
 
 =============  ==============  ==============  ==============
@@ -117,58 +117,68 @@ of about 0.1 V differential. ota_post.tcl reads the output and the
 virtual-ground error at the end of every integration phase. gain_db is
 the lower incremental gain of the two steps around zero output, and
 swing_vpp is the output range over which every step stays within 3 dB of
-it. The figures below were printed by
+it. The bias pins are fed by the bias cell from an ideal IBIAS of 1 uA.
+The figures below were printed by
 ``PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner CORNER``
-on commit 8a0bbda.
+on commit f1ba349.
 
 ==========  ==========  =============
 Corner      gain_db     swing_vpp
 ==========  ==========  =============
-tt          57.078      1.3973
-slow_hot    51.425      0.9276
-slow_cold   59.254      1.3387
-fast_cold   61.634      1.8171
+tt          56.455      1.3642
+slow_hot    51.004      0.8811
+slow_cold   58.714      1.2851
+fast_cold   60.820      1.7769
 ==========  ==========  =============
 
-Both rows are met on the schematic at every corner, with 1.4 dB and
-28 mVpp of margin at slow_hot. tests/test_ota.tcl compares gain_db at
+The gain row is met on the schematic at every corner, with 1.0 dB of
+margin at slow_hot. The swing row is missed at slow_hot by 19 mVpp, for
+the reason given in section 5. tests/test_ota.tcl compares gain_db at
 slow_hot with gm1 R_out from the device operating points at the
-midscale sample (commit 5a312fa).
+midscale sample (commit f1ba349).
 
 ==========================  ========
 Quantity at slow_hot        Value
 ==========================  ========
-gain_db                     51.43 dB
-gm1 R_out                   51.71 dB
-gm1                         103.3 uS
-R_N                         3.77 MOhm
-R_P                         357 MOhm
+gain_db                     51.00 dB
+gm1 R_out                   51.20 dB
+gm1                         106.3 uS
+R_N                         3.45 MOhm
+R_P                         328 MOhm
 ==========================  ========
 
 The same tests run two broken copies of the netlist through the bench at
 slow_hot. With the NMOS cascodes shorted into diodes, gain_db reads
-24.23 dB. With the PMOS cascodes drawn 8 um wide, swing_vpp reads
-0.7369 Vpp.
+23.85 dB. With the PMOS cascodes drawn 8 um wide, swing_vpp reads
+0.7154 Vpp.
 
-5. Bench-only bias
-==================
+5. Bias currents
+================
 
-The bias cell has not landed on this branch. Until it does, ota_dc feeds
-the bias pins from diode-connected kit devices on ideal currents, and the
-bias cell is not in signoff/dsm2.toml. VBN, VBP and VTAIL are one-quarter
-replicas of the devices that they bias. VCN and VCP are single narrow
-diodes whose VGS places the lower device 0.25 U_T above its v_dssat at
-slow_hot, and VCMI is an NMOS diode of 0.35 V at tt. VREFB is tied to VCN.
-The bias_ratio fault of the plan can only be run once ota_dc holds the
-bias cell.
+ota_dc feeds the OTA from the bias cell (doc/bias.rst), whose VBP, VBN
+and VTAIL diodes replicate the output sources, folding sources and tail
+at their current per finger. The branch currents below were read from
+the device operating points at the midscale sample (28 periods plus
+383 ns) of a copy of each corner's signoff deck on commit f1ba349. The
+design currents are 12 uA in the tail, 10 uA in each folding source and
+4 uA in each output branch.
 
-=======  ============  =========  =======  =======
-Pin      Kind          Current    W (um)   L (um)
-=======  ============  =========  =======  =======
-VTAIL    sg13_lv_pmos  2.92 uA    18       1
-VBN      sg13_lv_nmos  2.56 uA    84       5
-VBP      sg13_lv_pmos  1.03 uA    16       1
-VCN      sg13_lv_nmos  1 uA       1.12     2
-VCP      sg13_lv_pmos  1 uA       1.27     1
-VCMI     sg13_lv_nmos  1 uA       0.67     2
-=======  ============  =========  =======  =======
+==========  =========  ==============  =============
+Corner      Tail (uA)  Folding (uA)    Output (uA)
+==========  =========  ==============  =============
+tt          12.00      10.41           4.41
+slow_hot    12.41      11.50           5.30
+slow_cold   10.71       8.98           3.63
+fast_cold   11.89      10.01           4.06
+==========  =========  ==============  =============
+
+The CMFB sets the output branch to the folding current less half the
+tail, so an error in VBN reaches the output branch about 2.5 times
+larger. At slow_hot the folding sources carry 15 % more than their
+design current, the output branches 32 % more, and swing_vpp falls below
+its row. The VBN diode is fed through a PMOS mirror of L = 1 um from the
+VBP diode without a cascode, and the VBN diode itself sits at a VGS of
+127 mV (below 4 U_T) at slow_hot, where the OTA's folding sources see
+about 180 mV. Both can raise the folding current, and neither has been
+separated by a run yet. The bias_ratio fault of the plan can now be run
+on ota_dc.
