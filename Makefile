@@ -38,8 +38,8 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: all check test kit-lvs rules signoff pending compliance crossings \
-        sources ispec gains headroom caps clean
+.PHONY: all check test kit-lvs rules params signoff pending compliance \
+        crossings sources ispec gains headroom caps clean
 
 # ======================================================================
 # Build
@@ -71,6 +71,16 @@ build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice li
 	    -o build/schematic/raw --netlist_filename $*.spice $< \
 	    > build/schematic/raw/$*.log 2>&1 || { cat build/schematic/raw/$*.log; exit 1; }
 	tclsh lib/dsm2/netlist.tcl build/schematic/raw/$*.spice cells/schematic/$*_params.spice $@
+
+# The committed parameter files of the schematics against a fresh run of
+# their design scripts, which also print the budgets
+params:
+	@mkdir -p build/params
+	@for cell in $(SCHEMATICS); do \
+	    tclsh lib/dsm2/$${cell}_design.tcl build/params/$${cell}_params.spice || exit 1; \
+	    diff -u cells/schematic/$${cell}_params.spice build/params/$${cell}_params.spice || \
+	        { echo "cells/schematic/$${cell}_params.spice differs from a fresh run of lib/dsm2/$${cell}_design.tcl"; exit 1; }; \
+	done
 
 # The I_spec,sq and gain tables are committed; these regenerate them
 ispec:
@@ -157,7 +167,7 @@ pending:
 
 # The pending list is printed whatever the result
 check:
-	@status=0; $(MAKE) --no-print-directory all test kit-lvs rules headroom signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all test kit-lvs rules params headroom signoff compliance || status=$$?; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:

@@ -8,10 +8,11 @@ Two commands do everything on a machine that has the tools listed in section 2.
 
 | Command | Does |
 |---|---|
-| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl) |
+| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), and netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in |
+| `make params` | runs the design scripts of lib/dsm2, which print the budgets of each schematic cell, and fails when a committed parameter file of cells/schematic differs from a fresh run |
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) and the tile check (rules/tile_check.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
-| `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck and `make rules` on every built tile, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
+| `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck and `make rules` on every built tile and `make params`, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
@@ -25,6 +26,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | Magic 8.3 | leaf cells, tile generation, and the extraction inside `signoff` |
 | Netgen | LVS inside `signoff` |
 | KLayout | the kit's DRC deck, inside `signoff` and on every unit cell in tests/test_leaf.tcl, and the kit's LVS deck in `make kit-lvs` |
+| xschem 3.4 | the schematics of cells/schematic, netlisted with the kit's xschemrc |
 | Python 3 with the klayout module | the kit's run_lvs.py and the scripts in rules ($PYTHON_EXE when set, else python3) |
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
@@ -43,6 +45,8 @@ The folders below hold the project.
 | checks | the driver of the kit's KLayout LVS deck |
 | rules | KLayout Python scripts that measure LU.b, the wide-metal spacing rules, array edges, common centroids and guard rings on a GDS, apart from the kit's deck |
 | cells/leaf | hand-drawn Magic leaf cells |
+| cells/schematic | xschem schematics of the modulator's cells (bias, ota) and their generated parameter files |
+| lib/dsm2 | the design scripts that size the schematic cells, and the netlister that fills their sizes in |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | tests (tests/cases holds inputs written here, tests/fixtures recorded output of the kit's tools) |
