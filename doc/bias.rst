@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------
+.. bias.rst: datasheet of the bias cell
+.. ----------------------------------------------------------------------
+
 =========
 Bias cell
 =========

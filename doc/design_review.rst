@@ -27,7 +27,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - OTA gain short at slow_hot: an unboosted folded cascode of sg13_lv_nmos reaches 44 to 49 dB against the 50 dB row.
      - high
      - Gain-boosted NMOS cascodes, with L = 5 um folding sources and L = 2 um cascodes as the fallback. Gain budget with the model's gm/gds.
-     - not yet written (ota_dc bench on schematic and extracted netlist, hand gm1 R_out test)
+     - ota_dc runs the ota schematic (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`: 51.0 dB at slow_hot (Folded-cascode OTA, section 4); tests/test_ota.tcl compares the slow_hot gain with gm1 R_out from the operating point and fails copies with shorted cascodes. The extracted netlist does not exist yet, and the boosters are not drawn.
    * - R2
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
@@ -37,17 +37,17 @@ reads "not yet written" and the part stands in signoff/pending.
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
      - Patch depth of 1 U_T or less at every corner, booster reference from the series-ratio node; a miss stays listed.
-     - not yet written ([[fault]] bias_ratio)
+     - not yet written ([[fault]] bias_ratio); the bias cell's series-ratio stacks exist (Bias cell, section 1)
    * - R4
      - ota_dc without the bias cell cannot see the bias patch or the bias tracking over corners.
      - medium
      - ota_dc instantiates bias and ota, fed with IBIAS = 1 uA.
-     - not yet written ([[fault]] bias_ratio, one slow_hot run)
+     - benches/ota_dc.sp instantiates bias and ota, fed by IBIAS = 1 uA; with the bias cell the ota_swing row is missed at slow_hot (0.881 Vpp, pending). The [[fault]] bias_ratio is not yet written.
    * - R5
      - An open-loop ramp reads the gain 2.6 dB low.
      - medium
      - Closed-loop measurement in the int1 configuration with about 20 charge packets.
-     - not yet written (run against a 10 ms open-loop ramp)
+     - ota_dc reads the gain from charge packets in closed loop, once a period (benches/ota_dc.sp, benches/ota_measure.tcl); the run against a 10 ms open-loop ramp is not yet done.
    * - R6
      - record_gap fails a correct design, because the record has no device noise and 4096-point records scatter.
      - high
@@ -198,7 +198,7 @@ written" where the part or test does not exist.
      - The unboosted OTA gains of R1 were 1 to 3 dB optimistic, and compensated boosters leave a slow doublet.
      - high
      - Tail 12 uA and 4 uA per output branch; boosters judged by settling in the int1 configuration; a 40/1 um input pair.
-     - not yet written (ota_dc and settle at slow_hot; booster step-response bench at every corner)
+     - The ota takes the plan's fallback without boosters (Folded-cascode OTA, section 1) and keeps a 12 uA tail and 4 uA output branches; its design script prints 3.19 uV rms of thermal noise. The settle bench and a booster step-response bench are not yet written.
    * - R26
      - The kit's KLayout LVS deck fails on the landed mirror: no circuit from the X-form netlist, leaf labels as extra pins, dummies without extracted counterparts.
      - high
