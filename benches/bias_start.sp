@@ -15,11 +15,11 @@ iin   VDD IBIAS dc 1u pwl(0 0 20u 1u)
 * Each source is the VBN or VBP replica, so it carries the replica's
 * current, 0.976 or 1.032 times IBIAS.
 
-xtn_cas  TN   VCN  TNS  VSS sg13_lv_nmos w={W_MNC} l={L_MNC} ng={NG_MNC} m=1
-xtn_src  TNS  VBN  VSS  VSS sg13_lv_nmos w={W_DN}  l={L_DN}  ng={NG_DN}  m=1
+xtn_cas  TN   VCN  TNS  VSS sg13_lv_nmos w={W_MNC} l={L_MNC} ng={NG_MNC}
+xtn_src  TNS  VBN  VSS  VSS sg13_lv_nmos w={W_DN}  l={L_DN}  ng={NG_DN}
 vtn      VMID TN   0
-xtp_src  TPS  VBP  VDD  VDD sg13_lv_pmos w={W_DP}  l={L_DP}  ng={NG_DP}  m=1
-xtp_cas  TP   VCP  TPS  VDD sg13_lv_pmos w={W_PB}  l={L_PB}  ng={NG_PB}  m=1
+xtp_src  TPS  VBP  VDD  VDD sg13_lv_pmos w={W_DP}  l={L_DP}  ng={NG_DP}
+xtp_cas  TP   VCP  TPS  VDD sg13_lv_pmos w={W_PB}  l={L_PB}  ng={NG_PB}
 vtp      TP   VMID 0
 emid     VMID 0 VDD 0 0.5
 

@@ -67,7 +67,7 @@ The same run gave a worst margin of 0.25 U_T (NSRC at fast_hot_low) over the fiv
 4. Start-up and tracking
 ========================
 
-The bench benches/bias_start.sp ramps VDD and IBIAS from zero over 20 us and runs 200 us, then sweeps IBIAS from 0.25 to 4 uA. Test copies of the OTA's NMOS and PMOS sources, built from the VBN and VBP replicas under cascodes at VCN and VCP, drive VDD / 2, and their current over IBIAS is the ratio. The replicas carry 0.976 and 1.032 of IBIAS by design. The figures below were printed by ``PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1 tclsh tests/test_bias.tcl`` on commit f1ba349.
+The bench benches/bias_start.sp ramps VDD and IBIAS from zero over 20 us and runs 200 us, then sweeps IBIAS from 0.25 to 4 uA. Test copies of the OTA's NMOS and PMOS sources, built from the VBN and VBP replicas under cascodes at VCN and VCP, drive VDD / 2, and their current over IBIAS is the ratio. The replicas carry 0.976 and 1.032 of IBIAS by design. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_bias.tcl`` on commit f1ba349, with PDK_ROOT naming the kits' folder.
 
 ============  ===========  =============  =============  ========  ==============
 Corner        Start error  NMOS ratio     PMOS ratio     VCMI      VCMI sweep

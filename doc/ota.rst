@@ -119,8 +119,8 @@ the lower incremental gain of the two steps around zero output, and
 swing_vpp is the output range over which every step stays within 3 dB of
 it. The bias pins are fed by the bias cell from an ideal IBIAS of 1 uA.
 The figures below were printed by
-``PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner CORNER``
-on commit f1ba349.
+``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner CORNER``
+on commit f1ba349, with PDK_ROOT naming the kits' folder.
 
 ==========  ==========  =============
 Corner      gain_db     swing_vpp
