@@ -145,5 +145,8 @@ project's LU.b and wide-metal scripts, in the run of section 4. The
 dummy units have both plates on VSS, so both LVS runs drop them.
 Magic's full DRC reports MIM.e on the unit leaf, at the TopMetal1 tab
 that joins the top plate, which its rule takes as unrelated metal. That
-test stands as a listed miss in tests/misses. The rule check that the
-dummy ring is whole is not written yet.
+test stands as a listed miss in tests/misses. The project's rule check
+(rules/tile_check.py) found both arrays with a dummy at each row end, a
+dummy row below and above, and one centroid for A and B, in `make check`
+on commit d90229a, and tests/test_tile_check.tcl fails copies of both
+arrays built without the top dummy row.
