@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------
+# test_ota_noise.tcl: ota_noise figures against hand estimates
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+source [file join $root lib kit kit.tcl]
+kit::load ihp-sg13g2
+source [file join $root lib headroom spice.tcl]
+lappend auto_path [file join $root lib headroom]
+package require headroom 0.1
+
+set netlist [file join $root build schematic ota.spice]
+set bias_netlist [file join $root build schematic bias.spice]
+
+# ======================================================================
+# Helpers
+# ======================================================================
+
+# The bench at one corner on copies of the netlists, patched or not;
+# returns the printed figures as a dict
+proc run_noise {name corner {patch {}}} {
+    global root scratch netlist bias_netlist
+    foreach path [list $netlist $bias_netlist] {
+        if {![file exists $path]} {
+            error "no $path: run make first"
+        }
+    }
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    file copy -force $netlist [file join $dir ota.spice]
+    file copy -force $bias_netlist [file join $dir bias.spice]
+    if {$patch ne {}} {
+        exec patch -p1 -s -d $dir -i [file join $root tests cases $patch]
+    }
+    set body [lrange [split [read_file [file join $root benches ota_noise.sp]] \n] 1 end]
+    set conditions [dict get [headroom::corners] $corner]
+    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
+    write_file [file join $dir deck.sp] [join [list \
+        "* test_ota_noise: ota_noise on $name at $corner" \
+        ".lib $kit::mos_lib [kit::get process_section [dict get $conditions process]]" \
+        ".lib cornerCAP.lib $caps" \
+        ".temp [dict get $conditions temp]" \
+        ".param vdd = [dict get $conditions vdd]" \
+        ".include ota.spice" \
+        ".include bias.spice" \
+        {*}$body] \n]\n
+    spice::run $dir
+    set figures {}
+    foreach {- key value} [regexp -all -inline -line \
+            {^(\w+)\s+=\s+(\S+)\s*$} [read_file [file join $dir ngspice.log]]] {
+        dict set figures $key $value
+    }
+    foreach key {tail_ua gm1_us noise_uv density_nv density_10hz_nv corner_hz} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "no number for $key in [file join $dir ngspice.log]"
+        }
+    }
+    return $figures
+}
+
+# Thermal term of the pair, doubled for the rest, and a flicker term
+# from the density at 10 Hz falling as 1/f; uV rms over 10 Hz to 10 kHz
+proc hand_uv {figures} {
+    set kt4 [expr {4 * 1.380649e-23 * 300.15}]
+    set gm [expr {[dict get $figures gm1_us] * 1e-6}]
+    set band [expr {10e3 - 10.0}]
+    set thermal2 [expr {4 * 2 * $kt4 * (2.0 / 3.0) / $gm}]
+    set white [expr {2 * $kt4 * (2.0 / 3.0) / $gm}]
+    set low [expr {pow([dict get $figures density_10hz_nv] * 1e-9, 2) - $white}]
+    set flicker2 [expr {$low * 10.0 * log(1000.0)}]
+    return [expr {sqrt($thermal2 * $band + $flicker2) * 1e6}]
+}
+
+# ======================================================================
+# Simulated runs
+# ======================================================================
+
+set typical [run_noise typical tt]
+
+test operating-point {tail near 12 uA at tt} -body {
+    expr {abs([dict get $typical tail_ua] - 12.0) < 0.5}
+} -result 1
+
+test hand-estimate {noise_uv within a factor of 2 of the hand estimate} -body {
+    set ratio [expr {[dict get $typical noise_uv] / [hand_uv $typical]}]
+    list [expr {$ratio > 0.5 && $ratio < 2.0}] [format %.2f $ratio]
+} -match glob -result {1 *}
+
+test small-pair {a 10x smaller input pair reads more noise} -body {
+    set small [run_noise small_pair tt ota_small_pair.patch]
+    expr {[dict get $small noise_uv] > [dict get $typical noise_uv]}
+} -result 1
+
+cleanupTests
+file delete -force $scratch
