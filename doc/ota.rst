@@ -182,3 +182,32 @@ VBP diode without a cascode, and the VBN diode itself sits at a VGS of
 about 180 mV. Both can raise the folding current, and neither has been
 separated by a run yet. The bias_ratio fault of the plan can now be run
 on ota_dc.
+
+6. Noise
+========
+
+benches/ota_noise.sp runs a noise analysis of the ota with its bias cell,
+inputs at VCMI, PHI1 high and PHI2 low, output taken between OUTP and
+OUTN. CMC has no DC path in that state, so the bench sets
+``.option rshunt=1e12`` and holds the output common mode at VCM with two
+equal noiseless bench currents at the outputs. CMC then sits where the
+leakage of the open switches leaves it, not at its value in the
+switched-capacitor loop, so the output sources do not run at their
+design current. The table below gives the figures of
+``signoff sim signoff/dsm2.toml noise --schematic --corner C`` on commit
+547e0d1, against the 40 uV rms design budget from 10 Hz to 10 kHz.
+
+==========  =======  ========  ==========  =========  =========
+corner      tail uA  noise uV  density nV  corner Hz  CMC V
+==========  =======  ========  ==========  =========  =========
+tt          12.00    14.07     58.6        4466       1.018
+slow_hot    12.41    17.20     72.4        4406       0.978
+slow_cold   10.72    12.42     51.2        4528       0.800
+fast_cold   11.89    11.73     48.6        4501       1.155
+==========  =======  ========  ==========  =========  =========
+
+Density is at 10 kHz in nV/sqrt(Hz), and the corner is where the density
+falls to sqrt(2) times that value. tests/test_ota_noise.tcl finds
+noise_uv at tt within a factor of 2 of a hand estimate (thermal noise of
+the input pair, doubled, and a 1/f term from the density at 10 Hz), and
+more noise_uv with a 10x smaller input pair.
