@@ -143,7 +143,7 @@ written" where the part or test does not exist.
      - OTA noise decides the sndr row: 110 uV rms in band alone gives 67.9 dB.
      - high
      - Noise budget of 40 uV rms in band for the int1 OTA, from a noise bench on bias and ota at every corner, fed to the loop.
-     - not yet written (noise bench; loop fed by it)
+     - benches/ota_noise.sp reads the input-referred noise of bias and ota on the schematic, thermal and flicker, 10 Hz to 10 kHz: 12.4 to 17.2 uV rms at the four corners against the 40 uV budget (Folded-cascode OTA, section 6), with the output common mode held by bench sources, so the output stage runs below its design current; tests/test_ota_noise.tcl compares it with a hand estimate and fails a copy with a 10x smaller input pair. The loop that takes the figure is not yet written.
    * - R15
      - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
      - high
