@@ -25,3 +25,12 @@ proc read_file {path} {
     close $channel
     return $text
 }
+
+# Sample standard deviation of a list of figures
+proc sample_sigma {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
+    return [expr {sqrt($sum / ($count - 1))}]
+}

@@ -271,10 +271,7 @@ proc sigma_of {name patch} {
     for {set seed 1} {$seed <= 40} {incr seed} {
         lappend values [dict get [run_bench $name-$seed $patch $seed] ratio_signed_pct]
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / 40.0}]
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
-    return [expr {sqrt($sum / 39.0)}]
+    return [sample_sigma $values]
 }
 
 test bench-sigma-small "1.2 um units read a sigma past the 0.3 % row" -body {

@@ -226,10 +226,7 @@ proc sigma_of {name patch} {
     for {set seed 1} {$seed <= 40} {incr seed} {
         lappend values [run_bench $name-$seed $patch $seed]
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / 40.0}]
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
-    return [expr {sqrt($sum / 39.0)}]
+    return [sample_sigma $values]
 }
 
 test bench-sigma-small "0.5 um units read an offset sigma past the 3 mV row" -body {

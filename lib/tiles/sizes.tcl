@@ -247,16 +247,16 @@ proc tiles::mirror_corner {sizing corner} {
     return $point
 }
 
-# Each device keeps U_T v_dssat of drain-source voltage at every locked
-# corner. Returns a dict of corner -> worst margin in U_T.
-proc tiles::mirror_check {sizing} {
-    set cell [dict get $sizing cell]
+# Worst margin (U_T) of the roles' drain-source voltage over their
+# v_dssat at every locked corner, as a dict of corner -> margin, with the
+# operating point from corner_proc; refused where any role falls short
+proc tiles::corner_margins {cell sizing corner_proc roles} {
     set margins [dict create]
     foreach corner [dict keys [headroom::corners]] {
-        set point [mirror_corner $sizing $corner]
+        set point [$corner_proc $sizing $corner]
         set ut [dict get $point ut]
         set worst {}
-        foreach role {src cas follower} {
+        foreach role $roles {
             set need [dict get $point $role vdssat]
             set have [expr {[dict get $point vds $role] / $ut}]
             set margin [expr {$have - $need}]
@@ -272,6 +272,13 @@ proc tiles::mirror_check {sizing} {
         dict set margins $corner $worst
     }
     return $margins
+}
+
+# Each device keeps U_T v_dssat of drain-source voltage at every locked
+# corner. Returns a dict of corner -> worst margin in U_T.
+proc tiles::mirror_check {sizing} {
+    set cell [dict get $sizing cell]
+    return [corner_margins $cell $sizing mirror_corner {src cas follower}]
 }
 
 # ======================================================================
@@ -415,26 +422,6 @@ proc tiles::sources_corner {sizing corner} {
 # keep their saturation voltage at every locked corner
 proc tiles::sources_sizing {cell {corner tt}} {
     set sizing [sources_size $cell $corner]
-    set margins [dict create]
-    foreach name [dict keys [headroom::corners]] {
-        set point [sources_corner $sizing $name]
-        set ut [dict get $point ut]
-        set worst {}
-        foreach role {src cas} {
-            set need [dict get $point $role vdssat]
-            set have [expr {[dict get $point vds $role] / $ut}]
-            set margin [expr {$have - $need}]
-            if {$margin < 0.0} {
-                fail "$cell: at $name the $role device has\
-                    [format %.2f $have] U_T of drain-source voltage, below\
-                    its v_dssat of [format %.2f $need] U_T"
-            }
-            if {$worst eq {} || $margin < $worst} {
-                set worst $margin
-            }
-        }
-        dict set margins $name $worst
-    }
-    dict set sizing margins $margins
+    dict set sizing margins [corner_margins $cell $sizing sources_corner {src cas}]
     return $sizing
 }
