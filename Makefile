@@ -65,6 +65,20 @@ SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/schematic/%.spice)
 
 all: $(SCHEMATIC_NETLISTS)
 
+# Layouts of the modulator's cells: one Magic session a cell, for every
+# cell with a layout proc in lib/dsm2/CELL_layout.tcl.  Each writes its
+# subcells under build/dsm2/CELL, so cells can be built in parallel.
+DSM2_CELLS   := $(patsubst lib/dsm2/%_layout.tcl,%,$(wildcard lib/dsm2/*_layout.tcl))
+DSM2_LAYOUTS := $(DSM2_CELLS:%=build/dsm2/%.gds)
+
+all: $(DSM2_LAYOUTS)
+
+build/dsm2/%.gds: lib/dsm2/%_layout.tcl lib/dsm2/build.tcl cells/schematic/%_params.spice $(TILE_SRC)
+	@mkdir -p build/dsm2
+	CELL='$*' KIT='$(KIT)' $(MAGIC) lib/dsm2/build.tcl < /dev/null > build/dsm2/$*.log 2>&1 || \
+	    { cat build/dsm2/$*.log; rm -rf build/dsm2/$*.gds build/dsm2/$*.mag build/dsm2/$*; exit 1; }
+	@grep '^build:' build/dsm2/$*.log
+
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw
 	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \
@@ -111,6 +125,10 @@ rules: all
 	        $(PYTHON) rules/lu_b.py build/tiles/$$cell.gds $$cell || status=1; \
 	        $(PYTHON) rules/wide_metal.py build/tiles/$$cell.gds $$cell || status=1; \
 	        $(PYTHON) rules/tile_check.py build/tiles/$$cell.gds $$cell || status=1; \
+	    done; \
+	    for cell in $(DSM2_CELLS); do \
+	        $(PYTHON) rules/lu_b.py build/dsm2/$$cell.gds $$cell || status=1; \
+	        $(PYTHON) rules/wide_metal.py build/dsm2/$$cell.gds $$cell || status=1; \
 	    done; \
 	    exit $$status
 
