@@ -132,6 +132,11 @@ set kit::units {
         w 4.0 l 2.0 pitch 3.00 height 4.18 stub_y -0.50
         pins {S 0.15 G 1.34 D 2.53}
     }
+    nmos_w4_l5 {
+        cell gs_nmos_w4_l5    dummy gs_nmos_w4_l5_dummy    device sg13_lv_nmos
+        w 4.0 l 5.0 pitch 6.00 height 4.18 stub_y -0.50
+        pins {S 0.15 G 2.84 D 5.53}
+    }
     pmos_w2_l0p5 {
         cell gs_pmos_w2_l0p5  dummy gs_pmos_w2_l0p5_dummy  device sg13_lv_pmos
         w 2.0 l 0.5 pitch 1.50 height 2.18 stub_y -0.50
