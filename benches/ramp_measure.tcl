@@ -40,6 +40,9 @@ proc ramp_measure::gain {samples} {
     if {$count < $min_points} {
         fail "$count samples lie within $window V of zero output, fewer than $min_points"
     }
+    if {[tcl::mathfunc::max {*}$xs] == [tcl::mathfunc::min {*}$xs]} {
+        fail "the input does not change across the window"
+    }
     set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
     set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
     set sxx 0.0
@@ -47,9 +50,6 @@ proc ramp_measure::gain {samples} {
     foreach x $xs y $ys {
         set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
         set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0.0} {
-        fail "the input does not change across the window"
     }
     set slope [expr {$sxy / $sxx}]
     if {$slope <= 0.0} {
