@@ -39,7 +39,7 @@ LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
 .PHONY: all check test kit-lvs rules params signoff pending compliance \
-        crossings sources ispec gains headroom caps clean
+        crossings crossings-dsm2 sources ispec gains headroom caps clean
 
 # ======================================================================
 # Build
@@ -159,6 +159,19 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	    for bench in mirror_2x2 mirror_4x4; do \
 	        signoff sim build/crossings/tiles.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+
+# The modulator's benches at the three crossings, outside CI, on the
+# schematic of every cell that has no layout yet
+DSM2_CROSSINGS        := fast_hot_low $(CROSSINGS)
+DSM2_CROSSING_BENCHES := ota_dc noise
+crossings-dsm2: all
+	@mkdir -p build/crossings
+	cat signoff/dsm2.toml signoff/crossings.corners signoff/fast_hot_low.corner > build/crossings/dsm2.toml
+	for corner in $(DSM2_CROSSINGS); do \
+	    for bench in $(DSM2_CROSSING_BENCHES); do \
+	        signoff sim build/crossings/dsm2.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
 
