@@ -74,6 +74,48 @@ proc hand_uv {figures} {
     return [expr {sqrt($thermal2 * $band + $flicker2) * 1e6}]
 }
 
+# Input-referred noise of the pair alone, uV rms over 10 Hz to 10 kHz:
+# a second simulation of one input device from the ota netlist at half
+# the tail current, with its bulk at VDD, source 0.35 V below it and
+# drain at 0.2 V, times sqrt(2) for the two devices
+proc pair_uv {name figures} {
+    global root scratch netlist
+    if {![regexp -line {^XM1 \S+ \S+ \S+ \S+ (sg13_lv_pmos .*)$} [read_file $netlist] -> device]} {
+        error "no XM1 line in $netlist"
+    }
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    set current [expr {[dict get $figures tail_ua] / 2.0 * 1e-6}]
+    write_file [file join $dir deck.sp] [join [list \
+        "* test_ota_noise: one input device of the ota at tt" \
+        ".lib $kit::mos_lib [kit::get process_section tt]" \
+        ".temp 27" \
+        "Vb b 0 1.2" \
+        "Vs s 0 0.85" \
+        "Vg g 0 dc 0.4 ac 1" \
+        "Vd dd 0 0.2" \
+        "Vm d dd 0" \
+        "H1 out 0 Vm 1" \
+        "XM1 d g s b $device" \
+        ".control" \
+        "dc Vg 0.85 0 -0.001" \
+        "meas dc vg_bias find v(g) when i(Vm)=$current" \
+        "set gate = \"\$&vg_bias\"" \
+        "alter Vg dc = \$gate" \
+        "noise v(out) Vg dec 50 10 10k" \
+        "setplot noise2" \
+        "let device_uv = inoise_total * 1e6" \
+        "print device_uv" \
+        ".endc" \
+        ".end"] \n]\n
+    spice::run $dir
+    if {![regexp -line {^device_uv\s+=\s+(\S+)\s*$} [read_file [file join $dir ngspice.log]] -> value]
+            || ![string is double -strict $value]} {
+        error "no number for device_uv in [file join $dir ngspice.log]"
+    }
+    return [expr {sqrt(2.0) * $value}]
+}
+
 # ======================================================================
 # Simulated runs
 # ======================================================================
@@ -86,6 +128,11 @@ test operating-point {tail near 12 uA at tt} -body {
 
 test hand-estimate {noise_uv within a factor of 2 of the hand estimate} -body {
     set ratio [expr {[dict get $typical noise_uv] / [hand_uv $typical]}]
+    list [expr {$ratio > 0.5 && $ratio < 2.0}] [format %.2f $ratio]
+} -match glob -result {1 *}
+
+test pair-device {noise_uv within a factor of 2 of the pair simulated alone} -body {
+    set ratio [expr {[dict get $typical noise_uv] / [pair_uv pair_device $typical]}]
     list [expr {$ratio > 0.5 && $ratio < 2.0}] [format %.2f $ratio]
 } -match glob -result {1 *}
 
