@@ -37,17 +37,17 @@ reads "not yet written" and the part stands in signoff/pending.
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
      - Patch depth of 1 U_T or less at every corner, booster reference from the series-ratio node; a miss stays listed.
-     - not yet written ([[fault]] bias_ratio); the bias cell's series-ratio stacks exist (Bias cell, section 1)
+     - The [[fault]] bias_ratio of signoff/dsm2.toml (tests/faults/bias_ratio.patch) draws the lower device of the NMOS series-ratio stack a hundred times wider, which puts VREFB at 10 to 14 mV, below 1 U_T, at all four corners; `signoff run signoff/dsm2.toml` catches it with spec:ota_gain/schematic at 13.8 to 23.2 dB (OTA schematic studies, section 2). It has not yet been run on an extracted netlist.
    * - R4
      - ota_dc without the bias cell cannot see the bias patch or the bias tracking over corners.
      - medium
      - ota_dc instantiates bias and ota, fed with IBIAS = 1 uA.
-     - benches/ota_dc.sp instantiates bias and ota, fed by IBIAS = 1 uA; with the bias cell the ota_swing row is missed at slow_hot (0.881 Vpp, pending). The [[fault]] bias_ratio is not yet written.
+     - benches/ota_dc.sp instantiates bias and ota, fed by IBIAS = 1 uA; with the bias cell the ota_swing row is missed at slow_hot (0.881 Vpp, pending), and ota_dc at fast_hot_low misses both rows (OTA schematic studies, section 3). The bias_ratio fault reaches the gain row through the bias cell (R3).
    * - R5
      - An open-loop ramp reads the gain 2.6 dB low.
      - medium
      - Closed-loop measurement in the int1 configuration with about 20 charge packets.
-     - ota_dc reads the gain from charge packets in closed loop, once a period (benches/ota_dc.sp, benches/ota_measure.tcl); the run against a 10 ms open-loop ramp is not yet done.
+     - ota_dc reads the gain from charge packets in closed loop, once a period (benches/ota_dc.sp, benches/ota_measure.tcl). The run against a 10 ms open-loop ramp (benches/ota_ramp.sp, tests/test_ota_ramp.tcl) misses the 0.5 dB agreement: the ramp reads 7.7 dB lower at tt and 6.2 dB lower at slow_hot, because the switched-capacitor CMFB loads each output with about 4 MOhm in open loop only; a copy with ten times smaller CMFB capacitors closes all but 1.4 dB (OTA schematic studies, section 1). The miss is kept.
    * - R6
      - record_gap fails a correct design, because the record has no device noise and 4096-point records scatter.
      - high
@@ -143,7 +143,7 @@ written" where the part or test does not exist.
      - OTA noise decides the sndr row: 110 uV rms in band alone gives 67.9 dB.
      - high
      - Noise budget of 40 uV rms in band for the int1 OTA, from a noise bench on bias and ota at every corner, fed to the loop.
-     - benches/ota_noise.sp reads the input-referred noise of bias and ota on the schematic, thermal and flicker, 10 Hz to 10 kHz: 12.4 to 17.2 uV rms at the four corners against the 40 uV budget (Folded-cascode OTA, section 6), with the output common mode held by bench sources, so the output stage runs below its design current; tests/test_ota_noise.tcl compares it with a hand estimate and fails a copy with a 10x smaller input pair. The loop that takes the figure is not yet written.
+     - benches/ota_noise.sp reads the input-referred noise of bias and ota on the schematic, thermal and flicker, 10 Hz to 10 kHz: 12.4 to 17.2 uV rms at the four corners against the 40 uV budget (Folded-cascode OTA, section 6), with the output common mode held by bench sources, so the output stage runs below its design current; tests/test_ota_noise.tcl compares it with a hand estimate, whose flicker term comes from the simulated density at 10 Hz, and with a second simulation of one input device alone at half the tail current (within a factor of 2 each), and fails a copy with a 10x smaller input pair. The loop that takes the figure is not yet written.
    * - R15
      - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
      - high
