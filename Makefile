@@ -34,11 +34,11 @@ TILES   := cascode_mirror_2x2 cascode_mirror_4x4 caps_2x2 caps_4x4 \
 TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
             lib/kit/kit.tcl lib/kit/$(KIT).tcl \
             lib/headroom/headroom.tcl lib/headroom/ispec_table.tcl \
-            signoff/tiles.limits.toml $(LEAF)
+            signoff/tiles.limits.toml $(LEAF) $(MAGICRC) build/kit.stamp
 LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: all check test kit-lvs rules params signoff pending compliance \
+.PHONY: FORCE all check test kit-lvs rules params signoff pending compliance \
         crossings crossings-dsm2 sources ispec gains headroom caps clean
 
 # ======================================================================
@@ -46,6 +46,14 @@ NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 # ======================================================================
 
 all: $(LAYOUTS) $(NETLISTS)
+
+# The kit and its Magic rc file of the last build; rewritten only when
+# either changes, so that a build for another kit starts afresh
+build/kit.stamp: FORCE
+	@mkdir -p build
+	@echo '$(KIT) $(MAGICRC)' | cmp -s - $@ || echo '$(KIT) $(MAGICRC)' > $@
+
+FORCE:
 
 # One Magic session writes every tile with its netlist and checks the
 # technology of each written layout against the kit's (build.tcl); a
