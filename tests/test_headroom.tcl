@@ -688,5 +688,47 @@ test sweep-deck-rejected {a deck that ngspice rejects stops the generator} -body
 
 # Scratch cleanup
 file delete -force $tmp $work
+# ======================================================================
+# Table values
+# ======================================================================
+
+# Runs script with one value of the loaded table replaced, then puts
+# the table back
+proc with_table_value {device l corner key value script} {
+    headroom::ispec $device $l $corner
+    set saved $headroom::ispec_table
+    dict set headroom::ispec_table $device $l $corner $key $value
+    set status [catch {uplevel 1 $script} result]
+    set headroom::ispec_table $saved
+    return -code $status $result
+}
+
+test table-ispec-garbled {a garbled I_spec,sq in the table fails} -body {
+    with_table_value sg13_lv_nmos 5e-07 tt ispec 7.0x-07 {
+        catch {headroom::ispec sg13_lv_nmos 0.5e-6} message
+        set message
+    }
+} -match glob -result {*holds '7.0x-07' as ispec*not a number above zero*}
+
+test table-slope-negative {a negative slope factor in the table fails} -body {
+    with_table_value sg13_lv_nmos 5e-07 slow_hot n -1.228 {
+        catch {headroom::slope sg13_lv_nmos 0.5e-6 slow_hot} message
+        set message
+    }
+} -match glob -result {*holds '-1.228' as n*}
+
+test table-ispec-missing-key {an entry without ispec fails} -body {
+    headroom::ispec sg13_lv_nmos 0.5e-6 tt
+    set saved $headroom::ispec_table
+    dict unset headroom::ispec_table sg13_lv_nmos 5e-07 tt ispec
+    catch {headroom::ispec sg13_lv_nmos 0.5e-6 tt} message
+    set headroom::ispec_table $saved
+    set message
+} -match glob -result {*has no ispec for device 'sg13_lv_nmos'*}
+
+test table-values-restored {the table reads its own values again} -body {
+    list [expr {[headroom::ispec sg13_lv_nmos 0.5e-6 tt] == 7.018e-07}] [expr {[headroom::slope sg13_lv_nmos 0.5e-6 slow_hot] == 1.228}]
+} -result {1 1}
+
 cleanupTests
 file delete -force $scratch

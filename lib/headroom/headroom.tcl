@@ -313,12 +313,29 @@ proc headroom::entry {device l corner {name ispec_table}} {
 
 # I_spec,sq in A
 proc headroom::ispec {device l {corner tt}} {
-    return [dict get [entry $device $l $corner] ispec]
+    return [table_value $device $l $corner ispec]
 }
 
 # Slope factor n
 proc headroom::slope {device l {corner tt}} {
-    return [dict get [entry $device $l $corner] n]
+    return [table_value $device $l $corner n]
+}
+
+# One positive number of the I_spec,sq table
+proc headroom::table_value {device l corner key} {
+    set e [entry $device $l $corner]
+    if {![dict exists $e $key]} {
+        error "headroom: the I_spec,sq table has no $key for device\
+            '$device' at L = $l m in corner '$corner'; regenerate it\
+            with make ispec"
+    }
+    set value [parse [dict get $e $key]]
+    if {$value eq {} || $value <= 0.0} {
+        error "headroom: the I_spec,sq table holds '[dict get $e $key]' as\
+            $key for device '$device' at L = $l m in corner '$corner',\
+            not a number above zero; regenerate it with make ispec"
+    }
+    return $value
 }
 
 # |VGS| in V at a given IC with the source at the bulk, from the table's
