@@ -44,12 +44,22 @@ set steps = 12
 set kickback_source = 10e3
 echo "bracket $low $high $steps" > comparator.dat
 
-foreach bound $low $high
-    alterparam vid = $bound
-    reset
-    run
-    let relative = v(dout)[length(v(dout)) - 1] / v(vdd)[0]
-    echo "step $bound $&relative" >> comparator.dat
+set bracketed = 1
+alterparam vid = $low
+reset
+run
+let relative = v(dout)[length(v(dout)) - 1] / v(vdd)[0]
+echo "step $low $&relative" >> comparator.dat
+if relative > 0.5
+    set bracketed = 0
+end
+alterparam vid = $high
+reset
+run
+let relative = v(dout)[length(v(dout)) - 1] / v(vdd)[0]
+echo "step $high $&relative" >> comparator.dat
+if relative < 0.5
+    set bracketed = 0
 end
 
 repeat $steps
@@ -68,23 +78,26 @@ repeat $steps
 end
 
 * Decision time at 1 mV past the flip point, then the kickback there
-* through the source resistance
-let flip = ($low + $high) / 2 + 1e-3
-set flip = "$&flip"
-alterparam vid = $flip
-reset
-run
-let half = v(vdd)[0] / 2
-meas tran decision trig v(clk) val=$&half rise=2 targ v(dout) val=$&half rise=1 td=60n
-echo "overdrive $flip $kickback_source" >> comparator.dat
-echo "decision $&decision" >> comparator.dat
+* through the source resistance.  Both are left out when the bounds do
+* not bracket a flip, so that comparator_post.tcl reports that.
+if $bracketed
+    let flip = ($low + $high) / 2 + 1e-3
+    set flip = "$&flip"
+    alterparam vid = $flip
+    reset
+    run
+    let half = v(vdd)[0] / 2
+    meas tran decision trig v(clk) val=$&half rise=2 targ v(dout) val=$&half rise=1 td=60n
+    echo "overdrive $flip $kickback_source" >> comparator.dat
+    echo "decision $&decision" >> comparator.dat
 
-alterparam rsrc = $kickback_source
-reset
-run
-let kick = abs((v(inp) - v(inn)) - (v(sp) - v(sn)))
-meas tran kickback max kick from=80n to=125n
-echo "kickback $&kickback" >> comparator.dat
+    alterparam rsrc = $kickback_source
+    reset
+    run
+    let kick = abs((v(inp) - v(inn)) - (v(sp) - v(sn)))
+    meas tran kickback max kick from=80n to=125n
+    echo "kickback $&kickback" >> comparator.dat
+end
 .endc
 
 .end

@@ -25,8 +25,9 @@ proc comparator_search::number {path number field} {
 
 # The record written by the bench's control section: a bracket line,
 # one step line a transient, then the overdrive, decision and kickback
-# lines of the last run.  Returns a dict of bracket, steps, overdrive,
-# source, decision and kickback.
+# lines of the runs at the flip point, which the bench leaves out when
+# the bounds do not bracket a flip.  Returns a dict of bracket, steps
+# and those of overdrive, source, decision and kickback that it holds.
 proc comparator_search::read_record {path} {
     if {![file readable $path]} {
         error "comparator_search: no search record $path"
@@ -62,10 +63,8 @@ proc comparator_search::read_record {path} {
             default   { dict set record $kind [lindex $parsed 0] }
         }
     }
-    foreach key {bracket overdrive decision kickback} {
-        if {![dict exists $record $key]} {
-            error "comparator_search: $path holds no $key line"
-        }
+    if {![dict exists $record bracket]} {
+        error "comparator_search: $path holds no bracket line"
     }
     return $record
 }
@@ -99,6 +98,8 @@ proc comparator_search::flip_point {record} {
         error "comparator_search: the record holds [llength $steps] steps, not the\
             two bounds and $count halvings"
     }
+    # ngspice prints a step to six figures, so it may lie a little off
+    # the halving that the record replays
     set tolerance [expr {0.05 * ($high - $low) / 2 ** $count}]
 
     lassign [lindex $steps 0] vid level
@@ -138,6 +139,11 @@ proc comparator_search::resolution {record} {
 proc comparator_search::figures {path} {
     set record [read_record $path]
     set flip [flip_point $record]
+    foreach key {overdrive decision kickback} {
+        if {![dict exists $record $key]} {
+            error "comparator_search: $path holds no $key line"
+        }
+    }
     set decision [dict get $record decision]
     if {$decision <= 0.0} {
         error "comparator_search: a decision time of $decision s, not above zero"
