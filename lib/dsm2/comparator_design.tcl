@@ -40,15 +40,18 @@ set comparator_design::mismatch {
     sg13_lv_pmos {avt 2.2e-3 abeta 0.0033}
 }
 
+# Gate capacitance per area (F/m2) is the model's Cox.  Wiring is that
+# of each of P, Q, OUTN and OUTP (F), near the 45 to 65 fF that the
+# extracted layout gives them with their coupling.
 namespace eval comparator_design {
     variable clock      2.56e6
     variable budget     10e-6
-    variable cox        7.0e-3
-    variable wiring     5e-15
+    variable cox        13.2e-3
+    variable wiring     50e-15
 
     # Voltage gain of the input pair at the moment the latch takes over,
-    # about (gm/ID) of the pair times the NMOS threshold it integrates
-    # over; it divides the latch's offset
+    # about gm/ID of the pair times the NMOS threshold it integrates over.
+    # The latch's offset is divided by it.
     variable preamp_gain 4.0
 }
 

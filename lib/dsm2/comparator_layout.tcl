@@ -21,9 +21,9 @@ namespace eval dsm2::comparator {
 # Input pair
 # ======================================================================
 
-# The 2x2 nmos pair tile at the comparator's own current and length
+# The 2x2 nmos pair tile of L = 2 um units.  The pair carries no steady
+# current, so id is a nominal 10 uA a side.
 proc dsm2::comparator::pair_sizing {} {
-    set design [dict create device nmos size 2x2 id 10e-6 l 2e-6]
     set device [kit::get devices nmos]
     set unit [tiles::unit_size [tiles::unit_for $device 2e-6 widest] 2 10e-6 tt]
     return [dict create cell comparator_pair kind nmos size 2x2 n 2 id 10e-6 pair $unit]
@@ -159,8 +159,9 @@ proc dsm2::layout_comparator {outdir} {
     set pair_pitch [kit::get units [dict get $sizing pair unit] pitch]
     set pair_right [expr {([dict get $sizing n] + 2) * $pair_pitch}]
 
-    # Rows of the core are as wide as the pair's, so both share x_right
-    # and the pair's straps run on into the core's
+    # The widest core row, eight units of 1.5 um, is as wide as the
+    # pair's rows, so both share x_right and the pair's straps run on
+    # into the core's
     set core [dsm2::comparator::core comparator_core $pair_right $subdir]
 
     tiles::start_cell comparator
