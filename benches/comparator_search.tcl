@@ -6,8 +6,9 @@ package require Tcl 8.6
 package provide comparator_search 0.1
 
 namespace eval comparator_search {
-    # DOUT over VDD at the read: above high is a one, below low a zero,
-    # anything between is a decision that has not settled
+    # Levels of DOUT over VDD at the read.  A level above high is a one,
+    # one below low a zero, and one between a decision that has not
+    # settled.
     variable high 0.8
     variable low  0.2
 }
@@ -102,13 +103,20 @@ proc comparator_search::flip_point {record} {
     # the halving that the record replays
     set tolerance [expr {0.05 * ($high - $low) / 2 ** $count}]
 
+    foreach {index bound side} [list 0 $low lower 1 $high upper] {
+        lassign [lindex $steps $index] vid level
+        if {abs($vid - $bound) > $tolerance} {
+            error "comparator_search: the $side bound is [format %g [expr {$bound * 1e3}]] mV,\
+                but its step lies at [format %g [expr {$vid * 1e3}]] mV"
+        }
+    }
     lassign [lindex $steps 0] vid level
-    if {abs($vid - $low) > $tolerance || [decision $level $vid] != 0} {
+    if {[decision $level $vid] != 0} {
         error "comparator_search: DOUT is not low at the lower bound of\
             [format %g [expr {$low * 1e3}]] mV, so the bounds do not bracket a flip"
     }
     lassign [lindex $steps 1] vid level
-    if {abs($vid - $high) > $tolerance || [decision $level $vid] != 1} {
+    if {[decision $level $vid] != 1} {
         error "comparator_search: DOUT is not high at the upper bound of\
             [format %g [expr {$high * 1e3}]] mV, so the bounds do not bracket a flip"
     }
@@ -127,12 +135,6 @@ proc comparator_search::flip_point {record} {
         }
     }
     return [expr {($low + $high) / 2.0}]
-}
-
-# Resolution of the search (V): the width of its last bracket
-proc comparator_search::resolution {record} {
-    lassign [dict get $record bracket] low high count
-    return [expr {($high - $low) / 2 ** int($count)}]
 }
 
 # Figures of a record: offset_mv, decision_ns, kickback_mv

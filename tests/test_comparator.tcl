@@ -189,6 +189,10 @@ test record-short {a record cut short fails} -body {
     errmsg {comparator_search::figures $path}
 } -result "comparator_search: the record holds 13 steps, not the two bounds and 12 halvings"
 
+test record-bound-moved {a first step away from the lower bound fails} -body {
+    errmsg {comparator_search::figures [write_record moved 1.234e-3 {"step -0.064 0" "step -0.06 0"}]}
+} -result "comparator_search: the lower bound is -64 mV, but its step lies at -60 mV"
+
 test record-undecided {a step whose DOUT is half-way fails} -body {
     errmsg {comparator_search::figures [write_record undecided 1.234e-3 {"step 0.032 1" "step 0.032 0.5"}]}
 } -match glob -result "*DOUT reads 0.500 of VDD at vid = 32.0000 mV, neither a one nor a zero"
