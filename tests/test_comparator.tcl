@@ -212,7 +212,7 @@ test cell-tt {the schematic at tt flips within the row} -body {
     expr {abs([dict get $cell_figures offset_mv]) < $offset_limit}
 } -result 1
 
-test narrow-input {a copy with one input unit 1 um wide reads past the row} -body {
+test narrow-input {a copy with one input unit 2 um wide reads past the row} -body {
     set figures [comparator_search::figures [run_cell narrow tt comparator_narrow_input.patch]]
     expr {[dict get $figures offset_mv] > $offset_limit}
 } -result 1
