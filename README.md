@@ -45,7 +45,7 @@ The folders below hold the project.
 | checks | the driver of the kit's KLayout LVS deck |
 | rules | KLayout Python scripts that measure LU.b, the wide-metal spacing rules, array edges, common centroids and guard rings on a GDS, apart from the kit's deck |
 | cells/leaf | hand-drawn Magic leaf cells |
-| cells/schematic | xschem schematics of the modulator's cells (bias, ota) and their generated parameter files |
+| cells/schematic | xschem schematics of the modulator's cells (bias, ota, comparator) and their generated parameter files |
 | lib/dsm2 | the design scripts that size the schematic cells, and the netlister that fills their sizes in |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
