@@ -13,9 +13,9 @@ iin   VDD IBIAS dc 1u pwl(0 0 20u 1u)
 * Test copies of the OTA's NMOS and PMOS cascoded sources, into VDD / 2
 * ----------------------------------------------------------------------
 * Each source is the VBN or VBP replica, so it carries the replica's
-* current, 0.976 or 1.032 times IBIAS.
+* current, IBIAS by design.
 
-xtn_cas  TN   VCN  TNS  VSS sg13_lv_nmos w={W_MNC} l={L_MNC} ng={NG_MNC}
+xtn_cas  TN   VCN  TNS  VSS sg13_lv_nmos w={W_NCP} l={L_NCP} ng={NG_NCP}
 xtn_src  TNS  VBN  VSS  VSS sg13_lv_nmos w={W_DN}  l={L_DN}  ng={NG_DN}
 vtn      VMID TN   0
 xtp_src  TPS  VBP  VDD  VDD sg13_lv_pmos w={W_DP}  l={L_DP}  ng={NG_DP}

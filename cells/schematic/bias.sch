@@ -113,9 +113,9 @@ C {devices/lab_pin.sym} 880 -150 2 1 {name=l_880_-150 sig_type=std_logic lab=VSS
 C {devices/lab_pin.sym} 840 -180 0 0 {name=l_840_-180 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 880 -180 2 1 {name=l_880_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -180 0 0 {name=MNS4
-l=\{L_MNS\}
-w=\{W_MNS\}
-ng=\{NG_MNS\}
+l=\{L_NSS\}
+w=\{W_NSS\}
+ng=\{NG_NSS\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -125,9 +125,9 @@ C {devices/lab_pin.sym} 1100 -150 2 1 {name=l_1100_-150 sig_type=std_logic lab=V
 C {devices/lab_pin.sym} 1060 -180 0 0 {name=l_1060_-180 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1100 -180 2 1 {name=l_1100_-180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -320 0 0 {name=MNC4
-l=\{L_MNC\}
-w=\{W_MNC\}
-ng=\{NG_MNC\}
+l=\{L_NCS\}
+w=\{W_NCS\}
+ng=\{NG_NCS\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -197,9 +197,9 @@ C {devices/lab_pin.sym} 1320 -630 2 1 {name=l_1320_-630 sig_type=std_logic lab=V
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l_1280_-600 sig_type=std_logic lab=VTAIL}
 C {devices/lab_pin.sym} 1320 -600 2 1 {name=l_1320_-600 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -600 0 0 {name=MPS6
-l=\{L_MPS\}
-w=\{W_MPS\}
-ng=\{NG_MPS\}
+l=\{L_MPC\}
+w=\{W_MPC\}
+ng=\{NG_MPC\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

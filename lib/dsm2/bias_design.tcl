@@ -30,12 +30,25 @@ set bias_design::point {
     budget      10e-6
     ic_source   1.0
     ic_cascode  0.03
-    r_lower     0.011108997
     vcmi        0.35
     l_source    5e-6
     l_vcmi      5e-6
-    w_startup   0.3e-6
-    l_startup   5e-6
+    r_lower     0.011108997
+    stack_steps_low  4
+    stack_steps_high 20
+    stack_lowers {1 2}
+}
+
+# Leaf unit of each kind of device; the replicas take the unit of the
+# OTA device that they copy
+set bias_design::units {
+    sink      nmos_w1_l5
+    cascode   nmos_w4_l2
+    nstack    nmos_src
+    nupper    nmos_w4_l2
+    pstack    pmos_w2_l1
+    vcmi      nmos_w1_l5
+    startup   nmos_w1_l5
 }
 
 # Bias pin, OTA role of the source device whose gate it sets
@@ -81,49 +94,61 @@ proc bias_design::alpha {ic r} {
 
 # Both devices share one gate and one length, so the lower device sits at
 # alpha = S_lower / (S_lower + S_upper) whatever the current
-proc bias_design::stack {device id ic l corner} {
-    set a [alpha $ic [value r_lower]]
-    set lower [headroom::size $device $id [expr {$ic * (1.0 - $a)}] $l $corner]
-    dict set lower ic_forward $ic
-    set upper [headroom::size $device $id [expr {$ic * $a}] $l $corner]
-    return [dict create lower $lower upper $upper alpha $a]
-}
-
-# Width on the 5 nm grid
-proc bias_design::snap {w} {
-    return [expr {round($w / 5e-9) * 5e-9}]
+proc bias_design::alpha_of {lower upper} {
+    set s_lower [expr {[dict get $lower w] / [dict get $lower l]}]
+    set s_upper [expr {[dict get $upper w] / [dict get $upper l]}]
+    return [expr {$s_lower / ($s_lower + $s_upper)}]
 }
 
 # ======================================================================
-# Replicas of the OTA sources
+# Whole leaf fingers
 # ======================================================================
 
-# Whole fingers of the OTA device, at its current per finger, nearest to
-# one unit of current
-proc bias_design::replica {role} {
+# A device of count fingers of a kit unit, carrying id
+proc bias_design::fingers {key count id} {
+    if {$count < 1} {
+        fail "a device of [kit::get units $key cell] needs at least one finger, got $count"
+    }
+    set unit [kit::get units $key]
+    return [dict create device [dict get $unit device] unit $key \
+        w [expr {$count * [dict get $unit w] * 1e-6}] \
+        l [expr {[dict get $unit l] * 1e-6}] ng $count id $id]
+}
+
+# The kit unit of an OTA device, by its device, finger width and length
+proc bias_design::unit_of {entry} {
+    set finger [expr {[dict get $entry w] / [dict get $entry ng] * 1e6}]
+    set length [expr {[dict get $entry l] * 1e6}]
+    dict for {key unit} $::kit::units {
+        if {[dict get $unit device] eq [dict get $entry device]
+                && abs([dict get $unit w] - $finger) < 1e-6
+                && abs([dict get $unit l] - $length) < 1e-6} {
+            return $key
+        }
+    }
+    fail "no leaf unit of the kit is a [format %g $finger] um finger of\
+        [dict get $entry device] at L = [format %g $length] um"
+}
+
+# Whole fingers nearest to width for the unit of one role
+proc bias_design::count_for {key width} {
+    return [expr {max(1, int(round($width / ([kit::get units $key w] * 1e-6))))}]
+}
+
+# Fingers of an OTA device at its own current per finger, nearest to
+# carrying id
+proc bias_design::replica {role id} {
     set entry [dict get [ota] $role]
-    set count [dict get $entry ng]
-    set per_finger [expr {[dict get $entry id] / $count}]
-    set fingers [expr {max(1, int(round([value unit] / $per_finger)))}]
-    return [dict create device [dict get $entry device] \
-        w [expr {$fingers * [dict get $entry w] / $count}] \
-        l [dict get $entry l] ng $fingers \
-        id [expr {$fingers * $per_finger}]]
-}
-
-# A copy of entry scaled to carry id where it carried its own id
-proc bias_design::scaled {entry id} {
-    set ratio [expr {$id / [dict get $entry id]}]
-    dict set entry w [expr {[dict get $entry w] * $ratio}]
-    dict set entry id $id
-    return $entry
+    set per_finger [expr {[dict get $entry id] / [dict get $entry ng]}]
+    set count [expr {max(1, int(round($id / $per_finger)))}]
+    return [fingers [unit_of $entry] $count $id]
 }
 
 # ======================================================================
-# Sizes at tt
+# Sizes
 # ======================================================================
 
-proc bias_design::vcmi_device {} {
+proc bias_design::vcmi_width {} {
     set device [kit::get devices nmos]
     set l [value l_vcmi]
     set low -6.0
@@ -136,85 +161,129 @@ proc bias_design::vcmi_device {} {
             set high $mid
         }
     }
-    return [headroom::size $device [value unit] [expr {exp($low)}] $l tt]
+    return [dict get [headroom::size $device [value unit] [expr {exp($low)}] $l tt] w]
 }
 
-# Sizes for the stacks' lower IC, by side
-proc bias_design::draw {ic_lower} {
-    set nmos [kit::get devices nmos]
-    set pmos [kit::get devices pmos]
+# Sizes for the stacks' upper finger counts and currents in steps, by
+# side.  Every NMOS sink on the IBIAS gate carries unit per sink_count
+# fingers and every PMOS mirror unit per replica finger count of VBP, so
+# the NMOS stack takes its current in steps of a PMOS finger and the
+# PMOS stack in steps of a sink finger.  Each stack's lower device is one
+# finger.
+proc bias_design::draw {stack_steps lower_counts} {
+    variable units
     set unit [value unit]
+    set nmos [kit::get devices nmos]
     set l_ncas [dict get [ota] NCAS l]
-    set l_pcas [dict get [ota] PCAS l]
 
-    foreach {pin role} $bias_design::replicas {
-        set diode($pin) [replica $role]
-    }
-    set vbp_current [dict get $diode(VBP) id]
-    set vtail_current [dict get $diode(VTAIL) id]
-    set source [headroom::size $nmos $unit [value ic_source] [value l_source] tt]
-    set cascode [headroom::size $nmos $unit [value ic_cascode] $l_ncas tt]
-    set nstack [stack $nmos $unit [dict get $ic_lower n] $l_ncas tt]
-    set pstack [stack $pmos $unit [dict get $ic_lower p] $l_pcas tt]
+    # Sinks on the IBIAS gate and their cascodes at VCN
+    set sink_width [dict get [headroom::size $nmos $unit [value ic_source] [value l_source] tt] w]
+    set sink_count [count_for [dict get $units sink] $sink_width]
+    set cascode_width [dict get [headroom::size $nmos $unit [value ic_cascode] $l_ncas tt] w]
+    set cascode_count [count_for [dict get $units cascode] $cascode_width]
 
-    set sizes [dict create \
-        MNS $source \
-        MNC $cascode \
-        NSP [scaled $source $vbp_current] \
-        NCP [scaled $cascode $vbp_current] \
-        NST [scaled $source $vtail_current] \
-        NCT [scaled $cascode $vtail_current] \
-        DP  $diode(VBP) \
-        DN  $diode(VBN) \
-        DT  $diode(VTAIL) \
-        MPS [scaled $diode(VBP) $unit] \
-        MPN [scaled $diode(VBP) [dict get $diode(VBN) id]] \
-        NA  [dict get $nstack lower] \
-        NB  [dict get $nstack upper] \
-        PA  [dict get $pstack lower] \
-        PB  [dict get $pstack upper] \
-        CM  [vcmi_device] \
-        SU  [dict create device $nmos w [value w_startup] l [value l_startup] id 0]]
+    # Replicas and the PMOS mirrors from VBP
+    set vbp [replica PSRC $unit]
+    set mirror_step [expr {$unit / [dict get $vbp ng]}]
+    set vbn [replica NSRC $unit]
+    set vtail [replica TAIL $unit]
 
-    # PMOS mirrors take the replica's finger, stacks eight fingers
-    set finger [expr {[dict get $diode(VBP) w] / [dict get $diode(VBP) ng]}]
-    foreach name {MPS MPN} {
-        dict set sizes $name ng [expr {max(1, int(round([dict get $sizes $name w] / $finger)))}]
+    # Stacks: the upper device's fingers set alpha for r_lower at the
+    # lower device's IC
+    set sink_step [expr {$unit / $sink_count}]
+    foreach side {n p} key [list [dict get $units nstack] [dict get $units pstack]] \
+            upper_key [list [dict get $units nupper] [dict get $units pstack]] \
+            step [list $mirror_step $sink_step] {
+        set current [expr {[dict get $stack_steps $side] * $step}]
+        set lower [fingers $key [dict get $lower_counts $side] $current]
+        set a [alpha [ic_at $lower {} tt] [value r_lower]]
+        set upper_width [expr {[dict get $lower w] * (1.0 - $a) / $a}]
+        set upper_count [count_for $upper_key $upper_width]
+        set stack($side) [dict create lower $lower \
+            upper [fingers $upper_key $upper_count $current] \
+            steps [dict get $stack_steps $side]]
     }
-    foreach name {NB PB} {
-        dict set sizes $name ng 8
-    }
-    dict for {name entry} $sizes {
-        if {![dict exists $entry ng]} {
-            dict set sizes $name ng 1
-        }
-        dict set sizes $name w [snap [dict get $entry w]]
-    }
-    return $sizes
+    set n_steps [dict get $stack(n) steps]
+    set p_steps [dict get $stack(p) steps]
+
+    # VCMI diode of one finger, fed at the density of its sized width
+    set cmi [fingers [dict get $units vcmi] 1 0.0]
+    set cmi_steps [expr {max(1, int(round([dict get $cmi w] / [vcmi_width] * $unit / $mirror_step)))}]
+    dict set cmi id [expr {$cmi_steps * $mirror_step}]
+
+    set sink_key [dict get $units sink]
+    set cascode_key [dict get $units cascode]
+    set vbp_key [dict get $vbp unit]
+    return [dict create \
+        MNS [fingers $sink_key $sink_count $unit] \
+        NSP [fingers $sink_key $sink_count $unit] \
+        NCP [fingers $cascode_key $cascode_count $unit] \
+        NST [fingers $sink_key $sink_count $unit] \
+        NCT [fingers $cascode_key $cascode_count $unit] \
+        NSS [fingers $sink_key $p_steps [expr {$p_steps * $sink_step}]] \
+        NCS [fingers $cascode_key [expr {max(1, int(round($cascode_count * double($p_steps) / $sink_count)))}] \
+            [expr {$p_steps * $sink_step}]] \
+        DP  $vbp \
+        DN  $vbn \
+        DT  $vtail \
+        MPS [fingers $vbp_key $n_steps [expr {$n_steps * $mirror_step}]] \
+        MPN [fingers $vbp_key [dict get $vbp ng] $unit] \
+        MPC [fingers $vbp_key $cmi_steps [dict get $cmi id]] \
+        NA  [dict get $stack(n) lower] \
+        NB  [dict get $stack(n) upper] \
+        PA  [dict get $stack(p) lower] \
+        PB  [dict get $stack(p) upper] \
+        CM  $cmi \
+        SU  [fingers [dict get $units startup] 1 0.0]]
 }
 
-# The lower IC of each stack that leaves the OTA's lower device of that
-# side exactly the source margin at its worst corner, by bisection in
-# ln IC; the margin rises with the IC
+# Each stack's current, in steps, and lower finger count that leave the
+# OTA's lower device of that side the least margin at or above the
+# source margin at its worst corner, with the stack's own lower device
+# saturated at every corner
 proc bias_design::sizes {} {
     set target $ota_design::source_margin
-    set ic_lower [dict create n 1.0 p 1.0]
+    set steps [dict create n 8 p 6]
+    set lowers [dict create n 1 p 1]
     foreach side {n p} {
-        set low [expr {log(0.05)}]
-        set high [expr {log(50.0)}]
-        for {set k 0} {$k < 50} {incr k} {
-            set middle [expr {($low + $high) / 2.0}]
-            dict set ic_lower $side [expr {exp($middle)}]
-            set worst [ota_margin [draw $ic_lower] $side]
-            if {$worst < $target} {
-                set low $middle
-            } else {
-                set high $middle
+        set best {}
+        foreach count [value stack_lowers] {
+            dict set lowers $side $count
+            for {set step [value stack_steps_low]} {$step <= [value stack_steps_high]} {incr step} {
+                dict set steps $side $step
+                set sizes [draw $steps $lowers]
+                set margin [ota_margin $sizes $side]
+                if {$margin < $target || [lower_margin $sizes $side] < 0.0} { continue }
+                if {$best eq {} || $margin < [lindex $best 0] - 1e-6} {
+                    set best [list $margin $step $count]
+                }
             }
         }
-        dict set ic_lower $side [expr {exp($high)}]
+        if {$best eq {}} {
+            fail "no $side stack current and lower finger count meet the source margin"
+        }
+        dict set steps $side [lindex $best 1]
+        dict set lowers $side [lindex $best 2]
     }
-    return [draw $ic_lower]
+    return [draw $steps $lowers]
+}
+
+# Lowest margin over the corners of a stack's own lower device
+proc bias_design::lower_margin {sizes side} {
+    set worst {}
+    set name [string toupper $side]A
+    foreach corner [dict keys [headroom::corners]] {
+        set result [budget $sizes $corner]
+        foreach row [dict get $result rows] {
+            lassign $row row_name - vds need
+            if {$row_name ne $name} { continue }
+            set margin [expr {($vds - $need) / [dict get $result ut]}]
+            if {$worst eq {} || $margin < $worst} {
+                set worst $margin
+            }
+        }
+    }
+    return $worst
 }
 
 # Lowest margin over the corners of the OTA's lower device on one side
@@ -239,15 +308,18 @@ proc bias_design::ota_margin {sizes side} {
 # Corner budget
 # ======================================================================
 
-# IC of a drawn device at a corner
-proc bias_design::ic_at {entry id corner} {
+# IC of a drawn device at a corner, at its own current by default
+proc bias_design::ic_at {entry {id {}} corner} {
+    if {$id eq {}} {
+        set id [dict get $entry id]
+    }
     set device [dict get $entry device]
     set l [dict get $entry l]
     return [expr {$id / ([headroom::ispec $device $l $corner]
         * [dict get $entry w] / $l)}]
 }
 
-# Gate voltage (from the source rail, V) that puts a cascode of ic with
+# Gate voltage (from the source rail, V) that puts a device of ic with
 # its source at vs
 proc bias_design::gate_for {entry vs ic corner} {
     set device [dict get $entry device]
@@ -261,7 +333,11 @@ proc bias_design::gate_for {entry vs ic corner} {
 # |VGS| of a diode of the cell at a corner
 proc bias_design::diode_vgs {entry corner} {
     return [headroom::vgs [dict get $entry device] [dict get $entry l] \
-        [ic_at $entry [dict get $entry id] $corner] $corner]
+        [ic_at $entry {} $corner] $corner]
+}
+
+proc bias_design::need {ic ut} {
+    return [expr {$ut * [headroom::vdssat_approx $ic]}]
 }
 
 # Drain-source voltage and U_T v_dssat of every cascoded device, in the
@@ -269,7 +345,6 @@ proc bias_design::diode_vgs {entry corner} {
 # device of a stack is diode-connected, so it is saturated at any VDS and
 # has no row.
 proc bias_design::budget {sizes corner} {
-    set unit [value unit]
     set conditions [dict get [headroom::corners] $corner]
     set ut [headroom::ut [dict get $conditions temp]]
     set vdd [dict get $conditions vdd]
@@ -280,50 +355,47 @@ proc bias_design::budget {sizes corner} {
         set upper [string toupper $side]
         set lower_entry [dict get $sizes ${upper}A]
         set upper_entry [dict get $sizes ${upper}B]
-        set a [expr {[dict get $lower_entry w] / [dict get $lower_entry l]
-            / ([dict get $lower_entry w] / [dict get $lower_entry l]
-               + [dict get $upper_entry w] / [dict get $upper_entry l])}]
+        set a [alpha_of $lower_entry $upper_entry]
 
         # Lower device, forward IC from the current it passes at alpha
-        set ic_lower [expr {[ic_at $lower_entry $unit $corner] / (1.0 - $a)}]
-        set ic_upper [ic_at $upper_entry $unit $corner]
+        set ic_lower [expr {[ic_at $lower_entry {} $corner] / (1.0 - $a)}]
+        set ic_upper [ic_at $upper_entry {} $corner]
         set refer [expr {$ut * [headroom::vdssat $ic_lower $a]}]
         set gate [gate_for $upper_entry $refer $ic_upper $corner]
         dict set nodes ${side}_ref $refer
         dict set nodes ${side}_gate $gate
-        lappend rows [list ${upper}A $corner $refer [expr {$ut * [headroom::vdssat_approx $ic_lower]}] $ic_lower]
+        lappend rows [list ${upper}A $corner $refer [need $ic_lower $ut] $ic_lower]
 
         # OTA source under its cascode at the design currents
         set cas_entry [dict get [ota] $cascode]
         set low_entry [dict get [ota] $lower]
-        set ic_cas [ic_at $cas_entry [dict get $cas_entry id] $corner]
-        set ic_low [ic_at $low_entry [dict get $low_entry id] $corner]
+        set ic_cas [ic_at $cas_entry {} $corner]
+        set ic_low [ic_at $low_entry {} $corner]
         set vs [tiles::cascode_source $cas_entry $gate $ic_cas $corner]
-        lappend rows [list $lower $corner $vs [expr {$ut * [headroom::vdssat_approx $ic_low]}] $ic_low]
+        lappend rows [list $lower $corner $vs [need $ic_low $ut] $ic_low]
     }
+    set vcn [dict get $nodes n_gate]
 
     # Sinks under the NMOS cascodes, drains at VBP, VCP and VTAIL
     set source [dict get $sizes MNS]
-    set cascode [dict get $sizes MNC]
-    set ic_source [ic_at $source $unit $corner]
-    set ic_cascode [ic_at $cascode $unit $corner]
-    set vs [tiles::cascode_source $cascode [dict get $nodes n_gate] $ic_cascode $corner]
+    set cascode [dict get $sizes NCP]
+    set ic_source [ic_at $source {} $corner]
+    set ic_cascode [ic_at $cascode {} $corner]
+    set vs [tiles::cascode_source $cascode $vcn $ic_cascode $corner]
     set drain [expr {$vdd - max([diode_vgs [dict get $sizes DP] $corner],
         [diode_vgs [dict get $sizes DT] $corner], [dict get $nodes p_gate])}]
-    lappend rows [list MNS $corner $vs [expr {$ut * [headroom::vdssat_approx $ic_source]}] $ic_source]
-    lappend rows [list MNC $corner [expr {$drain - $vs}] [expr {$ut * [headroom::vdssat_approx $ic_cascode]}] $ic_cascode]
+    lappend rows [list MNS $corner $vs [need $ic_source $ut] $ic_source]
+    lappend rows [list MNC $corner [expr {$drain - $vs}] [need $ic_cascode $ut] $ic_cascode]
 
     # OTA tail under the pair, the pair's gates at VCMI
     set pair [dict get [ota] PAIR]
     set tail [dict get [ota] TAIL]
-    set vcmi [headroom::vgs [dict get $sizes CM device] [dict get $sizes CM l] \
-        [ic_at [dict get $sizes CM] $unit $corner] $corner]
+    set vcmi [diode_vgs [dict get $sizes CM] $corner]
     set vsg [headroom::vgs [dict get $pair device] [dict get $pair l] \
-        [ic_at $pair [dict get $pair id] $corner] $corner]
+        [ic_at $pair {} $corner] $corner]
     set n [headroom::slope [dict get $pair device] [dict get $pair l] $corner]
-    set ic_tail [ic_at $tail [dict get $tail id] $corner]
-    lappend rows [list TAIL $corner [expr {($vdd - $vcmi - $vsg) / $n}] \
-        [expr {$ut * [headroom::vdssat_approx $ic_tail]}] $ic_tail]
+    set ic_tail [ic_at $tail {} $corner]
+    lappend rows [list TAIL $corner [expr {($vdd - $vcmi - $vsg) / $n}] [need $ic_tail $ut] $ic_tail]
     dict set nodes vcmi $vcmi
     return [dict create rows $rows nodes $nodes ut $ut vdd $vdd]
 }
@@ -355,6 +427,15 @@ proc bias_design::check {sizes} {
 # Report and parameter file
 # ======================================================================
 
+# Current from VDD: IBIAS, the sinks on the IBIAS gate and the PMOS mirrors
+proc bias_design::total_current {sizes} {
+    set total [value unit]
+    foreach name {NSP MPS MPN NSS NST MPC} {
+        set total [expr {$total + [dict get $sizes $name id]}]
+    }
+    return $total
+}
+
 proc bias_design::report {sizes} {
     set result [budget $sizes slow_hot]
     set ut [dict get $result ut]
@@ -372,22 +453,26 @@ proc bias_design::report {sizes} {
         [expr {[dict get $result nodes p_gate] * 1e3}] \
         [expr {[dict get $result nodes p_ref] * 1e3}]]
 
+    puts "bias_design: devices in whole leaf fingers"
+    puts [format "  %-4s %-13s %7s %6s %4s %9s" name unit W/um L/um ng "I (uA)"]
+    dict for {name entry} $sizes {
+        puts [format "  %-4s %-13s %7.2f %6.2f %4d %9.4f" $name [dict get $entry unit] \
+            [expr {[dict get $entry w] * 1e6}] [expr {[dict get $entry l] * 1e6}] \
+            [dict get $entry ng] [expr {[dict get $entry id] * 1e6}]]
+    }
+
     puts "bias_design: replicas of the OTA sources"
-    puts [format "  %-6s %-5s %-13s %7s %7s %4s %9s %12s" pin role device W/um L/um ng "I (uA)" "I/finger (nA)"]
+    puts [format "  %-6s %-5s %4s %9s %14s" pin role ng "I (uA)" "I/finger (nA)"]
     foreach {pin role} $bias_design::replicas name {DP DN DT} {
         set entry [dict get $sizes $name]
         set own [dict get [ota] $role]
-        puts [format "  %-6s %-5s %-13s %7.2f %7.2f %4d %9.4f %7.2f/%.2f" $pin $role \
-            [dict get $entry device] [expr {[dict get $entry w] * 1e6}] \
-            [expr {[dict get $entry l] * 1e6}] [dict get $entry ng] \
+        puts [format "  %-6s %-5s %4d %9.4f %7.2f/%.2f" $pin $role [dict get $entry ng] \
             [expr {[dict get $entry id] * 1e6}] \
             [expr {[dict get $entry id] / [dict get $entry ng] * 1e9}] \
             [expr {[dict get $own id] / [dict get $own ng] * 1e9}]]
     }
 
-    # IBIAS, VCN and VCP stacks, VCMI, and the three replicas
-    set total [expr {4.0 * [value unit] + [dict get $sizes DP id]
-        + [dict get $sizes DN id] + [dict get $sizes DT id]}]
+    set total [total_current $sizes]
     puts [format "bias_design: current %.3f uA of %.2f uA, IBIAS included" \
         [expr {$total * 1e6}] [expr {[value budget] * 1e6}]]
     if {$total > [value budget]} {
@@ -400,9 +485,7 @@ proc bias_design::report {sizes} {
     }
     set vgs {}
     foreach corner [dict keys [headroom::corners]] {
-        lappend vgs [format "%s %.0f" $corner [expr {1e3 * [headroom::vgs \
-            [dict get $sizes CM device] [dict get $sizes CM l] \
-            [ic_at [dict get $sizes CM] [value unit] $corner] $corner]}]]
+        lappend vgs [format "%s %.0f" $corner [expr {1e3 * [diode_vgs [dict get $sizes CM] $corner]}]]
     }
     puts "bias_design: VCMI estimate (mV): [join $vgs {, }]"
 }
