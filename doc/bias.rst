@@ -9,19 +9,21 @@ Bias cell
 1. Design
 =========
 
-The bias cell takes IBIAS = 1 uA and gives the gate voltages of the folded-cascode OTA and its 0.35 V input common mode. It follows the self-biased high-swing cascode bias of Vincence, Galup-Montoro and Schneider. Each cascode gate is set by a series-ratio stack: two devices of one length share one gate, the upper one diode-connected. The lower device then sits at alpha = S_lower / (S_lower + S_upper) whatever the current, so its drain (VREFB on the NMOS side) holds U_T v_dssat(IC, alpha) above its source. The stacks are sized for r = q_d / q_s = exp(-4.5), half a U_T past the form that the headroom rule of the plan (architecture, section 3) follows.
+The bias cell takes IBIAS = 1 uA and gives the gate voltages of the folded-cascode OTA and its 0.35 V input common mode. It follows the self-biased high-swing cascode bias of Vincence, Galup-Montoro and Schneider. Each cascode gate is set by a series-ratio stack: two devices of one length share one gate, the upper one diode-connected. The lower device then sits at alpha = S_lower / (S_lower + S_upper) whatever the current, so its drain (VREFB on the NMOS side) holds U_T v_dssat(IC, alpha) above its source. The upper device is sized for r = q_d / q_s = exp(-4.5) at the lower device's IC, half a U_T past the form that the headroom rule of the plan (architecture, section 3) follows.
 
-IBIAS drives an NMOS diode whose copies, cascoded at VCN, sink current from the VBP diode, the PMOS stack (VCP) and the VTAIL diode. VBP feeds the NMOS stack (VCN, VREFB), the VBN diode and the VCMI diode through PMOS mirrors of its own length. VBP and VCN form a loop with a zero-current state, so the start-up device XMSU (gate at IBIAS, source at VCN, drain at VBP) conducts while VCN sits below the IBIAS node. Sizes come from lib/dsm2/bias_design.tcl, which writes cells/schematic/bias_params.spice.
+IBIAS drives an NMOS diode whose copies, cascoded at VCN, sink current from the VBP diode, the PMOS stack (VCP) and the VTAIL diode. VBP feeds the NMOS stack (VCN, VREFB), the VBN diode and the VCMI diode through PMOS mirrors of its own length. VBP and VCN form a loop with a zero-current state, so the start-up device XMSU (gate at IBIAS, source at VCN, drain at VBP) conducts while VCN sits below the IBIAS node.
 
-The VBP, VBN and VTAIL diodes are replicas of the OTA devices that they bias. Each takes the length and finger width of its OTA device from lib/dsm2/ota_design.tcl and runs at its current per finger, with the whole number of fingers nearest to 1 uA. Each stack takes the length of the OTA cascode that its gate drives, and its lower IC is solved so that the OTA's own lower device keeps 0.25 U_T above v_dssat (the source margin of ota_design.tcl) at its worst corner. The replicas printed by ``tclsh lib/dsm2/bias_design.tcl`` on commit f1ba349 are listed below.
+Every device is a whole number of fingers of a leaf unit of the kit. lib/dsm2/bias_design.tcl sizes them and writes cells/schematic/bias_params.spice, which both the schematic and the layout read. The NMOS sinks on the IBIAS gate take six fingers of 1/5 um for 1 uA (IC 1.09 at tt), so every sink current is a step of IBIAS / 6, and every PMOS mirror takes the finger of the VBP replica, so its current is a step of IBIAS / 8. Each stack's lower device is one or two fingers. The script tries stack currents of 4 to 20 steps and keeps the one that leaves the OTA's own lower device the least margin at or above 0.25 U_T (the source margin of ota_design.tcl) at its worst corner, with the stack's lower device saturated at every corner.
 
-======  =====  ============  ======  ======  ==  =========
-Pin     Role   Device        W (um)  L (um)  ng  Current
-======  =====  ============  ======  ======  ==  =========
-VBP     PSRC   sg13_lv_pmos  16      1       8   1.032 uA
-VBN     NSRC   sg13_lv_nmos  32      5       8   0.976 uA
-VTAIL   TAIL   sg13_lv_pmos  6       1       3   0.973 uA
-======  =====  ============  ======  ======  ==  =========
+The VBP, VBN and VTAIL diodes are replicas of the OTA devices that they bias. Each takes the finger of its OTA device and the whole number of fingers nearest to carrying 1 uA at the OTA's current per finger. Every replica is fed 1 uA, so its current per finger differs from the OTA's by the rounding, as listed below from ``tclsh lib/dsm2/bias_design.tcl`` on commit 1c40f3a.
+
+======  =====  ============  ======  ======  ==  ===========  ======
+Pin     Role   Device        W (um)  L (um)  ng  nA a finger  OTA nA
+======  =====  ============  ======  ======  ==  ===========  ======
+VBP     PSRC   sg13_lv_pmos  16      1       8   125.0        129.0
+VBN     NSRC   sg13_lv_nmos  32      5       8   125.0        122.0
+VTAIL   TAIL   sg13_lv_pmos  6       1       3   333.3        324.3
+======  =====  ============  ======  ======  ==  ===========  ======
 
 2. Pins
 =======
@@ -45,43 +47,156 @@ VSS     supply     ground
 
 A PMOS cascode that runs at a higher IC than XMPB puts its source nearer VDD than the PMOS stack node, which leaves its source device less headroom. The OTA's PMOS cascodes should therefore run at the current density of XMPB (W_PB / L_PB for 1 uA) or below.
 
-3. Headroom and current
+3. Sizes
+========
+
+The devices printed by ``tclsh lib/dsm2/bias_design.tcl`` on commit 1c40f3a are listed below. The parameter name is the one in bias_params.spice.
+
+========  =====  ============  ======  ======  ===  =========
+Device    Param  Leaf unit     W (um)  L (um)  ng   I (uA)
+========  =====  ============  ======  ======  ===  =========
+XMNI      MNS    nmos_w1_l5    6       5       6    1.000
+XMNS1     NSP    nmos_w1_l5    6       5       6    1.000
+XMNS4     NSS    nmos_w1_l5    10      5       10   1.667
+XMNS5     NST    nmos_w1_l5    6       5       6    1.000
+XMNC1     NCP    nmos_w4_l2    88      2       22   1.000
+XMNC4     NCS    nmos_w4_l2    148     2       37   1.667
+XMNC5     NCT    nmos_w4_l2    88      2       22   1.000
+XMNA      NA     nmos_src      2       2       2    1.875
+XMNB      NB     nmos_w4_l2    380     2       95   1.875
+XMNB3     DN     nmos_w4_l5    32      5       8    1.000
+XMCM      CM     nmos_w1_l5    1       5       1    0.750
+XMSU      SU     nmos_w1_l5    1       5       1    0
+XMPD1     DP     pmos_w2_l1    16      1       8    1.000
+XMPS2     MPS    pmos_w2_l1    30      1       15   1.875
+XMPS3     MPN    pmos_w2_l1    16      1       8    1.000
+XMPS6     MPC    pmos_w2_l1    12      1       6    0.750
+XMPT      DT     pmos_w2_l1    6       1       3    1.000
+XMPA      PA     pmos_w2_l1    2       1       1    1.667
+XMPB      PB     pmos_w2_l1    430     1       215  1.667
+========  =====  ============  ======  ======  ===  =========
+
+The VCMI diode is one finger of 1/5 um, fed 0.75 uA so that it runs at the current density of the 1.33 um diode that gives 0.35 V at tt. The start-up device is one finger of the same unit, 1/5 um in place of 0.3/5 um, and is off in normal operation because its gate sits below VCN.
+
+4. Headroom and current
 =======================
 
-The budget below was printed by ``tclsh lib/dsm2/bias_design.tcl`` on commit f1ba349 at slow_hot (U_T = 34.31 mV, VDD = 1.08 V). MNS is a sink under an NMOS cascode and MNC its cascode. NSRC, PSRC and TAIL are the OTA's folding source, output source and tail at their design currents under the cell's VCN, VCP and VCMI.
+The budget below was printed by ``tclsh lib/dsm2/bias_design.tcl`` on commit 1c40f3a at slow_hot (U_T = 34.31 mV, VDD = 1.08 V). MNS is a sink under an NMOS cascode and MNC its cascode. NSRC, PSRC and TAIL are the OTA's folding source, output source and tail at their design currents under the cell's VCN, VCP and VCMI.
 
 ======  =====  =========  ===========  =========
 Device  IC     VDS (mV)   vdsat (mV)   Margin
 ======  =====  =========  ===========  =========
-NA      2.503  232.7      216.8        0.46 U_T
-NSRC    0.200  160.5      148.9        0.34 U_T
-PA      2.508  237.1      216.9        0.59 U_T
-PSRC    0.197  160.5      148.8        0.34 U_T
-MNS     1.026  202.7      180.5        0.65 U_T
-MNC     0.031  407.4      139.3        7.81 U_T
-TAIL    0.494  294.2      162.1        3.85 U_T
+NA      2.534  233.4      217.4        0.47 U_T
+NSRC    0.200  161.4      148.9        0.36 U_T
+PA      2.550  237.9      217.8        0.59 U_T
+PSRC    0.197  161.8      148.8        0.38 U_T
+MNS     1.091  204.2      182.4        0.64 U_T
+MNC     0.031  404.3      139.3        7.72 U_T
+TAIL    0.494  294.5      162.1        3.86 U_T
 ======  =====  =========  ===========  =========
 
-The same run gave a worst margin of 0.25 U_T (NSRC at fast_hot_low) over the five tile corners, and a current of 6.981 uA, IBIAS included, against the 10 uA budget.
+The same run gave a worst margin of 0.28 U_T (NSRC at fast_hot_low) over the five tile corners, and a current of 8.292 uA, IBIAS included, against the 10 uA budget. The stack currents come in steps, so the OTA's lower devices keep 0.03 to 0.11 U_T more than the 0.25 U_T target at their worst corners.
 
-4. Start-up and tracking
+5. Start-up and tracking
 ========================
 
-The bench benches/bias_start.sp ramps VDD and IBIAS from zero over 20 us and runs 200 us, then sweeps IBIAS from 0.25 to 4 uA. Test copies of the OTA's NMOS and PMOS sources, built from the VBN and VBP replicas under cascodes at VCN and VCP, drive VDD / 2, and their current over IBIAS is the ratio. The replicas carry 0.976 and 1.032 of IBIAS by design. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_bias.tcl`` on commit f1ba349, with PDK_ROOT naming the kits' folder.
+The bench benches/bias_start.sp ramps VDD and IBIAS from zero over 20 us and runs 200 us, then sweeps IBIAS from 0.25 to 4 uA. Test copies of the OTA's NMOS and PMOS sources, built from the VBN and VBP replicas under cascodes at VCN and VCP, drive VDD / 2, and their current over IBIAS is the ratio. The replicas carry IBIAS by design. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_bias.tcl`` on commit 1c40f3a, with PDK_ROOT naming the kits' folder.
 
 ============  ===========  =============  =============  ========  ==============
 Corner        Start error  NMOS ratio     PMOS ratio     VCMI      VCMI sweep
 ============  ===========  =============  =============  ========  ==============
-tt            0.0127 %     1.073..1.130   1.006..1.010   0.359 V   0.266..0.516 V
-slow_hot      0.0172 %     1.129..1.469   1.050..1.192   0.373 V   0.251..0.583 V
-slow_cold     0.0070 %     0.944..0.965   0.873..0.943   0.412 V   0.337..0.539 V
-fast_cold     0.0092 %     1.045..1.055   0.920..0.975   0.337 V   0.263..0.464 V
-fast_hot_low  0.0093 %     1.211..2.712   1.078..1.450   0.300 V   0.189..0.503 V
+tt            0.0129 %     1.003..1.019   0.952..0.968   0.354 V   0.262..0.511 V
+slow_hot      0.0177 %     1.082..1.329   1.003..1.167   0.368 V   0.246..0.577 V
+slow_cold     0.0072 %     0.840..0.903   0.870..0.901   0.410 V   0.335..0.537 V
+fast_cold     0.0097 %     0.948..0.991   0.919..0.936   0.332 V   0.259..0.458 V
+fast_hot_low  0.0098 %     1.166..2.477   1.034..1.377   0.291 V   0.178..0.495 V
 ============  ===========  =============  =============  ========  ==============
 
-The limits of benches/bias_measure.tcl are a start error of 1 %, ratios of 0.8 to 1.2 over the sweep, and VCMI from 0.27 to 0.43 V, both at 1 uA and over the sweep. The cell starts at every corner. VCMI is the VGS of one diode, so it follows IBIAS and fails its limit over the sweep at every corner. The NMOS ratio exceeds 1.2 at slow_hot and fast_hot_low, and the PMOS ratio at fast_hot_low, at the low end of the sweep. The NMOS ratio also sits above the 0.976 of the replica at 1 uA (1.07 at tt), so VBN gives the OTA more than its design current (section 5 of the OTA datasheet).
+The limits of benches/bias_measure.tcl are a start error of 1 %, ratios of 0.8 to 1.2 over the sweep, and VCMI from 0.27 to 0.43 V, both at 1 uA and over the sweep. The cell starts at every corner. VCMI is the VGS of one diode, so it follows IBIAS and fails its limit over the sweep at every corner. The NMOS ratio exceeds 1.2 at slow_hot and fast_hot_low, and the PMOS ratio at fast_hot_low, at the low end of the sweep. The PMOS ratio at 1 uA follows the VBP replica, which runs 3 % below the OTA's current per finger.
 
-5. Known misses
+6. Layout
+=========
+
+lib/dsm2/bias_layout.tcl (``dsm2::layout_bias``) draws the cell from the sizes in bias_params.spice and writes build/dsm2/bias.gds, bias.mag and bias.cdl, with its two group tiles under build/dsm2/bias. The NMOS devices form the tile bias_nmos inside a substrate guard ring, and the PMOS devices form bias_pmos in one N-well inside a well guard ring, 4 um above it. Each group is a column of blocks of one leaf unit each, in rows of at most 96 um with a dummy at each row end and a tie strip after every second row. The blocks are listed below, bottom first.
+
+=========  ==========================================  ============  ==========
+Tile       Devices                                     Leaf unit     Dummy rows
+=========  ==========================================  ============  ==========
+bias_nmos  XMNI, XMNS1, XMNS4, XMNS5, XMCM, XMSU       nmos_w1_l5    yes
+bias_nmos  XMNB3                                       nmos_w4_l5    yes
+bias_nmos  XMNA                                        nmos_src      yes
+bias_nmos  XMNC1, XMNC4, XMNC5, XMNB                   nmos_w4_l2    no
+bias_pmos  XMPD1, XMPS2, XMPS3, XMPS6                  pmos_w2_l1    yes
+bias_pmos  XMPT, XMPA, XMPB                            pmos_w2_l1    no
+=========  ==========================================  ============  ==========
+
+Within a block the fingers of each device are spread evenly over the sequence of slots, so the sinks on the IBIAS gate and the mirrors on the VBP gate share their centroids to within a unit or two. The sink and mirror counts (6, 6, 10 and 6 fingers, and 8, 15, 8 and 6) fit no n x n pattern of tiles::cascode_sources or tiles::cascode_mirror, so the rows are placed by the project's row, tie, route and guard ring procs (tiles::row_band, tiles::tie_band, tiles::finish_tile, tiles::guard_ring) rather than by a tile proc. Both groups route every net to one column of Metal3 straps at the same x, and the straps are joined across the gap between the rings, where the ports are labelled. The checks below were run on commit 1c40f3a.
+
+===========================================================  =========================================
+Command                                                      Result
+===========================================================  =========================================
+``signoff run signoff/dsm2.toml --only drc,lvs,pex``         drc, lvs and pex PASS, bias.area_um2 19581
+``signoff extract signoff/dsm2.toml bias``                   match, 110.2 x 177.7 um
+``python3 rules/lu_b.py build/dsm2/bias.gds bias``           PASS, worst 10.35 um
+``python3 rules/wide_metal.py build/dsm2/bias.gds bias``     PASS, 156 wide edges
+``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias``   PASS, 472 devices, 19 after merging
+===========================================================  =========================================
+
+The kit's KLayout LVS compares the layout with bias.cdl, which is written from the group placements, not from the schematic. It therefore proves the extraction of the drawn devices and ports, and the Netgen LVS of signoff holds the layout to the schematic.
+
+7. Folding current at slow_hot
+==============================
+
+With the bias cell, ota_dc reads 0.8811 Vpp at slow_hot on the previous sizes (commit 678fd13), against the 0.9 Vpp row, and the OTA's folding sources carry 11.5 uA in place of 10 uA. An operating point of the bias cell at slow_hot on those sizes, with a 0 V source in series with every drain, splits the error into three parts, listed below.
+
+======================================================  ============  ===========
+Cause                                                   Error         Run
+======================================================  ============  ===========
+IBIAS diode at 203 mV against 311 mV on XMNS1           +6.3 %       op, 678fd13
+XMPS3 at 953 mV source-drain against 306 mV on XMPD1    +3.0 %       op, 678fd13
+VBN diode at 127 mV against 180 mV on a folding source  +5.1 %       op, 678fd13
+======================================================  ============  ===========
+
+The VBN diode carries 1.068 uA against the 0.976 uA of the design, and a copy of it with its drain at 180 mV carries 1.122 uA. The product, 1.151, matches the folding current.
+
+The attempts below were each run as a copy of the slow_hot deck of ``signoff sim signoff/dsm2.toml ota_dc --schematic --corner slow_hot`` with the bias subcircuit replaced, read by benches/ota_post.tcl. The folding and output currents are those of XMNS1 and XMPS1 of the OTA at the midscale sample (28 periods plus 383 ns). Tries 1 and 2 start from the sizes of commit 678fd13, the others from those of commit 1c40f3a. Only try 3 is committed.
+
+====  ============================================================  =======  =======  ======
+Try   Change to the bias cell                                       Fold uA  Out uA   Vpp
+====  ============================================================  =======  =======  ======
+0     none, commit 678fd13                                          11.50    5.29     0.8811
+1     VBN replica under a 7-finger cascode at VCN, its gate held    ..       ..       0.8908
+      by a follower on a one-finger sink (tiles::cascode_mirror)
+2     try 1, and the IBIAS diode under a cascode at VCN with a      10.39    4.45     0.8946
+      follower on a three-finger sink
+3     whole leaf fingers, commit 1c40f3a                            11.13    4.97     0.8767
+4     try 3, VCN to the OTA 10 mV lower (ideal source)              11.07    4.91     0.9049
+5     try 3, VCP to the OTA 10 mV higher (ideal source)             11.13    4.97     0.8788
+6     try 3, VBN to the OTA 2 mV lower (ideal source)               10.72    4.56     0.8859
+7     try 3, VTAIL to the OTA 10 mV lower (ideal source)            11.21    3.96     0.8950
+8     N stack sized for 0 U_T of NSRC margin in place of 0.25 U_T   11.06    4.92     0.8965
+      (NA 1 finger, NB 92, XMPS2 7 at 0.875 uA), VCN 7.1 mV lower
+9     try 8, and the IBIAS diode cascoded as in try 2               11.07    4.92     0.8942
+====  ============================================================  =======  =======  ======
+
+Try 2 removes most of the folding error, yet moves the swing by 0.014 Vpp only, and try 7 shows that even the design output current (3.96 uA) leaves the swing at 0.895 Vpp. The folding current is therefore not what holds the swing below its row. The swing at slow_hot is set by VCN (try 4), which the NMOS stack places so that the OTA's folding sources keep 0.25 U_T above U_T v_dssat at their worst corner, fast_hot_low, where the design script puts them at 0.28 U_T against 0.36 U_T at slow_hot. Sizing the stack for no margin above the headroom rule (try 8) lowers VCN by 7.1 mV, not the 8 to 10 mV that the row needs, because the stack current comes in steps of IBIAS / 8, and one step less puts the folding sources below the headroom rule at every upper finger count that keeps the stack's lower device saturated. The swing row and the 0.25 U_T source margin of ota_design.tcl cannot both be met at slow_hot by the bias cell, so the committed sizes keep the margin.
+
+The follower of try 1 does not keep the replica's cascode saturated at fast_hot_low by the EKV budget of the design script (3.6 U_T short with one sink finger, 1.2 U_T with three), so tries 1 and 2 are not committed. With whole fingers the IBIAS mirror no longer adds to the error (try 9). Cascoding the references (the earlier try noted in section 5 of the OTA datasheet) gave 0.884 Vpp.
+
+The whole-finger sizes of commit 1c40f3a read as follows with ``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner C`` on that commit.
+
+==========  =========  ==========
+Corner      Gain (dB)  Swing (Vpp)
+==========  =========  ==========
+tt          56.749     1.3648
+slow_hot    51.199     0.8767
+slow_cold   59.061     1.2905
+fast_cold   61.203     1.7904
+==========  =========  ==========
+
+The VBN replica now runs 2.5 % above the folding source's current per finger, and the N stack leaves NSRC 0.36 U_T in place of 0.34 U_T at slow_hot, which together cost 0.004 Vpp there.
+
+8. Known misses
 ===============
 
-With XMSU removed (tests/cases/bias_no_startup.patch) the cell still starts at every corner, because the ramps lift VCN before the loop can hold at zero. The start-up device is therefore not proven by a failing copy, and the case is listed in tests/misses with the VCMI, slow_hot and fast_hot_low rows.
+With XMSU removed (tests/cases/bias_no_startup.patch) the cell still starts at every corner, because the ramps lift VCN before the loop can hold at zero. The start-up device is therefore not proven by a failing copy, and the case is listed in tests/misses with the VCMI, slow_hot and fast_hot_low rows. ota_swing stays below its row at slow_hot, as section 7 describes.

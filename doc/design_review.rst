@@ -27,7 +27,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - OTA gain short at slow_hot: an unboosted folded cascode of sg13_lv_nmos reaches 44 to 49 dB against the 50 dB row.
      - high
      - Gain-boosted NMOS cascodes, with L = 5 um folding sources and L = 2 um cascodes as the fallback. Gain budget with the model's gm/gds.
-     - ota_dc runs the ota schematic (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`: 51.0 dB at slow_hot (Folded-cascode OTA, section 4); tests/test_ota.tcl compares the slow_hot gain with gm1 R_out from the operating point and fails copies with shorted cascodes. The extracted netlist does not exist yet, and the boosters are not drawn.
+     - ota_dc runs the ota schematic (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`: 51.2 dB at slow_hot with the whole-finger bias (Bias cell, section 7); tests/test_ota.tcl compares the slow_hot gain with gm1 R_out from the operating point and fails copies with shorted cascodes. The extracted netlist does not exist yet, and the boosters are not drawn.
    * - R2
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
@@ -42,7 +42,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - ota_dc without the bias cell cannot see the bias patch or the bias tracking over corners.
      - medium
      - ota_dc instantiates bias and ota, fed with IBIAS = 1 uA.
-     - benches/ota_dc.sp instantiates bias and ota, fed by IBIAS = 1 uA; with the bias cell the ota_swing row is missed at slow_hot (0.881 Vpp, pending). The [[fault]] bias_ratio is not yet written.
+     - benches/ota_dc.sp instantiates bias and ota, fed by IBIAS = 1 uA; with the bias cell the ota_swing row is missed at slow_hot (0.877 Vpp with the whole-finger bias, pending; the attempts are in Bias cell, section 7). The [[fault]] bias_ratio is not yet written.
    * - R5
      - An open-loop ramp reads the gain 2.6 dB low.
      - medium
@@ -110,7 +110,7 @@ reason of the pending row of the part that must meet it.
    * - C4
      - No pin or block supplies the 0.35 V OTA input common mode, so the only net at the top level would be VCM at VDD / 2.
      - The bias cell has a 0.35 V output, int1 and int2 take it as a port, and ota_dc and settle take it from the bias cell, not from an ideal source.
-     - todo:dsm2:cell:bias
+     - todo:dsm2:cell:int1, todo:dsm2:cell:int2 (the bias cell and its VCMI pin are drawn, Bias cell, section 6)
 
 3. Findings of the later reviews
 ================================
