@@ -23,20 +23,21 @@ source [file join $bias_design::root lib dsm2 ota_design.tcl]
 # drain of their lower device at U_T v_dssat(ic_lower, alpha) with
 # r = q_d/q_s = exp(-4.5), half a U_T past the form that sqrt(4 IC + 1)
 # + 3 follows. Each stack takes the length of the OTA cascode that its
-# gate drives, and its ic_lower is solved so that the OTA's own lower
-# device keeps ota_design's source margin at the worst corner.
+# gate drives, and its current, in whole steps of a mirror finger, and
+# its lower finger count are searched so that the OTA's own lower device
+# keeps ota_design's source margin at the worst corner.
 set bias_design::point {
-    unit        1e-6
-    budget      10e-6
-    ic_source   1.0
-    ic_cascode  0.03
-    vcmi        0.35
-    l_source    5e-6
-    l_vcmi      5e-6
-    r_lower     0.011108997
-    stack_steps_low  4
-    stack_steps_high 20
-    stack_lowers {1 2}
+    unit              1e-6
+    budget            10e-6
+    ic_source         1.0
+    ic_cascode        0.03
+    vcmi              0.35
+    l_source          5e-6
+    l_vcmi            5e-6
+    r_lower           0.011108997
+    stack_steps_low   4
+    stack_steps_high  20
+    stack_lowers      {1 2}
 }
 
 # Leaf unit of each kind of device; the replicas take the unit of the
@@ -164,12 +165,11 @@ proc bias_design::vcmi_width {} {
     return [dict get [headroom::size $device [value unit] [expr {exp($low)}] $l tt] w]
 }
 
-# Sizes for the stacks' upper finger counts and currents in steps, by
+# Sizes for the stacks' currents in steps and lower finger counts, by
 # side.  Every NMOS sink on the IBIAS gate carries unit per sink_count
 # fingers and every PMOS mirror unit per replica finger count of VBP, so
 # the NMOS stack takes its current in steps of a PMOS finger and the
-# PMOS stack in steps of a sink finger.  Each stack's lower device is one
-# finger.
+# PMOS stack in steps of a sink finger.
 proc bias_design::draw {stack_steps lower_counts} {
     variable units
     set unit [value unit]
