@@ -38,7 +38,7 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: all check test kit-lvs rules params signoff pending compliance \
+.PHONY: all check test kit-lvs rules params signoff pending compliance extracted \
         crossings sources ispec gains headroom caps clean
 
 # ======================================================================
@@ -78,6 +78,22 @@ build/dsm2/%.gds: lib/dsm2/%_layout.tcl lib/dsm2/build.tcl cells/schematic/%_par
 	CELL='$*' KIT='$(KIT)' $(MAGIC) lib/dsm2/build.tcl < /dev/null > build/dsm2/$*.log 2>&1 || \
 	    { cat build/dsm2/$*.log; rm -rf build/dsm2/$*.gds build/dsm2/$*.mag build/dsm2/$*; exit 1; }
 	@grep '^build:' build/dsm2/$*.log
+
+# The bias cell's own extraction for signoff/dsm2.toml: Magic's, without
+# wire resistance, with the fingers of each device merged.  signoff
+# extract refuses a configuration whose extracted file is missing, so it
+# runs on a copy of the configuration without that line.
+EXTRACTED := build/extracted/bias_merged.spice
+
+all: $(EXTRACTED)
+
+extracted: $(EXTRACTED)
+
+build/extracted/bias_merged.spice: build/dsm2/bias.gds lib/dsm2/merge_extracted.tcl signoff/dsm2.toml
+	@mkdir -p build/extract
+	grep -v '^extracted' signoff/dsm2.toml > build/extract/dsm2.toml
+	signoff extract build/extract/dsm2.toml bias
+	tclsh lib/dsm2/merge_extracted.tcl build/extracted/bias.spice $@
 
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw

@@ -9,6 +9,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | Command | Does |
 |---|---|
 | `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), and netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in |
+| `make extracted` | extracts the bias cell with `signoff extract` (from a copy of signoff/dsm2.toml without its extracted line) and writes build/extracted/bias_merged.spice, the extraction with the fingers of each device merged by lib/dsm2/merge_extracted.tcl; part of `make` |
 | `make params` | runs the design scripts of lib/dsm2, which print the budgets of each schematic cell, and fails when a committed parameter file of cells/schematic differs from a fresh run |
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) and the tile check (rules/tile_check.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
@@ -31,7 +32,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc").
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"). The bias cell is the exception. Its extraction carries capacitance only, and `make extracted` (part of `make`) merges the fingers of each of its devices into one, which signoff/dsm2.toml names as the cell's own extraction. The bias carries DC currents of about 1 uA, and ota_dc ran past signoff's 30-minute time-out at slow_hot on the unmerged extraction with wire resistance.
 
 ## 3. Layout of the repository
 
