@@ -144,6 +144,31 @@ Command                                                      Result
 
 The kit's KLayout LVS compares the layout with bias.cdl, which is written from the group placements, not from the schematic. It therefore proves the extraction of the drawn devices and ports, and the Netgen LVS of signoff holds the layout to the schematic.
 
+Magic extracts every leaf unit as a device of its own, 641 with the dummies in place of the schematic's 19, and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only (``parasitics = "c"``), the fingers of each device merged into one by lib/dsm2/merge_extracted.tcl and the shorted dummies dropped. Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
+
+==============================================  =========  ===========  ===========
+Bias netlist in ota_dc                          Gain (dB)  Swing (Vpp)  Run time
+==============================================  =========  ===========  ===========
+schematic (``--schematic``)                     51.199     0.8767       44 s
+Magic extraction with resistance, unmerged      none       none         past 30 min
+Magic extraction without resistance, unmerged   51.199     0.8781       16.7 min
+the same, fingers merged (signoff/dsm2.toml)    51.198     0.8759       56 s
+==============================================  =========  ===========  ===========
+
+The run with resistance ended at signoff's 30-minute time-out without a figure. The merged netlist reads within 0.0022 Vpp and 0.001 dB of the unmerged one. With it, ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` on commit f3df96e passed drc, lvs and pex, and pex reported 2504 fF of wiring.
+
+With the merged extraction of the bias and the ota schematic, ``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --corner C`` on commit f3df96e reads as follows.
+
+==========  =========  ==========
+Corner      Gain (dB)  Swing (Vpp)
+==========  =========  ==========
+tt          56.747     1.3642
+slow_hot    51.198     0.8759
+slow_cold   59.059     1.2900
+fast_cold   61.201     1.7895
+==========  =========  ==========
+
+
 7. Folding current at slow_hot
 ==============================
 
@@ -152,9 +177,9 @@ With the bias cell, ota_dc reads 0.8811 Vpp at slow_hot on the previous sizes (c
 ======================================================  ============  ===========
 Cause                                                   Error         Run
 ======================================================  ============  ===========
-IBIAS diode at 203 mV against 311 mV on XMNS1           +6.3 %       op, 678fd13
-XMPS3 at 953 mV source-drain against 306 mV on XMPD1    +3.0 %       op, 678fd13
-VBN diode at 127 mV against 180 mV on a folding source  +5.1 %       op, 678fd13
+IBIAS diode at 203 mV against 311 mV on XMNS1           +6.3 %        op, 678fd13
+XMPS3 at 953 mV source-drain against 306 mV on XMPD1    +3.0 %        op, 678fd13
+VBN diode at 127 mV against 180 mV on a folding source  +5.1 %        op, 678fd13
 ======================================================  ============  ===========
 
 The VBN diode carries 1.068 uA against the 0.976 uA of the design, and a copy of it with its drain at 180 mV carries 1.122 uA. The product, 1.151, matches the folding current.
