@@ -127,10 +127,12 @@ gains:
 test: all
 	tclsh tests/run.tcl
 
-# The kit's KLayout LVS deck, strict on ports, on every built tile, each
-# in its own run folder; signoff's own LVS is Magic with Netgen
+# The kit's KLayout LVS deck, strict on ports, on every built tile and on
+# the bias cell, each in its own run folder; signoff's own LVS is Magic
+# with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
+	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule
