@@ -38,7 +38,7 @@ TILE_SRC := lib/tiles/tiles.tcl lib/tiles/sizes.tcl lib/tiles/build.tcl \
 LAYOUTS  := $(TILES:%=build/tiles/%.mag) $(TILES:%=build/tiles/%.gds)
 NETLISTS := $(TILES:%=build/tiles/%.spice) $(TILES:%=build/tiles/%.cdl)
 
-.PHONY: FORCE all check test kit-lvs rules params signoff pending compliance \
+.PHONY: FORCE all check test kit-lvs rules params signoff pending compliance extracted \
         crossings crossings-dsm2 sources ispec gains headroom caps clean
 
 # ======================================================================
@@ -87,6 +87,22 @@ build/dsm2/%.gds: lib/dsm2/%_layout.tcl lib/dsm2/build.tcl cells/schematic/%_par
 	    { cat build/dsm2/$*.log; rm -rf build/dsm2/$*.gds build/dsm2/$*.mag build/dsm2/$*; exit 1; }
 	@grep '^build:' build/dsm2/$*.log
 
+# The bias cell's own extraction for signoff/dsm2.toml: Magic's, without
+# wire resistance, with the fingers of each device merged.  signoff
+# extract refuses a configuration whose extracted file is missing, so it
+# runs on a copy of the configuration without that line.
+EXTRACTED := build/extracted/bias_merged.spice
+
+all: $(EXTRACTED)
+
+extracted: $(EXTRACTED)
+
+build/extracted/bias_merged.spice: build/dsm2/bias.gds lib/dsm2/merge_extracted.tcl signoff/dsm2.toml
+	@mkdir -p build/extract
+	grep -v '^extracted' signoff/dsm2.toml > build/extract/dsm2.toml
+	signoff extract build/extract/dsm2.toml bias
+	tclsh lib/dsm2/merge_extracted.tcl build/extracted/bias.spice $@
+
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw
 	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \
@@ -119,10 +135,12 @@ gains:
 test: all
 	tclsh tests/run.tcl
 
-# The kit's KLayout LVS deck, strict on ports, on every built tile, each
-# in its own run folder; signoff's own LVS is Magic with Netgen
+# The kit's KLayout LVS deck, strict on ports, on every built tile and on
+# the bias cell, each in its own run folder; signoff's own LVS is Magic
+# with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
+	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule
