@@ -141,14 +141,18 @@ proc clocks_measure::non_overlap {first second} {
     return [tcl::mathfunc::min {*}[dict get $gaps 1] {*}[dict get $gaps 2]]
 }
 
-# Intervals by their rise, an open start first, then by their fall
+# Intervals by their rise, those open at the start first and by their
+# fall.  An open start must sort first even when the other phase rises
+# before it falls, or an overlap at the first edge reads as a phase
+# that is high twice.
 proc clocks_measure::by_start {a b} {
-    set rise_a [lindex $a 1]
-    set rise_b [lindex $b 1]
-    if {$rise_a eq {}} { set rise_a [lindex $a 2] }
-    if {$rise_b eq {}} { set rise_b [lindex $b 2] }
-    if {$rise_a eq {}} { set rise_a -Inf }
-    if {$rise_b eq {}} { set rise_b -Inf }
+    lassign $a - rise_a fall_a
+    lassign $b - rise_b fall_b
+    if {$rise_a eq {} && $rise_b eq {}} {
+        return [expr {$fall_a < $fall_b ? -1 : ($fall_a > $fall_b ? 1 : 0)}]
+    }
+    if {$rise_a eq {}} { return -1 }
+    if {$rise_b eq {}} { return 1 }
     return [expr {$rise_a < $rise_b ? -1 : ($rise_a > $rise_b ? 1 : 0)}]
 }
 
