@@ -206,6 +206,50 @@ proc clocks_measure::figures {path} {
     return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}]]
 }
 
+# Longest 10-90 % rise and fall of the four phases, in ns.  The needed
+# values of the gap and the delay hold only while every edge takes at
+# most 1 ns, so this is checked once at the slowest corner.
+proc clocks_measure::transitions {path} {
+    set waves [read_waves $path]
+    set times [dict get $waves time]
+    set supply [lindex [dict get $waves v(vdd)] end]
+    if {$supply < 0.5} {
+        fail "the supply column ends at $supply V"
+    }
+    set longest {rise {} fall {}}
+    foreach name {phi1 phi2 phi1d phi2d} {
+        set values [dict get $waves v($name)]
+        set events {}
+        foreach {kind time} [edges $times $values [expr {0.1 * $supply}]] {
+            lappend events [list $time $kind low]
+        }
+        foreach {kind time} [edges $times $values [expr {0.9 * $supply}]] {
+            lappend events [list $time $kind high]
+        }
+
+        # A rise runs from its low crossing to its high one, a fall the
+        # other way
+        set start {rise {} fall {}}
+        foreach event [lsort -real -index 0 $events] {
+            lassign $event time kind level
+            if {($kind eq "rise") == ($level eq "low")} {
+                dict set start $kind $time
+            } elseif {[dict get $start $kind] ne {}} {
+                set span [expr {($time - [dict get $start $kind]) * 1e9}]
+                set worst [dict get $longest $kind]
+                if {$worst eq {} || $span > $worst} { dict set longest $kind $span }
+                dict set start $kind {}
+            }
+        }
+    }
+    dict for {kind worst} $longest {
+        if {$worst eq {}} {
+            fail "no whole $kind of any phase between 10 and 90 % of $supply V"
+        }
+    }
+    return $longest
+}
+
 # Figures outside their needed values, one line each
 proc clocks_measure::verdict {figures} {
     variable limits

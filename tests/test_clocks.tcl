@@ -174,6 +174,60 @@ test verdict-missing "a figure that is missing fails" -body {
 } -result {{delay_ns is missing}}
 
 # ======================================================================
+# Edge times
+# ======================================================================
+
+# A file of the four phases from {time level} corners, level 0 to 1
+proc corner_file {name phases} {
+    global scratch
+    set times {}
+    foreach points $phases {
+        foreach {time level} $points { lappend times $time }
+    }
+    set lines [list "time v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdd)"]
+    foreach time [lsort -real -unique $times] {
+        set row [list [format %.6e [expr {$time * 1e-9}]]]
+        foreach points $phases {
+            lappend row [format %.6f [expr {1.2 * [between $points $time]}]]
+        }
+        lappend lines [join [concat $row 1.2] " "]
+    }
+    return [write_file [file join $scratch $name.dat] [join $lines \n]\n]
+}
+
+proc between {points time} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$time >= $t0 && $time <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "time $time outside the corners"
+}
+
+# A pulse rising over rise ns from 10 ns and falling over fall ns from 50 ns
+proc pulse {rise fall} {
+    list 0 0 10 0 [expr {10 + $rise}] 1 50 1 [expr {50 + $fall}] 0 100 0
+}
+
+proc longest {name phases} {
+    set found [clocks_measure::transitions [corner_file $name $phases]]
+    list [format %.3f [dict get $found rise]] [format %.3f [dict get $found fall]]
+}
+
+test edges-rise-phi2 "the slowest rise, of PHI2, and the slowest fall, of PHI1" -body {
+    longest edges_a [list [pulse 0.5 0.8] [pulse 0.9 0.4] [pulse 0.2 0.2] [pulse 0.2 0.2]]
+} -result {0.720 0.640}
+
+test edges-rise-phi1 "the slowest rise, of PHI1, and the slowest fall, of PHI2D" -body {
+    longest edges_b [list [pulse 0.9 0.4] [pulse 0.5 0.3] [pulse 0.2 0.2] [pulse 0.2 0.8]]
+} -result {0.720 0.640}
+
+test edges-none "phases that never reach 90 % fail" -body {
+    set low {0 0 10 0 10.5 0.8 50 0.8 50.5 0 100 0}
+    errmsg {longest edges_none [list $low $low $low $low]}
+} -result {clocks_measure: no whole rise of any phase between 10 and 90 % of 1.2 V}
+
+# ======================================================================
 # Unreadable runs
 # ======================================================================
 
@@ -350,10 +404,10 @@ test gate-devices-garbled "a device line without its model fails" -body {
 # Bench on the schematic netlist
 # ======================================================================
 
-# The clocks bench at tt on a copy of the schematic netlist, patched or
-# not, with more elements before its control block and more commands
-# at its end
-proc run_bench {name {patch {}} {elements {}} {commands {}}} {
+# The clocks bench on a copy of the schematic netlist, patched or not,
+# with more elements before its control block and more commands at its
+# end, at tt unless a corner {name process vdd temp} is given
+proc run_bench {name {patch {}} {elements {}} {commands {}} {corner {tt tt 1.2 27}}} {
     global root scratch netlist
     if {![file exists $netlist]} {
         error "no $netlist: run make first"
@@ -372,11 +426,12 @@ proc run_bench {name {patch {}} {elements {}} {commands {}}} {
     }
     set body [linsert $body $end {*}$commands]
     set body [linsert $body $start {*}$elements]
+    lassign $corner corner_name process vdd temp
     write_file [file join $dir deck.sp] [join [list \
-        "* test_clocks: clocks bench on $name at tt" \
-        ".lib $kit::mos_lib [kit::get process_section tt]" \
-        ".temp 27" \
-        ".param vdd = 1.2" \
+        "* test_clocks: clocks bench on $name at $corner_name" \
+        ".lib $kit::mos_lib [kit::get process_section $process]" \
+        ".temp $temp" \
+        ".param vdd = $vdd" \
         ".include clocks.spice" \
         {*}$body ".end"] \n]
     spice::run $dir
@@ -420,6 +475,14 @@ test fault-no-delay "without the delay inverters the delay fails" -body {
     lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
 } -result delay_ns
 
+test bench-edges "every phase edge at slow_cold takes at most 1 ns" -body {
+    set dir [run_bench slow_cold {} {} {} {slow_cold ss 1.08 -40}]
+    set longest [clocks_measure::transitions [file join $dir clocks.dat]]
+    puts [format "bench-edges: longest rise %.3f ns, fall %.3f ns at slow_cold" \
+        [dict get $longest rise] [dict get $longest fall]]
+    expr {max([dict get $longest rise], [dict get $longest fall]) <= 1.0}
+} -result 1
+
 # ======================================================================
 # Hand comparison of one stage
 # ======================================================================
@@ -461,8 +524,9 @@ test hand-stage-delay "the delay inverter stage is within 2x of C V / I" -body {
     set measured [expr {$fall - $rise}]
 
     set cox [expr {3.9 * 8.854e-12 / 2.24e-9}]
-    set width [expr {(1.0 + 2.0) * 1e-6}]
-    set gate [expr {$cox * $width * 0.13e-6}]
+    set sizes [clocks_design::sizes]
+    set width [expr {([dict get $sizes BN w] + [dict get $sizes BP w]) * 1e-6}]
+    set gate [expr {$cox * $width * [dict get $sizes BN l] * 1e-6}]
     set overlap [expr {3.0 * $cox * $width * 20e-9}]
     set estimate [expr {($gate + $overlap) * 0.6 / $current}]
     set ratio [expr {$measured / $estimate}]

@@ -16,7 +16,7 @@ namespace eval clocks_design {
     # Role, device, W, L (um).  Each role is one leaf gate device of
     # cells/leaf/gates, so the layout draws these sizes and no others.
     variable roles {
-        BN  sg13_lv_nmos  1.00  0.13
+        BN  sg13_lv_nmos  1.40  0.13
         BP  sg13_lv_pmos  2.00  0.13
         NN  sg13_lv_nmos  0.50  0.13
         NP  sg13_lv_pmos  2.00  0.13
