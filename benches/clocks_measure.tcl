@@ -98,8 +98,8 @@ proc clocks_measure::non_overlap {first second} {
     foreach {kind time} $second { lappend events [list $time $kind 2] }
     set events [lsort -real -index 0 $events]
 
-    # High intervals of both phases, each {phase rise fall}; an interval
-    # open at either end of the run has {} there
+    # High intervals of both phases as {phase rise fall}, with {} for
+    # an edge beyond either end of the run
     set intervals {}
     set open {1 {} 2 {}}
     set started {1 0 2 0}
@@ -156,8 +156,8 @@ proc clocks_measure::by_start {a b} {
     return [expr {$rise_a < $rise_b ? -1 : ($rise_a > $rise_b ? 1 : 0)}]
 }
 
-# Signed delay from each falling edge of a phase to the nearest falling
-# edge of its delayed phase; the smallest of them
+# Smallest signed delay from a falling edge of a phase to the nearest
+# falling edge of its delayed phase
 proc clocks_measure::delay {early late} {
     set falls {}
     foreach {kind time} $late {

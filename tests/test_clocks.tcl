@@ -69,9 +69,10 @@ proc level {pulses time} {
     return 0.0
 }
 
-# Four periods of 100 ns: PHI1 falls at 40 ns and PHI2 at 90 ns of each
-# period; gap12 and gap21 are the gaps before the next PHI2 and PHI1
-# rise in each period, delay1 and delay2 the falls of the delayed phases
+# Four periods of 100 ns, with PHI1 falling at 40 ns and PHI2 at 90 ns
+# of each.  gap12 and gap21 list the gaps before the next PHI2 and PHI1
+# rise in each period, and delay1 and delay2 set the falls of the
+# delayed phases.
 proc periods {gap12 gap21 {delay1 0.8} {delay2 0.8}} {
     set phi1 {}
     set phi2 {}
@@ -489,8 +490,9 @@ test bench-edges "every phase edge at slow_cold takes at most 1 ns" -body {
 
 # The falling delay of a1 after a0 rises (delay inverter MN1C into the
 # PHI1 buffer) against C V / I.  C is the buffer's gate oxide plus its
-# overlap, the drain-side overlap doubled by the swing of PHI1; toxo is
-# 2.24 nm and the overlap length about 20 nm in the sg13_lv model cards.
+# overlap, with the drain-side overlap doubled by the swing of PHI1.
+# toxo is 2.24 nm and the overlap length about 20 nm in the sg13_lv
+# model cards.
 # I is the mean drain current of MN1C at VGS = VDD over VDS from VDD to
 # VDD / 2, from a DC sweep.
 test hand-stage-delay "the delay inverter stage is within 2x of C V / I" -body {

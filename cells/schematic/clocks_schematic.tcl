@@ -4,8 +4,8 @@
 
 # tclsh cells/schematic/clocks_schematic.tcl [SCH]
 #
-# The clock generator is a regular netlist of 26 devices, so its
-# schematic is typed from the table below; every size is a {NAME} of
+# The clock generator is a regular netlist of 26 devices, and its
+# schematic is typed from the table below.  Every size is a {NAME} of
 # cells/schematic/clocks_params.spice.
 
 # ======================================================================

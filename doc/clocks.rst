@@ -1,0 +1,124 @@
+.. ----------------------------------------------------------------------
+.. clocks.rst: datasheet of the clock generator
+.. ----------------------------------------------------------------------
+
+===============
+Clock generator
+===============
+
+1. Design
+=========
+
+The clocks cell turns CLK (2.56 MHz, rail to rail) into the two non-overlapping phases PHI1 and PHI2 and their delayed copies PHI1D and PHI2D, which the integrators use for bottom-plate sampling. PHI1 is high while CLK is high and PHI2 while CLK is low. No complements are given, because the ota derives its own from PHI1 and PHI2.
+
+Two NOR gates are cross-coupled through the delayed phases. The NOR of phase 1 takes the inverted clock and PHI2D, the NOR of phase 2 takes CLK and PHI1D. Each NOR output passes a delay inverter and a buffer to its early phase, and the early phase passes a second delay inverter and buffer to its delayed phase. A phase therefore rises only after the delayed phase of the other has fallen. The gap between the fall of one early phase and the rise of the other is the delay of one inverter pair, one NOR and one more pair, and each delayed phase falls one pair after its early phase.
+
+The delay inverters are long devices (W = 0.3 um, L = 2 um), so that one pair takes 1.3 to 3.2 ns over the corners without a longer chain. The buffers drive the phase lines with 1.4/0.13 um nmos and 2/0.13 um pmos devices. The cell has 26 devices. With 100 fF on each phase it draws 1.678 uA at tt, of which the four loads take 1.23 uA (bench-current below). Sizes come from lib/dsm2/clocks_design.tcl, which writes cells/schematic/clocks_params.spice. The schematic cells/schematic/clocks.sch is typed out from the device table of cells/schematic/clocks_schematic.tcl.
+
+2. Pins
+=======
+
+The pins are listed in the table below in the order of the subcircuit.
+
+======  =========  ====================================================
+Pin     Direction  Use
+======  =========  ====================================================
+CLK     input      sampling clock, 2.56 MHz, rail to rail
+PHI1    output     early phase 1, high while CLK is high
+PHI2    output     early phase 2, high while CLK is low
+PHI1D   output     delayed phase 1, falls after PHI1
+PHI2D   output     delayed phase 2, falls after PHI2
+VDD     supply     1.08 V to 1.32 V
+VSS     supply     ground
+======  =========  ====================================================
+
+3. Sizes
+========
+
+The sizes below were printed by ``tclsh lib/dsm2/clocks_design.tcl`` on commit b4815be. Each role is drawn by one leaf gate of cells/leaf/gates.
+
+=====  ============  ======  ======  =====  ==============
+Role   Device        W (um)  L (um)  Count  Leaf gate
+=====  ============  ======  ======  =====  ==============
+BN     sg13_lv_nmos  1.40    0.13    5      gs_clock_inv
+BP     sg13_lv_pmos  2.00    0.13    5      gs_clock_inv
+NN     sg13_lv_nmos  0.50    0.13    4      gs_clock_nor2
+NP     sg13_lv_pmos  2.00    0.13    4      gs_clock_nor2
+DN     sg13_lv_nmos  0.30    2.00    4      gs_clock_delay
+DP     sg13_lv_pmos  0.30    2.00    4      gs_clock_delay
+=====  ============  ======  ======  =====  ==============
+
+The input inverter and the four buffers use gs_clock_inv.
+
+4. Layout
+=========
+
+lib/dsm2/clocks_layout.tcl places the eleven gates in one row in the order of the schematic. Each gate is 5.7 um high, with a substrate tie and the VSS rail at its foot and an N-well tie and the VDD rail at its head, so the rails and wells join by abutment. Every gate pin is a Metal1 pad at one height. A via and a Metal2 riser take each pad up to a Metal3 track of its net, and the tracks are packed left to right so that nets whose pins do not overlap share a row. CLK and the four phases are labelled on their tracks and VDD and VSS on their rails. A substrate guard ring surrounds the row and is joined to the VSS rail by a via stack.
+
+The figures below were given by ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` on commit b4815be, which passed all three checks for the cell.
+
+==========  ==============
+Figure      Value
+==========  ==============
+Size        24.38 x 8.77 um
+area_um2    213.81
+==========  ==============
+
+Each gate is clean in Magic's full DRC and in the kit's KLayout deck, and extracts to the devices of its roles (tests/test_clocks.tcl, section 6). The kit's KLayout LVS deck, which ``make kit-lvs`` runs on the tiles only, matched the cell in strict port mode in one run by hand on the same commit (runs/clocks.md). On the same commit rules/lu_b.py, which ``make rules`` runs on the cell, gave PASS with a worst LU.b distance of 1.750 um, and rules/wide_metal.py found no wide line to measure.
+
+5. Timing
+=========
+
+The bench benches/clocks.sp drives CLK with 0.5 ns edges, loads each phase with 100 fF and runs six periods from the operating point. benches/clocks_post.tcl cuts every phase at half the supply. non_overlap_ns is the smallest gap from the fall of one early phase to the next rise of the other, over both orders and all periods, negative where they overlap. delay_ns is the smallest signed delay from a fall of PHI1 or PHI2 to the nearest fall of its delayed phase.
+
+No row of the specification takes these figures. The values that the settling budget needs are given in the table below and checked by clocks_measure::verdict. The 170 ns of settling per phase after non-overlap (architecture, section 5.4) bounds the gap from above. The lower bounds hold while every phase edge takes at most 1 ns from 10 to 90 % of the supply, which tests/test_clocks.tcl checks at slow_cold.
+
+==============  ==========  ==========================================================
+Figure          Needed      Reason
+==============  ==========  ==========================================================
+non_overlap_ns  >= 1.0 ns   the falling phase is below 10 % before the rising one passes 10 %
+non_overlap_ns  <= 25.3 ns  half the 390.6 ns period less the 170 ns settling window
+delay_ns        >= 0.5 ns   the early phase is below 10 % when its delayed phase passes half the supply
+==============  ==========  ==========================================================
+
+The figures below were printed on the extracted netlist (parasitics = "rc") by ``signoff sim signoff/dsm2.toml clocks`` on commit b4815be. Each lies inside its needed values.
+
+===========  ==============  ========
+Corner       non_overlap_ns  delay_ns
+===========  ==============  ========
+tt           2.958           1.966
+slow_hot     4.895           3.193
+slow_cold    3.721           2.430
+fast_cold    1.946           1.314
+===========  ==============  ========
+
+The bench was also run at the three crossings of the plan on the same commit, with the corners appended to a copy of signoff/dsm2.toml under build/. runs/clocks.md holds those figures. The smallest, 2.271 ns of gap and 1.530 ns of delay, are at fast_devices_large_caps.
+
+6. Verification
+===============
+
+tests/test_clocks.tcl checks the measurement on written waveforms, the gates, and the bench on copies of the schematic netlist. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_clocks.tcl`` on commit b4815be, with PDK_ROOT naming the kits' folder. All 47 cases passed.
+
+=====================  ========================================================  =============================
+Case                   Check                                                     Figure
+=====================  ========================================================  =============================
+bench-schematic        schematic at tt inside the needed values                  2.977 ns gap, 2.027 ns delay
+bench-current          supply current at tt, below 10 uA                         1.678 uA
+bench-edges            longest phase edge at slow_cold, at most 1 ns             0.681 ns rise, 0.956 ns fall
+fault-no-interlock     tests/cases/clocks_no_interlock.patch fails the gap       -1.271 ns gap
+fault-no-delay         tests/cases/clocks_no_delay.patch fails the delay         -0.032 ns delay
+hand-stage-delay       fall of a1 after a0 rises, against C V / I within 2x      0.430 ns, estimate 0.284 ns
+=====================  ========================================================  =============================
+
+The hand estimate takes C as the gate oxide of the PHI1 buffer (toxo of 2.24 nm in the model cards) plus its overlap (about 20 nm a side), with the drain-side overlap counted twice, which gives 9.96 fF. I is the mean drain current of the 0.3/2 um delay nmos at VGS = VDD over VDS from VDD to VDD / 2 (21.06 uA from a DC sweep), and V is VDD / 2. The simulated delay is 1.51 times the estimate, because the estimate leaves out the pmos that still conducts during the slow input edge and the junction capacitance of the node.
+
+The written waveforms cover unequal gaps and delays in both orders, one short gap in one period, overlaps (including one at the first edge), figures just past each needed value, and files that are missing, empty, cut short, garbled or without a phase, each of which must fail.
+
+7. Known limits
+===============
+
+The bench prints the falling delay of the delayed phases only. Their rising delay also shortens the settling window, and it is not measured. The window is at least 195.3 ns less the largest gap (4.895 ns at slow_hot) less that rising delay.
+
+The 100 fF load of each phase is an estimate of the switch gates of both integrators and their wiring. The switches cell is not drawn yet, so the bench should be run again with its extracted load. The edge check at slow_cold passed with 0.956 ns against 1 ns, on the schematic, so a larger load or the extracted wiring can break the premise of the lower bounds. Wider buffers need a taller gs_clock_inv.
+
+The leaf gates sit in cells/leaf/gates, outside the folder that tests/test_leaf.tcl and the build rule of the Makefile read, so a change to a gate alone does not rebuild the layout, and the gates are checked by tests/test_clocks.tcl in place of tests/test_leaf.tcl.
