@@ -8,11 +8,12 @@ namespace eval clocks_measure {
     variable columns {time v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdd)}
 
     # Needed values in ns.  The gap and the delay must each cover the
-    # slowest phase edge, and half a period less the settling window of
-    # 170 ns bounds the gap from above.
+    # slowest phase edge, and both switches of a phase must stay closed
+    # for the 170 ns of settling, which also bounds the gap.
     variable limits {
         non_overlap_ns {min 1.0 max 25.3}
         delay_ns       {min 0.5}
+        window_ns      {min 170.0}
     }
 }
 
@@ -182,7 +183,49 @@ proc clocks_measure::delay {early late} {
     return [tcl::mathfunc::min {*}$delays]
 }
 
-# Both figures of one waveform file, in ns, with the phases cut at half
+# Whole pulses of one phase as {rise fall} pairs
+proc clocks_measure::pulses {edges} {
+    set found {}
+    set rise {}
+    foreach {kind time} $edges {
+        if {$kind eq "rise"} {
+            set rise $time
+        } elseif {$rise ne {}} {
+            lappend found [list $rise $time]
+            set rise {}
+        }
+    }
+    return $found
+}
+
+# Smallest time for which a phase and its delayed phase are both high,
+# each pulse of the phase paired with the delayed pulse that rises
+# nearest to it.  The switches of both close for this window, so it is
+# the settling time of the phase.
+proc clocks_measure::window {early late} {
+    set delayed [pulses $late]
+    if {[llength $delayed] == 0} {
+        fail "the delayed phase has no whole pulse"
+    }
+    set windows {}
+    foreach pulse [pulses $early] {
+        lassign $pulse rise fall
+        set best {}
+        foreach other $delayed {
+            if {$best eq {} || abs([lindex $other 0] - $rise) < abs([lindex $best 0] - $rise)} {
+                set best $other
+            }
+        }
+        lassign $best late_rise late_fall
+        lappend windows [expr {min($fall, $late_fall) - max($rise, $late_rise)}]
+    }
+    if {[llength $windows] < 2} {
+        fail "fewer than two whole pulses of the early phase"
+    }
+    return [tcl::mathfunc::min {*}$windows]
+}
+
+# Figures of one waveform file, in ns, with the phases cut at half
 # the supply of the run
 proc clocks_measure::figures {path} {
     set waves [read_waves $path]
@@ -203,7 +246,11 @@ proc clocks_measure::figures {path} {
     set delay [tcl::mathfunc::min \
         [delay [dict get $edge phi1] [dict get $edge phi1d]] \
         [delay [dict get $edge phi2] [dict get $edge phi2d]]]
-    return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}]]
+    set window [tcl::mathfunc::min \
+        [window [dict get $edge phi1] [dict get $edge phi1d]] \
+        [window [dict get $edge phi2] [dict get $edge phi2d]]]
+    return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}] \
+        window_ns [expr {$window * 1e9}]]
 }
 
 # Longest 10-90 % rise and fall of the four phases, in ns.  The needed

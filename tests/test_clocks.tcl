@@ -31,9 +31,9 @@ proc errmsg {script} {
 # fall} pairs in ns ({} for an edge before the start of the run).  Every
 # edge takes 0.2 ns and crosses half the supply at the given time, and
 # the file holds only the corners, so linear interpolation is exact.
-proc phase_file {name phases {supply 1.2} {stop 400.0}} {
+proc phase_file {name phases {supply 1.2}} {
     global scratch
-    set corners [list 0.0 $stop]
+    set corners [list 0.0]
     foreach pulses $phases {
         foreach pulse $pulses {
             foreach edge $pulse {
@@ -44,6 +44,7 @@ proc phase_file {name phases {supply 1.2} {stop 400.0}} {
         }
     }
     set corners [lsort -real -unique $corners]
+    lappend corners [expr {[lindex $corners end] + 10.0}]
     set lines [list "time v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdd)"]
     foreach time $corners {
         set row [list [format %.6e [expr {$time * 1e-9}]]]
@@ -69,29 +70,34 @@ proc level {pulses time} {
     return 0.0
 }
 
-# Four periods of 100 ns, with PHI1 falling at 40 ns and PHI2 at 90 ns
-# of each.  gap12 and gap21 list the gaps before the next PHI2 and PHI1
-# rise in each period, and delay1 and delay2 set the falls of the
-# delayed phases.
-proc periods {gap12 gap21 {delay1 0.8} {delay2 0.8}} {
+# Periods of 400 ns, with PHI1 falling at 195 ns and PHI2 at 395 ns of
+# each.  gap12 and gap21 list the gaps before the next PHI2 and PHI1
+# rise in each period, delay1 and delay2 set the falls of the delayed
+# phases and lag their rises.  The window of phase 1 is then
+# 200 - gap21 - lag ns and that of phase 2 200 - gap12 - lag ns.
+proc periods {gap12 gap21 {delay1 0.8} {delay2 0.8} {lag 0.5}} {
     set phi1 {}
     set phi2 {}
     set phi1d {}
     set phi2d {}
     set rise1 {}
     foreach a $gap12 b $gap21 {
-        set base [expr {100.0 * [llength $phi1]}]
-        set fall1 [expr {$base + 40.0}]
-        set fall2 [expr {$base + 90.0}]
+        set base [expr {400.0 * [llength $phi1]}]
+        set fall1 [expr {$base + 195.0}]
+        set fall2 [expr {$base + 395.0}]
         lappend phi1 [list $rise1 $fall1]
-        lappend phi1d [list [expr {$rise1 eq {} ? {} : $rise1 + 0.5}] [expr {$fall1 + $delay1}]]
+        lappend phi1d [list [expr {$rise1 eq {} ? {} : $rise1 + $lag}] [expr {$fall1 + $delay1}]]
         lappend phi2 [list [expr {$fall1 + $a}] $fall2]
-        lappend phi2d [list [expr {$fall1 + $a + 0.5}] [expr {$fall2 + $delay2}]]
+        lappend phi2d [list [expr {$fall1 + $a + $lag}] [expr {$fall2 + $delay2}]]
         set rise1 [expr {$fall2 + $b}]
     }
     lappend phi1 [list $rise1 {}]
-    lappend phi1d [list [expr {$rise1 + 0.5}] {}]
+    lappend phi1d [list [expr {$rise1 + $lag}] {}]
     return [list $phi1 $phi2 $phi1d $phi2d]
+}
+
+proc window_of {name phases} {
+    format %.3f [dict get [clocks_measure::figures [phase_file $name $phases]] window_ns]
 }
 
 proc figures_of {name phases} {
@@ -142,12 +148,29 @@ test delay-other-supply "the threshold follows the supply of the run" -body {
     format %.3f [dict get $figures non_overlap_ns]
 } -result 2.000
 
+test window-phase1 "the shorter window of phase 1 is found" -body {
+    window_of window1 [periods {3 3 3 3} {3 10 3 3}]
+} -result 189.500
+
+test window-phase2 "the shorter window of phase 2 is found" -body {
+    window_of window2 [periods {3 3 10 3} {3 3 3 3}]
+} -result 189.500
+
+test window-lag "a later rise of the delayed phases shortens the window" -body {
+    window_of lag [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 2.0]
+} -result 195.000
+
+test window-no-delayed-pulse "a delayed phase without a whole pulse fails" -body {
+    lassign [periods {3 3 3 3} {3 3 3 3}] phi1 phi2 phi1d phi2d
+    errmsg {window_of lone [list $phi1 $phi2 $phi1d {{{} 195.8}}]}
+} -result {clocks_measure: the delayed phase has no whole pulse}
+
 # ======================================================================
 # Needed values
 # ======================================================================
 
 test verdict-inside "figures inside the needed values pass" -body {
-    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0}
+    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0 window_ns 190.0}
 } -result {}
 
 test verdict-gap-low "a gap just under 1 ns fails" -body {
@@ -170,9 +193,19 @@ test verdict-delay-low "a delay just under 0.5 ns fails" -body {
         [phase_file short [periods {3 3 3 3} {3 3 3 3} 0.8 0.49]]]
 } -result {{delay_ns 0.490 ns below 0.500 ns}}
 
+test verdict-window-low "a window just under 170 ns fails" -body {
+    clocks_measure::verdict [clocks_measure::figures \
+        [phase_file narrow [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 27.01]]]
+} -result {{window_ns 169.990 ns below 170.000 ns}}
+
+test verdict-window-at "a window just over 170 ns passes" -body {
+    clocks_measure::verdict [clocks_measure::figures \
+        [phase_file wide [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 26.99]]]
+} -result {}
+
 test verdict-missing "a figure that is missing fails" -body {
     clocks_measure::verdict {non_overlap_ns 3.0}
-} -result {{delay_ns is missing}}
+} -result {{delay_ns is missing} {window_ns is missing}}
 
 # ======================================================================
 # Edge times
@@ -293,7 +326,7 @@ test post-prints "the post script prints both figures of a run" -body {
     file mkdir $dir
     file copy -force [phase_file post [periods {3 2.5 3 3} {3 3 3 3} 0.7 0.9]] [file join $dir clocks.dat]
     exec env SIGNOFF_DIR=$dir tclsh [file join $root benches clocks_post.tcl]
-} -result "non_overlap_ns = 2.500\ndelay_ns = 0.700"
+} -result "non_overlap_ns = 2.500\ndelay_ns = 0.700\nwindow_ns = 196.500"
 
 # ======================================================================
 # Leaf gates
@@ -440,8 +473,9 @@ proc run_bench {name {patch {}} {elements {}} {commands {}} {corner {tt tt 1.2 2
 }
 
 proc show {name figures} {
-    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f" $name \
-        [dict get $figures non_overlap_ns] [dict get $figures delay_ns]]
+    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f, window_ns %.3f" $name \
+        [dict get $figures non_overlap_ns] [dict get $figures delay_ns] \
+        [dict get $figures window_ns]]
 }
 
 test bench-schematic "the schematic meets the needed values at tt" -body {
@@ -483,6 +517,13 @@ test bench-edges "every phase edge at slow_cold takes at most 1 ns" -body {
         [dict get $longest rise] [dict get $longest fall]]
     expr {max([dict get $longest rise], [dict get $longest fall]) <= 1.0}
 } -result 1
+
+test fault-long-delay "with 13 um delay inverters before the delayed phases the window fails" -body {
+    set figures [clocks_measure::figures [file join \
+        [run_bench long_delay clocks_long_delay.patch] clocks.dat]]
+    show fault-long-delay $figures
+    lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
+} -result window_ns
 
 # ======================================================================
 # Hand comparison of one stage
