@@ -69,9 +69,17 @@ Each gate is clean in Magic's full DRC and in the kit's KLayout deck, and extrac
 5. Timing
 =========
 
-The bench benches/clocks.sp drives CLK with 0.5 ns edges, loads each phase with 100 fF and runs six periods from the operating point. benches/clocks_post.tcl cuts every phase at half the supply. non_overlap_ns is the smallest gap from the fall of one early phase to the next rise of the other, over both orders and all periods, negative where they overlap. delay_ns is the smallest signed delay from a fall of PHI1 or PHI2 to the nearest fall of its delayed phase.
+The bench benches/clocks.sp drives CLK with 0.5 ns edges, loads each phase with 100 fF and runs six periods from the operating point. benches/clocks_post.tcl cuts every phase at half the supply and prints the three figures below.
 
-No row of the specification takes these figures. The values that the settling budget needs are given in the table below and checked by clocks_measure::verdict. The 170 ns of settling per phase after non-overlap (architecture, section 5.4) bounds the gap from above. The lower bounds hold while every phase edge takes at most 1 ns from 10 to 90 % of the supply, which tests/test_clocks.tcl checks at slow_cold.
+==============  ==========================================================================
+Figure          Meaning
+==============  ==========================================================================
+non_overlap_ns  smallest gap from the fall of one early phase to the next rise of the other, over both orders and all periods, negative where they overlap
+delay_ns        smallest signed delay from a fall of PHI1 or PHI2 to the nearest fall of its delayed phase
+window_ns       smallest time for which an early phase and its delayed phase are both high, over both phases and all whole pulses
+==============  ==========================================================================
+
+No row of the specification takes these figures. The values that the settling budget needs are given in the table below and checked by clocks_measure::verdict. The switches of a phase settle while the early and the delayed phase are both high, so window_ns must cover the 170 ns per phase of the settling budget (architecture, section 5.4), which also bounds the gap. The lower bounds of the gap and the delay hold while every phase edge takes at most 1 ns from 10 to 90 % of the supply, which tests/test_clocks.tcl checks at slow_cold.
 
 ==============  ==========  ==========================================================
 Figure          Needed      Reason
@@ -79,45 +87,45 @@ Figure          Needed      Reason
 non_overlap_ns  >= 1.0 ns   the falling phase is below 10 % before the rising one passes 10 %
 non_overlap_ns  <= 25.3 ns  half the 390.6 ns period less the 170 ns settling window
 delay_ns        >= 0.5 ns   the early phase is below 10 % when its delayed phase passes half the supply
+window_ns       >= 170 ns   the settling time per phase of the budget
 ==============  ==========  ==========================================================
 
-The figures below were printed on the extracted netlist (parasitics = "rc") by ``signoff sim signoff/dsm2.toml clocks`` on commit b4815be. Each lies inside its needed values.
+The figures below were printed on the extracted netlist (parasitics = "rc") by ``signoff sim signoff/dsm2.toml clocks --corner CORNER`` on commit c2c35ca. Each lies inside its needed values.
 
-===========  ==============  ========
-Corner       non_overlap_ns  delay_ns
-===========  ==============  ========
-tt           2.958           1.966
-slow_hot     4.895           3.193
-slow_cold    3.721           2.430
-fast_cold    1.946           1.314
-===========  ==============  ========
+===========  ==============  ========  =========
+Corner       non_overlap_ns  delay_ns  window_ns
+===========  ==============  ========  =========
+tt           2.958           1.966     191.28
+slow_hot     4.895           3.193     188.56
+slow_cold    3.721           2.430     190.24
+fast_cold    1.946           1.314     192.70
+===========  ==============  ========  =========
 
-The bench was also run at the three crossings of the plan on the same commit, with the corners appended to a copy of signoff/dsm2.toml under build/. runs/clocks.md holds those figures. The smallest, 2.271 ns of gap and 1.530 ns of delay, are at fast_devices_large_caps.
+The bench was also run at the three crossings of the plan on the same commit, with the corners appended to a copy of signoff/dsm2.toml under build/. runs/clocks.md holds those figures. The smallest gap and delay (2.271 and 1.530 ns) are at fast_devices_large_caps and the smallest window (189.50 ns) at slow_devices_small_caps.
 
 6. Verification
 ===============
 
-tests/test_clocks.tcl checks the measurement on written waveforms, the gates, and the bench on copies of the schematic netlist. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_clocks.tcl`` on commit b4815be, with PDK_ROOT naming the kits' folder. All 47 cases passed.
+tests/test_clocks.tcl checks the measurement on written waveforms, the gates, and the bench on copies of the schematic netlist. The figures below were printed by ``OMP_NUM_THREADS=1 tclsh tests/test_clocks.tcl`` on commit c2c35ca, with PDK_ROOT naming the kits' folder. All 54 cases passed.
 
-=====================  ========================================================  =============================
-Case                   Check                                                     Figure
-=====================  ========================================================  =============================
-bench-schematic        schematic at tt inside the needed values                  2.977 ns gap, 2.027 ns delay
-bench-current          supply current at tt, below 10 uA                         1.678 uA
-bench-edges            longest phase edge at slow_cold, at most 1 ns             0.681 ns rise, 0.956 ns fall
-fault-no-interlock     tests/cases/clocks_no_interlock.patch fails the gap       -1.271 ns gap
-fault-no-delay         tests/cases/clocks_no_delay.patch fails the delay         -0.032 ns delay
-hand-stage-delay       fall of a1 after a0 rises, against C V / I within 2x      0.430 ns, estimate 0.284 ns
-=====================  ========================================================  =============================
+==================  =========================================================  ===============================================
+Case                Check                                                      Figure
+==================  =========================================================  ===============================================
+bench-schematic     schematic at tt inside the needed values                   2.977 ns gap, 2.027 ns delay, 191.449 ns window
+bench-current       supply current at tt, below 10 uA                          1.678 uA
+bench-edges         longest phase edge at slow_cold, at most 1 ns              0.681 ns rise, 0.956 ns fall
+fault-no-interlock  tests/cases/clocks_no_interlock.patch fails the gap only   -1.271 ns gap
+fault-no-delay      tests/cases/clocks_no_delay.patch fails the delay only     -0.032 ns delay
+fault-long-delay    tests/cases/clocks_long_delay.patch fails the window only  165.458 ns window
+hand-stage-delay    fall of a1 after a0 rises, against C V / I within 2x       0.430 ns, estimate 0.284 ns
+==================  =========================================================  ===============================================
 
 The hand estimate takes C as the gate oxide of the PHI1 buffer (toxo of 2.24 nm in the model cards) plus its overlap (about 20 nm a side), with the drain-side overlap counted twice, which gives 9.96 fF. I is the mean drain current of the 0.3/2 um delay nmos at VGS = VDD over VDS from VDD to VDD / 2 (21.06 uA from a DC sweep), and V is VDD / 2. The simulated delay is 1.51 times the estimate, because the estimate leaves out the pmos that still conducts during the slow input edge and the junction capacitance of the node.
 
-The written waveforms cover unequal gaps and delays in both orders, one short gap in one period, overlaps (including one at the first edge), figures just past each needed value, and files that are missing, empty, cut short, garbled or without a phase, each of which must fail.
+The written waveforms cover unequal gaps, delays, windows and edge times in both orders, one short gap in one period, overlaps (including one at the first edge), figures just past each needed value, and files that are missing, empty, cut short, garbled or without a phase, each of which must fail. The long delay patch draws the second delay inverter of each phase 13 um long, which leaves the gap (22.490 ns) and the delay inside their needed values and fails the window alone.
 
 7. Known limits
 ===============
-
-The bench prints the falling delay of the delayed phases only. Their rising delay also shortens the settling window, and it is not measured. The window is at least 195.3 ns less the largest gap (4.895 ns at slow_hot) less that rising delay.
 
 The 100 fF load of each phase is an estimate of the switch gates of both integrators and their wiring. The switches cell is not drawn yet, so the bench should be run again with its extracted load. The edge check at slow_cold passed with 0.956 ns against 1 ns, on the schematic, so a larger load or the extracted wiring can break the premise of the lower bounds. Wider buffers need a taller gs_clock_inv.
 
