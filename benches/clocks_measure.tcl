@@ -14,6 +14,7 @@ namespace eval clocks_measure {
         non_overlap_ns {min 1.0 max 25.3}
         delay_ns       {min 0.5}
         window_ns      {min 170.0}
+        edge_ns        {max 1.0}
     }
 }
 
@@ -226,7 +227,7 @@ proc clocks_measure::window {early late} {
 }
 
 # Figures of one waveform file, in ns, with the phases cut at half
-# the supply of the run
+# the supply of the run and their edges timed from 10 to 90 %
 proc clocks_measure::figures {path} {
     set waves [read_waves $path]
     set times [dict get $waves time]
@@ -249,15 +250,20 @@ proc clocks_measure::figures {path} {
     set window [tcl::mathfunc::min \
         [window [dict get $edge phi1] [dict get $edge phi1d]] \
         [window [dict get $edge phi2] [dict get $edge phi2d]]]
+    set longest [transitions_of $waves]
     return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}] \
-        window_ns [expr {$window * 1e9}]]
+        window_ns [expr {$window * 1e9}] \
+        edge_ns [expr {max([dict get $longest rise], [dict get $longest fall])}]]
 }
 
 # Longest 10-90 % rise and fall of the four phases, in ns.  The needed
 # values of the gap and the delay hold only while every edge takes at
-# most 1 ns, so this is checked once at the slowest corner.
+# most 1 ns.
 proc clocks_measure::transitions {path} {
-    set waves [read_waves $path]
+    return [transitions_of [read_waves $path]]
+}
+
+proc clocks_measure::transitions_of {waves} {
     set times [dict get $waves time]
     set supply [lindex [dict get $waves v(vdd)] end]
     if {$supply < 0.5} {

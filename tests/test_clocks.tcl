@@ -29,16 +29,19 @@ proc errmsg {script} {
 
 # A waveform file of the four phases, each given as a list of {rise
 # fall} pairs in ns ({} for an edge before the start of the run).  Every
-# edge takes 0.2 ns and crosses half the supply at the given time, and
-# the file holds only the corners, so linear interpolation is exact.
+# edge takes ramp ns from rail to rail and crosses half the supply at
+# the given time, and the file holds only the corners, so linear
+# interpolation is exact.
+set ramp 0.2
+
 proc phase_file {name phases {supply 1.2}} {
-    global scratch
+    global scratch ramp
     set corners [list 0.0]
     foreach pulses $phases {
         foreach pulse $pulses {
             foreach edge $pulse {
                 if {$edge ne {}} {
-                    lappend corners [expr {$edge - 0.1}] [expr {$edge + 0.1}]
+                    lappend corners [expr {$edge - $ramp / 2.0}] [expr {$edge + $ramp / 2.0}]
                 }
             }
         }
@@ -59,10 +62,12 @@ proc phase_file {name phases {supply 1.2}} {
 
 # Level of a pulse train between 0 and 1 at one time
 proc level {pulses time} {
+    global ramp
+    set half [expr {$ramp / 2.0}]
     foreach pulse $pulses {
         lassign $pulse rise fall
-        set up [expr {$rise eq {} ? 1.0 : min(1.0, max(0.0, ($time - $rise + 0.1) / 0.2))}]
-        set down [expr {$fall eq {} ? 1.0 : min(1.0, max(0.0, ($fall + 0.1 - $time) / 0.2))}]
+        set up [expr {$rise eq {} ? 1.0 : min(1.0, max(0.0, ($time - $rise + $half) / $ramp))}]
+        set down [expr {$fall eq {} ? 1.0 : min(1.0, max(0.0, ($fall + $half - $time) / $ramp))}]
         if {$up > 0.0 && $down > 0.0} {
             return [expr {min($up, $down)}]
         }
@@ -170,7 +175,7 @@ test window-no-delayed-pulse "a delayed phase without a whole pulse fails" -body
 # ======================================================================
 
 test verdict-inside "figures inside the needed values pass" -body {
-    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0 window_ns 190.0}
+    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0 window_ns 190.0 edge_ns 0.5}
 } -result {}
 
 test verdict-gap-low "a gap just under 1 ns fails" -body {
@@ -203,9 +208,25 @@ test verdict-window-at "a window just over 170 ns passes" -body {
         [phase_file wide [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 26.99]]]
 } -result {}
 
+test verdict-edge-slow "an edge just over 1 ns from 10 to 90 % fails" -body {
+    set ramp 1.2625
+    set found [clocks_measure::verdict [clocks_measure::figures \
+        [phase_file slow [periods {3 3 3 3} {3 3 3 3}]]]]
+    set ramp 0.2
+    set found
+} -result {{edge_ns 1.010 ns above 1.000 ns}}
+
+test verdict-edge-at "an edge just under 1 ns from 10 to 90 % passes" -body {
+    set ramp 1.2375
+    set found [clocks_measure::verdict [clocks_measure::figures \
+        [phase_file fast [periods {3 3 3 3} {3 3 3 3}]]]]
+    set ramp 0.2
+    set found
+} -result {}
+
 test verdict-missing "a figure that is missing fails" -body {
     clocks_measure::verdict {non_overlap_ns 3.0}
-} -result {{delay_ns is missing} {window_ns is missing}}
+} -result {{delay_ns is missing} {window_ns is missing} {edge_ns is missing}}
 
 # ======================================================================
 # Edge times
@@ -326,7 +347,7 @@ test post-prints "the post script prints both figures of a run" -body {
     file mkdir $dir
     file copy -force [phase_file post [periods {3 2.5 3 3} {3 3 3 3} 0.7 0.9]] [file join $dir clocks.dat]
     exec env SIGNOFF_DIR=$dir tclsh [file join $root benches clocks_post.tcl]
-} -result "non_overlap_ns = 2.500\ndelay_ns = 0.700\nwindow_ns = 196.500"
+} -result "non_overlap_ns = 2.500\ndelay_ns = 0.700\nwindow_ns = 196.500\nedge_ns = 0.160"
 
 # ======================================================================
 # Leaf gates
@@ -423,8 +444,12 @@ dict for {cell roles} $gate_roles {
         set want {}
         foreach role $roles {
             set entry [dict get $sizes $role]
-            lappend want [list [dict get $entry device] [format %.2f [dict get $entry w]] \
-                [format %.2f [dict get $entry l]]]
+            set fingers [dict get $entry ng]
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                lappend want [list [dict get $entry device] \
+                    [format %.2f [expr {[dict get $entry w] / $fingers}]] \
+                    [format %.2f [dict get $entry l]]]
+            }
         }
         expr {[gate_devices [read_file [file join $gate_out $cell.spice]]] eq [lsort $want]}
     } -result 1
@@ -473,9 +498,9 @@ proc run_bench {name {patch {}} {elements {}} {commands {}} {corner {tt tt 1.2 2
 }
 
 proc show {name figures} {
-    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f, window_ns %.3f" $name \
+    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f, window_ns %.3f, edge_ns %.3f" $name \
         [dict get $figures non_overlap_ns] [dict get $figures delay_ns] \
-        [dict get $figures window_ns]]
+        [dict get $figures window_ns] [dict get $figures edge_ns]]
 }
 
 test bench-schematic "the schematic meets the needed values at tt" -body {
@@ -507,23 +532,29 @@ test fault-no-delay "without the delay inverters the delay fails" -body {
     set figures [clocks_measure::figures [file join \
         [run_bench no_delay clocks_no_delay.patch] clocks.dat]]
     show fault-no-delay $figures
-    lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
-} -result delay_ns
+    expr {"delay_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
+} -result 1
 
-test bench-edges "every phase edge at slow_cold takes at most 1 ns" -body {
-    set dir [run_bench slow_cold {} {} {} {slow_cold ss 1.08 -40}]
-    set longest [clocks_measure::transitions [file join $dir clocks.dat]]
-    puts [format "bench-edges: longest rise %.3f ns, fall %.3f ns at slow_cold" \
-        [dict get $longest rise] [dict get $longest fall]]
-    expr {max([dict get $longest rise], [dict get $longest fall]) <= 1.0}
+test bench-slow-cold "the schematic meets the needed values at slow_cold" -body {
+    set figures [clocks_measure::figures [file join \
+        [run_bench slow_cold {} {} {} {slow_cold ss 1.08 -40}] clocks.dat]]
+    show bench-slow-cold $figures
+    clocks_measure::verdict $figures
+} -result {}
+
+test fault-weak-buffers "with 0.3 um buffers the phase edges fail" -body {
+    set figures [clocks_measure::figures [file join \
+        [run_bench weak_buffers clocks_weak_buffers.patch] clocks.dat]]
+    show fault-weak-buffers $figures
+    expr {"edge_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
 } -result 1
 
 test fault-long-delay "with 13 um delay inverters before the delayed phases the window fails" -body {
     set figures [clocks_measure::figures [file join \
         [run_bench long_delay clocks_long_delay.patch] clocks.dat]]
     show fault-long-delay $figures
-    lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
-} -result window_ns
+    expr {"window_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
+} -result 1
 
 # ======================================================================
 # Hand comparison of one stage

@@ -77,7 +77,7 @@ proc schematic {devices pins} {
         set y [expr {-900 + 200 * $row}]
         set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
         lappend lines "C {sg13g2_pr/sg13_lv_$kind.sym} $x $y 0 0 {name=$name" \
-            "l=\\{L_$role\\}" "w=\\{W_$role\\}" "ng=1" "m=1" \
+            "l=\\{L_$role\\}" "w=\\{W_$role\\}" "ng=\\{NG_$role\\}" "m=1" \
             "model=sg13_lv_$kind" "spiceprefix=X" "}"
 
         # The nmos symbol has its drain on top, the pmos its source

@@ -13,15 +13,17 @@ namespace eval clocks_design {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
 
-    # Role, device, W, L (um).  Each role is one leaf gate device of
-    # cells/leaf/gates, so the layout draws these sizes and no others.
+    # Role, device, W, L (um) and fingers.  Each role is a device of
+    # one leaf gate of cells/leaf/gates, so the layout draws these sizes
+    # and no others.  The buffers have two fingers, so that a phase
+    # falls within 1 ns into its load at every corner.
     variable roles {
-        BN  sg13_lv_nmos  1.40  0.13
-        BP  sg13_lv_pmos  2.00  0.13
-        NN  sg13_lv_nmos  0.50  0.13
-        NP  sg13_lv_pmos  2.00  0.13
-        DN  sg13_lv_nmos  0.30  2.00
-        DP  sg13_lv_pmos  0.30  2.00
+        BN  sg13_lv_nmos  2.00  0.13  2
+        BP  sg13_lv_pmos  2.00  0.13  2
+        NN  sg13_lv_nmos  0.50  0.13  1
+        NP  sg13_lv_pmos  2.00  0.13  1
+        DN  sg13_lv_nmos  0.30  2.00  1
+        DP  sg13_lv_pmos  0.30  2.00  1
     }
 
     # Instances of each role in the schematic: the input inverter and
@@ -33,12 +35,12 @@ namespace eval clocks_design {
 proc clocks_design::sizes {} {
     variable roles
     set sizes [dict create]
-    foreach {role device w l} $roles {
+    foreach {role device w l ng} $roles {
         if {![string is double -strict $w] || ![string is double -strict $l] ||
-                $w <= 0.0 || $l <= 0.0} {
-            error "clocks_design: role $role has W '$w' and L '$l'"
+                $w <= 0.0 || $l <= 0.0 || ![string is integer -strict $ng] || $ng < 1} {
+            error "clocks_design: role $role has W '$w', L '$l' and ng '$ng'"
         }
-        dict set sizes $role [dict create device $device w $w l $l]
+        dict set sizes $role [dict create device $device w $w l $l ng $ng]
     }
     return $sizes
 }
@@ -50,6 +52,7 @@ proc clocks_design::write_params {path sizes} {
     dict for {role entry} $sizes {
         lappend lines [format ".param %-8s = %.3fu" W_$role [dict get $entry w]]
         lappend lines [format ".param %-8s = %.3fu" L_$role [dict get $entry l]]
+        lappend lines [format ".param %-8s = %d" NG_$role [dict get $entry ng]]
     }
     set channel [open $path.tmp w]
     puts $channel [join $lines \n]
@@ -77,11 +80,11 @@ proc clocks_design::main {argv} {
     set devices 0
     set area 0.0
     puts "clocks_design: sizes"
-    puts [format "  %-5s %-13s %6s %6s %6s" role device W/um L/um count]
+    puts [format "  %-5s %-13s %6s %6s %3s %6s" role device W/um L/um ng count]
     dict for {role entry} $sizes {
         set number [dict get $count $role]
-        puts [format "  %-5s %-13s %6.2f %6.2f %6d" $role [dict get $entry device] \
-            [dict get $entry w] [dict get $entry l] $number]
+        puts [format "  %-5s %-13s %6.2f %6.2f %3d %6d" $role [dict get $entry device] \
+            [dict get $entry w] [dict get $entry l] [dict get $entry ng] $number]
         incr devices $number
         set area [expr {$area + $number * [dict get $entry w] * [dict get $entry l]}]
     }

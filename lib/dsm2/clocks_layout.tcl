@@ -6,7 +6,7 @@ namespace eval dsm2 {
     # Leaf gates of cells/leaf/gates: width and the x of each M1 pin
     # pad, all pads centred at pad_y (um)
     variable clock_gates {
-        gs_clock_inv    {width 1.10  pins {A 0.30 Y 0.81}}
+        gs_clock_inv    {width 1.60  pins {A 0.30 Y 0.81}}
         gs_clock_delay  {width 3.00  pins {A 0.30 Y 2.68}}
         gs_clock_nor2   {width 1.80  pins {A 0.30 B 0.95 Y 1.48}}
     }
