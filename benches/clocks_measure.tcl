@@ -7,14 +7,17 @@ package provide clocks_measure 0.1
 namespace eval clocks_measure {
     variable columns {time v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdd)}
 
-    # Needed values in ns.  The gap and the delay must each cover the
-    # slowest phase edge, and both switches of a phase must stay closed
+    # Levels, as parts of the supply, below which a switch is taken as
+    # open and above which it is taken as closed
+    variable open_level   0.1
+    variable closed_level 0.9
+
+    # Needed values in ns.  Both switches of a phase must stay closed
     # for the 170 ns of settling, which also bounds the gap.
     variable limits {
-        non_overlap_ns {min 1.0 max 25.3}
-        delay_ns       {min 0.5}
+        non_overlap_ns {min 0.0 max 25.3}
+        delay_ns       {min 0.0}
         window_ns      {min 170.0}
-        edge_ns        {max 1.0}
     }
 }
 
@@ -226,81 +229,39 @@ proc clocks_measure::window {early late} {
     return [tcl::mathfunc::min {*}$windows]
 }
 
-# Figures of one waveform file, in ns, with the phases cut at half
-# the supply of the run and their edges timed from 10 to 90 %
+# Figures of one waveform file, in ns.  The gap runs from one early
+# phase falling below the open level to the other rising above it, the
+# delay from an early phase falling below the open level to its delayed
+# phase falling below the closed level, and the window over the time
+# both are above the closed level.
 proc clocks_measure::figures {path} {
+    variable open_level
+    variable closed_level
     set waves [read_waves $path]
     set times [dict get $waves time]
     set supply [lindex [dict get $waves v(vdd)] end]
     if {$supply < 0.5} {
         fail "the supply column ends at $supply V"
     }
-    set threshold [expr {$supply / 2.0}]
-    foreach name {phi1 phi2 phi1d phi2d} {
-        set found [edges $times [dict get $waves v($name)] $threshold]
-        if {[llength $found] == 0} {
-            fail "[string toupper $name] never crosses $threshold V"
-        }
-        dict set edge $name $found
-    }
-    set gap [non_overlap [dict get $edge phi1] [dict get $edge phi2]]
-    set delay [tcl::mathfunc::min \
-        [delay [dict get $edge phi1] [dict get $edge phi1d]] \
-        [delay [dict get $edge phi2] [dict get $edge phi2d]]]
-    set window [tcl::mathfunc::min \
-        [window [dict get $edge phi1] [dict get $edge phi1d]] \
-        [window [dict get $edge phi2] [dict get $edge phi2d]]]
-    set longest [transitions_of $waves]
-    return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}] \
-        window_ns [expr {$window * 1e9}] \
-        edge_ns [expr {max([dict get $longest rise], [dict get $longest fall])}]]
-}
-
-# Longest 10-90 % rise and fall of the four phases, in ns.  The needed
-# values of the gap and the delay hold only while every edge takes at
-# most 1 ns.
-proc clocks_measure::transitions {path} {
-    return [transitions_of [read_waves $path]]
-}
-
-proc clocks_measure::transitions_of {waves} {
-    set times [dict get $waves time]
-    set supply [lindex [dict get $waves v(vdd)] end]
-    if {$supply < 0.5} {
-        fail "the supply column ends at $supply V"
-    }
-    set longest {rise {} fall {}}
-    foreach name {phi1 phi2 phi1d phi2d} {
-        set values [dict get $waves v($name)]
-        set events {}
-        foreach {kind time} [edges $times $values [expr {0.1 * $supply}]] {
-            lappend events [list $time $kind low]
-        }
-        foreach {kind time} [edges $times $values [expr {0.9 * $supply}]] {
-            lappend events [list $time $kind high]
-        }
-
-        # A rise runs from its low crossing to its high one, a fall the
-        # other way
-        set start {rise {} fall {}}
-        foreach event [lsort -real -index 0 $events] {
-            lassign $event time kind level
-            if {($kind eq "rise") == ($level eq "low")} {
-                dict set start $kind $time
-            } elseif {[dict get $start $kind] ne {}} {
-                set span [expr {($time - [dict get $start $kind]) * 1e9}]
-                set worst [dict get $longest $kind]
-                if {$worst eq {} || $span > $worst} { dict set longest $kind $span }
-                dict set start $kind {}
+    foreach {level part} [list open $open_level closed $closed_level] {
+        foreach name {phi1 phi2 phi1d phi2d} {
+            set found [edges $times [dict get $waves v($name)] [expr {$part * $supply}]]
+            if {[llength $found] == 0} {
+                fail [format "%s never crosses %.0f %% of %s V" [string toupper $name] \
+                    [expr {100.0 * $part}] $supply]
             }
+            dict set edge $level $name $found
         }
     }
-    dict for {kind worst} $longest {
-        if {$worst eq {}} {
-            fail "no whole $kind of any phase between 10 and 90 % of $supply V"
-        }
-    }
-    return $longest
+    set gap [non_overlap [dict get $edge open phi1] [dict get $edge open phi2]]
+    set delay [tcl::mathfunc::min \
+        [delay [dict get $edge open phi1] [dict get $edge closed phi1d]] \
+        [delay [dict get $edge open phi2] [dict get $edge closed phi2d]]]
+    set window [tcl::mathfunc::min \
+        [window [dict get $edge closed phi1] [dict get $edge closed phi1d]] \
+        [window [dict get $edge closed phi2] [dict get $edge closed phi2d]]]
+    return [dict create non_overlap_ns [expr {$gap * 1e9}] delay_ns [expr {$delay * 1e9}] \
+        window_ns [expr {$window * 1e9}]]
 }
 
 # Figures outside their needed values, one line each

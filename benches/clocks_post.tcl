@@ -25,5 +25,4 @@ if {[catch {clocks_measure::figures [file join $env(SIGNOFF_DIR) clocks.dat]} re
 puts [format "non_overlap_ns = %.3f" [dict get $result non_overlap_ns]]
 puts [format "delay_ns = %.3f" [dict get $result delay_ns]]
 puts [format "window_ns = %.3f" [dict get $result window_ns]]
-puts [format "edge_ns = %.3f" [dict get $result edge_ns]]
 exit 0

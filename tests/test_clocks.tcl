@@ -30,8 +30,9 @@ proc errmsg {script} {
 # A waveform file of the four phases, each given as a list of {rise
 # fall} pairs in ns ({} for an edge before the start of the run).  Every
 # edge takes ramp ns from rail to rail and crosses half the supply at
-# the given time, and the file holds only the corners, so linear
-# interpolation is exact.
+# the given time, so it passes 10 % and 90 % 0.08 ns either side of it
+# and every figure reads 0.16 ns less than the mid-rail times give.
+# The file holds only the corners, so linear interpolation is exact.
 set ramp 0.2
 
 proc phase_file {name phases {supply 1.2}} {
@@ -79,7 +80,8 @@ proc level {pulses time} {
 # each.  gap12 and gap21 list the gaps before the next PHI2 and PHI1
 # rise in each period, delay1 and delay2 set the falls of the delayed
 # phases and lag their rises.  The window of phase 1 is then
-# 200 - gap21 - lag ns and that of phase 2 200 - gap12 - lag ns.
+# 200 - gap21 - lag ns and that of phase 2 200 - gap12 - lag ns at
+# mid-rail.
 proc periods {gap12 gap21 {delay1 0.8} {delay2 0.8} {lag 0.5}} {
     set phi1 {}
     set phi2 {}
@@ -117,53 +119,53 @@ proc figures_of {name phases} {
 
 test gap-smaller-after-phi2 "the gap after PHI2 falls is the smaller one" -body {
     figures_of gap21 [periods {3 3 3 3} {2 2 2 2}]
-} -result {2.000 0.800}
+} -result {1.840 0.640}
 
 test gap-smaller-after-phi1 "the gap after PHI1 falls is the smaller one" -body {
     figures_of gap12 [periods {2 2 2 2} {3 3 3 3}]
-} -result {2.000 0.800}
+} -result {1.840 0.640}
 
 test gap-one-period "one short gap in the third period is found" -body {
     figures_of third [periods {3 3 1.5 3} {2.5 2.5 2.5 2.5}]
-} -result {1.500 0.800}
+} -result {1.340 0.640}
 
 test gap-overlap "PHI2 rising before PHI1 falls gives a negative gap" -body {
     figures_of overlap [periods {3 -0.4 3 3} {3 3 3 3}]
-} -result {-0.400 0.800}
+} -result {-0.560 0.640}
 
 test gap-overlap-first "an overlap at the first edge, PHI2 high at the start" -body {
     lassign [periods {-0.4 3 3 3} {3 3 3 3}] phi1 phi2 phi1d phi2d
     figures_of overlap_first [list $phi2 $phi1 $phi2d $phi1d]
-} -result {-0.400 0.800}
+} -result {-0.560 0.640}
 
 test delay-smaller-phi2d "the smaller delay of PHI2D is found" -body {
     figures_of delay2 [periods {3 3 3 3} {3 3 3 3} 0.9 0.6]
-} -result {3.000 0.600}
+} -result {2.840 0.440}
 
 test delay-smaller-phi1d "the smaller delay of PHI1D is found" -body {
     figures_of delay1 [periods {3 3 3 3} {3 3 3 3} 0.6 0.9]
-} -result {3.000 0.600}
+} -result {2.840 0.440}
 
 test delay-early "a delayed phase that falls first gives a negative delay" -body {
     figures_of early [periods {3 3 3 3} {3 3 3 3} -0.3 0.8]
-} -result {3.000 -0.300}
+} -result {2.840 -0.460}
 
-test delay-other-supply "the threshold follows the supply of the run" -body {
+test delay-other-supply "the levels follow the supply of the run" -body {
     set figures [clocks_measure::figures [phase_file supply [periods {2 2 2 2} {3 3 3 3}] 1.08]]
     format %.3f [dict get $figures non_overlap_ns]
-} -result 2.000
+} -result 1.840
 
 test window-phase1 "the shorter window of phase 1 is found" -body {
     window_of window1 [periods {3 3 3 3} {3 10 3 3}]
-} -result 189.500
+} -result 189.340
 
 test window-phase2 "the shorter window of phase 2 is found" -body {
     window_of window2 [periods {3 3 10 3} {3 3 3 3}]
-} -result 189.500
+} -result 189.340
 
 test window-lag "a later rise of the delayed phases shortens the window" -body {
     window_of lag [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 2.0]
-} -result 195.000
+} -result 194.840
 
 test window-no-delayed-pulse "a delayed phase without a whole pulse fails" -body {
     lassign [periods {3 3 3 3} {3 3 3 3}] phi1 phi2 phi1d phi2d
@@ -175,112 +177,47 @@ test window-no-delayed-pulse "a delayed phase without a whole pulse fails" -body
 # ======================================================================
 
 test verdict-inside "figures inside the needed values pass" -body {
-    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0 window_ns 190.0 edge_ns 0.5}
+    clocks_measure::verdict {non_overlap_ns 3.0 delay_ns 2.0 window_ns 190.0}
 } -result {}
 
-test verdict-gap-low "a gap just under 1 ns fails" -body {
+test verdict-gap-low "a gap just under zero fails" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file low [periods {3 3 0.99 3} {3 3 3 3}]]]
-} -result {{non_overlap_ns 0.990 ns below 1.000 ns}}
+        [phase_file low [periods {3 3 0.15 3} {3 3 3 3}]]]
+} -result {{non_overlap_ns -0.010 ns below 0.000 ns}}
 
-test verdict-gap-at "a gap just over 1 ns passes" -body {
+test verdict-gap-at "a gap just over zero passes" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file at [periods {3 3 1.01 3} {3 3 3 3}]]]
+        [phase_file at [periods {3 3 0.17 3} {3 3 3 3}]]]
 } -result {}
 
 test verdict-gap-high "a gap just over 25.3 ns fails" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file high [periods {25.31 25.31 25.31 25.31} {25.4 25.4 25.4 25.4}]]]
+        [phase_file high [periods {25.47 25.47 25.47 25.47} {25.5 25.5 25.5 25.5}]]]
 } -result {{non_overlap_ns 25.310 ns above 25.300 ns}}
 
-test verdict-delay-low "a delay just under 0.5 ns fails" -body {
+test verdict-delay-low "a delay just under zero fails" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file short [periods {3 3 3 3} {3 3 3 3} 0.8 0.49]]]
-} -result {{delay_ns 0.490 ns below 0.500 ns}}
+        [phase_file short [periods {3 3 3 3} {3 3 3 3} 0.8 0.15]]]
+} -result {{delay_ns -0.010 ns below 0.000 ns}}
+
+test verdict-delay-at "a delay just over zero passes" -body {
+    clocks_measure::verdict [clocks_measure::figures \
+        [phase_file long [periods {3 3 3 3} {3 3 3 3} 0.17 0.8]]]
+} -result {}
 
 test verdict-window-low "a window just under 170 ns fails" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file narrow [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 27.01]]]
+        [phase_file narrow [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 26.85]]]
 } -result {{window_ns 169.990 ns below 170.000 ns}}
 
 test verdict-window-at "a window just over 170 ns passes" -body {
     clocks_measure::verdict [clocks_measure::figures \
-        [phase_file wide [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 26.99]]]
-} -result {}
-
-test verdict-edge-slow "an edge just over 1 ns from 10 to 90 % fails" -body {
-    set ramp 1.2625
-    set found [clocks_measure::verdict [clocks_measure::figures \
-        [phase_file slow [periods {3 3 3 3} {3 3 3 3}]]]]
-    set ramp 0.2
-    set found
-} -result {{edge_ns 1.010 ns above 1.000 ns}}
-
-test verdict-edge-at "an edge just under 1 ns from 10 to 90 % passes" -body {
-    set ramp 1.2375
-    set found [clocks_measure::verdict [clocks_measure::figures \
-        [phase_file fast [periods {3 3 3 3} {3 3 3 3}]]]]
-    set ramp 0.2
-    set found
+        [phase_file wide [periods {3 3 3 3} {3 3 3 3} 0.8 0.8 26.83]]]
 } -result {}
 
 test verdict-missing "a figure that is missing fails" -body {
     clocks_measure::verdict {non_overlap_ns 3.0}
-} -result {{delay_ns is missing} {window_ns is missing} {edge_ns is missing}}
-
-# ======================================================================
-# Edge times
-# ======================================================================
-
-# A file of the four phases from {time level} corners, level 0 to 1
-proc corner_file {name phases} {
-    global scratch
-    set times {}
-    foreach points $phases {
-        foreach {time level} $points { lappend times $time }
-    }
-    set lines [list "time v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdd)"]
-    foreach time [lsort -real -unique $times] {
-        set row [list [format %.6e [expr {$time * 1e-9}]]]
-        foreach points $phases {
-            lappend row [format %.6f [expr {1.2 * [between $points $time]}]]
-        }
-        lappend lines [join [concat $row 1.2] " "]
-    }
-    return [write_file [file join $scratch $name.dat] [join $lines \n]\n]
-}
-
-proc between {points time} {
-    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
-        if {$time >= $t0 && $time <= $t1} {
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "time $time outside the corners"
-}
-
-# A pulse rising over rise ns from 10 ns and falling over fall ns from 50 ns
-proc pulse {rise fall} {
-    list 0 0 10 0 [expr {10 + $rise}] 1 50 1 [expr {50 + $fall}] 0 100 0
-}
-
-proc longest {name phases} {
-    set found [clocks_measure::transitions [corner_file $name $phases]]
-    list [format %.3f [dict get $found rise]] [format %.3f [dict get $found fall]]
-}
-
-test edges-rise-phi2 "the slowest rise, of PHI2, and the slowest fall, of PHI1" -body {
-    longest edges_a [list [pulse 0.5 0.8] [pulse 0.9 0.4] [pulse 0.2 0.2] [pulse 0.2 0.2]]
-} -result {0.720 0.640}
-
-test edges-rise-phi1 "the slowest rise, of PHI1, and the slowest fall, of PHI2D" -body {
-    longest edges_b [list [pulse 0.9 0.4] [pulse 0.5 0.3] [pulse 0.2 0.2] [pulse 0.2 0.8]]
-} -result {0.720 0.640}
-
-test edges-none "phases that never reach 90 % fail" -body {
-    set low {0 0 10 0 10.5 0.8 50 0.8 50.5 0 100 0}
-    errmsg {longest edges_none [list $low $low $low $low]}
-} -result {clocks_measure: no whole rise of any phase between 10 and 90 % of 1.2 V}
+} -result {{delay_ns is missing} {window_ns is missing}}
 
 # ======================================================================
 # Unreadable runs
@@ -320,7 +257,7 @@ test read-short-row "a row cut short fails" -body {
 test read-flat-phase "a phase that never switches fails" -body {
     lassign [periods {3 3 3 3} {3 3 3 3}] phi1 phi2 phi1d phi2d
     errmsg {figures_of flat [list $phi1 {} $phi1d $phi2d]}
-} -result {clocks_measure: PHI2 never crosses 0.6 V}
+} -result {clocks_measure: PHI2 never crosses 10 % of 1.2 V}
 
 test read-missing-pulse "a missing PHI2 pulse between two of PHI1 fails" -body {
     lassign [periods {3 3 3 3} {3 3 3 3}] phi1 phi2 phi1d phi2d
@@ -342,12 +279,12 @@ test post-no-run "the post script fails when the run wrote no waveforms" -body {
     list $status [string match "*no waveform file*" $output]
 } -result {1 1}
 
-test post-prints "the post script prints both figures of a run" -body {
+test post-prints "the post script prints the figures of a run" -body {
     set dir [file join $scratch post_good]
     file mkdir $dir
     file copy -force [phase_file post [periods {3 2.5 3 3} {3 3 3 3} 0.7 0.9]] [file join $dir clocks.dat]
     exec env SIGNOFF_DIR=$dir tclsh [file join $root benches clocks_post.tcl]
-} -result "non_overlap_ns = 2.500\ndelay_ns = 0.700\nwindow_ns = 196.500\nedge_ns = 0.160"
+} -result "non_overlap_ns = 2.340\ndelay_ns = 0.540\nwindow_ns = 196.340"
 
 # ======================================================================
 # Leaf gates
@@ -498,9 +435,9 @@ proc run_bench {name {patch {}} {elements {}} {commands {}} {corner {tt tt 1.2 2
 }
 
 proc show {name figures} {
-    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f, window_ns %.3f, edge_ns %.3f" $name \
+    puts [format "%s: non_overlap_ns %.3f, delay_ns %.3f, window_ns %.3f" $name \
         [dict get $figures non_overlap_ns] [dict get $figures delay_ns] \
-        [dict get $figures window_ns] [dict get $figures edge_ns]]
+        [dict get $figures window_ns]]
 }
 
 test bench-schematic "the schematic meets the needed values at tt" -body {
@@ -532,8 +469,8 @@ test fault-no-delay "without the delay inverters the delay fails" -body {
     set figures [clocks_measure::figures [file join \
         [run_bench no_delay clocks_no_delay.patch] clocks.dat]]
     show fault-no-delay $figures
-    expr {"delay_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
-} -result 1
+    lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
+} -result delay_ns
 
 test bench-slow-cold "the schematic meets the needed values at slow_cold" -body {
     set figures [clocks_measure::figures [file join \
@@ -542,19 +479,12 @@ test bench-slow-cold "the schematic meets the needed values at slow_cold" -body 
     clocks_measure::verdict $figures
 } -result {}
 
-test fault-weak-buffers "with 0.3 um buffers the phase edges fail" -body {
-    set figures [clocks_measure::figures [file join \
-        [run_bench weak_buffers clocks_weak_buffers.patch] clocks.dat]]
-    show fault-weak-buffers $figures
-    expr {"edge_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
-} -result 1
-
 test fault-long-delay "with 13 um delay inverters before the delayed phases the window fails" -body {
     set figures [clocks_measure::figures [file join \
         [run_bench long_delay clocks_long_delay.patch] clocks.dat]]
     show fault-long-delay $figures
-    expr {"window_ns" in [lmap line [clocks_measure::verdict $figures] { lindex $line 0 }]}
-} -result 1
+    lmap line [clocks_measure::verdict $figures] { lindex $line 0 }
+} -result window_ns
 
 # ======================================================================
 # Hand comparison of one stage
