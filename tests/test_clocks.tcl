@@ -311,6 +311,16 @@ test gate-all-checked "Magic checked and extracted every gate" -body {
     list [lsort [dict keys $gate_report]] [lsort $gate_extracted]
 } -result [list $gate_cells $gate_cells]
 
+test gate-tech "every gate carries the kit's technology" -body {
+    set wrong {}
+    foreach cell $gate_cells {
+        if {[catch {kit::check_tech [file join $root cells leaf gates $cell.mag]} message]} {
+            lappend wrong $message
+        }
+    }
+    set wrong
+} -result {}
+
 foreach cell $gate_cells {
     test gate-magic-$cell "$cell is clean in Magic's full DRC" -body {
         dict get $gate_report $cell
