@@ -191,7 +191,7 @@ crossings: all
 # The modulator's benches at the three crossings, outside CI, on the
 # schematic of every cell that has no layout yet
 DSM2_CROSSINGS        := fast_hot_low $(CROSSINGS)
-DSM2_CROSSING_BENCHES := ota_dc noise
+DSM2_CROSSING_BENCHES := ota_dc noise clocks
 crossings-dsm2: all
 	@mkdir -p build/crossings
 	cat signoff/dsm2.toml signoff/crossings.corners signoff/fast_hot_low.corner > build/crossings/dsm2.toml
