@@ -37,7 +37,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
      - Patch depth of 1 U_T or less at every corner, booster reference from the series-ratio node; a miss stays listed.
-     - The [[fault]] bias_ratio of signoff/dsm2.toml (tests/faults/bias_ratio.patch) draws the lower device of the NMOS series-ratio stack a hundred times wider, which puts VREFB at 10 to 14 mV, below 1 U_T, at all four corners; `signoff run signoff/dsm2.toml` catches it with spec:ota_gain/schematic at 13.8 to 23.2 dB (OTA schematic studies, section 2). It has not yet been run on an extracted netlist.
+     - The [[fault]] bias_ratio of signoff/dsm2.toml (tests/faults/bias_ratio.patch) draws the lower device of the NMOS series-ratio stack with a hundred times its fingers and the upper one with about a tenth, which puts VREFB at 6 to 10 mV, below 1 U_T, at all four corners, and ota_dc at 35.8 to 43.7 dB on the extracted bias (OTA schematic studies, section 2); `signoff run signoff/dsm2.toml` runs it with every build.
    * - R4
      - ota_dc without the bias cell cannot see the bias patch or the bias tracking over corners.
      - medium

@@ -17,18 +17,18 @@ The ramp misses the plan's 0.5 dB agreement by far, and not because of its speed
 
 ## 2. bias_ratio fault
 
-The fault tests/faults/bias_ratio.patch draws the lower device of the NMOS series-ratio stack (XMNA, 1.08/2 um) a hundred times wider (108/2 um), so that its drain VREFB, which sets the cascode gate VCN a VGS above it, falls below 1 U_T. `signoff run signoff/dsm2.toml` on commit 93c676c caught it with spec:ota_gain/schematic: 13.789 dB at slow_cold, and all four corners from 13.789 to 23.152 dB against the 50 dB row.
+The fault tests/faults/bias_ratio.patch draws the lower device of the NMOS series-ratio stack (XMNA) with a hundred times its fingers (200 fingers of 1/2 um in place of 2) and the upper device (XMNB) with 10 fingers of 4/2 um in place of 95, so that its drain VREFB, which sets the cascode gate VCN a VGS above it, falls below 1 U_T. The build of the faulty copy (`make all`) draws the bias layout and its merged extraction from the patched parameter file, so the fault reaches the extracted bias as well as its schematic.
 
-The drain voltages below were read from a copy of ota_dc.sp with three measure lines added (VREFB and the two folding nodes at 10.9 us, during the packets), run with `signoff sim --schematic` in a scratch copy of commit 678fd13 with the patched parameter file. The folding nodes are not symmetric under the fault, because the output sits at a rail.
+The figures below were read from a copy of ota_dc.sp with a measure line added (VREFB at 10.9 us, during the packets), run with `signoff sim signoff/dsm2.toml ota_dc --corner C` in a scratch copy of commit f9f4d7c with the patch applied and `make all` run, on the merged extraction of the bias cell and the ota schematic.
 
-| Corner | U_T (mV) | VREFB (mV) | FOLDN (mV) | FOLDP (mV) | gain_db | swing_vpp |
-|---|---|---|---|---|---|---|
-| tt | 25.9 | 13.8 | 3.5 | 211.0 | 18.988 | 0.5560 |
-| slow_hot | 34.3 | 10.3 | 15.2 | 69.2 | 23.152 | 0.9724 |
-| slow_cold | 20.1 | 10.5 | 0.7 | 356.3 | 13.789 | 0.3608 |
-| fast_cold | 20.1 | 10.9 | 1.3 | 287.9 | 16.559 | 0.6099 |
+| Corner | U_T (mV) | VREFB (mV) | gain_db | swing_vpp |
+|---|---|---|---|---|
+| tt | 25.9 | 8.2 | 40.613 | 1.6597 |
+| slow_hot | 34.3 | 10.1 | 35.786 | 1.2970 |
+| slow_cold | 20.1 | 9.3 | 42.732 | 1.5811 |
+| fast_cold | 20.1 | 6.1 | 43.742 | 2.0083 |
 
-Without the patch the same copy read VREFB 287.6 mV, FOLDN 183.6 mV and FOLDP 182.8 mV at slow_hot, with 51.004 dB. The depth was chosen from three runs at slow_hot with XMNA at 50, 400 and 2000 um, which gave VREFB of 27.3, 2.1 and 0.36 mV and gains of 25.8, 22.0 and 21.7 dB. At 50 um VREFB stays below 1 U_T at slow_hot only, so 108 um was taken to hold it there at every corner.
+The depth was chosen by runs on the same copy. XMNA at 200 fingers with XMNB left at 95 gave VREFB of 29 to 38 mV (above 1 U_T at tt, slow_cold and fast_cold) and 29.2 to 38.6 dB. On the bias sizes before whole fingers (commit 678fd13), XMNA alone at 50, 400 and 2000 um gave VREFB of 27.3, 2.1 and 0.36 mV at slow_hot, and at 108 um `signoff run signoff/dsm2.toml` on commit 93c676c caught that earlier patch with spec:ota_gain/schematic at 13.8 to 23.2 dB. Without the fault the bias holds VREFB near 0.29 V at slow_hot.
 
 ## 3. Crossings
 
