@@ -46,12 +46,8 @@ The folders below hold the project.
 | checks | the driver of the kit's KLayout LVS deck |
 | rules | KLayout Python scripts that measure LU.b, the wide-metal spacing rules, array edges, common centroids and guard rings on a GDS, apart from the kit's deck |
 | cells/leaf | hand-drawn Magic leaf cells |
-<<<<<<< HEAD
-| cells/schematic | xschem schematics of the modulator's cells (bias, ota, comparator) and their generated parameter files |
-=======
 | cells/leaf/gates | hand-drawn Magic gates of the clock generator (inverter, delay inverter, two-input NOR), each with its own rails, ties and N-well; checked by tests/test_clocks.tcl |
-| cells/schematic | xschem schematics of the modulator's cells (bias, ota) and their generated parameter files |
->>>>>>> clocks
+| cells/schematic | xschem schematics of the modulator's cells (bias, ota, comparator, clocks) and their generated parameter files |
 | lib/dsm2 | the design scripts that size the schematic cells, and the netlister that fills their sizes in |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
