@@ -20,4 +20,4 @@ The needed values are a gap of at least 0 and at most 25.3 ns, a delay of at lea
 
 `signoff run signoff/dsm2.toml --only drc,lvs,pex` on the same commit passed drc, lvs and pex for the cell (1 of 1 item each) and gave clocks.area_um2 = 235.74. rules/lu_b.py gave PASS with a worst distance of 1.350 um, and rules/wide_metal.py found no wide line to measure.
 
-The kit's KLayout LVS deck, which `make kit-lvs` runs on the tiles only, was run once by hand on the same commit. The schematic netlist was turned into the deck's form by `sed -n '/^.subckt/,/^.ends/p' build/schematic/clocks.spice | grep -v '^\*' | sed -E 's/^X(M\S+)/\1/; s/ ng=[0-9]+ m=1//'`, written as clocks.cdl beside a copy of build/dsm2/clocks.gds, and `KIT=ihp-sg13g2 tclsh checks/kit_lvs.tcl RUN IN clocks` printed PASS: netlists match in strict port mode, 26 devices in the netlist, 26 after the deck merged parallel ones.
+The kit's KLayout LVS deck, which `make kit-lvs` runs on the tiles only, was run once outside make on the same commit. The schematic netlist was turned into the deck's form by `sed -n '/^.subckt/,/^.ends/p' build/schematic/clocks.spice | grep -v '^\*' | sed -E 's/^X(M\S+)/\1/; s/ ng=[0-9]+ m=1//'`, written as clocks.cdl beside a copy of build/dsm2/clocks.gds, and `KIT=ihp-sg13g2 tclsh checks/kit_lvs.tcl RUN IN clocks` printed PASS: netlists match in strict port mode, 26 devices in the netlist, 26 after the deck merged parallel ones.
