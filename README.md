@@ -78,5 +78,7 @@ The cells below are drawn by `make` from lib/dsm2/CELL_layout.tcl, with their si
 | Cell | Structure | Ports | Area |
 |---|---|---|---|
 | bias | NMOS group (the IBIAS sinks, the VCMI diode and the start-up device in 1/5 um fingers, the VBN diode in 4/5 um fingers, the cascodes and the stack's upper device in 4/2 um fingers and its lower device in 1/2 um fingers) inside a substrate ring, and PMOS group (the VBP mirrors, the VTAIL diode and the PMOS stack in 2/1 um fingers) in one N-well inside a well ring above it; each device's fingers spread evenly over its block's rows, a dummy at each row end, dummy rows around the matched blocks, a tie strip after every second row, and both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 19581 um2 (110.2 x 177.7 um) |
+| comparator | StrongARM latch with an NMOS input pair from the 2x2 nmos pair tile (comparator_pair), and a core of kit units (latch, reset and tail devices, two inverters and a NOR latch) in mirrored rows routed to Metal3 straps | INP INN CLK DOUT DOUTB VDD VSS | 2629.5 um2 (27.0 x 97.4 um) |
+| clocks | eleven own gates (cells/leaf/gates) in one row sharing rails and wells by abutment, tracks on Metal3, inside a substrate ring | CLK PHI1 PHI2 PHI1D PHI2D VDD VSS | 235.74 um2 (26.88 x 8.77 um) |
 
-The area is the bias.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex` on commit 1c40f3a, where drc, lvs and pex passed for bias. The layout also writes build/dsm2/bias.cdl from its placement, on which `make kit-lvs` runs the kit's KLayout LVS deck.
+Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 1c40f3a for bias, 5af24e0 for comparator and 4e9d288 for clocks. The layout also writes build/dsm2/bias.cdl from its placement, on which `make kit-lvs` runs the kit's KLayout LVS deck.
