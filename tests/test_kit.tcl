@@ -191,13 +191,11 @@ test kit-leaf-tech "every leaf cell carries the kit's technology" -body {
 # run) and its output.
 set copy [file join $scratch copy]
 file mkdir $copy
-foreach item {Makefile lib cells} {
+# The sizing checks every locked corner, and the modulator's own
+# extractions run signoff extract on signoff/dsm2.toml
+foreach item {Makefile lib cells signoff benches} {
     file copy [file join $root $item] $copy
 }
-
-# The sizing checks every locked corner
-file mkdir [file join $copy signoff]
-file copy [file join $root signoff tiles.limits.toml] [file join $copy signoff]
 
 proc make_in_copy {args} {
     set status [catch {

@@ -50,6 +50,12 @@ test merge-capacitors {capacitors and the ports are kept} -body {
     list [regexp {\n\.subckt cell A B G VDD VSS\n} $text] [regexp {\nC0 A VSS 1.5f\n} $text]
 } -result {1 1}
 
+test merge-mim-units {MIM units pass through one by one, and a shorted MIM dummy goes} -body {
+    set merged [merge_extracted::merge [netlist [list "X0 A G VSS VSS $finger" \
+        "X1 A B cap_cmim l=5u w=5u" "X2 A B cap_cmim l=5u w=5u" "X3 VSS VSS cap_cmim l=5u w=5u"]]]
+    lsearch -all -inline -regexp [split $merged \n] {cap_cmim}
+} -result {{X1 A B cap_cmim l=5u w=5u} {X2 A B cap_cmim l=5u w=5u}}
+
 test merge-scales {widths in other units sum in SI units} -body {
     set metres [string map {w=1u w=1e-6} $finger]
     devices [merge_extracted::merge [netlist [list "X0 A G VSS VSS $finger" "X1 A G VSS VSS $metres"]]]

@@ -9,7 +9,8 @@
 # slow_hot runs 17 minutes on them in place of half a minute.  The fingers of one device share their four
 # nets in a C-only extraction and are written back as one device of
 # their summed width, areas and perimeters, with ng their count.  Shorted
-# dummies are dropped, as signoff's LVS drops them.
+# dummies are dropped, as signoff's LVS drops them.  MIM units pass
+# through unmerged, and a MIM dummy with both plates on one net is dropped.
 
 namespace eval merge_extracted {
     variable models {sg13_lv_nmos sg13_lv_pmos}
@@ -81,6 +82,15 @@ proc merge_extracted::merge {text} {
         }
         if {![string match -nocase X* $line]} {
             lappend others $line
+            continue
+        }
+
+        # MIM units stay as they are, shorted dummies aside
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 3] eq "cap_cmim"} {
+            if {[lindex $fields 1] ne [lindex $fields 2]} {
+                lappend others $line
+            }
             continue
         }
         set entry [device $line]
