@@ -395,7 +395,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CSP
 model=cap_cmim
 w=\{CMS_W\}
 l=\{CMS_L\}
-m=1
+m=\{CMS_M\}
 spiceprefix=X
 }
 C {lab_pin.sym} 200 1370 0 0 {name=l125 sig_type=std_logic lab=OUTP}
@@ -404,7 +404,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=CSN
 model=cap_cmim
 w=\{CMS_W\}
 l=\{CMS_L\}
-m=1
+m=\{CMS_M\}
 spiceprefix=X
 }
 C {lab_pin.sym} 400 1370 0 0 {name=l127 sig_type=std_logic lab=OUTN}
@@ -413,7 +413,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CRP
 model=cap_cmim
 w=\{CMR_W\}
 l=\{CMR_L\}
-m=1
+m=\{CMR_M\}
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1370 0 0 {name=l129 sig_type=std_logic lab=RAP}
@@ -422,7 +422,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CRN
 model=cap_cmim
 w=\{CMR_W\}
 l=\{CMR_L\}
-m=1
+m=\{CMR_M\}
 spiceprefix=X
 }
 C {lab_pin.sym} 800 1370 0 0 {name=l131 sig_type=std_logic lab=RAN}
