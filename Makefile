@@ -79,6 +79,16 @@ build/dsm2/%.gds: lib/dsm2/%_layout.tcl lib/dsm2/build.tcl cells/schematic/%_par
 	    { cat build/dsm2/$*.log; rm -rf build/dsm2/$*.gds build/dsm2/$*.mag build/dsm2/$*; exit 1; }
 	@grep '^build:' build/dsm2/$*.log
 
+# The schematic of each laid-out cell in the form that the kit's KLayout
+# LVS reader takes, beside its GDS
+DSM2_CDLS := $(DSM2_CELLS:%=build/dsm2/%.cdl)
+
+all: $(DSM2_CDLS)
+
+build/dsm2/%.cdl: build/schematic/%.spice lib/dsm2/cdl.tcl
+	@mkdir -p build/dsm2
+	tclsh lib/dsm2/cdl.tcl $< $@
+
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw
 	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \
@@ -115,6 +125,7 @@ test: all
 # in its own run folder; signoff's own LVS is Magic with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
+	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS)
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule
