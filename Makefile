@@ -118,14 +118,21 @@ gains:
 # Checks
 # ======================================================================
 
-test: all
+# Extracted netlists of the laid-out cells, which the tests compare with
+# the schematics
+DSM2_EXTRACTED := $(DSM2_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/dsm2/%.gds build/schematic/%.spice
+	signoff extract signoff/dsm2.toml $*
+
+test: all $(DSM2_EXTRACTED)
 	tclsh tests/run.tcl
 
 # The kit's KLayout LVS deck, strict on ports, on every built tile, each
 # in its own run folder; signoff's own LVS is Magic with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
-	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS)
+	$(if $(DSM2_CELLS),KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS))
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule

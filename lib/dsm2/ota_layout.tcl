@@ -71,7 +71,7 @@ proc dsm2::ota_grid {counts rows cols} {
     foreach {name count} $counts {
         if {$count % 2} { lappend odd $name }
     }
-    if {[llength $names] == 2 && [llength $odd] == 1} {
+    if {[llength $names] == 2 && [dict get $counts [lindex $names 0]] != [dict get $counts [lindex $names 1]]} {
         error "ota: matched devices [join $names { and }] differ in unit count"
     }
 

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# test_ota_extracted.tcl: ota_dc gain of the extracted ota at tt
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+source [file join $root lib kit kit.tcl]
+kit::load ihp-sg13g2
+source [file join $root lib headroom spice.tcl]
+lappend auto_path [file join $root benches] [file join $root lib headroom]
+package require headroom 0.1
+package require ota_measure 0.1
+
+set schematic    [file join $root build schematic ota.spice]
+set extracted    [file join $root build extracted ota.spice]
+set bias_netlist [file join $root build schematic bias.spice]
+
+# Largest drop of the extracted gain below the schematic's (dB)
+set allowed_drop 3.0
+
+# ======================================================================
+# Helpers
+# ======================================================================
+
+# ota_dc at one corner with the given ota netlist and the bias schematic
+proc run_dc {name corner ota} {
+    global root scratch bias_netlist
+    foreach path [list $ota $bias_netlist] {
+        if {![file exists $path]} {
+            error "no $path: run make (and signoff extract for build/extracted) first"
+        }
+    }
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    file copy -force $ota [file join $dir ota.spice]
+    file copy -force $bias_netlist [file join $dir bias.spice]
+    set body [lrange [split [read_file [file join $root benches ota_dc.sp]] \n] 1 end]
+    set conditions [dict get [headroom::corners] $corner]
+    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
+    write_file [file join $dir deck.sp] [join [list \
+        "* test_ota_extracted: ota_dc on $name at $corner" \
+        ".lib $kit::mos_lib [kit::get process_section [dict get $conditions process]]" \
+        ".lib cornerCAP.lib $caps" \
+        ".temp [dict get $conditions temp]" \
+        ".param vdd = [dict get $conditions vdd]" \
+        ".include ota.spice" \
+        ".include bias.spice" \
+        {*}$body] \n]\n
+    spice::run $dir
+    return [ota_measure::post $dir]
+}
+
+# Gain lost by extraction, schematic minus extracted (dB)
+proc gain_drop {schematic extracted} {
+    foreach value [list $schematic $extracted] {
+        if {![string is double -strict $value]} {
+            error "gain '$value' is not a number"
+        }
+    }
+    return [expr {$schematic - $extracted}]
+}
+
+# ======================================================================
+# The comparison
+# ======================================================================
+
+test drop-limit-below {a drop of 2.9 dB is within the allowance} -body {
+    expr {[gain_drop 56.4 53.5] <= $allowed_drop}
+} -result 1
+
+test drop-limit-above {a drop of 3.1 dB is past the allowance} -body {
+    expr {[gain_drop 56.4 53.3] <= $allowed_drop}
+} -result 0
+
+test drop-both-orders {a gain above the schematic's is a negative drop} -body {
+    list [format %.1f [gain_drop 56.0 54.0]] [format %.1f [gain_drop 54.0 56.0]]
+} -result {2.0 -2.0}
+
+test drop-garbled {a gain that is not a number fails} -body {
+    catch {gain_drop 56.0 nan} message
+    set message
+} -result {gain 'nan' is not a number}
+
+test extracted-netlist {the extracted ota keeps the schematic's pins} -body {
+    set pattern {^\.subckt\s+ota\s+(.*)$}
+    regexp -line $pattern [read_file $schematic] -> pins
+    regexp -line $pattern [read_file $extracted] -> found
+    expr {[string trim $pins] eq [string trim $found]}
+} -result 1
+
+test gain-tt {the extracted gain at tt lies within 3 dB of the schematic's} -body {
+    set drawn [dict get [run_dc schematic tt $schematic] gain_db]
+    set laid [dict get [run_dc extracted tt $extracted] gain_db]
+    set drop [gain_drop $drawn $laid]
+    puts [format "  tt: gain_db %.3f dB on the schematic, %.3f dB extracted, %.3f dB lower" \
+        $drawn $laid $drop]
+    expr {$drop <= $allowed_drop}
+} -result 1
+
+cleanupTests
+file delete -force $scratch
