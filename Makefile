@@ -118,14 +118,7 @@ gains:
 # Checks
 # ======================================================================
 
-# Extracted netlists of the laid-out cells, which the tests compare with
-# the schematics
-DSM2_EXTRACTED := $(DSM2_CELLS:%=build/extracted/%.spice)
-
-build/extracted/%.spice: build/dsm2/%.gds build/schematic/%.spice
-	signoff extract signoff/dsm2.toml $*
-
-test: all $(DSM2_EXTRACTED)
+test: all
 	tclsh tests/run.tcl
 
 # The kit's KLayout LVS deck, strict on ports, on every built tile, each

@@ -27,7 +27,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - OTA gain short at slow_hot: an unboosted folded cascode of sg13_lv_nmos reaches 44 to 49 dB against the 50 dB row.
      - high
      - Gain-boosted NMOS cascodes, with L = 5 um folding sources and L = 2 um cascodes as the fallback. Gain budget with the model's gm/gds.
-     - ota_dc runs the ota schematic (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`: 51.0 dB at slow_hot (Folded-cascode OTA, section 4); tests/test_ota.tcl compares the slow_hot gain with gm1 R_out from the operating point and fails copies with shorted cascodes. The extracted netlist does not exist yet, and the boosters are not drawn.
+     - ota_dc runs the ota schematic (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`: 51.0 dB at slow_hot (Folded-cascode OTA, section 4); tests/test_ota.tcl compares the slow_hot gain with gm1 R_out from the operating point and fails copies with shorted cascodes. The ota is laid out and passes drc, lvs and pex (Folded-cascode OTA, section 7); the figures of ota_dc on its RC extraction stand in section 8 and in signoff/pending, and the boosters are not drawn.
    * - R2
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
@@ -173,7 +173,7 @@ written" where the part or test does not exist.
      - No tile can draw the OTA's folding or output stage, so boosters act on common mode only.
      - high
      - A cascode_sources tile, nmos and pmos, with the source gates as one port and a cascode gate per branch.
-     - tiles::cascode_sources draws nmos and pmos source tiles at 2x2 and 4x4, plain and ringed, signed off for drc, lvs and pex; their benches give early_v and the branch mismatch at five corners (Cascode mirror tiles, section 8, from `make sources`). ota_dc on the extracted OTA is not yet written.
+     - tiles::cascode_sources draws nmos and pmos source tiles at 2x2 and 4x4, plain and ringed, signed off for drc, lvs and pex; their benches give early_v and the branch mismatch at five corners (Cascode mirror tiles, section 8, from `make sources`). The ota draws its folding and output stages with larger arrays of the same kind in lib/dsm2/ota_layout.tcl (Folded-cascode OTA, section 7), and ota_dc runs on its extracted netlist (section 8).
    * - R21
      - The lock defined record_gap against noiseless loop runs while R12 puts seeded noise into both.
      - high
@@ -203,9 +203,9 @@ written" where the part or test does not exist.
      - The kit's KLayout LVS deck fails on the landed mirror: no circuit from the X-form netlist, leaf labels as extra pins, dummies without extracted counterparts.
      - high
      - `make check` runs the kit's KLayout LVS deck on every tile and block in strict port mode, with the reader's netlist form, no leaf labels and dummies alike in both views.
-     - `make kit-lvs` in `make check` runs the kit's deck in strict port mode on every built tile (checks/kit_lvs.tcl); the tiles write the .cdl form and GDS beside the simulation netlist, the leaf cells carry no labels, and the dummies are in neither the .cdl netlist nor the deck's simplified extraction. tests/test_kit_lvs.tcl runs the deck on both tiles and on a copy built with tests/faults/mirror_output_open.patch, which fails it, and checks recorded runs, a missing GDS or netlist and output cut before the summary. The modulator's blocks are not drawn yet.
+     - `make kit-lvs` in `make check` runs the kit's deck in strict port mode on every built tile (checks/kit_lvs.tcl); the tiles write the .cdl form and GDS beside the simulation netlist, the leaf cells carry no labels, and the dummies are in neither the .cdl netlist nor the deck's simplified extraction. tests/test_kit_lvs.tcl runs the deck on both tiles and on a copy built with tests/faults/mirror_output_open.patch, which fails it, and checks recorded runs, a missing GDS or netlist and output cut before the summary. The same target runs the deck on every laid-out modulator cell against its schematic in the .cdl form (lib/dsm2/cdl.tcl), and the ota passes it (Folded-cascode OTA, section 7).
    * - R27
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The compute budget table is not yet written.
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The first entries of the compute budget, for the ota_dc deck on the extracted ota with C and with RC parasitics, are in the compute budget report of runs/; the modulator's entry is not yet measured.

@@ -17,15 +17,17 @@ and PMOS output sources (MPS1, MPS2) with PMOS cascodes (MPC1, MPC2)
 supply it. The tail takes 12 uA, so the OTA draws 20 uA in all.
 
 The output common mode is held at VCM by switched-capacitor feedback. Two
-253 fF sense capacitors join OUTP and OUTN to the node CMC, which drives
-the gates of the PMOS output sources. Two 96 fF capacitors are charged
+225 fF sense capacitors join OUTP and OUTN to the node CMC, which drives
+the gates of the PMOS output sources. Two 75 fF capacitors are charged
 between VCM and VBP while PHI1 is asserted and are placed between the
 outputs and CMC while PHI2 is asserted, so CMC settles where the output
 common mode equals VCM. Every switch is a transmission gate of kit
 devices, and two inverters inside the cell derive the complements of
 PHI1 and PHI2. Transmission gates are used because CMC and VBP sit near
 0.78 V at a 1.08 V supply, where an NMOS switch does not conduct at
-slow_cold.
+slow_cold. The switches and inverters are drawn at L = 0.5 um, the
+shortest length of the leaf units, and each capacitor is a whole number
+of 5 x 5 um cap_cmim units of the cap_array tile.
 
 The cascodes carry no boosters. A probe at slow_hot (ss, 125 C, 1.08 V,
 ideal bias and ideal common-mode feedback) gave 51.3 dB without boosters
@@ -51,21 +53,21 @@ source and the tail keeps U_T v_dssat of drain-source voltage.
 
 The pins below are in the order of the subcircuit.
 
-=========  =========  ==================================================
-Pin        Direction  Function
-=========  =========  ==================================================
-INP, INN   input      differential input, common mode near 0.35 V
-OUTP, OUTN output     differential output, common mode VCM
-VCM        input      output common-mode reference, VDD / 2
-PHI1, PHI2 input      non-overlapping clocks of the common-mode feedback
-VBN        input      gate of the NMOS folding sources
-VCN        input      gate of the NMOS cascodes
-VBP        input      reference of the PMOS output sources
-VCP        input      gate of the PMOS cascodes
-VTAIL      input      gate of the PMOS tail
-VREFB      input      booster reference, not connected without boosters
-VDD, VSS   supply     1.08 V to 1.32 V
-=========  =========  ==================================================
+==========  =========  ==================================================
+Pin         Direction  Function
+==========  =========  ==================================================
+INP, INN    input      differential input, common mode near 0.35 V
+OUTP, OUTN  output     differential output, common mode VCM
+VCM         input      output common-mode reference, VDD / 2
+PHI1, PHI2  input      non-overlapping clocks of the common-mode feedback
+VBN         input      gate of the NMOS folding sources
+VCN         input      gate of the NMOS cascodes
+VBP         input      reference of the PMOS output sources
+VCP         input      gate of the PMOS cascodes
+VTAIL       input      gate of the PMOS tail
+VREFB       input      booster reference, not connected without boosters
+VDD, VSS    supply     1.08 V to 1.32 V
+==========  =========  ==================================================
 
 3. Sizes
 ========
@@ -84,7 +86,20 @@ MPS     sg13_lv_pmos  62       1        31    0.197
 MPC     sg13_lv_pmos  122      1        61    0.100
 ======  ============  =======  =======  ====  =====
 
-The same run predicts the drain-source voltage of each lower device from
+The switches and capacitors below were set on commit 58bb0a0, where the
+switches moved from L = 0.13 um to the leaf units and the capacitors
+from 253 fF and 96 fF to whole units of the tile.
+
+================  ============  =======  =======  =====  ======
+Device            Kind          W (um)   L (um)   Units  C (fF)
+================  ============  =======  =======  =====  ======
+MS1N..MS8N, MI*N  sg13_lv_nmos  1        0.5      1
+MS1P..MS8P, MI*P  sg13_lv_pmos  2        0.5      1
+CSP, CSN          cap_cmim      5        5        6      225
+CRP, CRN          cap_cmim      5        5        2      75
+================  ============  =======  =======  =====  ======
+
+The run on commit 8a0bbda also predicts the drain-source voltage of each lower device from
 the bench-only bias that ota_design.tcl still sizes, against U_T v_dssat at that corner.
 Every device meets its v_dssat at every corner.
 
@@ -120,19 +135,22 @@ swing_vpp is the output range over which every step stays within 3 dB of
 it. The bias pins are fed by the bias cell from an ideal IBIAS of 1 uA.
 The figures below were printed by
 ``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner CORNER``
-on commit f1ba349, with PDK_ROOT naming the kits' folder.
+with PDK_ROOT naming the kits' folder, on commit f1ba349 and again on
+commit 58bb0a0, after the switches and capacitors were moved to the
+leaf units.
 
-==========  ==========  =============
-Corner      gain_db     swing_vpp
-==========  ==========  =============
-tt          56.455      1.3642
-slow_hot    51.004      0.8811
-slow_cold   58.714      1.2851
-fast_cold   60.820      1.7769
-==========  ==========  =============
+==========  ===============  ===============  ===============  ===============
+Corner      gain_db f1ba349  swing_vpp        gain_db 58bb0a0  swing_vpp
+==========  ===============  ===============  ===============  ===============
+tt          56.455           1.3642           56.504           1.3694
+slow_hot    51.004           0.8811           51.030           0.8858
+slow_cold   58.714           1.2851           58.733           1.2877
+fast_cold   60.820           1.7769           60.915           1.7931
+==========  ===============  ===============  ===============  ===============
 
 The gain row is met on the schematic at every corner, with 1.0 dB of
-margin at slow_hot. The swing row is missed at slow_hot by 19 mVpp, for
+margin at slow_hot. The swing row is missed at slow_hot by 14 mVpp on
+58bb0a0 (19 mVpp on f1ba349), for
 the reason given in section 5. tests/test_ota.tcl compares gain_db at
 slow_hot with gm1 R_out from the device operating points at the
 midscale sample (commit f1ba349).
@@ -195,7 +213,10 @@ leakage of the open switches leaves it, not at its value in the
 switched-capacitor loop, so the output sources do not run at their
 design current. The table below gives the figures of
 ``signoff sim signoff/dsm2.toml noise --schematic --corner C`` on commit
-547e0d1, against the 40 uV rms design budget from 10 Hz to 10 kHz.
+547e0d1, against the 40 uV rms design budget from 10 Hz to 10 kHz. The
+same runs on commit 58bb0a0 gave noise_uv of 14.072 (tt), 17.202
+(slow_hot), 12.422 (slow_cold) and 11.729 (fast_cold), equal to the
+table's figures within their last digit.
 
 ==========  =======  ========  ==========  =========  =========
 corner      tail uA  noise uV  density nV  corner Hz  CMC V
@@ -211,3 +232,62 @@ falls to sqrt(2) times that value. tests/test_ota_noise.tcl finds
 noise_uv at tt within a factor of 2 of a hand estimate (thermal noise of
 the input pair, doubled, and a 1/f term from the density at 10 Hz), and
 more noise_uv with a 10x smaller input pair.
+
+7. Layout
+=========
+
+lib/dsm2/ota_layout.tcl draws the ota from the units of the kit file and
+the tile procs of lib/tiles. Each group of devices is a tile of its own
+under build/dsm2/ota, with a dummy at each end of every row, a dummy row
+below and above each array, tie strips inside and a closed guard ring
+(substrate ring around NMOS, N-well ring around PMOS). The matched
+devices of each array share one centroid. Two devices of an even unit
+count each take pairs of units mirrored through the array's centre. Two
+devices of an odd count each take three single units around the centre
+whose offsets add up to zero, and the centre unit is a dummy. The tie
+strips inside an array lie symmetrically about its centre row. The
+tiles below make up the cell.
+
+=================  =================================================  =============  ==========
+Tile               Devices (units a side, unit, grid)                 Size (um)      Ring
+=================  =================================================  =============  ==========
+ota_pair           M1, M2: 20 pmos_w2_l1 in 4 x 10;                   36.2 x 72.1    N-well
+                   MT: 37 pmos_w2_l1 in 4 x 10
+ota_nsources       MNS1, MNS2: 82 nmos_w4_l5 in 8 x 21;               148.7 x 120.2  substrate
+                   MNC1, MNC2: 27 nmos_w4_l2 in 3 x 19
+ota_psources       MPS1, MPS2: 31 pmos_w2_l1 in 3 x 21;               66.2 x 75.7    N-well
+                   MPC1, MPC2: 61 pmos_w2_l1 in 5 x 25
+ota_caps           CSP, CSN: 6 cmim_5; CRP, CRN: 2 cmim_5; 4 x 4      48.1 x 78.3    tie strips
+ota_switches_nmos  NMOS halves of MS1..MS8, MI1N, MI2N: nmos_w1_l0p5  30.7 x 20.5    substrate
+ota_switches_pmos  PMOS halves of MS1..MS8, MI1P, MI2P: pmos_w2_l0p5  32.2 x 25.0    N-well
+=================  =================================================  =============  ==========
+
+The folding sources and the capacitor array sit above a routing
+channel, the other tiles below it. Every net that leaves a tile runs up
+or down its Metal3 strap into the channel and along one Metal2 track.
+The pins are labelled on their tracks in the top cell, and the tiles
+carry no labels, so that no net of a tile becomes a pin of the ota.
+VREFB has a track of its own and no load. The cell measures 199.7 x
+217.7 um.
+
+``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
+pex for ota on commit 6daf54e, with the figures below. The same commit
+passed rules/lu_b.py (worst distance 7.53 um) and rules/wide_metal.py on
+build/dsm2/ota.gds, rules/tile_check.py on ota_pair, ota_nsources and
+ota_psources (centroids within 0.000 um), and the kit's KLayout LVS deck
+in strict port mode (``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2
+ota``) against build/dsm2/ota.cdl, which lib/dsm2/cdl.tcl writes from the
+schematic netlist.
+
+==================  ==========
+Figure              Value
+==================  ==========
+ota.area_um2        43458
+ota.wiring_fF       3328
+==================  ==========
+
+The area is more than half of the modulator's 80000 um2 row on its own, and the
+ota of int2 is still to come. The folding sources alone take 17866 um2
+with their tile, because 164 units of 4/5 um are drawn one leaf each,
+and the two tiers leave about 30 % of the cell empty.
+
