@@ -89,6 +89,15 @@ build/dsm2/%.cdl: build/schematic/%.spice lib/dsm2/cdl.tcl
 	@mkdir -p build/dsm2
 	tclsh lib/dsm2/cdl.tcl $< $@
 
+# The netlist that signoff simulates for the ota: Magic's C extraction
+# with the parallel unit fingers merged and the shorted dummies dropped
+all: build/dsm2/ota_lean.spice
+
+build/dsm2/ota_lean.spice: build/dsm2/ota.gds build/schematic/ota.spice \
+        lib/dsm2/merge_fingers.tcl signoff/extract_c.toml
+	signoff extract signoff/extract_c.toml ota
+	tclsh lib/dsm2/merge_fingers.tcl build/extracted/ota.spice $@ build/schematic/ota.spice
+
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw
 	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \

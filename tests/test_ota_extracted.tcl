@@ -6,13 +6,17 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-# values.csv of `signoff sim signoff/dsm2.toml ota_dc --corner tt`, run
-# with --schematic and without, recorded on commit 6daf54e.  A live
-# extracted run takes about half an hour on one core, so CI reads the
-# recorded pair, and signoff re-simulates the extracted rows itself.
-set fixtures [file join $root tests fixtures ota_dc]
-set schematic_values [file join $fixtures tt_schematic.csv]
-set extracted_values [file join $fixtures tt_extracted.csv]
+source [file join $root lib kit kit.tcl]
+kit::load ihp-sg13g2
+source [file join $root lib headroom spice.tcl]
+lappend auto_path [file join $root benches] [file join $root lib headroom]
+package require headroom 0.1
+package require ota_measure 0.1
+
+# The extracted netlist is the one that signoff simulates for the ota
+set schematic    [file join $root build schematic ota.spice]
+set extracted    [file join $root build dsm2 ota_lean.spice]
+set bias_netlist [file join $root build schematic bias.spice]
 
 # Largest drop of the extracted gain below the schematic's (dB)
 set allowed_drop 3.0
@@ -21,36 +25,32 @@ set allowed_drop 3.0
 # Helpers
 # ======================================================================
 
-# The value of one row at one corner of a values.csv, from the netlist
-# kind given (schematic or extracted)
-proc recorded {path row corner kind} {
-    if {![file readable $path]} {
-        error "no recorded values at $path"
-    }
-    set lines [split [string trim [read_file $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not begin with the values.csv header"
-    }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: expected 5 fields, got: $line"
+# ota_dc at one corner with the given ota netlist and the bias schematic
+proc run_dc {name corner ota} {
+    global root scratch bias_netlist
+    foreach path [list $ota $bias_netlist] {
+        if {![file exists $path]} {
+            error "no $path: run make first"
         }
-        lassign $fields name where value unit netlist
-        if {$name ne $row || $where ne $corner} { continue }
-        if {$netlist ne $kind} {
-            error "$path holds $row at $corner on the $netlist netlist, not the $kind one"
-        }
-        if {![string is double -strict $value]} {
-            error "$path: $row at $corner is not a number: $value"
-        }
-        lappend found $value
     }
-    if {[llength $found] != 1} {
-        error "$path holds [llength $found] values of $row at $corner, not one"
-    }
-    return [lindex $found 0]
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    file copy -force $ota [file join $dir ota.spice]
+    file copy -force $bias_netlist [file join $dir bias.spice]
+    set body [lrange [split [read_file [file join $root benches ota_dc.sp]] \n] 1 end]
+    set conditions [dict get [headroom::corners] $corner]
+    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
+    write_file [file join $dir deck.sp] [join [list \
+        "* test_ota_extracted: ota_dc on $name at $corner" \
+        ".lib $kit::mos_lib [kit::get process_section [dict get $conditions process]]" \
+        ".lib cornerCAP.lib $caps" \
+        ".temp [dict get $conditions temp]" \
+        ".param vdd = [dict get $conditions vdd]" \
+        ".include ota.spice" \
+        ".include bias.spice" \
+        {*}$body] \n]\n
+    spice::run $dir
+    return [ota_measure::post $dir]
 }
 
 # Gain lost by extraction, schematic minus extracted (dB)
@@ -84,31 +84,17 @@ test drop-garbled {a gain that is not a number fails} -body {
     set message
 } -result {gain 'nan' is not a number}
 
-test recorded-missing {a missing file of values fails} -body {
-    catch {recorded [file join $scratch none.csv] ota_gain tt schematic} message
-    set message
-} -match glob -result {no recorded values at*}
-
-test recorded-wrong-kind {an extracted figure read as the schematic's fails} -body {
-    catch {recorded $extracted_values ota_gain tt schematic} message
-    set message
-} -match glob -result {*not the schematic one}
-
-test recorded-garbled {a value that is not a number fails} -body {
-    set path [write_file [file join $scratch garbled.csv] \
-        "row,where,value,unit,netlist\nota_gain,tt,56.5x,dB,schematic\n"]
-    catch {recorded $path ota_gain tt schematic} message
-    set message
-} -match glob -result {*is not a number: 56.5x}
-
-test recorded-absent {a corner that was not run fails} -body {
-    catch {recorded $schematic_values ota_gain slow_hot schematic} message
-    set message
-} -match glob -result {*holds 0 values*}
+test extracted-netlist {the extracted ota keeps the pins and merges the fingers} -body {
+    set pattern {^\.subckt\s+ota\s+(.*)$}
+    regexp -line $pattern [read_file $schematic] -> pins
+    regexp -line $pattern [read_file $extracted] -> found
+    set devices [llength [regexp -all -inline -line {^X\S+ .* sg13_lv_[np]mos } [read_file $extracted]]]
+    list [expr {[string trim $pins] eq [string trim $found]}] $devices
+} -result {1 31}
 
 test gain-tt {the extracted gain at tt lies within 3 dB of the schematic's} -body {
-    set drawn [recorded $schematic_values ota_gain tt schematic]
-    set laid [recorded $extracted_values ota_gain tt extracted]
+    set drawn [dict get [run_dc schematic tt $schematic] gain_db]
+    set laid [dict get [run_dc extracted tt $extracted] gain_db]
     set drop [gain_drop $drawn $laid]
     puts [format "  tt: gain_db %.3f dB on the schematic, %.3f dB extracted, %.3f dB lower" \
         $drawn $laid $drop]
