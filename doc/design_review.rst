@@ -208,4 +208,4 @@ written" where the part or test does not exist.
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The first entries of the compute budget, for the ota_dc deck on the extracted ota with C and with RC parasitics, are in the compute budget report of runs/; the modulator's entry is not yet measured.
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The ota is the exception: ota_dc on its RC extraction (one device a unit finger, 10469 resistors) outran the 30-minute time-out, so signoff simulates its C extraction with the fingers merged, and wire resistance is missing from its figures (pending row todo:dsm2:rc_netlist:ota; Folded-cascode OTA, section 8). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.

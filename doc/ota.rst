@@ -291,3 +291,52 @@ ota of int2 is still to come. The folding sources alone take 17866 um2
 with their tile, because 164 units of 4/5 um are drawn one leaf each,
 and the two tiers leave about 30 % of the cell empty.
 
+8. Extracted performance
+========================
+
+Magic's RC extraction of the ota keeps a device for every unit finger,
+855 with the dummies, and 10469 wire resistors. ota_dc on it had not
+finished after 30 core-minutes at tt or at slow_hot on commit 6daf54e,
+past the bench's time-out, so the figures of the locked rows are taken
+on a leaner extracted netlist. make writes build/dsm2/ota_lean.spice
+from Magic's C extraction (signoff/extract_c.toml), in which every net
+is whole: lib/dsm2/merge_fingers.tcl merges the unit fingers that share
+all four nets into one device of the summed width with ng the unit
+count, drops the shorted dummies and names each merged device after the
+schematic device on the same nets. It keeps the 199 wiring capacitances
+and the 16 capacitor units, and signoff matches it with the schematic
+before it simulates it ([[cell]] extracted in signoff/dsm2.toml). Wire
+resistance is left out of these figures.
+
+The figures below were printed on commit 08897ec by
+``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc -j 2 --corner
+tt,slow_hot,slow_cold,fast_cold`` and the same command for noise, with
+the bias cell from its schematic. The schematic figures are those of
+commit 58bb0a0 (sections 4 and 6).
+
+==========  ============  ============  ==============  ==============  ===========  ===========
+Corner      gain_db sch.  gain_db ext.  swing_vpp sch.  swing_vpp ext.  noise_uv     noise_uv
+                                                                        sch.         ext.
+==========  ============  ============  ==============  ==============  ===========  ===========
+tt          56.504        56.202        1.3694          1.3080          14.072       14.074
+slow_hot    51.030        50.784        0.8858          0.8075          17.202       17.202
+slow_cold   58.733        58.493        1.2877          1.2459          12.422       12.427
+fast_cold   60.915        60.585        1.7931          1.7100          11.729       11.731
+==========  ============  ============  ==============  ==============  ===========  ===========
+
+The gain row holds at every corner on the extracted netlist, with
+0.78 dB of margin at slow_hot, and extraction costs 0.25 to 0.33 dB.
+tests/test_ota_extracted.tcl runs ota_dc at tt on both netlists and
+fails when the extracted gain lies more than 3 dB below the schematic's
+(0.302 dB lower on 08897ec). The swing row, already missed on the
+schematic at slow_hot, loses a further 78 mVpp there, and 42 to 83 mVpp
+at the other corners. The cause of that loss has not been separated; the
+drain areas and perimeters of the drawn units, which the schematic
+leaves to the model's defaults, and the 3.3 pF of wiring capacitance are
+candidates. The noise figures move by at most 0.005 uV rms.
+
+Magic's RC extraction itself was not simulated to the end. The runs
+that were started and stopped are listed in the compute budget report
+of runs/ (Compute budget, first entries), with the cost of one clock
+period on each netlist.
+

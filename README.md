@@ -8,7 +8,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 
 | Command | Does |
 |---|---|
-| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in, and builds every modulator cell that has a layout proc (lib/dsm2/CELL_layout.tcl) into build/dsm2 with its schematic in the .cdl form beside it |
+| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in, and builds every modulator cell that has a layout proc (lib/dsm2/CELL_layout.tcl) into build/dsm2 with its schematic in the .cdl form beside it, and writes build/dsm2/ota_lean.spice, the ota netlist that signoff simulates: Magic's C extraction (`signoff extract signoff/extract_c.toml ota`) with its parallel unit fingers merged by lib/dsm2/merge_fingers.tcl |
 | `make params` | runs the design scripts of lib/dsm2, which print the budgets of each schematic cell, and fails when a committed parameter file of cells/schematic differs from a fresh run |
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) and the tile check (rules/tile_check.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
@@ -31,7 +31,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc").
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the ota, whose RC extraction holds a device for every unit finger and outruns the bench time-out, so signoff simulates its C extraction with the fingers merged (pending row todo:dsm2:rc_netlist:ota).
 
 ## 3. Layout of the repository
 

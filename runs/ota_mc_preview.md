@@ -1,0 +1,22 @@
+# Monte Carlo preview of the ota
+
+These figures come from ota_dc with 40 fixed-seed mismatch samples (seeds 1 to 40) at tt and VDD = 1.08 V, on the extracted ota with its bias cell from the schematic, outside CI. The run is a preview: the locked yield rows take their figures from the loop bench, which is not written yet.
+
+## 1. Run
+
+The command was run on the layout of commit 6daf54e (working tree of 317d145), with PDK_ROOT naming the kits' folder, signoff 1.6c and ngspice-45 on one thread a run, two runs at a time:
+
+    OMP_NUM_THREADS=1 signoff sim build/ota_mc/dsm2_mc.toml ota_dc -j 2 --corner tt --samples 40 --at vdd=1.08 --out build/signoff/ota_mc
+
+build/ota_mc/dsm2_mc.toml is signoff/dsm2.toml with two stretch rows added, ota_gain_mc (ota_dc.gain_db, min 50) and ota_swing_mc (ota_dc.swing_vpp, min 0.9), each with samples = 40, corners = ["tt"] and at = {vdd = 1.08}, because the locked ota rows carry no samples. Its ota netlist was the lean extraction that signoff simulates from commit 08897ec on (Folded-cascode OTA, section 8): Magic's C extraction with the parallel unit fingers merged and the shorted dummies dropped. The netlist of this run was written by the first form of lib/dsm2/merge_fingers.tcl, which differs from the committed one only in the names of the merged devices. Wire resistance is left out. The 41 runs took 1928 core-seconds.
+
+## 2. Results
+
+Every one of the 40 samples meets both rows. The table below summarises them; each sample's figures are in its post.log under build/signoff/ota_mc/spec/ota_dc.
+
+| Figure | Nominal | Mean | Sigma | Least (sample) | Greatest | Samples meeting the row |
+|---|---|---|---|---|---|---|
+| gain_db (min 50 dB) | 55.455 | 55.470 | 0.361 | 54.854 (26) | 56.308 | 40 of 40 |
+| swing_vpp (min 0.9 Vpp) | 1.0738 | 1.0752 | 0.0143 | 1.0509 (19) | 1.1087 | 40 of 40 |
+
+The samples meeting both rows together are 40 of 40. The plan's schematic probe of the fallback put every sample above 54.3 dB at the same corner and supply; the lowest sample here reads 54.854 dB.
