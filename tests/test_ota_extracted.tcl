@@ -56,7 +56,7 @@ proc run_dc {name corner ota} {
 # Gain lost by extraction, schematic minus extracted (dB)
 proc gain_drop {schematic extracted} {
     foreach value [list $schematic $extracted] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || $value != $value} {
             error "gain '$value' is not a number"
         }
     }
