@@ -277,7 +277,9 @@ build/dsm2/ota.gds, rules/tile_check.py on ota_pair, ota_nsources and
 ota_psources (centroids within 0.000 um), and the kit's KLayout LVS deck
 in strict port mode (``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2
 ota``) against build/dsm2/ota.cdl, which lib/dsm2/cdl.tcl writes from the
-schematic netlist.
+schematic netlist. With the lean netlist of section 8 as the ota's
+extraction, the same signoff command passed drc, lvs and pex again on
+the tree of commit 08897ec, with the same figures.
 
 ==================  ==========
 Figure              Value
