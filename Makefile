@@ -87,21 +87,30 @@ build/dsm2/%.gds: lib/dsm2/%_layout.tcl lib/dsm2/build.tcl cells/schematic/%_par
 	    { cat build/dsm2/$*.log; rm -rf build/dsm2/$*.gds build/dsm2/$*.mag build/dsm2/$*; exit 1; }
 	@grep '^build:' build/dsm2/$*.log
 
-# The bias cell's own extraction for signoff/dsm2.toml: Magic's, without
-# wire resistance, with the fingers of each device merged.  signoff
-# extract refuses a configuration whose extracted file is missing, so it
-# runs on a copy of the configuration without that line.
-EXTRACTED := build/extracted/bias_merged.spice
+# The schematic of each laid-out cell in the form that the kit's KLayout
+# LVS reader takes, beside its GDS
+DSM2_CDLS := $(DSM2_CELLS:%=build/dsm2/%.cdl)
 
-all: $(EXTRACTED)
+all: $(DSM2_CDLS)
 
-extracted: $(EXTRACTED)
+build/dsm2/%.cdl: build/schematic/%.spice lib/dsm2/cdl.tcl
+	@mkdir -p build/dsm2
+	tclsh lib/dsm2/cdl.tcl $< $@
 
-build/extracted/bias_merged.spice: build/dsm2/bias.gds lib/dsm2/merge_extracted.tcl signoff/dsm2.toml
-	@mkdir -p build/extract
-	grep -v '^extracted' signoff/dsm2.toml > build/extract/dsm2.toml
-	signoff extract build/extract/dsm2.toml bias
-	tclsh lib/dsm2/merge_extracted.tcl build/extracted/bias.spice $@
+# The netlists that signoff simulates for the bias and the ota: Magic's C
+# extraction with the parallel unit fingers merged and the shorted
+# dummies dropped, each device named as in the schematic
+LEAN_CELLS := bias ota
+LEAN       := $(LEAN_CELLS:%=build/dsm2/%_lean.spice)
+
+all: $(LEAN)
+
+extracted: $(LEAN)
+
+build/dsm2/%_lean.spice: build/dsm2/%.gds build/schematic/%.spice \
+        lib/dsm2/merge_fingers.tcl signoff/extract_c.toml
+	signoff extract signoff/extract_c.toml $*
+	tclsh lib/dsm2/merge_fingers.tcl build/extracted/$*.spice $@ build/schematic/$*.spice
 
 build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
 	@mkdir -p build/schematic/raw
@@ -135,12 +144,12 @@ gains:
 test: all
 	tclsh tests/run.tcl
 
-# The kit's KLayout LVS deck, strict on ports, on every built tile and on
-# the bias cell, each in its own run folder; signoff's own LVS is Magic
+# The kit's KLayout LVS deck, strict on ports, on every built tile and
+# modulator cell, each in its own run folder; signoff's own LVS is Magic
 # with Netgen
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
-	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias
+	$(if $(DSM2_CELLS),KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS))
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule

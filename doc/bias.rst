@@ -142,9 +142,9 @@ Command                                                      Result
 ``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias``   PASS, 472 devices, 19 after merging
 ===========================================================  =========================================
 
-The kit's KLayout LVS compares the layout with bias.cdl, which is written from the group placements, not from the schematic. It therefore proves the extraction of the drawn devices and ports, and the Netgen LVS of signoff holds the layout to the schematic.
+The kit's KLayout LVS run in the table compared the layout with a bias.cdl written from the group placements on that commit. Since the merge of the ota's layout, ``make`` writes bias.cdl from the schematic (lib/dsm2/cdl.tcl), as for every modulator cell, and ``make kit-lvs`` holds the layout to it.
 
-Magic extracts every leaf unit as a device of its own, 641 with the dummies in place of the schematic's 19, and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only (``parasitics = "c"``), the fingers of each device merged into one by lib/dsm2/merge_extracted.tcl and the shorted dummies dropped. Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
+Magic extracts every leaf unit as a device of its own, 641 with the dummies in place of the schematic's 19, and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only, the fingers of each device merged into one and the shorted dummies dropped. The runs below used lib/dsm2/merge_extracted.tcl, which the ota's lib/dsm2/merge_fingers.tcl replaced at the merge of the two layouts (it also names each device as in the schematic). Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
 
 ==============================================  =========  ===========  ===========
 Bias netlist in ota_dc                          Gain (dB)  Swing (Vpp)  Run time

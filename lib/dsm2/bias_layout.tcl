@@ -301,32 +301,7 @@ proc dsm2::bias::draw {outdir} {
     # written first
     gds write [file join $outdir bias.gds]
     save [file join $outdir bias]
-    write_cdl $subdir [file join $outdir bias.cdl]
     return bias
-}
-
-# The kit LVS form of the cell: the devices of both group netlists,
-# dummies left out as in every tile's .cdl, under the cell's ports
-proc dsm2::bias::write_cdl {subdir path} {
-    variable ports
-    set lines [list "* bias: written by lib/dsm2/bias_layout.tcl from the group placements (kit form)" \
-        ".subckt bias [join $ports]"]
-    set index 0
-    foreach kind {nmos pmos} {
-        set channel [open [file join $subdir bias_$kind.cdl]]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
-            if {[regexp {^M\d+ (.*)$} $line -> rest]} {
-                incr index
-                lappend lines "M$index $rest"
-            }
-        }
-    }
-    lappend lines ".ends"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
 }
 
 proc dsm2::layout_bias {outdir} {

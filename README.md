@@ -8,12 +8,12 @@ Two commands do everything on a machine that has the tools listed in section 2.
 
 | Command | Does |
 |---|---|
-| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), and netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in |
-| `make extracted` | extracts the bias cell with `signoff extract` (from a copy of signoff/dsm2.toml without its extracted line) and writes build/extracted/bias_merged.spice, the extraction with the fingers of each device merged by lib/dsm2/merge_extracted.tcl; part of `make` |
+| `make` | builds every tile layout (Magic, under build/tiles) with its GDS, its simulation netlist (.spice) and the netlist that the kit's KLayout LVS reader takes (.cdl), netlists every schematic of cells/schematic with xschem into build/schematic, with the sizes of its generated parameter file filled in, builds every modulator cell that has a layout proc (lib/dsm2/CELL_layout.tcl) into build/dsm2 with its schematic in the .cdl form beside it, and writes build/dsm2/bias_lean.spice and build/dsm2/ota_lean.spice, the netlists that signoff simulates for those two cells: Magic's C extraction (`signoff extract signoff/extract_c.toml CELL`) with the parallel unit fingers merged by lib/dsm2/merge_fingers.tcl |
+| `make extracted` | writes the two lean netlists alone |
 | `make params` | runs the design scripts of lib/dsm2, which print the budgets of each schematic cell, and fails when a committed parameter file of cells/schematic differs from a fresh run |
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts (rules/lu_b.py, rules/wide_metal.py) and the tile check (rules/tile_check.py) on the GDS of every built tile, one line a tile and rule, and fails when any line says FAIL |
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
-| `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck and `make rules` on every built tile and `make params`, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
+| `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck on every built tile and modulator cell, `make rules` on every built tile and `make params`, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make crossings-dsm2` runs ota_dc and noise at the same two crossings and at fast_hot_low, which the modulator's limits do not lock. The open-loop ramp bench of the ota (benches/ota_ramp.sp, about an hour a corner) is listed in signoff/ramp.benches, outside signoff/dsm2.toml, and runs with `signoff sim` on the two files joined. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
@@ -32,7 +32,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"). The bias cell is the exception. Its extraction carries capacitance only, and `make extracted` (part of `make`) merges the fingers of each of its devices into one, which signoff/dsm2.toml names as the cell's own extraction. The bias carries DC currents of about 1 uA, and ota_dc ran past signoff's 30-minute time-out at slow_hot on the unmerged extraction with wire resistance.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile and modulator cell, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist of a tile leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout; that of a modulator cell is its schematic. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the bias and the ota. Their RC extractions hold a device for every unit finger, and ota_dc on them outruns the bench time-out, so signoff simulates their C extractions with the fingers merged (pending row todo:dsm2:rc_netlist).
 
 ## 3. Layout of the repository
 
@@ -48,7 +48,7 @@ The folders below hold the project.
 | cells/leaf | hand-drawn Magic leaf cells |
 | cells/leaf/gates | hand-drawn Magic gates of the clock generator (inverter, delay inverter, two-input NOR), each with its own rails, ties and N-well; checked by tests/test_clocks.tcl |
 | cells/schematic | xschem schematics of the modulator's cells (bias, ota, comparator, clocks) and their generated parameter files |
-| lib/dsm2 | the design scripts that size the schematic cells, and the netlister that fills their sizes in |
+| lib/dsm2 | the design scripts that size the schematic cells, the netlister that fills their sizes in, the layout procs of the cells, the writer of the .cdl form and the finger merge of the lean netlists |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | tests (tests/cases holds inputs written here, tests/fixtures recorded output of the kit's tools) |
@@ -73,12 +73,13 @@ The tiles below are generated by `make` and listed in signoff/tiles.toml.
 
 ## 5. Modulator cells drawn
 
-The cells below are drawn by `make` from lib/dsm2/CELL_layout.tcl, with their sizes read from the generated parameter file of their schematic, and listed in signoff/dsm2.toml.
+The cells below are drawn by `make` from lib/dsm2/CELL_layout.tcl, with their sizes read from the generated parameter file of their schematic, and listed in signoff/dsm2.toml. Their tiles are written under build/dsm2/CELL with names that begin with the cell's name.
 
 | Cell | Structure | Ports | Area |
 |---|---|---|---|
 | bias | NMOS group (the IBIAS sinks, the VCMI diode and the start-up device in 1/5 um fingers, the VBN diode in 4/5 um fingers, the cascodes and the stack's upper device in 4/2 um fingers and its lower device in 1/2 um fingers) inside a substrate ring, and PMOS group (the VBP mirrors, the VTAIL diode and the PMOS stack in 2/1 um fingers) in one N-well inside a well ring above it; each device's fingers spread evenly over its block's rows, a dummy at each row end, dummy rows around the matched blocks, a tie strip after every second row, and both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 19581 um2 (110.2 x 177.7 um) |
 | comparator | StrongARM latch with an NMOS input pair from the 2x2 nmos pair tile (comparator_pair), and a core of kit units (latch, reset and tail devices, two inverters and a NOR latch) in mirrored rows routed to Metal3 straps | INP INN CLK DOUT DOUTB VDD VSS | 2629.5 um2 (27.0 x 97.4 um) |
+| ota | folded-cascode OTA of int1 in six ringed tiles: the input pair over its tail, the folding sources under their cascodes, the output sources under their cascodes, the CMFB capacitor array, and one row each of the NMOS and PMOS switch devices; every matched pair of devices shares one centroid, and the tiles are joined through a Metal2 channel on which the pins are labelled | INP INN OUTP OUTN VCM PHI1 PHI2 VBN VCN VBP VCP VTAIL VREFB VDD VSS | 43458 um2 |
 | clocks | eleven own gates (cells/leaf/gates) in one row sharing rails and wells by abutment, tracks on Metal3, inside a substrate ring | CLK PHI1 PHI2 PHI1D PHI2D VDD VSS | 235.74 um2 (26.88 x 8.77 um) |
 
-Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 1c40f3a for bias, 5af24e0 for comparator and 4e9d288 for clocks. The layout also writes build/dsm2/bias.cdl from its placement, on which `make kit-lvs` runs the kit's KLayout LVS deck.
+Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 1c40f3a for bias, 5af24e0 for comparator, 4e9d288 for clocks and the last commit of the ota's layout branch (da66cc6) for ota.
