@@ -27,7 +27,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - OTA gain short at slow_hot: an unboosted folded cascode of sg13_lv_nmos reaches 44 to 49 dB against the 50 dB row.
      - high
      - Gain-boosted NMOS cascodes, with L = 5 um folding sources and L = 2 um cascodes as the fallback. Gain budget with the model's gm/gds.
-     - ota_dc runs the ota (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`, on the lean extractions of both cells: R1_FIGURES; tests/test_ota.tcl compares the slow_hot gain of the schematic with gm1 R_out from the operating point and fails copies with shorted cascodes, and tests/test_ota_extracted.tcl compares the extracted gain with the schematic gain at tt. The boosters are not drawn.
+     - ota_dc runs the ota (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`, on the lean extractions of both cells: 50.96 dB at slow_hot, 56.48 at tt, 58.83 at slow_cold and 60.97 at fast_cold in `signoff run signoff/dsm2.toml` on commit 74855a2, with the lean extractions of R27; tests/test_ota.tcl compares the slow_hot gain of the schematic with gm1 R_out from the operating point and fails copies with shorted cascodes, and tests/test_ota_extracted.tcl compares the extracted gain with the schematic gain at tt. The boosters are not drawn.
    * - R2
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium
@@ -37,7 +37,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - The bias_ratio fault is caught only in a narrow window of patch depth.
      - high
      - Patch depth of 1 U_T or less at every corner, booster reference from the series-ratio node; a miss stays listed.
-     - The [[fault]] bias_ratio of signoff/dsm2.toml (tests/faults/bias_ratio.patch) draws the lower device of the NMOS series-ratio stack with a hundred times its fingers and the upper one with about a tenth, which puts VREFB at 6 to 10 mV, below 1 U_T, at all four corners, and ota_dc at 35.8 to 43.7 dB on the extracted bias (OTA schematic studies, section 2); `signoff run signoff/dsm2.toml` runs it with every build.
+     - The [[fault]] bias_ratio of signoff/dsm2.toml (tests/faults/bias_ratio.patch) draws the lower device of the NMOS series-ratio stack with a hundred times its fingers and the upper one with about a tenth, which puts VREFB at 6 to 10 mV, below 1 U_T, at all four corners, and ota_dc at 35.8 to 43.7 dB on the extracted bias (OTA schematic studies, section 2). `signoff run signoff/dsm2.toml` on commit 74855a2 caught it on the lean extractions of both cells, with spec:ota_gain at 34.4 to 43.5 dB.
    * - R4
      - ota_dc without the bias cell cannot see the bias patch or the bias tracking over corners.
      - medium
@@ -208,4 +208,4 @@ written" where the part or test does not exist.
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The ota is the exception: ota_dc on its RC extraction (one device a unit finger, 10469 resistors) outran the 30-minute time-out, so signoff simulates its C extraction with the fingers merged, and wire resistance is missing from its figures (pending row todo:dsm2:rc_netlist:ota; Folded-cascode OTA, section 8). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The bias and the ota are the exceptions, so the fix is not met for them: ota_dc on their RC extractions (one device a unit finger, 10469 resistors in the ota) outran the 30-minute time-out, so signoff simulates their C extractions with the fingers merged, and wire resistance is missing from their figures (pending row todo:dsm2:rc_netlist; Folded-cascode OTA, section 8; Bias cell, section 6). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.

@@ -337,6 +337,24 @@ drain areas and perimeters of the drawn units, which the schematic
 leaves to the model's defaults, and the 3.3 pF of wiring capacitance are
 candidates. The noise figures move by at most 0.005 uV rms.
 
+Since the merge of the two layouts, the bias cell also enters the
+benches through its lean netlist, written by the same script. The table
+below gives the figures of ``signoff run signoff/dsm2.toml`` on commit
+74855a2 with both lean netlists.
+
+==========  ========  ==========
+Corner      gain_db   swing_vpp
+==========  ========  ==========
+tt          56.481    1.2985
+slow_hot    50.958    0.7954
+slow_cold   58.828    1.2414
+fast_cold   60.969    1.7087
+==========  ========  ==========
+
+The gain row is met at every corner, so its pending row is removed, and
+the same run caught the bias_ratio fault with the gain row at 34.4 to
+43.5 dB. The swing row stays missed at slow_hot.
+
 Magic's RC extraction itself was not simulated to the end. The runs
 that were started and stopped are listed in the compute budget report
 of runs/ (Compute budget, first entries), with the cost of one clock
