@@ -152,7 +152,11 @@ kit-lvs: all
 	$(if $(DSM2_CELLS),KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS))
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
-# built tile, one line a tile and rule
+# built tile, one line a tile and rule; the modulator's cells take LU.b
+# and wide-metal whole and the tile check on their matched group tiles
+# (the bias groups fail it and stand in tests/misses)
+DSM2_MATCHED := ota/ota_pair ota/ota_nsources ota/ota_psources ota/ota_caps \
+                comparator/comparator_pair
 PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 rules: all
 	@status=0; \
@@ -164,6 +168,9 @@ rules: all
 	    for cell in $(DSM2_CELLS); do \
 	        $(PYTHON) rules/lu_b.py build/dsm2/$$cell.gds $$cell || status=1; \
 	        $(PYTHON) rules/wide_metal.py build/dsm2/$$cell.gds $$cell || status=1; \
+	    done; \
+	    for tile in $(DSM2_MATCHED); do \
+	        $(PYTHON) rules/tile_check.py build/dsm2/$$tile.gds $$(basename $$tile) || status=1; \
 	    done; \
 	    exit $$status
 
@@ -197,18 +204,18 @@ crossings: all
 	    done; \
 	done
 
-# The modulator's benches at the three crossings, outside CI, on the
-# schematic of every cell that has no layout yet
+# The modulator's benches at the three crossings, outside CI; every run
+# is made, and a missed row fails the target at the end
 DSM2_CROSSINGS        := fast_hot_low $(CROSSINGS)
-DSM2_CROSSING_BENCHES := ota_dc noise clocks
+DSM2_CROSSING_BENCHES := ota_dc noise clocks comparator
 crossings-dsm2: all
 	@mkdir -p build/crossings
 	cat signoff/dsm2.toml signoff/crossings.corners signoff/fast_hot_low.corner > build/crossings/dsm2.toml
-	for corner in $(DSM2_CROSSINGS); do \
+	@status=0; for corner in $(DSM2_CROSSINGS); do \
 	    for bench in $(DSM2_CROSSING_BENCHES); do \
-	        signoff sim build/crossings/dsm2.toml $$bench --corner $$corner || exit 1; \
+	        signoff sim build/crossings/dsm2.toml $$bench --corner $$corner || status=1; \
 	    done; \
-	done
+	done; exit $$status
 
 # The cascode source benches at the five corners and over 40 mismatch
 # samples, outside CI: no locked row takes their figures, so signoff run

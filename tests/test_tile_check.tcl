@@ -494,5 +494,19 @@ foreach {cell count} {cascode_mirror_2x2 2 cascode_mirror_4x4 2 caps_2x2 1 caps_
     } -result [list 0 "tile_check: $cell PASS $count [expr {$count == 1 ? "array" : "arrays"}], centroids within 0.000 um, no ring expected"]
 }
 
+# ======================================================================
+# Matched groups of the modulator's cells
+# ======================================================================
+
+# Each matched group tile of a modulator cell, as make writes it under
+# build/dsm2/CELL; the two group tiles of the bias hold every device of
+# their kind, so the check reads each mirror's copies as a matched set
+foreach {cell tile} {ota ota_pair ota ota_nsources ota ota_psources ota ota_caps
+                     comparator comparator_pair bias bias_nmos bias bias_pmos} {
+    test dsm2-$tile "the $tile group of $cell passes" -body {
+        lindex [check_run [file join $root build dsm2 $cell $tile.gds] $tile] 0
+    } -result 0
+}
+
 file delete -force $scratch
 cleanupTests
