@@ -15,7 +15,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
 | `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck on every built tile and modulator cell, `make rules` on every built tile and `make params`, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
-`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make crossings-dsm2` runs ota_dc and noise at the same two crossings and at fast_hot_low, which the modulator's limits do not lock. The open-loop ramp bench of the ota (benches/ota_ramp.sp, about an hour a corner) is listed in signoff/ramp.benches, outside signoff/dsm2.toml, and runs with `signoff sim` on the two files joined. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
+`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make crossings-dsm2` runs ota_dc, noise, clocks and comparator at the same two crossings and at fast_hot_low, which the modulator's limits do not lock, and fails at the end when any run missed a row. The open-loop ramp bench of the ota (benches/ota_ramp.sp, about an hour a corner) is listed in signoff/ramp.benches, outside signoff/dsm2.toml, and runs with `signoff sim` on the two files joined. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
 ## 2. Tools
 

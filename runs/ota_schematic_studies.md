@@ -41,3 +41,16 @@ The table below gives ota_dc and noise at the three crossings of the plan, from 
 | fast_devices_large_caps | 57.484 | 1.6140 | 13.653 | 12.432 | 4443 |
 
 fast_hot_low misses both the gain row (by 0.17 dB) and the swing row (by 39 mVpp). Its tail runs at 13.3 uA in place of 12, so the bias cell's replicas leave the OTA's currents high at the hot corners with low thresholds, as at slow_hot (Folded-cascode OTA, section 5). The miss stands in signoff/pending. The noise stays below the 40 uV budget at all three.
+
+## 4. Crossings on the lean extractions
+
+After the layouts were merged, the crossings were run again on the lean extractions of the bias and ota (and on signoff's RC extractions of the clocks and comparator) on commit de1530f, with `signoff sim build/crossings/dsm2.toml BENCH --corner C --samples 0` (the target `make crossings-dsm2`). The comparator at fast_hot_low ran once without `--samples 0`, over its 40 mismatch samples.
+
+| Crossing | gain_db | swing_vpp | noise_uv | non_overlap_ns | window_ns | comparator offset_mv | decision_ns | kickback_mv |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot_low | 49.460 | 0.7383 | 16.486 | 2.960 | 189.34 | -6.95 to 1.70 (sigma 2.13, 40 samples) | 6.40 to 6.55 | 25.7 to 27.0 |
+| slow_devices_small_caps | 55.316 | 1.0580 | 14.483 | 3.569 | 188.22 | -1.48 | 7.64 | 25.4 |
+| fast_devices_large_caps | 57.562 | 1.5301 | 13.635 | 1.881 | 191.53 | -2.30 | 3.91 | 42.4 |
+
+fast_hot_low misses the gain row by 0.54 dB and the swing row by 162 mVpp on the extracted cells, against 0.17 dB and 39 mVpp on the schematics (section 3). The other two crossings meet both rows. The clocks keep their non-overlap and a window above the 170 ns budget at all three, and the comparator's offset sigma at fast_hot_low stays below the 5 mV stretch row.
+
