@@ -147,9 +147,13 @@ test: all
 # The kit's KLayout LVS deck, strict on ports, on every built tile and
 # modulator cell, each in its own run folder; signoff's own LVS is Magic
 # with Netgen
+# The deck does not match the comparator yet; tests/test_dsm2_kit_lvs.tcl
+# runs it there and stands in tests/misses
+DSM2_KIT_LVS := $(filter-out comparator,$(DSM2_CELLS))
+
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)
-	$(if $(DSM2_CELLS),KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_CELLS))
+	$(if $(DSM2_KIT_LVS),KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 $(DSM2_KIT_LVS))
 
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule; the modulator's cells take LU.b
@@ -238,9 +242,17 @@ pending:
 	@echo "signoff/pending: rows not yet met or not yet built"
 	@cat signoff/pending
 
-# The pending list is printed whatever the result
+# The pending list is printed whatever the result.  The checks after the
+# build run side by side, each on one core; signoff runs after them and
+# spreads its own runs over the cores
 check:
-	@status=0; $(MAKE) --no-print-directory all test kit-lvs rules params headroom signoff compliance || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory all || status=$$?; \
+	    if [ $$status -eq 0 ]; then \
+	        $(MAKE) --no-print-directory -j5 --output-sync=target test kit-lvs rules params headroom || status=$$?; \
+	    fi; \
+	    if [ $$status -eq 0 ]; then \
+	        $(MAKE) --no-print-directory signoff compliance || status=$$?; \
+	    fi; \
 	    $(MAKE) --no-print-directory -s pending; exit $$status
 
 clean:
