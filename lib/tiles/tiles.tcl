@@ -400,6 +400,258 @@ proc tiles::mirror_tracks {role r} {
 }
 
 # ======================================================================
+# Common-centroid arrays
+# ======================================================================
+
+# Slot pairs mirrored through the centre of a rows x cols grid, nearest
+# the centre first, without the centre cell of an odd grid
+proc tiles::mirrored_pairs {rows cols} {
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mr [expr {$rows - 1 - $r}]
+            set mc [expr {$cols - 1 - $c}]
+            if {$r * $cols + $c >= $mr * $cols + $mc} { continue }
+            set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($cols - 1) / 2.0)}]
+            lappend pairs [list [format %.6f $distance] $r $c $mr $mc]
+        }
+    }
+    return [lsort -index 0 -real [lsort -index 2 -integer [lsort -index 1 -integer $pairs]]]
+}
+
+# Units of the devices of counts (name and unit count) in a rows x cols
+# grid, every device centred on the grid's centre.  Each device takes
+# whole mirrored pairs, the pair nearest the centre going to the device
+# furthest behind its share.  One device of an odd count takes the
+# centre cell of an odd grid.  Two devices of one odd count each take
+# three cells around the centre whose offsets add up to zero, the other
+# device their mirrors, and the centre cell stays a dummy.  A device
+# alone in its grid may have an odd count without a centre cell, since
+# its centroid is matched to nothing; its odd unit takes the cell
+# nearest the centre.  Returns rows of names, row 0 first, "" for a
+# dummy slot.
+proc tiles::cc_grid {counts rows cols} {
+    if {![string is integer -strict $rows] || ![string is integer -strict $cols] ||
+            $rows < 1 || $cols < 1} {
+        error "tiles: a unit grid must be whole rows and columns above zero, got $rows x $cols"
+    }
+    if {[llength $counts] < 2 || [llength $counts] % 2} {
+        error "tiles: a unit grid needs a list of names and unit counts, got '$counts'"
+    }
+    set total 0
+    set odd {}
+    foreach {name count} $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "tiles: device $name has unit count '$count', not a whole number above zero"
+        }
+        incr total $count
+        if {$count % 2} { lappend odd $name }
+    }
+    if {$total > $rows * $cols} {
+        error "tiles: $total units do not fit a $rows x $cols grid"
+    }
+    set names [dict keys $counts]
+    set centre_cell [expr {$rows % 2 == 1 && $cols % 2 == 1}]
+
+    set grid [lrepeat $rows [lrepeat $cols ""]]
+    set pairs [mirrored_pairs $rows $cols]
+    foreach {name count} $counts {
+        dict set left $name [expr {$count / 2}]
+        dict set share $name [expr {max($count / 2, 1)}]
+    }
+    set rc [expr {($rows - 1) / 2}]
+    set cc [expr {($cols - 1) / 2}]
+
+    # Odd counts
+    if {[llength $odd] == 2} {
+        lassign $odd one other
+        if {[dict get $counts $one] != [dict get $counts $other]} {
+            error "tiles: devices $one and $other have odd unit counts that differ\
+                ([dict get $counts $one] and [dict get $counts $other]), which no grid centres"
+        }
+        if {!$centre_cell || $rows < 3 || $cols < 3} {
+            error "tiles: two odd unit counts need odd rows and columns of 3 or more, got $rows x $cols"
+        }
+        set taken {}
+        foreach {dc dr} {1 0 -1 1 0 -1} {
+            lset grid [expr {$rc + $dr}] [expr {$cc + $dc}] $one
+            lset grid [expr {$rc - $dr}] [expr {$cc - $dc}] $other
+            lappend taken [list [expr {$rc + $dr}] [expr {$cc + $dc}]] \
+                [list [expr {$rc - $dr}] [expr {$cc - $dc}]]
+        }
+        set rest {}
+        foreach pair $pairs {
+            lassign $pair - r c
+            if {[list $r $c] ni $taken} { lappend rest $pair }
+        }
+        set pairs $rest
+        foreach name $odd {
+            dict set left $name [expr {([dict get $counts $name] - 3) / 2}]
+        }
+    } elseif {[llength $odd] > 2} {
+        error "tiles: devices [join $odd {, }] have odd unit counts, and a grid centres two at most"
+    } elseif {[llength $odd] == 1 && $centre_cell} {
+        lset grid $rc $cc [lindex $odd 0]
+    } elseif {[llength $odd] == 1 && [llength $names] == 1} {
+        lassign [lindex $pairs 0] - r c
+        lset grid $r $c [lindex $odd 0]
+        set pairs [lrange $pairs 1 end]
+    } elseif {[llength $odd] == 1} {
+        error "tiles: device [lindex $odd 0] has an odd unit count, and a $rows x $cols grid has no centre cell"
+    }
+
+    # Whole pairs
+    foreach pair $pairs {
+        set best {}
+        foreach name $names {
+            if {[dict get $left $name] == 0} { continue }
+            set fraction [expr {double([dict get $left $name]) / [dict get $share $name]}]
+            if {$best eq {} || $fraction > $best_fraction + 1e-12} {
+                set best $name
+                set best_fraction $fraction
+            }
+        }
+        if {$best eq {}} { break }
+        lassign $pair - r c mr mc
+        lset grid $r $c $best
+        lset grid $mr $mc $best
+        dict incr left $best -1
+    }
+    return $grid
+}
+
+# Track order of row r: the base order, matched nets swapped two by two
+# on odd rows
+proc tiles::swap_tracks {order swaps r} {
+    if {$r % 2 == 0} {
+        return $order
+    }
+    foreach {one other} $swaps {
+        set i [lsearch -exact $order $one]
+        set j [lsearch -exact $order $other]
+        if {$i >= 0 && $j >= 0} {
+            lset order $i $other
+            lset order $j $one
+        }
+    }
+    return $order
+}
+
+# One array of a tile, centred in rows of row_width: a dummy row, the
+# grid's rows between row-end dummies, a dummy row and a tie strip.
+# array is a dict of unit (kit unit key), grid (from tiles::cc_grid),
+# devices (name to S G D B nets), tracks (base order) and swaps (matched
+# nets two by two).  Tie strips sit between rows at an odd count of rows
+# from the nearer edge, so that they lie symmetrically about the centre
+# and mirrored rows keep equal pitches.
+proc tiles::array_band {placement array body tie x_tie_end row_width} {
+    foreach key {unit grid devices tracks swaps} {
+        if {![dict exists $array $key]} {
+            error "tiles: an array has no '$key'"
+        }
+    }
+    set unit_key [dict get $array unit]
+    set pitch [kit::get units $unit_key pitch]
+    set grid [dict get $array grid]
+    set cols [llength [lindex $grid 0]]
+    set x0 [expr {($row_width - ($cols + 2) * $pitch) / 2.0}]
+    set dummy [list S $body G $body D $body B $body]
+    set dummy_row [lrepeat [expr {$cols + 2}] [list dummy $dummy]]
+    set pairs [dict get $array swaps]
+
+    set placement [row_band $placement $unit_key $dummy_row $body $x0]
+    set r 0
+    foreach names $grid {
+        set slots [list [list dummy $dummy]]
+        set present [list $body]
+        foreach name $names {
+            if {$name eq ""} {
+                lappend slots [list dummy $dummy]
+                continue
+            }
+            set nets [dict get $array devices $name]
+            lappend slots [list unit $nets]
+            foreach pin {S G D} {
+                lappend present [dict get $nets $pin]
+            }
+        }
+        lappend slots [list dummy $dummy]
+        set tracks {}
+        foreach net [swap_tracks [dict get $array tracks] $pairs $r] {
+            if {$net in $present} { lappend tracks $net }
+        }
+        set placement [row_band $placement $unit_key $slots $tracks $x0 $pairs]
+        incr r
+        set edge [expr {min($r, [llength $grid] - $r)}]
+        if {$edge % 2 == 1} {
+            set placement [tie_band $placement $tie $body 0 $x_tie_end]
+        }
+    }
+    set placement [row_band $placement $unit_key $dummy_row $body $x0]
+    return [tie_band $placement $tie $body 0 $x_tie_end]
+}
+
+# Widest row of arrays (um), row-end dummies included
+proc tiles::array_width {arrays} {
+    set width 0.0
+    foreach array $arrays {
+        set pitch [kit::get units [dict get $array unit] pitch]
+        set cols [llength [lindex [dict get $array grid] 0]]
+        set width [expr {max($width, ($cols + 2) * $pitch)}]
+    }
+    return $width
+}
+
+# A tile of nmos (kind nmos) or pmos arrays (see tiles::array_band)
+# stacked from the bottom, inside a substrate or N-well guard ring, with
+# labels on the straps of ports.  A tile placed in a larger cell is
+# drawn without ports, so that none of its nets becomes a pin there.
+# Writes the cell into outdir and returns a dict of its cell, straps
+# (net and x of the first strap of each net), strap top and bounding
+# box.
+proc tiles::array_tile {cell kind arrays strap_nets outdir {ports {}}} {
+    if {$kind eq "nmos"} {
+        set body VSS
+        set tie substrate
+    } else {
+        set body VDD
+        set tie well
+    }
+    start_cell $cell
+
+    set row_width [array_width $arrays]
+    set x_right $row_width
+    set offset [kit::get grid strap_offset]
+    set spitch [kit::get grid strap_pitch]
+    set x_tie_end [expr {$x_right + 2 * $offset + $spitch * [llength $strap_nets]}]
+    set tie_length [kit::get ties $tie length]
+    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
+
+    set placement [placement]
+    set placement [tie_band $placement $tie $body 0 $x_tie_end]
+    foreach array $arrays {
+        set placement [array_band $placement $array $body $tie $x_tie_end $row_width]
+    }
+    latchup_check $placement [kit::get rules latchup_um]
+    set top [dict get $placement top]
+
+    set straps {}
+    set k 0
+    foreach net $strap_nets {
+        if {$net ni [dict keys $straps]} {
+            lappend straps $net [expr {$x_right + $offset + $spitch * $k}]
+        }
+        incr k
+    }
+
+    set well_end [expr {$tie eq "well" ? $x_tie_end : {}}]
+    set ring [expr {$tie eq "well" ? "well" : "substrate"}]
+    finish_tile $cell $placement $strap_nets $x_right $ports $outdir $well_end $ring $body
+    select top cell
+    return [dict create cell $cell straps $straps top $top bbox [box values]]
+}
+
+# ======================================================================
 # Cascode mirror
 # ======================================================================
 
