@@ -159,7 +159,7 @@ kit-lvs: all
 # built tile, one line a tile and rule; the modulator's cells take LU.b
 # and wide-metal whole and the tile check on their matched group tiles
 # (the bias groups fail it and stand in tests/misses)
-DSM2_MATCHED := ota/ota_pair ota/ota_nsources ota/ota_psources ota/ota_caps \
+DSM2_MATCHED := ota/ota_pair_ring ota/ota_nsources_ring ota/ota_psources_ring ota/ota_caps \
                 comparator/comparator_pair
 PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 rules: all

@@ -34,15 +34,15 @@ proc dsm2::ota_unit {device entry} {
 # Tiles
 # ======================================================================
 
-# The capacitor array tile.  Its straps are read from its port labels,
-# which are then erased, so that no tile net becomes a pin of the ota.
-proc dsm2::ota_caps {cell design nets outdir} {
-    tiles::cap_array $cell $design $outdir
+# A tile just written by a tile proc, with the ota's net of each of its
+# ports (nets).  The straps are read from the port labels, which are
+# then erased, so that no tile net becomes a pin of the ota.
+proc dsm2::ota_tile {cell nets} {
     set straps {}
     set top {}
     foreach port [dict keys $nets] {
         if {[catch {findlabel $port}]} {
-            error "ota: the cap array $cell has no port $port"
+            error "ota: the tile $cell has no port $port"
         }
         lassign [box values] x1 y1 x2 y2
         lappend straps [dict get $nets $port] [expr {($x1 + $x2) / 2.0}]
@@ -53,6 +53,11 @@ proc dsm2::ota_caps {cell design nets outdir} {
     save
     select top cell
     return [dict create cell $cell straps $straps top $top bbox [box values]]
+}
+
+# The capacitor array tile
+proc dsm2::ota_caps {cell design nets outdir} {
+    return [ota_tile [tiles::cap_array $cell $design $outdir] $nets]
 }
 
 # ======================================================================
@@ -201,40 +206,25 @@ proc dsm2::layout_ota {outdir} {
     set unit(SWP) [ota_unit $pmos [dict get $sizes SWP]]
 
     # Input pair over its tail
-    set pair [dict create unit $unit(PAIR) \
-        grid [tiles::cc_grid [list M1 $count(PAIR) M2 $count(PAIR)] 4 10] \
-        devices {M1 {S TAIL G INP D FOLDN B VDD} M2 {S TAIL G INN D FOLDP B VDD}} \
-        tracks {VDD FOLDN INP TAIL INN FOLDP} swaps {FOLDN FOLDP INP INN}]
-    set tail [dict create unit $unit(TAIL) \
-        grid [tiles::cc_grid [list MT $count(TAIL)] 4 10] \
-        devices {MT {S VDD G VTAIL D TAIL B VDD}} \
-        tracks {VDD VTAIL TAIL} swaps {}]
-    set tiles [list [tiles::array_tile ota_pair pmos [list $pair $tail] \
-        {VDD FOLDN VDD INP TAIL INN VDD FOLDP VDD VTAIL} $subdir]]
+    set sizing [dict create cell ota_pair kind pmos \
+        pair [list unit $unit(PAIR) count $count(PAIR) grid {4 10}] \
+        tail [list unit $unit(TAIL) count $count(TAIL) grid {4 10}]]
+    set tiles [list [ota_tile [tiles::cc_pair $sizing $subdir well] \
+        {DA FOLDN DB FOLDP GA INP GB INN S TAIL VT VTAIL VDD VDD}]]
 
     # Folding sources under their cascodes
-    set sources [dict create unit $unit(NSRC) \
-        grid [tiles::cc_grid [list MNS1 $count(NSRC) MNS2 $count(NSRC)] 8 21] \
-        devices {MNS1 {S VSS G VBN D FOLDN B VSS} MNS2 {S VSS G VBN D FOLDP B VSS}} \
-        tracks {VSS FOLDN VBN FOLDP} swaps {FOLDN FOLDP}]
-    set cascodes [dict create unit $unit(NCAS) \
-        grid [tiles::cc_grid [list MNC1 $count(NCAS) MNC2 $count(NCAS)] 3 19] \
-        devices {MNC1 {S FOLDN G VCN D OUTN B VSS} MNC2 {S FOLDP G VCN D OUTP B VSS}} \
-        tracks {VSS OUTN FOLDN VCN FOLDP OUTP} swaps {FOLDN FOLDP OUTN OUTP}]
-    lappend tiles [tiles::array_tile ota_nsources nmos [list $sources $cascodes] \
-        {VSS FOLDN VSS FOLDP VSS OUTN VCN VBN OUTP VSS} $subdir]
+    set sizing [dict create cell ota_nsources kind nmos \
+        src [list unit $unit(NSRC) count $count(NSRC) grid {8 21}] \
+        cas [list unit $unit(NCAS) count $count(NCAS) grid {3 19}]]
+    lappend tiles [ota_tile [tiles::cascode_sources $sizing $subdir substrate] \
+        {D1 OUTN D2 OUTP X1 FOLDN X2 FOLDP VB VBN VC1 VCN VC2 VCN VSS VSS}]
 
     # Output sources under their cascodes
-    set sources [dict create unit $unit(PSRC) \
-        grid [tiles::cc_grid [list MPS1 $count(PSRC) MPS2 $count(PSRC)] 3 21] \
-        devices {MPS1 {S VDD G CMC D SRCN B VDD} MPS2 {S VDD G CMC D SRCP B VDD}} \
-        tracks {VDD SRCN CMC SRCP} swaps {SRCN SRCP}]
-    set cascodes [dict create unit $unit(PCAS) \
-        grid [tiles::cc_grid [list MPC1 $count(PCAS) MPC2 $count(PCAS)] 5 25] \
-        devices {MPC1 {S SRCN G VCP D OUTN B VDD} MPC2 {S SRCP G VCP D OUTP B VDD}} \
-        tracks {VDD OUTN SRCN VCP SRCP OUTP} swaps {SRCN SRCP OUTN OUTP}]
-    lappend tiles [tiles::array_tile ota_psources pmos [list $sources $cascodes] \
-        {VDD SRCN VDD SRCP VDD OUTN VCP CMC OUTP VDD} $subdir]
+    set sizing [dict create cell ota_psources kind pmos \
+        src [list unit $unit(PSRC) count $count(PSRC) grid {3 21}] \
+        cas [list unit $unit(PCAS) count $count(PCAS) grid {5 25}]]
+    lappend tiles [ota_tile [tiles::cascode_sources $sizing $subdir well] \
+        {D1 OUTN D2 OUTP X1 SRCN X2 SRCP VB CMC VC1 VCP VC2 VCP VDD VDD}]
 
     # Common-mode feedback capacitors
     set design [dict create unit cmim_5 rows 4 cols 4 caps [list \
@@ -279,7 +269,7 @@ proc dsm2::layout_ota {outdir} {
     foreach tier {lower upper} {
         set x 0.0
         foreach tile $tiles {
-            set upper [expr {[dict get $tile cell] in {ota_nsources ota_caps}}]
+            set upper [expr {[dict get $tile cell] in {ota_nsources_ring ota_caps}}]
             if {$upper != ($tier eq "upper")} { continue }
             lassign [dict get $tile bbox] bx1 by1 bx2 by2
             dict set tile tier $tier

@@ -988,19 +988,113 @@ proc tiles::pair_tracks {body r} {
     return [list $body DB GB S GA DA]
 }
 
+# Whether a sizing takes the grid form: no n, and a grid in the entry
+# of role.  A sizing with both, or with neither, is refused.
+proc tiles::grid_form {name sizing role} {
+    set has_grid [expr {![catch {dict exists [dict get $sizing $role] grid} has] && $has}]
+    set has_n [dict exists $sizing n]
+    if {$has_grid && $has_n} {
+        error "tiles: $name sizing has both an n and a $role grid"
+    }
+    if {!$has_grid && !$has_n} {
+        error "tiles: $name sizing has no 'n' and no $role grid"
+    }
+    return $has_grid
+}
+
+# Body net and tie of a tile kind
+proc tiles::body_of {name kind} {
+    switch -- $kind {
+        nmos    { return {VSS substrate} }
+        pmos    { return {VDD well} }
+        default { error "tiles: $name kind must be nmos or pmos, got '$kind'" }
+    }
+}
+
+# One array entry of a grid form: a kit unit of device, a unit count
+# and a grid of rows and columns.  Returns unit, count, rows and cols.
+proc tiles::grid_entry {name role entry device} {
+    foreach key {unit count grid} {
+        if {[catch {dict exists $entry $key} has] || !$has} {
+            error "tiles: $name sizing of $role has no '$key'"
+        }
+    }
+    set unit_key [dict get $entry unit]
+    if {![dict exists $::kit::units $unit_key]} {
+        error "tiles: $name $role unit '$unit_key' is not a transistor unit of the kit"
+    }
+    if {[dict get $::kit::units $unit_key device] ne $device} {
+        error "tiles: $name $role unit $unit_key is\
+            [dict get $::kit::units $unit_key device], not $device"
+    }
+    set count [dict get $entry count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "tiles: $name $role has unit count '$count', not a whole number above zero"
+    }
+    set grid [dict get $entry grid]
+    if {[catch {llength $grid} length] || $length != 2
+            || ![string is integer -strict [lindex $grid 0]]
+            || ![string is integer -strict [lindex $grid 1]]
+            || [lindex $grid 0] < 1 || [lindex $grid 1] < 1} {
+        error "tiles: $name $role grid '$grid' is not whole rows and columns above zero"
+    }
+    return [list $unit_key $count {*}$grid]
+}
+
+# The grid form of tiles::cc_pair: the pair's units (sizing's pair, a
+# dict of unit, count a side and grid) common-centroid in one array, and
+# an optional tail (tail, of unit, count and grid) in an array below it
+# with its gate on VT and its drain on S.  The tile is drawn by
+# tiles::array_tile inside the guard ring of its kind, which ring must
+# name.  Every entry is checked before a cell is drawn.
+proc tiles::cc_pair_grid {sizing outdir ring} {
+    set kind [dict get $sizing kind]
+    lassign [body_of cc_pair $kind] body tie
+    if {$ring ne $tie} {
+        error "tiles: the grid form of cc_pair is drawn inside a $tie ring, got ring '$ring'"
+    }
+    set device [kit::get devices $kind]
+    lassign [grid_entry cc_pair pair [dict get $sizing pair] $device] unit count rows cols
+    set pair [dict create unit $unit grid [cc_grid [list A $count B $count] $rows $cols] \
+        devices [list A [list S S G GA D DA B $body] B [list S S G GB D DB B $body]] \
+        tracks [pair_tracks $body 0] swaps {DA DB GA GB}]
+    set arrays [list $pair]
+    set ports [list DA DB GA GB S $body]
+    set strap_nets [list $body DA $body GA S GB $body DB $body]
+
+    if {[dict exists $sizing tail]} {
+        lassign [grid_entry cc_pair tail [dict get $sizing tail] $device] unit count rows cols
+        set tail [dict create unit $unit grid [cc_grid [list T $count] $rows $cols] \
+            devices [list T [list S $body G VT D S B $body]] \
+            tracks [list $body VT S] swaps {}]
+        set arrays [list $tail $pair]
+        lappend ports VT
+        lappend strap_nets VT
+    }
+
+    set cell [dict get $sizing cell]_ring
+    array_tile $cell $kind $arrays $strap_nets $outdir $ports
+    return $cell
+}
+
 # A differential pair of sizing's unit, size x size slots in the rows of
 # tiles::cc_pattern between a dummy at each end of every row and a dummy
 # row below and above, with tie strips below, above and after every
 # second row.  An nmos pair ties its body and dummies to VSS through
 # substrate ties; a pmos pair sits in one N-well tied to VDD.  sizing is
 # the dict of tiles::pair_sizing.  With ring substrate or well, the pair
-# is drawn as NAME_ring inside a guard ring.  Writes NAME.mag, NAME.gds,
-# NAME.spice and NAME.cdl into outdir and returns the cell name.
+# is drawn as NAME_ring inside a guard ring.  A sizing with a pair grid
+# in place of n takes the grid form (tiles::cc_pair_grid).  Writes
+# NAME.mag, NAME.gds, NAME.spice and NAME.cdl into outdir and returns
+# the cell name.
 proc tiles::cc_pair {sizing outdir {ring {}}} {
-    foreach key {cell kind n pair} {
+    foreach key {cell kind pair} {
         if {![dict exists $sizing $key]} {
             error "tiles: cc_pair sizing has no '$key'"
         }
+    }
+    if {[grid_form cc_pair $sizing pair]} {
+        return [cc_pair_grid $sizing $outdir $ring]
     }
     set cell [dict get $sizing cell]
     if {$ring ne {}} { append cell _ring }
@@ -1149,13 +1243,17 @@ proc tiles::sources_tracks {role body r} {
 # nmos tile ties its body and dummies to VSS; a pmos tile sits in one
 # N-well tied to VDD.  sizing is the dict of tiles::sources_sizing, and
 # with ring substrate or well the tile is drawn as NAME_ring inside a
-# guard ring.  Writes NAME.mag, NAME.gds, NAME.spice and NAME.cdl into
-# outdir and returns the cell name.
+# guard ring.  A sizing with a src grid in place of n takes the grid
+# form (tiles::cascode_sources_grid).  Writes NAME.mag, NAME.gds,
+# NAME.spice and NAME.cdl into outdir and returns the cell name.
 proc tiles::cascode_sources {sizing outdir {ring {}}} {
-    foreach key {cell kind n src cas} {
+    foreach key {cell kind src cas} {
         if {![dict exists $sizing $key]} {
             error "tiles: cascode_sources sizing has no '$key'"
         }
+    }
+    if {[grid_form cascode_sources $sizing src]} {
+        return [cascode_sources_grid $sizing $outdir $ring]
     }
     set cell [dict get $sizing cell]
     if {$ring ne {}} { append cell _ring }
@@ -1217,4 +1315,34 @@ proc tiles::cascode_sources {sizing outdir {ring {}}} {
 
     set well_end [expr {$tie eq "well" ? $x_tie_end : {}}]
     return [finish_tile $cell $placement $strap_nets $x_right $ports $outdir $well_end $ring $body]
+}
+
+# The grid form of tiles::cascode_sources: the source and the cascode
+# units (sizing's src and cas, each a dict of unit, count a side and
+# grid) common-centroid in two arrays, the sources below.  The nodes
+# between source and cascode, X1 and X2, are ports beside those of the
+# n form.  The tile is drawn by tiles::array_tile inside the guard ring
+# of its kind, which ring must name.
+proc tiles::cascode_sources_grid {sizing outdir ring} {
+    set kind [dict get $sizing kind]
+    lassign [body_of cascode_sources $kind] body tie
+    if {$ring ne $tie} {
+        error "tiles: the grid form of cascode_sources is drawn inside a $tie ring, got ring '$ring'"
+    }
+    set device [kit::get devices $kind]
+    set devices(src) [list A [list S $body G VB D X1 B $body] B [list S $body G VB D X2 B $body]]
+    set devices(cas) [list A [list S X1 G VC1 D D1 B $body] B [list S X2 G VC2 D D2 B $body]]
+    set arrays {}
+    foreach role {src cas} {
+        lassign [grid_entry cascode_sources $role [dict get $sizing $role] $device] unit count rows cols
+        lappend arrays [dict create unit $unit grid [cc_grid [list A $count B $count] $rows $cols] \
+            devices $devices($role) tracks [sources_tracks $role $body 0] \
+            swaps {X1 X2 D1 D2 VC1 VC2}]
+    }
+    set ports [list D1 D2 VB VC1 VC2 X1 X2 $body]
+    set strap_nets [list $body X1 $body X2 $body D1 VC1 VB VC2 D2 $body]
+
+    set cell [dict get $sizing cell]_ring
+    array_tile $cell $kind $arrays $strap_nets $outdir $ports
+    return $cell
 }
