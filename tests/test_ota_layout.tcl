@@ -165,6 +165,114 @@ test grid-bad-count {a count that is not a whole number is refused} -body {
 } -match glob -result {*unit count '2.5'*}
 
 # ======================================================================
+# Grid forms of the pair and source tiles
+# ======================================================================
+
+# Each sizing below is refused before a cell is drawn, which tclsh can
+# show, since it has no Magic commands to draw with
+set pair_sizing {cell grid_pair kind pmos
+    pair {unit pmos_w2_l1 count 20 grid {4 10}}
+    tail {unit pmos_w2_l1 count 37 grid {4 10}}}
+set sources_sizing {cell grid_sources kind nmos
+    src {unit nmos_w4_l5 count 82 grid {8 21}}
+    cas {unit nmos_w4_l2 count 27 grid {3 19}}}
+
+proc refused {proc_name sizing path value ring} {
+    dict set sizing {*}$path $value
+    errmsg [list tiles::$proc_name $sizing [file join $::scratch none] $ring]
+}
+
+foreach {label path value message} {
+    no-count     {pair count}  {}        {*pair has unit count '', not a whole number above zero*}
+    half-count   {pair count}  2.5       {*pair has unit count '2.5'*}
+    short-grid   {pair grid}   4         {*pair grid '4' is not whole rows and columns above zero*}
+    word-grid    {pair grid}   {4 x}     {*pair grid '4 x' is not whole rows*}
+    empty-grid   {pair grid}   {0 10}    {*pair grid '0 10' is not whole rows*}
+    no-centre    {pair count}  19        {*two odd unit counts need odd rows and columns*}
+    decimal      {pair count}  21.0      {*unit count '21.0'*}
+    nmos-unit    {pair unit}   nmos_w4_l2 {*pair unit nmos_w4_l2 is sg13_lv_nmos, not sg13_lv_pmos*}
+    tail-grid    {tail grid}   {4 10 2}  {*tail grid '4 10 2' is not whole rows*}
+    tail-overfull {tail grid}  {3 12}    {*37 units do not fit a 3 x 12 grid*}
+    tail-count   {tail count}  -1        {*tail has unit count '-1'*}
+} {
+    test grid-pair-$label "a pair sizing with a bad [join $path] is refused" -body {
+        refused cc_pair $pair_sizing $path $value well
+    } -match glob -result $message
+}
+
+foreach {label path value message} {
+    no-grid      {cas}         {unit nmos_w4_l2 count 27} {*sizing of cas has no 'grid'*}
+    garbled-cas  {cas}         garbled                    {*sizing of cas has no 'unit'*}
+    odd-src      {src count}   81                         {*two odd unit counts need odd rows and columns*}
+    unequal      {cas grid}    {3 18}                     {*two odd unit counts need odd rows and columns*}
+    zero-count   {cas count}   0                          {*cas has unit count '0'*}
+} {
+    test grid-sources-$label "a source sizing with a bad [join $path] is refused" -body {
+        refused cascode_sources $sources_sizing $path $value substrate
+    } -match glob -result $message
+}
+
+test grid-pair-both-forms {a sizing with both n and a grid is refused} -body {
+    refused cc_pair $pair_sizing n 2 well
+} -match glob -result {*has both an n and a pair grid*}
+
+test grid-sources-neither-form {a sizing with neither n nor a grid is refused} -body {
+    refused cascode_sources $sources_sizing src {unit nmos_w4_l5} substrate
+} -match glob -result {*has no 'n' and no src grid*}
+
+test grid-ring {the grid form refuses a missing or a wrong ring} -body {
+    list [errmsg [list tiles::cc_pair $pair_sizing $scratch]] \
+        [errmsg [list tiles::cascode_sources $sources_sizing $scratch well]]
+} -match glob -result {{*drawn inside a well ring, got ring ''} {*drawn inside a substrate ring, got ring 'well'}}
+
+test grid-kind {the grid form refuses a kind that is neither nmos nor pmos} -body {
+    refused cc_pair $pair_sizing kind cmos well
+} -match glob -result {*kind must be nmos or pmos, got 'cmos'}
+
+# A sizing that passes every check goes on to draw, where tclsh stops
+test grid-pair-accepted {the ota's pair sizing passes the checks} -body {
+    errmsg [list tiles::cc_pair $pair_sizing $scratch well]
+} -match glob -result {invalid command name "cellname"}
+
+test grid-sources-accepted {the ota's folding source sizing passes the checks} -body {
+    errmsg [list tiles::cascode_sources $sources_sizing $scratch substrate]
+} -match glob -result {invalid command name "cellname"}
+
+# ======================================================================
+# Built grid-form tiles of the ota
+# ======================================================================
+
+# Devices of a built tile's netlist on the nets "D G S B", and its ports
+proc built_nets {tile} {
+    set path [file join $::root build dsm2 ota $tile.spice]
+    if {![file exists $path]} { error "no $path: run make first" }
+    set ports {}
+    set found {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\.subckt \S+ (.*)$} $line -> ports]} { continue }
+        if {[regexp {^XM\d+ (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+)$} $line -> nets model w l]} {
+            dict incr found "$nets $w $l"
+        }
+    }
+    return [list $ports $found]
+}
+
+test built-pair {the ota's pair tile holds 20 units a side and a 37-unit tail} -body {
+    lassign [built_nets ota_pair_ring] ports found
+    list $ports [lsort -stride 2 -index 0 $found]
+} -result {{DA DB GA GB S VDD VT} {{DA GA S VDD 2u 1u} 20 {DB GB S VDD 2u 1u} 20 {S VT VDD VDD 2u 1u} 37}}
+
+test built-folding-sources {the folding source tile holds 82 sources and 27 cascodes a side} -body {
+    lassign [built_nets ota_nsources_ring] ports found
+    list $ports [lsort -stride 2 -index 0 $found]
+} -result {{D1 D2 VB VC1 VC2 X1 X2 VSS} {{D1 VC1 X1 VSS 4u 2u} 27 {D2 VC2 X2 VSS 4u 2u} 27 {X1 VB VSS VSS 4u 5u} 82 {X2 VB VSS VSS 4u 5u} 82}}
+
+test built-output-sources {the output source tile holds 31 sources and 61 cascodes a side} -body {
+    lassign [built_nets ota_psources_ring] ports found
+    list $ports [lsort -stride 2 -index 0 $found]
+} -result {{D1 D2 VB VC1 VC2 X1 X2 VDD} {{D1 VC1 X1 VDD 2u 1u} 61 {D2 VC2 X2 VDD 2u 1u} 61 {X1 VB VDD VDD 2u 1u} 31 {X2 VB VDD VDD 2u 1u} 31}}
+
+# ======================================================================
 # Track order
 # ======================================================================
 

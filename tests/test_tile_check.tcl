@@ -384,9 +384,9 @@ test ring-not-expected "a cell not named *_ring needs no ring" -body {
 # ======================================================================
 
 # Copies of the tile sources with a patch of tests/cases applied and
-# built by make.  Returns the make status (or the patch's complaint) and
-# the folder of the tiles.
-proc build_patched {name patch} {
+# built by make (all, or the targets given).  Returns the make status
+# (or the patch's complaint) and the folder of the tiles.
+proc build_patched {name patch {targets all}} {
     global root scratch cases
     set copy [file join $scratch $name]
     file mkdir $copy
@@ -398,7 +398,7 @@ proc build_patched {name patch} {
     }
     set status [catch {
         exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
-            make -C $copy all < /dev/null 2>@1
+            make -C $copy {*}$targets < /dev/null 2>@1
     } output]
     return [list $status [file join $copy build tiles]]
 }
@@ -437,6 +437,14 @@ foreach {name patch cells reason} {
         } -match glob -result [list 0 1 "tile_check: $cell FAIL $reason"]
     }
 }
+
+# The grid form of the pair, in the ota's pair tile
+lassign [build_patched ota_pair_swapped tile_check_ota_pair_swapped.patch build/dsm2/ota.gds] \
+    status tiles
+test patched-ota_pair_swapped-ota_pair_ring "tile_check_ota_pair_swapped.patch fails ota_pair_ring" -body {
+    set gds [file join $scratch ota_pair_swapped build dsm2 ota ota_pair_ring.gds]
+    list $status {*}[check_run $gds ota_pair_ring]
+} -match glob -result [list 0 1 "tile_check: ota_pair_ring FAIL gs_pmos_w2_l1 array at y *: centroids of net * lie * um apart*"]
 
 # ======================================================================
 # Inputs that cannot be checked
@@ -501,7 +509,7 @@ foreach {cell count} {cascode_mirror_2x2 2 cascode_mirror_4x4 2 caps_2x2 1 caps_
 # Each matched group tile of a modulator cell, as make writes it under
 # build/dsm2/CELL; the two group tiles of the bias hold every device of
 # their kind, so the check reads each mirror's copies as a matched set
-foreach {cell tile} {ota ota_pair ota ota_nsources ota ota_psources ota ota_caps
+foreach {cell tile} {ota ota_pair_ring ota ota_nsources_ring ota ota_psources_ring ota ota_caps
                      comparator comparator_pair bias bias_nmos bias bias_pmos} {
     test dsm2-$tile "the $tile group of $cell passes" -body {
         lindex [check_run [file join $root build dsm2 $cell $tile.gds] $tile] 0
