@@ -457,3 +457,55 @@ parameters against the sizing, and the post-processing with branches
 just above and just below 20 V in both orders. rules/tile_check.py
 passes all eight source tiles, and fails copies built with two source
 units swapped (tests/test_tile_check.tcl).
+
+9. Grid form of the source tiles
+================================
+
+Source tiles of other sizes than 2x2 and 4x4 are drawn by the grid form
+of tiles::cascode_sources, which a sizing takes when its src entry
+carries a grid in place of n. The source and the cascode array each
+take their own unit, unit count a branch and grid of rows and columns.
+tiles::cc_grid places each branch's units in pairs mirrored through the
+array's centre, or, for odd counts in a grid of odd rows and columns,
+three single units around a dummy centre whose offsets add up to zero,
+so that both branches share one centroid. tiles::array_band draws each
+array, the sources below the cascodes, and tiles::array_tile draws the
+tile inside the guard ring of its kind, under the name NAME_ring. The
+tracks are those of the n form, with the nets of the two branches
+swapped on odd rows, and each cascode row has a track for each cascode
+gate. The table below lists the entries of the sizing dict.
+
+==========  ======================================================================
+Entry       Content
+==========  ======================================================================
+cell        the tile's name, to which _ring is added
+kind        nmos or pmos
+src         unit (a kit transistor unit of the kind's device), count (units a
+            branch) and grid (rows and columns) of the source devices
+cas         the same of the cascodes
+==========  ======================================================================
+
+The grid form has the ports of section 8 and the two nodes between
+source and cascode, given in the table below, because the OTA's folding
+nodes leave the tile.
+
+==========  ======================================================================
+Port        Net
+==========  ======================================================================
+X1, X2      drains of the source devices and sources of the cascodes, branch 1
+            and branch 2
+==========  ======================================================================
+
+Every entry is checked before a cell is drawn, with the refusals of the
+pair's grid form (Pair tiles and guard rings, section 6), and the call
+must name the ring of the kind (substrate for nmos, well for pmos).
+tests/test_ota_layout.tcl holds the refused cases and checks the
+devices of both built tiles of the OTA. The OTA's folding sources
+(ota_nsources_ring: 82 nmos_w4_l5 a branch in 8 x 21 under 27 nmos_w4_l2
+in 3 x 19) and output sources (ota_psources_ring: 31 pmos_w2_l1 in 3 x
+21 under 61 pmos_w2_l1 in 5 x 25) are drawn in this form. ``make rules``
+on commit af88f7e passes both with the centroids within 0.000 um and a
+closed ring around their 335 and 304 devices. No bench runs on them
+apart from the OTA's own (OTA, section 8). The 2x2 and 4x4 tiles keep
+the n form, and their GDS on af88f7e has no shape that differs from the
+GDS built on commit 942201a.

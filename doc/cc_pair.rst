@@ -197,3 +197,52 @@ with one centroid, and each ringed tile inside one closed ring. Its
 tests fail copies of the tiles built with the ring left out, with a
 dummy row or a row-end dummy left out, and with two source units of the
 mirror swapped.
+
+6. Grid form
+============
+
+A pair of other sizes than 2x2 and 4x4 is drawn by the grid form of
+tiles::cc_pair, which a sizing takes when it carries a grid in its pair
+entry in place of n. Each side's units are placed in a grid of any
+rows and columns by tiles::cc_grid, in pairs mirrored through the
+array's centre, so that both sides share one centroid, and the array
+is drawn by tiles::array_band inside the guard ring of tiles::array_tile.
+An optional tail array lies below the pair, in the same ring, with its
+gate on the port VT and its drain on S. The tracks of a pair row are
+those of section 1 (mirrored about S and swapped on odd rows), and the
+tie strips inside an array lie at an odd count of rows from its nearer
+edge, so that they are symmetric about the centre row. The tile is named
+NAME_ring and must be called with the ring of its kind (well for pmos,
+substrate for nmos). The table below lists the entries of the sizing
+dict.
+
+==========  ======================================================================
+Entry       Content
+==========  ======================================================================
+cell        the tile's name, to which _ring is added
+kind        nmos or pmos
+pair        unit (a kit transistor unit of the kind's device), count (units a
+            side) and grid (rows and columns)
+tail        optional: unit, count and grid of the tail device
+==========  ======================================================================
+
+The ports are DA, DB, GA, GB, S and the body net, as in section 2, with
+VT when the tail is drawn. Every entry is checked before a cell is
+drawn. A sizing with both n and a pair grid, or with neither, is
+refused, as are a missing unit, count or grid, a unit of the other
+device, a count that is not a whole number above zero, a grid that is
+not two whole numbers above zero, units that do not fit the grid, and
+counts that no grid centres (odd counts on both sides need odd rows and
+columns of at least 3). tests/test_ota_layout.tcl holds a case of each.
+
+The ota's input pair is the one pair drawn in the grid form so far: 20
+units of pmos_w2_l1 a side in 4 x 10 over a tail of 37 units in 4 x 10
+(OTA, section 7). rules/tile_check.py passes its tile, ota_pair_ring,
+with the centroids of both sides within 0.000 um and a closed well ring
+around its 144 devices (``make rules`` on commit af88f7e), and fails a
+copy built with the first A and B units of the pair's lowest row
+swapped (tests/test_tile_check.tcl, tile_check_ota_pair_swapped.patch).
+The 2x2 and 4x4 tiles keep their n form, and their GDS on af88f7e has
+no shape that differs from the GDS built on commit 942201a, before the
+grid form was added (an XOR of every layer of each of the 22 tiles of
+signoff/tiles.toml).

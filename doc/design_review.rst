@@ -173,7 +173,7 @@ written" where the part or test does not exist.
      - No tile can draw the OTA's folding or output stage, so boosters act on common mode only.
      - high
      - A cascode_sources tile, nmos and pmos, with the source gates as one port and a cascode gate per branch.
-     - tiles::cascode_sources draws nmos and pmos source tiles at 2x2 and 4x4, plain and ringed, signed off for drc, lvs and pex; their benches give early_v and the branch mismatch at five corners (Cascode mirror tiles, section 8, from `make sources`). The ota draws its folding and output stages with larger arrays of the same kind in lib/dsm2/ota_layout.tcl (Folded-cascode OTA, section 7), and ota_dc runs on its extracted netlist (section 8).
+     - tiles::cascode_sources draws nmos and pmos source tiles at 2x2 and 4x4, plain and ringed, signed off for drc, lvs and pex; their benches give early_v and the branch mismatch at five corners (Cascode mirror tiles, section 8, from `make sources`). The ota draws its folding and output stages with the grid form of the same proc, with X1 and X2 as ports for the folding nodes (Cascode mirror tiles, section 9, and Folded-cascode OTA, section 7), and ota_dc runs on its extracted netlist (section 8).
    * - R21
      - The lock defined record_gap against noiseless loop runs while R12 puts seeded noise into both.
      - high

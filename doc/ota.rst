@@ -241,55 +241,89 @@ the tile procs of lib/tiles. Each group of devices is a tile of its own
 under build/dsm2/ota, with a dummy at each end of every row, a dummy row
 below and above each array, tie strips inside and a closed guard ring
 (substrate ring around NMOS, N-well ring around PMOS). The matched
-devices of each array share one centroid. Two devices of an even unit
-count each take pairs of units mirrored through the array's centre. Two
-devices of an odd count each take three single units around the centre
-whose offsets add up to zero, and the centre unit is a dummy. The tie
-strips inside an array lie symmetrically about its centre row. The
-tiles below make up the cell.
+devices of each array share one centroid (tiles::cc_grid). Two devices
+of an even unit count each take pairs of units mirrored through the
+array's centre. Two devices of an odd count each take three single
+units around the centre whose offsets add up to zero, and the centre
+unit is a dummy. The tie strips inside an array lie symmetrically about
+its centre row.
 
-=================  =================================================  =============  ==========
-Tile               Devices (units a side, unit, grid)                 Size (um)      Ring
-=================  =================================================  =============  ==========
-ota_pair           M1, M2: 20 pmos_w2_l1 in 4 x 10;                   36.2 x 72.1    N-well
-                   MT: 37 pmos_w2_l1 in 4 x 10
-ota_nsources       MNS1, MNS2: 82 nmos_w4_l5 in 8 x 21;               148.7 x 120.2  substrate
-                   MNC1, MNC2: 27 nmos_w4_l2 in 3 x 19
-ota_psources       MPS1, MPS2: 31 pmos_w2_l1 in 3 x 21;               66.2 x 75.7    N-well
-                   MPC1, MPC2: 61 pmos_w2_l1 in 5 x 25
-ota_caps           CSP, CSN: 6 cmim_5; CRP, CRN: 2 cmim_5; 4 x 4      48.1 x 78.3    tie strips
-ota_switches_nmos  NMOS halves of MS1..MS8, MI1N, MI2N: nmos_w1_l0p5  30.7 x 20.5    substrate
-ota_switches_pmos  PMOS halves of MS1..MS8, MI1P, MI2P: pmos_w2_l0p5  32.2 x 25.0    N-well
-=================  =================================================  =============  ==========
+The input pair with its tail is drawn by the grid form of tiles::cc_pair,
+and the folding and output sources by the grid form of
+tiles::cascode_sources (Pair tiles and guard rings, section 6, and
+Cascode mirror tiles, section 9). The capacitor array comes from
+tiles::cap_array, and the switch rows from tiles::array_tile. The table
+below lists the tiles, with the size of each as built on commit af88f7e.
+
+=================  ====================  =================================================  =============  ==========
+Tile               Drawn by              Devices (units a side, unit, grid)                 Size (um)      Ring
+=================  ====================  =================================================  =============  ==========
+ota_pair_ring      tiles::cc_pair        M1, M2: 20 pmos_w2_l1 in 4 x 10, above             36.2 x 72.1    N-well
+                                         MT: 37 pmos_w2_l1 in 4 x 10
+ota_nsources_ring  tiles::cascode_       MNS1, MNS2: 82 nmos_w4_l5 in 8 x 21, below         148.7 x 122.0  substrate
+                   sources               MNC1, MNC2: 27 nmos_w4_l2 in 3 x 19
+ota_psources_ring  tiles::cascode_       MPS1, MPS2: 31 pmos_w2_l1 in 3 x 21, below         66.2 x 78.7    N-well
+                   sources               MPC1, MPC2: 61 pmos_w2_l1 in 5 x 25
+ota_caps           tiles::cap_array      CSP, CSN: 6 cmim_5; CRP, CRN: 2 cmim_5; 4 x 4      48.1 x 78.3    tie strips
+ota_switches_nmos  tiles::array_tile     NMOS halves of MS1..MS8, MI1N, MI2N: nmos_w1_l0p5  30.7 x 20.5    substrate
+ota_switches_pmos  tiles::array_tile     PMOS halves of MS1..MS8, MI1P, MI2P: pmos_w2_l0p5  32.2 x 25.0    N-well
+=================  ====================  =================================================  =============  ==========
+
+The tile procs name the nets of their own ports, and the ota maps them
+to its nets at the top level, as the table below gives. Both cascode
+gates of a source tile go to one bias pin, so each source tile runs two
+straps of that pin into the channel.
+
+=================  =========================================================
+Tile               Port and ota net
+=================  =========================================================
+ota_pair_ring      DA FOLDN, DB FOLDP, GA INP, GB INN, S TAIL, VT VTAIL,
+                   VDD VDD
+ota_nsources_ring  D1 OUTN, D2 OUTP, X1 FOLDN, X2 FOLDP, VB VBN, VC1 and
+                   VC2 VCN, VSS VSS
+ota_psources_ring  D1 OUTN, D2 OUTP, X1 SRCN, X2 SRCP, VB CMC, VC1 and VC2
+                   VCP, VDD VDD
+=================  =========================================================
 
 The folding sources and the capacitor array sit above a routing
 channel, the other tiles below it. Every net that leaves a tile runs up
 or down its Metal3 strap into the channel and along one Metal2 track.
-The pins are labelled on their tracks in the top cell, and the tiles
-carry no labels, so that no net of a tile becomes a pin of the ota.
-VREFB has a track of its own and no load. The cell measures 199.7 x
-217.7 um.
+The ota reads the strap of each tile port from its label and then
+erases the tile's labels, so that no net of a tile becomes a pin of the
+ota. The pins are labelled on their tracks in the top cell. VREFB has a
+track of its own and no load. The cell measures 199.7 x 222.5 um.
 
 ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
-pex for ota on commit 6daf54e, with the figures below. The same commit
-passed rules/lu_b.py (worst distance 7.53 um) and rules/wide_metal.py on
-build/dsm2/ota.gds, rules/tile_check.py on ota_pair, ota_nsources and
-ota_psources (centroids within 0.000 um), and the kit's KLayout LVS deck
-in strict port mode (``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2
-ota``) against build/dsm2/ota.cdl, which lib/dsm2/cdl.tcl writes from the
-schematic netlist. With the lean netlist of section 8 as the ota's
-extraction, the same signoff command passed drc, lvs and pex again on
-the tree of commit 08897ec, with the same figures.
+pex for all four cells on the tree of commit af88f7e, with the figures
+below. The table also gives the figures of the same command on a copy
+of commit 942201a, the layout before the grid forms. The same
+tree passed rules/lu_b.py (worst distance 7.83 um, 7.53 um before) and
+rules/wide_metal.py on build/dsm2/ota.gds, rules/tile_check.py on
+ota_pair_ring, ota_nsources_ring, ota_psources_ring and ota_caps
+(centroids within 0.000 um, and a closed ring around each of the three
+ringed tiles), all in ``make rules``, and the kit's KLayout LVS deck in
+strict port mode (``make kit-lvs``) against build/dsm2/ota.cdl, which
+lib/dsm2/cdl.tcl writes from the schematic netlist.
 
-==================  ==========
-Figure              Value
-==================  ==========
-ota.area_um2        43458
-ota.wiring_fF       3328
-==================  ==========
+==================  ==========  ==========
+Figure              af88f7e     942201a
+==================  ==========  ==========
+ota.area_um2        44416       43458
+ota.wiring_fF       3476        3328
+==================  ==========  ==========
+
+The cell grew by 4.8 um in height. The grid form of the source tiles
+gives each cascode gate its own track in every cascode row (VC1 and
+VC2, where the layout before had one VCN or VCP track), which adds 1.8
+um to the folding sources and 3.0 um to the output sources. The pair
+tile keeps its size with the tail moved below the pair. The output
+tracks now run beside the cascode gate tracks, and the extraction
+reads 72.3 fF from OUTN to VCN and 70.3 fF from OUTN to VCP, against
+27.6 fF and 26.7 fF before, while OUTN to VDD and VSS fell from 49.8 and
+91.0 fF to 25.1 and 61.0 fF (build/dsm2/ota_lean.spice).
 
 The area is more than half of the modulator's 80000 um2 row on its own, and the
-ota of int2 is still to come. The folding sources alone take 17866 um2
+ota of int2 is still to come. The folding sources alone take 18134 um2
 with their tile, because 164 units of 4/5 um are drawn one leaf each,
 and the two tiers leave about 30 % of the cell empty.
 
@@ -354,6 +388,33 @@ fast_cold   60.969    1.7087
 The gain row is met at every corner, so its pending row is removed, and
 the same run caught the bias_ratio fault with the gain row at 34.4 to
 43.5 dB. The swing row stays missed at slow_hot.
+
+The layout drawn by the grid forms (section 7) was run with
+``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --corner
+tt,slow_hot,slow_cold,fast_cold --samples 0 -j 2`` and the same command
+for noise, on the tree of commit af88f7e, with both lean netlists. The
+same commands on the lean netlist of commit 942201a, rebuilt from a copy
+of that commit and equal to the one in the build, repeat the figures of
+74855a2 above to the last digit. The table below gives both.
+
+==========  ==============  ==============  ==============  ==============  ===========  ===========
+Corner      gain_db         gain_db         swing_vpp       swing_vpp       noise_uv     noise_uv
+            942201a         af88f7e         942201a         af88f7e         942201a      af88f7e
+==========  ==============  ==============  ==============  ==============  ===========  ===========
+tt          56.481          56.513          1.2985          1.3089          14.055       14.055
+slow_hot    50.958          50.995          0.7954          0.8031          17.184       17.184
+slow_cold   58.828          58.857          1.2414          1.2448          12.404       12.404
+fast_cold   60.969          60.998          1.7087          1.7109          11.712       11.712
+==========  ==============  ==============  ==============  ==============  ===========  ===========
+
+The gain rises by 0.03 dB and the swing by 2.2 to 10.4 mVpp, and the
+noise does not move in its last digit. The swing row stays missed at
+slow_hot, by 97 mVpp. At fast_hot_low, which the locked limits do not
+hold (``signoff sim`` on signoff/dsm2.toml joined with
+signoff/crossings.corners and signoff/fast_hot_low.corner, as make
+crossings-dsm2 joins them), ota_dc reads 49.523 dB and 0.7444 Vpp on
+af88f7e, against 49.46 dB and 0.7383 Vpp on 942201a, so both rows stay
+missed there.
 
 Magic's RC extraction itself was not simulated to the end. The runs
 that were started and stopped are listed in the compute budget report
