@@ -255,19 +255,19 @@ Cascode mirror tiles, section 9). The capacitor array comes from
 tiles::cap_array, and the switch rows from tiles::array_tile. The table
 below lists the tiles, with the size of each as built on commit af88f7e.
 
-=================  ====================  =================================================  =============  ==========
-Tile               Drawn by              Devices (units a side, unit, grid)                 Size (um)      Ring
-=================  ====================  =================================================  =============  ==========
-ota_pair_ring      tiles::cc_pair        M1, M2: 20 pmos_w2_l1 in 4 x 10, above             36.2 x 72.1    N-well
-                                         MT: 37 pmos_w2_l1 in 4 x 10
-ota_nsources_ring  tiles::cascode_       MNS1, MNS2: 82 nmos_w4_l5 in 8 x 21, below         148.7 x 122.0  substrate
-                   sources               MNC1, MNC2: 27 nmos_w4_l2 in 3 x 19
-ota_psources_ring  tiles::cascode_       MPS1, MPS2: 31 pmos_w2_l1 in 3 x 21, below         66.2 x 78.7    N-well
-                   sources               MPC1, MPC2: 61 pmos_w2_l1 in 5 x 25
-ota_caps           tiles::cap_array      CSP, CSN: 6 cmim_5; CRP, CRN: 2 cmim_5; 4 x 4      48.1 x 78.3    tie strips
-ota_switches_nmos  tiles::array_tile     NMOS halves of MS1..MS8, MI1N, MI2N: nmos_w1_l0p5  30.7 x 20.5    substrate
-ota_switches_pmos  tiles::array_tile     PMOS halves of MS1..MS8, MI1P, MI2P: pmos_w2_l0p5  32.2 x 25.0    N-well
-=================  ====================  =================================================  =============  ==========
+=================  ======================  =================================================  =============  ==========
+Tile               Drawn by                Devices (units a side, unit, grid)                 Size (um)      Ring
+=================  ======================  =================================================  =============  ==========
+ota_pair_ring      tiles::cc_pair          M1, M2: 20 pmos_w2_l1 in 4 x 10, above             36.2 x 72.1    N-well
+                                           MT: 37 pmos_w2_l1 in 4 x 10
+ota_nsources_ring  tiles::cascode_sources  MNS1, MNS2: 82 nmos_w4_l5 in 8 x 21, below         148.7 x 122.0  substrate
+                                           MNC1, MNC2: 27 nmos_w4_l2 in 3 x 19
+ota_psources_ring  tiles::cascode_sources  MPS1, MPS2: 31 pmos_w2_l1 in 3 x 21, below         66.2 x 78.7    N-well
+                                           MPC1, MPC2: 61 pmos_w2_l1 in 5 x 25
+ota_caps           tiles::cap_array        CSP, CSN: 6 cmim_5; CRP, CRN: 2 cmim_5; 4 x 4      48.1 x 78.3    tie strips
+ota_switches_nmos  tiles::array_tile       NMOS halves of MS1..MS8, MI1N, MI2N: nmos_w1_l0p5  30.7 x 20.5    substrate
+ota_switches_pmos  tiles::array_tile       PMOS halves of MS1..MS8, MI1P, MI2P: pmos_w2_l0p5  32.2 x 25.0    N-well
+=================  ======================  =================================================  =============  ==========
 
 The tile procs name the nets of their own ports, and the ota maps them
 to its nets at the top level, as the table below gives. Both cascode
