@@ -364,7 +364,7 @@ The gain row holds at every corner on the extracted netlist, with
 0.78 dB of margin at slow_hot, and extraction costs 0.25 to 0.33 dB.
 tests/test_ota_extracted.tcl runs ota_dc at tt on both netlists and
 fails when the extracted gain lies more than 3 dB below the schematic's
-(0.302 dB lower on 08897ec). The swing row, already missed on the
+(0.302 dB lower on 08897ec, and 0.272 dB lower, 56.529 against 56.801 dB, in ``tclsh tests/run.tcl`` on af88f7e). The swing row, already missed on the
 schematic at slow_hot, loses a further 78 mVpp there, and 42 to 83 mVpp
 at the other corners. The cause of that loss has not been separated; the
 drain areas and perimeters of the drawn units, which the schematic

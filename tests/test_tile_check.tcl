@@ -438,13 +438,15 @@ foreach {name patch cells reason} {
     }
 }
 
-# The grid form of the pair, in the ota's pair tile
+# The grid form of the pair, in the ota's pair tile.  The lowest pair
+# row reads A A A A B A B B B B, so the swapped units lie 4 slots of
+# 2 um apart, and each side's centroid moves by 4 x 2 / 20 = 0.4 um.
 lassign [build_patched ota_pair_swapped tile_check_ota_pair_swapped.patch build/dsm2/ota.gds] \
     status tiles
 test patched-ota_pair_swapped-ota_pair_ring "tile_check_ota_pair_swapped.patch fails ota_pair_ring" -body {
     set gds [file join $scratch ota_pair_swapped build dsm2 ota ota_pair_ring.gds]
     list $status {*}[check_run $gds ota_pair_ring]
-} -match glob -result [list 0 1 "tile_check: ota_pair_ring FAIL gs_pmos_w2_l1 array at y *: centroids of net * lie * um apart*"]
+} -match glob -result [list 0 1 "tile_check: ota_pair_ring FAIL gs_pmos_w2_l1 array at y *: centroids of D? (20 units) and D? (20 units) lie 0.8000 um apart*"]
 
 # ======================================================================
 # Inputs that cannot be checked
