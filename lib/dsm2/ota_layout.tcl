@@ -226,12 +226,16 @@ proc dsm2::layout_ota {outdir} {
     lappend tiles [ota_tile [tiles::cascode_sources $sizing $subdir well] \
         {D1 OUTN D2 OUTP X1 SRCN X2 SRCP VB CMC VC1 VCP VC2 VCP VDD VDD}]
 
-    # Common-mode feedback capacitors
+    # Common-mode feedback capacitors.  Every period the plates RBP and
+    # RBN carry into CMC the charge of their wiring to fixed nets, which
+    # moves the output common mode, so the reset capacitors come first
+    # and last in the plate order, where RBP and RBN have no VSS strap
+    # beside them, and their plates take adjacent channel tracks.
     set design [dict create unit cmim_5 rows 4 cols 4 caps [list \
-        SP [dict get $sizes CMS m] SN [dict get $sizes CMS m] \
-        RP [dict get $sizes CMR m] RN [dict get $sizes CMR m]]]
+        RP [dict get $sizes CMR m] SP [dict get $sizes CMS m] \
+        SN [dict get $sizes CMS m] RN [dict get $sizes CMR m]]]
     lappend tiles [ota_caps ota_caps $design {SP_TOP OUTP SP_BOT CMC SN_TOP OUTN SN_BOT CMC
-        RP_TOP RAP RP_BOT RBP RN_TOP RAN RN_BOT RBN VSS VSS} $subdir]
+        RP_TOP RAP RP_BOT RBP RN_BOT RBN RN_TOP RAN VSS VSS} $subdir]
 
     # Transmission gates and clock inverters, one row of each kind
     set switches [dict create \
@@ -251,10 +255,11 @@ proc dsm2::layout_ota {outdir} {
             dict set devices $name [list S $source G $gate D $drain B $body]
             lappend row $name
         }
+        # RBP and RBN between the reset plates, away from VBP and CMC
+        set order [list $body PHI1 PHI1B PHI2 PHI2B VCM VBP CMC RAP RBP RBN RAN OUTP OUTN]
         set array [dict create unit $unit($role) grid [list $row] devices $devices \
-            tracks [list $body PHI1 PHI1B PHI2 PHI2B VCM RAP RAN VBP RBP RBN CMC OUTP OUTN] swaps {}]
-        lappend tiles [tiles::array_tile ota_switches_$kind $kind [list $array] \
-            [list $body PHI1 PHI1B PHI2 PHI2B VCM RAP RAN VBP RBP RBN CMC OUTP OUTN] $subdir]
+            tracks $order swaps {}]
+        lappend tiles [tiles::array_tile ota_switches_$kind $kind [list $array] $order $subdir]
     }
 
     # Placement: the folding sources and the capacitors above the
