@@ -147,9 +147,7 @@ test: all
 # The kit's KLayout LVS deck, strict on ports, on every built tile and
 # modulator cell, each in its own run folder; signoff's own LVS is Magic
 # with Netgen
-# The deck does not match the comparator yet; tests/test_dsm2_kit_lvs.tcl
-# runs it there and stands in tests/misses
-DSM2_KIT_LVS := $(filter-out comparator,$(DSM2_CELLS))
+DSM2_KIT_LVS := $(DSM2_CELLS)
 
 kit-lvs: all
 	KIT='$(KIT)' tclsh checks/kit_lvs.tcl build/kit_lvs build/tiles $(TILES)

@@ -156,6 +156,13 @@ proc dsm2::layout_comparator {outdir} {
 
     set sizing [dsm2::comparator::pair_sizing]
     set pair [tiles::cc_pair $sizing $subdir]
+
+    # The tile's port labels (S, DA, DB, GA, GB) are erased, because the
+    # kit's LVS deck would take them as pins of the comparator
+    load $pair
+    select top cell
+    erase labels
+    save
     set pair_pitch [kit::get units [dict get $sizing pair unit] pitch]
     set pair_right [expr {([dict get $sizing n] + 2) * $pair_pitch}]
 
