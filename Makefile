@@ -93,7 +93,7 @@ DSM2_CDLS := $(DSM2_CELLS:%=build/dsm2/%.cdl)
 
 all: $(DSM2_CDLS)
 
-build/dsm2/%.cdl: build/schematic/%.spice lib/dsm2/cdl.tcl
+build/dsm2/%.cdl: build/schematic/%.spice lib/dsm2/cdl.tcl lib/dsm2/files.tcl
 	@mkdir -p build/dsm2
 	tclsh lib/dsm2/cdl.tcl $< $@
 
@@ -108,11 +108,12 @@ all: $(LEAN)
 extracted: $(LEAN)
 
 build/dsm2/%_lean.spice: build/dsm2/%.gds build/schematic/%.spice \
-        lib/dsm2/merge_fingers.tcl signoff/extract_c.toml
+        lib/dsm2/merge_fingers.tcl lib/dsm2/files.tcl signoff/extract_c.toml
 	signoff extract signoff/extract_c.toml $*
 	tclsh lib/dsm2/merge_fingers.tcl build/extracted/$*.spice $@ build/schematic/$*.spice
 
-build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice lib/dsm2/netlist.tcl
+build/schematic/%.spice: cells/schematic/%.sch cells/schematic/%_params.spice \
+        lib/dsm2/netlist.tcl lib/dsm2/files.tcl
 	@mkdir -p build/schematic/raw
 	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -q -x -n -s \
 	    -o build/schematic/raw --netlist_filename $*.spice $< \

@@ -9,6 +9,8 @@
 # compares total width, and a capacitor of m units is written as m
 # lines, because the deck merges parallel capacitors by area.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval dsm2_cdl {
     variable devices {sg13_lv_nmos M sg13_lv_pmos M cap_cmim C}
 }
@@ -69,13 +71,9 @@ proc dsm2_cdl::main {argv} {
     }
     lassign $argv source target
     if {[catch {
-        set channel [open $source]
-        set text [read $channel]
-        close $channel
-        set channel [open $target.tmp w]
-        puts -nonewline $channel "* [file tail $target]: written by lib/dsm2/cdl.tcl from [file tail $source]\n[convert $text]"
-        close $channel
-        file rename -force $target.tmp $target
+        set text [convert [dsm2_files::read_text $source]]
+        dsm2_files::write_text $target \
+            "* [file tail $target]: written by lib/dsm2/cdl.tcl from [file tail $source]\n$text"
     } message]} {
         puts stderr $message
         return 1

@@ -14,6 +14,8 @@
 # schematic device on the same nets (names compared without case), so
 # that benches can probe it as in the schematic.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval merge_fingers {
     variable transistors {sg13_lv_nmos sg13_lv_pmos}
     variable sums {w ad as pd ps}
@@ -151,19 +153,11 @@ proc merge_fingers::main {argv} {
     if {[catch {
         set names {}
         if {$schematic ne {}} {
-            set channel [open $schematic]
-            set names [schematic_names [read $channel]]
-            close $channel
+            set names [schematic_names [dsm2_files::read_text $schematic]]
         }
-        set channel [open $source]
-        set text [read $channel]
-        close $channel
-        set merged [merge $text $names]
-        file mkdir [file dirname $target]
-        set channel [open $target.tmp w]
-        puts -nonewline $channel "* [file tail $target]: written by lib/dsm2/merge_fingers.tcl from [file tail $source]\n$merged"
-        close $channel
-        file rename -force $target.tmp $target
+        set merged [merge [dsm2_files::read_text $source] $names]
+        dsm2_files::write_text $target \
+            "* [file tail $target]: written by lib/dsm2/merge_fingers.tcl from [file tail $source]\n$merged"
     } message]} {
         puts stderr $message
         return 1

@@ -10,6 +10,8 @@
 # device line is replaced by its value, so that OUT holds plain sizes.
 # A name that PARAMS lacks, or a PARAMS line that is not a .param, fails.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval dsm2_netlist {}
 
 proc dsm2_netlist::read_params {path} {
@@ -57,17 +59,13 @@ proc dsm2_netlist::main {argv} {
     lassign $argv raw params_path out
     if {[catch {
         if {![file readable $raw]} { error "netlist: no xschem netlist $raw" }
-        set channel [open $raw]
-        set text [read $channel]
-        close $channel
+        set text [dsm2_files::read_text $raw]
         if {![regexp -line {^\.subckt } $text]} {
             error "netlist: $raw holds no .subckt"
         }
         set filled [fill $text [read_params $params_path]]
-        set channel [open $out.tmp w]
-        puts -nonewline $channel "* [file rootname [file tail $out]]: written by lib/dsm2/netlist.tcl from the xschem netlist and [file tail $params_path]\n$filled"
-        close $channel
-        file rename -force $out.tmp $out
+        dsm2_files::write_text $out \
+            "* [file rootname [file tail $out]]: written by lib/dsm2/netlist.tcl from the xschem netlist and [file tail $params_path]\n$filled"
     } message]} {
         puts stderr $message
         return 1
