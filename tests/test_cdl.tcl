@@ -8,13 +8,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 source [file join $root lib dsm2 cdl.tcl]
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
 test cdl-transistor {an X transistor becomes an M line without ng or m} -body {
     dsm2_cdl::convert "XMT TAIL VTAIL VDD VDD sg13_lv_pmos w=74u l=1u ng=37 m=1"
 } -result {MMT TAIL VTAIL VDD VDD sg13_lv_pmos w=74u l=1u}

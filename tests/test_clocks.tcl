@@ -16,13 +16,6 @@ source [file join $root benches clocks_measure.tcl]
 set netlist [file join $root build schematic clocks.spice]
 set magic [list magic -dnull -noconsole -rcfile $kit::magicrc]
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
 # ======================================================================
 # Synthetic phases
 # ======================================================================

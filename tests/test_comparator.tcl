@@ -6,11 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
-source [file join $root lib kit kit.tcl]
-kit::load ihp-sg13g2
-source [file join $root lib headroom spice.tcl]
-lappend auto_path [file join $root benches] [file join $root lib headroom]
-package require headroom 0.1
+load_simulation
 package require comparator_search 0.1
 
 set netlist [file join $root build schematic comparator.spice]
@@ -20,33 +16,10 @@ set limits_path [file join $root signoff dsm2.limits.toml]
 # Helpers
 # ======================================================================
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
-# max of a [[spec]] row by its figure
-proc limit_max {figure} {
-    global limits_path
-    set text [read_file $limits_path]
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        if {[regexp -line "^figure\\s*=\\s*\"$figure\"\\s*$" $block]} {
-            if {![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> value]
-                    || ![string is double -strict $value]} {
-                error "the $figure row of $limits_path has no numeric max"
-            }
-            return $value
-        }
-    }
-    error "no row for $figure in $limits_path"
-}
-
 # The bench deck body, its title line dropped
 proc bench_body {} {
     global root
-    return [lrange [split [read_file [file join $root benches comparator.sp]] \n] 1 end]
+    return [bench_lines [file join $root benches comparator.sp]]
 }
 
 # The bench run by ngspice on a behavioural comparator whose DOUT goes
@@ -205,7 +178,7 @@ test record-off-step {a step away from the halving fails} -body {
 # The cell, and a copy with one narrow input unit
 # ======================================================================
 
-set offset_limit [limit_max comparator.offset_mv]
+set offset_limit [spec_limit $limits_path comparator.offset_mv max]
 
 test cell-tt {the schematic at tt flips within the row} -body {
     set cell_figures [comparator_search::figures [run_cell cell tt]]

@@ -8,13 +8,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 source [file join $root lib dsm2 merge_fingers.tcl]
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
 set unit_a "X1 d g s VSS sg13_lv_nmos ad=1.36p pd=8.68u as=0.5p ps=3u w=4u l=5u"
 set unit_b "X2 d g s VSS sg13_lv_nmos ad=1.36p pd=8.68u as=0.5p ps=3u w=4u l=5u"
 set unit_flipped "X3 s g d VSS sg13_lv_nmos ad=0.5p pd=3u as=1.36p ps=8.68u w=4u l=5u"

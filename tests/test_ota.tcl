@@ -4,22 +4,9 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-
-# Scratch files outside the checkout
-set scratch [file join \
-    [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    giantswing_test_ota_[pid]]
-file mkdir [file join $scratch tmp]
-configure -tmpdir [file join $scratch tmp] {*}$argv
-
-source [file join $root lib kit kit.tcl]
-kit::load ihp-sg13g2
-source [file join $root lib headroom spice.tcl]
-lappend auto_path [file join $root benches] [file join $root lib headroom]
-package require headroom 0.1
+load_simulation
 package require ota_measure 0.1
 
 set netlist [file join $root build schematic ota.spice]
@@ -29,31 +16,6 @@ set limits_path [file join $root signoff dsm2.limits.toml]
 # ======================================================================
 # Helpers
 # ======================================================================
-
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
-# min of a [[spec]] row by its figure; any other shape fails
-proc limit_min {figure} {
-    global limits_path
-    set channel [open $limits_path]
-    set text [read $channel]
-    close $channel
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        if {[regexp -line "^figure\\s*=\\s*\"$figure\"\\s*$" $block]} {
-            if {![regexp -line {^min\s*=\s*(\S+)\s*$} $block -> value]
-                    || ![string is double -strict $value]} {
-                error "the $figure row of $limits_path has no numeric min"
-            }
-            return $value
-        }
-    }
-    error "no row for $figure in $limits_path"
-}
 
 # Step gain in dB at a step centre: flat, then falling linearly by
 # slope dB/V beyond a knee
@@ -119,42 +81,15 @@ proc gains_of {flat knee slope} {
 # after its run
 proc run_bench {name corner {patch {}} {before {}} {after {}}} {
     global root scratch netlist bias_netlist
-    foreach path [list $netlist $bias_netlist] {
-        if {![file exists $path]} {
-            error "no $path: run make first"
-        }
-    }
-    set dir [file join $scratch $name]
-    file mkdir $dir
-    file copy -force $netlist [file join $dir ota.spice]
-    file copy -force $bias_netlist [file join $dir bias.spice]
-    if {$patch ne {}} {
-        exec patch -p1 -s -d $dir -i [file join $root tests cases $patch]
-    }
-
-    set channel [open [file join $root benches ota_dc.sp]]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
+    set body [bench_lines [file join $root benches ota_dc.sp]]
     set at [lsearch -exact $body run]
     if {$at < 0} {
         error "benches/ota_dc.sp has no 'run' line in its control block"
     }
     set body [linsert $body [expr {$at + 1}] {*}$after]
     set body [linsert $body $at {*}$before]
-    set conditions [dict get [headroom::corners] $corner]
-    set process [dict get $conditions process]
-    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
-    set channel [open [file join $dir deck.sp] w]
-    puts $channel [join [list \
-        "* test_ota: ota_dc on $name at $corner" \
-        ".lib $kit::mos_lib [kit::get process_section $process]" \
-        ".lib cornerCAP.lib $caps" \
-        ".temp [dict get $conditions temp]" \
-        ".param vdd = [dict get $conditions vdd]" \
-        ".include ota.spice" \
-        ".include bias.spice" \
-        {*}$body] \n]
-    close $channel
+    set dir [bench_deck [file join $scratch $name] "* test_ota: ota_dc on $name at $corner" \
+        $corner [list ota.spice $netlist bias.spice $bias_netlist] $body $patch]
     spice::run $dir
     return $dir
 }
@@ -163,8 +98,8 @@ proc run_bench {name corner {patch {}} {before {}} {after {}}} {
 # Cases just past each limit
 # ======================================================================
 
-set gain_limit  [limit_min ota_dc.gain_db]
-set swing_limit [limit_min ota_dc.swing_vpp]
+set gain_limit  [spec_limit $limits_path ota_dc.gain_db min]
+set swing_limit [spec_limit $limits_path ota_dc.swing_vpp min]
 
 test limits {both rows have a numeric min} -body {
     list $gain_limit $swing_limit

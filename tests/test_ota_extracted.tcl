@@ -6,11 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-source [file join $root lib kit kit.tcl]
-kit::load ihp-sg13g2
-source [file join $root lib headroom spice.tcl]
-lappend auto_path [file join $root benches] [file join $root lib headroom]
-package require headroom 0.1
+load_simulation
 package require ota_measure 0.1
 
 # The extracted netlist is the one that signoff simulates for the ota
@@ -28,27 +24,10 @@ set allowed_drop 3.0
 # ota_dc at one corner with the given ota netlist and the bias schematic
 proc run_dc {name corner ota} {
     global root scratch bias_netlist
-    foreach path [list $ota $bias_netlist] {
-        if {![file exists $path]} {
-            error "no $path: run make first"
-        }
-    }
-    set dir [file join $scratch $name]
-    file mkdir $dir
-    file copy -force $ota [file join $dir ota.spice]
-    file copy -force $bias_netlist [file join $dir bias.spice]
-    set body [lrange [split [read_file [file join $root benches ota_dc.sp]] \n] 1 end]
-    set conditions [dict get [headroom::corners] $corner]
-    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
-    write_file [file join $dir deck.sp] [join [list \
-        "* test_ota_extracted: ota_dc on $name at $corner" \
-        ".lib $kit::mos_lib [kit::get process_section [dict get $conditions process]]" \
-        ".lib cornerCAP.lib $caps" \
-        ".temp [dict get $conditions temp]" \
-        ".param vdd = [dict get $conditions vdd]" \
-        ".include ota.spice" \
-        ".include bias.spice" \
-        {*}$body] \n]\n
+    set dir [bench_deck [file join $scratch $name] \
+        "* test_ota_extracted: ota_dc on $name at $corner" $corner \
+        [list ota.spice $ota bias.spice $bias_netlist] \
+        [bench_lines [file join $root benches ota_dc.sp]]]
     spice::run $dir
     return [ota_measure::post $dir]
 }

@@ -38,13 +38,6 @@ proc centroids {grid} {
     return $result
 }
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
 # ======================================================================
 # Matched arrays of the ota
 # ======================================================================

@@ -6,11 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-source [file join $root lib kit kit.tcl]
-kit::load ihp-sg13g2
-source [file join $root lib headroom spice.tcl]
-lappend auto_path [file join $root lib headroom]
-package require headroom 0.1
+load_simulation
 
 set netlist [file join $root build schematic ota.spice]
 set bias_netlist [file join $root build schematic bias.spice]
@@ -23,30 +19,10 @@ set bias_netlist [file join $root build schematic bias.spice]
 # returns the printed figures as a dict
 proc run_noise {name corner {patch {}}} {
     global root scratch netlist bias_netlist
-    foreach path [list $netlist $bias_netlist] {
-        if {![file exists $path]} {
-            error "no $path: run make first"
-        }
-    }
-    set dir [file join $scratch $name]
-    file mkdir $dir
-    file copy -force $netlist [file join $dir ota.spice]
-    file copy -force $bias_netlist [file join $dir bias.spice]
-    if {$patch ne {}} {
-        exec patch -p1 -s -d $dir -i [file join $root tests cases $patch]
-    }
-    set body [lrange [split [read_file [file join $root benches ota_noise.sp]] \n] 1 end]
-    set conditions [dict get [headroom::corners] $corner]
-    set caps [expr {[dict exists $conditions cap] ? "cap_[dict get $conditions cap]" : "cap_typ"}]
-    write_file [file join $dir deck.sp] [join [list \
-        "* test_ota_noise: ota_noise on $name at $corner" \
-        ".lib $kit::mos_lib [kit::get process_section [dict get $conditions process]]" \
-        ".lib cornerCAP.lib $caps" \
-        ".temp [dict get $conditions temp]" \
-        ".param vdd = [dict get $conditions vdd]" \
-        ".include ota.spice" \
-        ".include bias.spice" \
-        {*}$body] \n]\n
+    set dir [bench_deck [file join $scratch $name] \
+        "* test_ota_noise: ota_noise on $name at $corner" $corner \
+        [list ota.spice $netlist bias.spice $bias_netlist] \
+        [bench_lines [file join $root benches ota_noise.sp]] $patch]
     spice::run $dir
     set figures {}
     foreach {- key value} [regexp -all -inline -line \

@@ -9,13 +9,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join $root benches]
 package require ramp_measure 0.1
 
-proc errmsg {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error: $message"
-}
-
 # A ramp run written as wrdata would: vout = gain (vx - centre),
 # clipped at clip, with vx rising at 2 V/s from start_level at 60 us
 proc ramp_wave {path gain centre {clip 0.5} {start_level -0.45e-3}} {
