@@ -64,7 +64,7 @@ Size        26.88 x 8.77 um
 area_um2    235.74
 ==========  ===============
 
-Each gate is clean in Magic's full DRC and in the kit's KLayout deck, and extracts to the devices of its roles (tests/test_clocks.tcl, section 6). The kit's KLayout LVS deck, which ``make kit-lvs`` runs on the tiles only, matched the cell in strict port mode in one run outside make on the same commit (Clock generator, crossings and corners). On the same commit rules/lu_b.py, which ``make rules`` runs on the cell, gave PASS with a worst LU.b distance of 1.350 um, and rules/wide_metal.py found no wide line to measure.
+Each gate is clean in Magic's full DRC and in the kit's KLayout deck, and extracts to the devices of its roles (tests/test_clocks.tcl, section 6). The kit's KLayout LVS deck, which ``make kit-lvs`` then ran on the tiles only, matched the cell in strict port mode in one run outside make on the same commit (Clock generator, crossings and corners). ``make kit-lvs`` on commit a0b1d44, which runs the deck on every modulator cell, matched it again (26 devices). On the same commit rules/lu_b.py, which ``make rules`` runs on the cell, gave PASS with a worst LU.b distance of 1.350 um, and rules/wide_metal.py found no wide line to measure.
 
 5. Timing
 =========

@@ -119,7 +119,11 @@ XN and XP each see the same neighbours. Every track of a matched net
 runs from the left end of the rows to the further strap of its pair.
 The other straps are mirrored about a VDD strap in the middle, and a
 VDD strap lies between CLK and them. The ports are labelled on Metal3
-at the top of the core's straps.
+at the top of the core's straps. The pair tile is written with its own
+port labels (S, DA, DB, GA, GB), which are erased in the placed tile,
+because the kit's KLayout LVS deck takes every label of the flattened
+cell as a pin. The tile's own GDS, which ``make rules`` checks, keeps
+them.
 
 The layout is 27.0 um by 97.4 um (2629.5 um2). The extraction of the
 signoff run in section 6 holds 428 fF of wiring capacitance. An earlier
@@ -199,8 +203,26 @@ ns over the samples and kickback_mv 34.0 to 35.4 mV.
 the kit's DRC deck, the Magic and Netgen LVS against
 build/schematic/comparator.spice, and the extraction. rules/lu_b.py
 (worst distance 14.28 um) and rules/wide_metal.py passed on
-build/dsm2/comparator.gds of the same build. The kit's KLayout LVS deck
-(make kit-lvs) runs on the tiles only and was not run on this cell.
+build/dsm2/comparator.gds of the same build.
+
+On commit a0b1d44, where the pair's labels are erased, the runs below
+gave these results.
+
+====================================================================  =====================================
+Command                                                               Result
+====================================================================  =====================================
+``signoff run signoff/dsm2.toml --only drc,lvs,pex -j 2``             drc, lvs and pex passed, 4 of 4 cells
+``signoff sim signoff/dsm2.toml comparator --corner tt --samples 0``  offset_mv -1.8906, decision_ns 5.167,
+                                                                      kickback_mv 34.8
+``make kit-lvs``                                                      comparator PASS, 26 devices, 23
+                                                                      after the deck merged parallel ones
+====================================================================  =====================================
+
+The figures at tt equal those of section 5. Before the labels were
+erased, the kit's deck found every device and net of the schematic, but
+its strict port mode failed the cell. The extracted comparator had the
+pins S, DA and DB, which the schematic lacks, and the input pins were
+named GA,INP and GB,INN.
 
 tests/test_comparator.tcl passed its 18 cases on commit 5af24e0. It
 runs the bench's control block on a behavioural comparator. A flip

@@ -203,7 +203,7 @@ written" where the part or test does not exist.
      - The kit's KLayout LVS deck fails on the landed mirror: no circuit from the X-form netlist, leaf labels as extra pins, dummies without extracted counterparts.
      - high
      - `make check` runs the kit's KLayout LVS deck on every tile and block in strict port mode, with the reader's netlist form, no leaf labels and dummies alike in both views.
-     - `make kit-lvs` in `make check` runs the kit's deck in strict port mode on every built tile (checks/kit_lvs.tcl); the tiles write the .cdl form and GDS beside the simulation netlist, the leaf cells carry no labels, and the dummies are in neither the .cdl netlist nor the deck's simplified extraction. tests/test_kit_lvs.tcl runs the deck on both tiles and on a copy built with tests/faults/mirror_output_open.patch, which fails it, and checks recorded runs, a missing GDS or netlist and output cut before the summary. The same target runs the deck on every laid-out modulator cell against its schematic in the .cdl form (lib/dsm2/cdl.tcl), and the ota passes it (Folded-cascode OTA, section 7).
+     - `make kit-lvs` in `make check` runs the kit's deck in strict port mode on every built tile (checks/kit_lvs.tcl); the tiles write the .cdl form and GDS beside the simulation netlist, the leaf cells carry no labels, and the dummies are in neither the .cdl netlist nor the deck's simplified extraction. tests/test_kit_lvs.tcl runs the deck on both tiles and on a copy built with tests/faults/mirror_output_open.patch, which fails it, and checks recorded runs, a missing GDS or netlist and output cut before the summary. The same target runs the deck on every laid-out modulator cell against its schematic in the .cdl form (lib/dsm2/cdl.tcl), and the ota passes it (Folded-cascode OTA, section 7). A tile's port labels become pins of the cell that places it, so the comparator erases those of its pair tile. tests/test_dsm2_kit_lvs.tcl runs the deck on the comparator, which passes, and on a copy built with tests/cases/comparator_pair_labels.patch, which keeps the labels and fails (StrongARM comparator, section 6).
    * - R27
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
