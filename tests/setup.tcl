@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# setup.tcl: scratch folder and file helpers of the tests
+# setup.tcl: scratch folder and shared helpers of the tests
 # ----------------------------------------------------------------------
 
 # Sourced by a test file after tcltest is loaded; sets root and scratch

@@ -48,7 +48,7 @@ The folders below hold the project.
 | cells/leaf | hand-drawn Magic leaf cells |
 | cells/leaf/gates | hand-drawn Magic gates of the clock generator (inverter, delay inverter, two-input NOR), each with its own rails, ties and N-well; checked by tests/test_clocks.tcl |
 | cells/schematic | xschem schematics of the modulator's cells (bias, ota, comparator, clocks) and their generated parameter files |
-| lib/dsm2 | the design scripts that size the schematic cells, the netlister that fills their sizes in, the layout procs of the cells, the writer of the .cdl form and the finger merge of the lean netlists |
+| lib/dsm2 | the design scripts that size the schematic cells, the netlister that fills their sizes in, the layout procs of the cells, the writer of the .cdl form, the finger merge of the lean netlists, and the file reader and writer these three share (files.tcl) |
 | benches | ngspice decks, the Tcl measurement that reads their sweeps, and the headroom study that generates the gain table |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | tests (tests/cases holds inputs written here, tests/fixtures recorded output of the kit's tools) |
