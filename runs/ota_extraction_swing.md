@@ -33,3 +33,14 @@ The same comparison at tt and at the fast_hot_low crossing is given below.
 The bias extraction costs 5 mVpp and the ota extraction 85 mVpp at slow_hot. Nearly all of the ota's share comes from the wiring capacitance on the four switched nodes of the CMFB, the plates of the reset capacitors CRP and CRN (RAP and RAN switch between VCM and an output, RBP and RBN between VBP and CMC). Each of these nodes carries 49 to 97 fF of wiring in the lean netlist (largest terms 20 to 24 fF to VSS, to the other reset capacitor's plate and across the capacitor, 13 to 18 fF to VBP, VCM and CMC), against about 76 fF for a reset capacitor of two 5 x 5 um units. A parasitic Cp from an RB node to a quiet net moves a charge Cp (VBP - V_CMC) into CMC every period, so in steady state the output common mode is shifted by about (Cp / CR)(VBP - V_CMC) from where the reset capacitors alone would hold it, which takes swing from one side. The capacitances on the outputs, on CMC and on the folding nodes cost 14 mVpp or less each.
 
 At fast_hot_low the ota schematic still misses both rows (49.939 dB, 0.8749 Vpp), so that crossing is missed by the design as well as by the extraction. The remedy for the extraction loss is in the layout of the CMFB: the RA and RB tracks run 62 to 65 um along the channel between the capacitor tile and the switch tiles, at a 0.6 um pitch on four adjacent tracks between the CMC and PHI1B tracks (read from the Metal2 shapes of build/dsm2/ota.gds), and their straps cross the capacitor tile. Shorter and separated routes for these four nets, with the switches placed next to the capacitors, were not yet drawn when these runs were made.
+
+## 4. Layout change
+
+On commit 9fd1eee (the ota drawn by tiles::cc_pair and tiles::cascode_sources, the bias of commit 942201a) the ota's CMFB routing was changed so that RBP and RBN keep off fixed nets. In the switch rows their tracks and straps now lie between the reset-capacitor plates (order VCM, VBP, CMC, RAP, RBP, RBN, RAN), in place of beside VBP and CMC. The reset capacitors come first and last in the capacitor tile's plate order, where their RB plates have no VSS strap beside them, and the four plates take adjacent channel tracks. The table below gives ota_dc before and after, from `signoff sim signoff/dsm2.toml ota_dc --corner C --samples 0` on the rebuilt lean netlists of commits 9fd1eee and a6d41ab.
+
+| Corner | 9fd1eee | a6d41ab |
+|---|---|---|
+| tt | 56.513 dB, 1.3089 Vpp | 56.566 dB, 1.3221 Vpp |
+| slow_hot | 50.995 dB, 0.8031 Vpp | 51.055 dB, 0.8223 Vpp |
+
+The wiring on RBP falls from 49 fF to about 20 fF to fixed nets (10.7 fF to VSS, 5.2 fF to PHI1B, 4.2 fF to CMC, in a trial build of the same change on commit 942201a), and a copy of that trial netlist with those remaining capacitors deleted read 0.8910 Vpp at slow_hot. The rest comes from the capacitor tile's per-row tracks over the substrate and from the switch units themselves. The row stays missed because the schematics reach only 0.8858 Vpp at slow_hot (Bias cell, section 7).
