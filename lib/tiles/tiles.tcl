@@ -794,6 +794,197 @@ proc tiles::cascode_mirror {size sizing outdir {ring {}}} {
 }
 
 # ======================================================================
+# Multi-output mirror
+# ======================================================================
+
+# Common-centroid arrays of a mirror with one diode and any number of
+# outputs, for tiles::array_band and tiles::array_tile.  mirror is a
+# dict of unit (kit unit key), gate (the diode's gate and drain net),
+# diode {NAME COUNT}, outputs {{NAME COUNT DRAIN} ...} and grid {ROWS
+# COLS}.  cascodes, when given, is a dict of unit, gate, devices {{NAME
+# OUTPUT COUNT DRAIN} ...} and grid: each cascode sits on the drain of
+# the output it names.  Sources and bodies go to VSS for nmos units and
+# to VDD for pmos units.  Returns the source array and then the cascode
+# array, if any.
+proc tiles::mirror_arrays {mirror {cascodes {}}} {
+    set kind [mirror_kind mirror $mirror {unit gate diode outputs grid}]
+    set rail [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+    set gate [dict get $mirror gate]
+
+    # Diode and outputs
+    set entries [list [concat [dict get $mirror diode] [list $gate]]]
+    if {[llength [dict get $mirror diode]] != 2} {
+        error "tiles: a mirror diode must be a name and a unit count, got '[dict get $mirror diode]'"
+    }
+    if {[llength [dict get $mirror outputs]] == 0} {
+        error "tiles: a mirror needs one output device at least"
+    }
+    foreach output [dict get $mirror outputs] {
+        if {[llength $output] != 3} {
+            error "tiles: a mirror output must be a name, a unit count and a drain net, got '$output'"
+        }
+        lappend entries $output
+    }
+    set counts {}
+    set devices {}
+    set tracks [list $rail $gate]
+    foreach entry $entries {
+        lassign $entry name count drain
+        mirror_count $name $count $counts
+        dict set counts $name $count
+        dict set devices $name [list S $rail G $gate D $drain B $rail]
+        if {$drain ni $tracks} { lappend tracks $drain }
+        dict set drain_of $name $drain
+    }
+    set arrays [list [mirror_array [dict get $mirror unit] $counts \
+        [dict get $mirror grid] $devices $tracks]]
+    set source_counts $counts
+    if {$cascodes eq {}} {
+        return $arrays
+    }
+
+    # Cascodes on the outputs' drains
+    set cascode_kind [mirror_kind cascode $cascodes {unit gate devices grid}]
+    if {$cascode_kind ne $kind} {
+        error "tiles: the cascodes are $cascode_kind units under an $kind mirror"
+    }
+    set cascode_gate [dict get $cascodes gate]
+    if {[llength [dict get $cascodes devices]] == 0} {
+        error "tiles: a cascode array needs one device at least"
+    }
+    set counts {}
+    set devices {}
+    set sources {}
+    set drains {}
+    set taken {}
+    foreach entry [dict get $cascodes devices] {
+        if {[llength $entry] != 4} {
+            error "tiles: a cascode must be a name, its output, a unit count and a drain net, got '$entry'"
+        }
+        lassign $entry name output count drain
+        if {![dict exists $drain_of $output] || $output eq [lindex [dict get $mirror diode] 0]} {
+            error "tiles: cascode $name sits on '$output', which is no output of the mirror"
+        }
+        if {$output in $taken} {
+            error "tiles: output $output has two cascodes"
+        }
+        lappend taken $output
+        mirror_count $name $count [dict merge $source_counts $counts]
+        dict set counts $name $count
+        set source [dict get $drain_of $output]
+        dict set devices $name [list S $source G $cascode_gate D $drain B $rail]
+        lappend sources $source
+        lappend drains $drain
+    }
+    set tracks [list $rail]
+    foreach net [concat $sources [list $cascode_gate] $drains] {
+        if {$net ni $tracks} { lappend tracks $net }
+    }
+    lappend arrays [mirror_array [dict get $cascodes unit] $counts \
+        [dict get $cascodes grid] $devices $tracks]
+    return $arrays
+}
+
+# Device kind of a mirror or cascode dict, after checking its keys
+proc tiles::mirror_kind {role spec keys} {
+    if {[catch {dict size $spec}]} {
+        error "tiles: the $role is not a dict: '$spec'"
+    }
+    foreach key $keys {
+        if {![dict exists $spec $key] || [string trim [dict get $spec $key]] eq ""} {
+            error "tiles: the $role has no '$key'"
+        }
+    }
+    set gate [dict get $spec gate]
+    if {[llength $gate] != 1} {
+        error "tiles: the $role gate must be one net, got '$gate'"
+    }
+    set unit [unit_entry [dict get $spec unit]]
+    foreach kind {nmos pmos} {
+        if {[dict get $unit device] eq [kit::get devices $kind]} {
+            return $kind
+        }
+    }
+    error "tiles: the $role unit [dict get $spec unit] is no transistor"
+}
+
+# A unit count above zero, on a name not used yet
+proc tiles::mirror_count {name count counts} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "tiles: mirror device $name has unit count '$count', not a whole number above zero"
+    }
+    if {[dict exists $counts $name]} {
+        error "tiles: mirror device $name is named twice"
+    }
+}
+
+# One array dict, its devices common-centroid in the grid
+proc tiles::mirror_array {unit counts grid devices tracks} {
+    if {[llength $grid] != 2} {
+        error "tiles: a mirror grid must be rows and columns, got '$grid'"
+    }
+    lassign $grid rows cols
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    if {[string is integer -strict $rows] && [string is integer -strict $cols]
+            && $total > $rows * $cols} {
+        error "tiles: [join [dict keys $counts] {, }] need $total units, more than a\
+            $rows x $cols grid holds"
+    }
+    set cells [cc_grid $counts $rows $cols]
+
+    # tiles::array_band gives each row a track for every net that it
+    # holds, so a row with fewer nets is shallower.  From three rows on,
+    # that moves the rows off their mirror positions, so every row must
+    # hold the same nets.
+    if {$rows > 2} {
+        set first {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set nets {}
+            foreach name [lsort -unique [lindex $cells $r]] {
+                if {$name eq ""} { continue }
+                foreach pin {S G D} { lappend nets [dict get $devices $name $pin] }
+            }
+            set nets [lsort -unique $nets]
+            if {$r == 0} {
+                set first $nets
+            } elseif {$nets ne $first} {
+                error "tiles: row $r of the $rows x $cols grid holds the nets {$nets} and\
+                    row 0 {$first}, so their track channels differ and the rows leave\
+                    their mirror positions"
+            }
+        }
+    }
+
+    # Every device on the grid's centre
+    if {[dict size $counts] > 1} {
+        set sums {}
+        for {set r 0} {$r < $rows} {incr r} {
+            for {set c 0} {$c < $cols} {incr c} {
+                set name [lindex $cells $r $c]
+                if {$name eq ""} { continue }
+                dict lappend sums $name [list $r $c]
+            }
+        }
+        dict for {name places} $sums {
+            set sum_r 0.0
+            set sum_c 0.0
+            foreach place $places {
+                lassign $place r c
+                set sum_r [expr {$sum_r + $r}]
+                set sum_c [expr {$sum_c + $c}]
+            }
+            set count [llength $places]
+            if {$count != [dict get $counts $name]
+                    || abs($sum_r / $count - ($rows - 1) / 2.0) > 1e-9
+                    || abs($sum_c / $count - ($cols - 1) / 2.0) > 1e-9} {
+                error "tiles: mirror device $name is off the centre of its $rows x $cols grid"
+            }
+        }
+    }
+    return [dict create unit $unit grid $cells devices $devices tracks $tracks swaps {}]
+}
+
+# ======================================================================
 # Capacitor arrays
 # ======================================================================
 
