@@ -28,24 +28,35 @@ namespace eval dsm2::bias {
         MPA  PA  {D XP    G VCP   S VDD   B VDD}
     }
 
-    # Blocks of each group, bottom first: the devices whose units are
-    # interleaved in one set of rows, and whether a dummy row closes the
-    # block below and above
-    variable groups {
+    # Grid (rows, columns) of each array, bottom first.  The mirrors are
+    # drawn by tiles::mirror_arrays, every other device alone in its
+    # array, and each one-unit device in a row of its own between dummy
+    # rows, so that no two of them form an array.
+    variable layout {
         nmos {
-            {devices {MNI MNS1 MNS4 MNS5 MCM MSU} dummy_rows 1}
-            {devices {MNB3}                       dummy_rows 1}
-            {devices {MNA}                        dummy_rows 1}
-            {devices {MNC1 MNC4 MNC5 MNB}         dummy_rows 0}
+            {mirror sources   rows 4 cols 8}
+            {mirror cascodes  rows 5 cols 17}
+            {device MNB       rows 5 cols 19}
+            {device MNB3      rows 2 cols 4}
+            {device MNA       rows 1 cols 2}
+            {device MCM       rows 1 cols 1}
+            {device MSU       rows 1 cols 1}
         }
         pmos {
-            {devices {MPD1 MPS2 MPS3 MPS6}        dummy_rows 1}
-            {devices {MPT MPA MPB}                dummy_rows 0}
+            {mirror sources   rows 3 cols 13}
+            {device MPT       rows 1 cols 3}
+            {device MPB       rows 8 cols 27}
+            {device MPA       rows 1 cols 1}
         }
     }
 
-    # Widest row (um) and the gap between the two group tiles (um)
-    variable row_limit 96.0
+    # Mirror of each group: the diode, its outputs and their cascodes
+    variable mirrors {
+        nmos {diode MNI outputs {MNS1 MNS4 MNS5} cascodes {MNC1 MNS1 MNC4 MNS4 MNC5 MNS5}}
+        pmos {diode MPD1 outputs {MPS2 MPS3 MPS6} cascodes {}}
+    }
+
+    # Gap between the two group rings (um)
     variable group_gap 4.0
 
     variable ports {IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS}
@@ -108,120 +119,92 @@ proc dsm2::bias::units {values} {
 }
 
 # ======================================================================
-# Placement of one group
+# Arrays of one group
 # ======================================================================
 
-# Units of several devices interleaved: each device's units spread
-# evenly over the sequence, so that devices on one gate share a centroid
-# within a unit or two
-proc dsm2::bias::interleave {units names} {
-    set order {}
-    foreach name $names {
-        set count [dict get $units $name count]
-        for {set k 0} {$k < $count} {incr k} {
-            lappend order [list [expr {($k + 0.5) / $count}] $name]
+# The mirror of a group from tiles::mirror_arrays, as a dict of its
+# sources array and its cascodes array, each in the grid that grids names
+proc dsm2::bias::mirror {units kind grids} {
+    variable mirrors
+    set mirror [dict get $mirrors $kind]
+
+    set diode [dict get $mirror diode]
+    set gate [dict get $units $diode nets G]
+    if {[dict get $units $diode nets D] ne $gate} {
+        error "bias_layout: $diode is no diode"
+    }
+    set outputs {}
+    foreach name [dict get $mirror outputs] {
+        if {[dict get $units $name nets G] ne $gate} {
+            error "bias_layout: $name is not on the gate $gate of $diode"
+        }
+        lappend outputs [list $name [dict get $units $name count] [dict get $units $name nets D]]
+    }
+    set sources [dict create unit [dict get $units $diode unit] gate $gate \
+        diode [list $diode [dict get $units $diode count]] outputs $outputs \
+        grid [dict get $grids sources]]
+    if {[dict get $mirror cascodes] eq {}} {
+        return [dict create sources [lindex [tiles::mirror_arrays $sources] 0]]
+    }
+
+    set devices {}
+    foreach {name output} [dict get $mirror cascodes] {
+        if {[dict get $units $name nets S] ne [dict get $units $output nets D]} {
+            error "bias_layout: $name does not sit on the drain of $output"
+        }
+        set cascode_gate [dict get $units $name nets G]
+        set unit [dict get $units $name unit]
+        lappend devices [list $name $output [dict get $units $name count] \
+            [dict get $units $name nets D]]
+    }
+    set cascodes [dict create unit $unit gate $cascode_gate devices $devices \
+        grid [dict get $grids cascodes]]
+    lassign [tiles::mirror_arrays $sources $cascodes] low high
+    return [dict create sources $low cascodes $high]
+}
+
+# The array dicts of a group, bottom first, for tiles::array_tile
+proc dsm2::bias::arrays {units kind} {
+    variable layout
+    set grids {}
+    foreach entry [dict get $layout $kind] {
+        if {[dict exists $entry mirror]} {
+            dict set grids [dict get $entry mirror] [list [dict get $entry rows] [dict get $entry cols]]
         }
     }
+    set drawn [mirror $units $kind $grids]
+
     set result {}
-    foreach item [lsort -real -index 0 [lsort -index 1 $order]] {
-        lappend result [lindex $item 1]
+    set placed {}
+    foreach entry [dict get $layout $kind] {
+        if {[dict exists $entry mirror]} {
+            set array [dict get $drawn [dict get $entry mirror]]
+        } else {
+            set name [dict get $entry device]
+            set nets [dict get $units $name nets]
+            set tracks {}
+            foreach pin {B S G D} {
+                set net [dict get $nets $pin]
+                if {$net ni $tracks} { lappend tracks $net }
+            }
+            set grid [tiles::cc_grid [list $name [dict get $units $name count]] \
+                [dict get $entry rows] [dict get $entry cols]]
+            set array [dict create unit [dict get $units $name unit] grid $grid \
+                devices [list $name $nets] tracks $tracks swaps {}]
+        }
+        lappend result $array
+        lappend placed {*}[dict keys [dict get $array devices]]
+    }
+
+    # Every device of the kind drawn once
+    foreach {device size nets} $::dsm2::bias::devices {
+        set drawn_kind [expr {[string index $device 1] eq "P" ? "pmos" : "nmos"}]
+        set times [llength [lsearch -all -exact $placed $device]]
+        if {$drawn_kind eq $kind && $times != 1} {
+            error "bias_layout: $device is drawn $times times in the $kind group"
+        }
     }
     return $result
-}
-
-# Nets of the units in a row in order of first use, body first
-proc dsm2::bias::row_nets {units names body} {
-    set nets [list $body]
-    foreach name $names {
-        foreach pin {S G D} {
-            set net [dict get $units $name nets $pin]
-            if {$net ni $nets} { lappend nets $net }
-        }
-    }
-    return $nets
-}
-
-# Draws the blocks of one group as rows of units between a dummy at each
-# end, with a tie strip below the first row, after every second row and
-# above the last, and returns the placement
-proc dsm2::bias::place_group {units blocks body tie x_tie_end} {
-    variable row_limit
-    set dummy [list S $body G $body D $body B $body]
-
-    set placement [tiles::placement]
-    set placement [tiles::tie_band $placement $tie $body 0 $x_tie_end]
-    set since_tie 0
-    foreach block $blocks {
-        set names [dict get $block devices]
-        set key [dict get $units [lindex $names 0] unit]
-        foreach name $names {
-            if {[dict get $units $name unit] ne $key} {
-                error "bias_layout: $name is not drawn in $key as the rest of its block"
-            }
-        }
-        set pitch [kit::get units $key pitch]
-        set sequence [interleave $units $names]
-        set columns [expr {max(1, int(floor($row_limit / $pitch)) - 2)}]
-        set row_count [expr {int(ceil(double([llength $sequence]) / $columns))}]
-        set columns [expr {int(ceil(double([llength $sequence]) / $row_count))}]
-
-        set rows {}
-        if {[dict get $block dummy_rows]} {
-            lappend rows [lrepeat $columns {}]
-        }
-        for {set r 0} {$r < $row_count} {incr r} {
-            lappend rows [lrange $sequence [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
-        }
-        if {[dict get $block dummy_rows]} {
-            lappend rows [lrepeat $columns {}]
-        }
-
-        foreach row $rows {
-            set slots [list [list dummy $dummy]]
-            set used {}
-            foreach name $row {
-                if {$name eq {}} {
-                    lappend slots [list dummy $dummy]
-                } else {
-                    lappend slots [list unit [dict get $units $name nets]]
-                    lappend used $name
-                }
-            }
-            while {[llength $slots] < $columns + 1} {
-                lappend slots [list dummy $dummy]
-            }
-            lappend slots [list dummy $dummy]
-            set placement [tiles::row_band $placement $key $slots [row_nets $units $used $body] 0]
-            incr since_tie
-            if {$since_tie == 2} {
-                set placement [tiles::tie_band $placement $tie $body 0 $x_tie_end]
-                set since_tie 0
-            }
-        }
-    }
-    if {$since_tie > 0} {
-        set placement [tiles::tie_band $placement $tie $body 0 $x_tie_end]
-    }
-    tiles::latchup_check $placement [kit::get rules latchup_um]
-    return $placement
-}
-
-# Widest row of a group's blocks (um)
-proc dsm2::bias::group_width {units blocks} {
-    variable row_limit
-    set width 0.0
-    foreach block $blocks {
-        set names [dict get $block devices]
-        set key [dict get $units [lindex $names 0] unit]
-        set pitch [kit::get units $key pitch]
-        set total 0
-        foreach name $names { incr total [dict get $units $name count] }
-        set columns [expr {max(1, int(floor($row_limit / $pitch)) - 2)}]
-        set row_count [expr {int(ceil(double($total) / $columns))}]
-        set columns [expr {int(ceil(double($total) / $row_count))}]
-        set width [expr {max($width, ($columns + 2) * $pitch)}]
-    }
-    return $width
 }
 
 # ======================================================================
@@ -229,11 +212,12 @@ proc dsm2::bias::group_width {units blocks} {
 # ======================================================================
 
 # The NMOS group in a substrate ring and the PMOS group in an N-well ring
-# above it, each routed to the same column of straps, which are joined
-# across the gap and carry the port labels there
+# above it, each drawn by tiles::array_tile with the same list of
+# straps.  The PMOS tile is moved sideways so that its straps line up
+# with the NMOS ones, and the straps are joined across the gap, where
+# the ports are labelled.
 proc dsm2::bias::draw {outdir} {
     variable params
-    variable groups
     variable straps
     variable ports
     variable group_gap
@@ -249,52 +233,39 @@ proc dsm2::bias::draw {outdir} {
     set subdir [file join $outdir bias]
     file mkdir $subdir
 
-    set x_right 0.0
-    foreach kind {nmos pmos} {
-        set x_right [expr {max($x_right, [group_width $units [dict get $groups $kind]])}]
-    }
-    set x_tie_end [expr {$x_right + 2 * [kit::get grid strap_offset]
-        + [kit::get grid strap_pitch] * [llength $straps]}]
-    set tie_length [kit::get ties substrate length]
-    set x_tie_end [expr {ceil($x_tie_end / $tie_length) * $tie_length}]
-
     # Group tiles, each inside its guard ring
-    foreach kind {nmos pmos} body {VSS VDD} tie {substrate well} {
-        set cell bias_$kind
-        tiles::start_cell $cell
-        set placement [place_group $units [dict get $groups $kind] $body $tie $x_tie_end]
-        set well_end [expr {$kind eq "pmos" ? $x_tie_end : {}}]
-        tiles::finish_tile $cell $placement $straps $x_right {} $subdir $well_end $tie $body
-        set top($kind) [dict get $placement top]
-        select top cell
-        set bounds($kind) [box values]
+    foreach kind {nmos pmos} {
+        set tile($kind) [tiles::array_tile bias_$kind $kind [arrays $units $kind] $straps $subdir]
     }
 
     # The PMOS tile above the NMOS one, rings group_gap apart
+    set first [lindex $straps 0]
+    set dx [expr {[dict get $tile(nmos) straps $first] - [dict get $tile(pmos) straps $first]}]
+    set pitch [kit::get grid strap_pitch]
+    set nmos_top [lindex [dict get $tile(nmos) bbox] 3]
+    set pmos_bottom [lindex [dict get $tile(pmos) bbox] 1]
+    set low [expr {ceil(($nmos_top + $group_gap - $pmos_bottom) / $pitch) * $pitch}]
     tiles::start_cell bias
     tiles::place bias_nmos 0 0
-    set low [expr {[lindex $bounds(nmos) 3] + $group_gap - [lindex $bounds(pmos) 1]}]
-    set low [expr {ceil($low / [kit::get grid strap_pitch]) * [kit::get grid strap_pitch]}]
-    tiles::place bias_pmos 0 $low
+    tiles::place bias_pmos $dx $low
 
     # Straps joined across the gap, ports labelled on the joints
     set pad [expr {[kit::get rules via_pad] / 2.0}]
     set layer [kit::get layers strap]
-    set index 0
-    set k 0
+    set from [dict get $tile(nmos) top]
     foreach net $straps {
-        set x [expr {$x_right + [kit::get grid strap_offset] + [kit::get grid strap_pitch] * $k}]
-        tiles::paint_rect $layer [expr {$x - $pad}] [expr {$top(nmos) - $pad}] \
+        set x [dict get $tile(nmos) straps $net]
+        tiles::paint_rect $layer [expr {$x - $pad}] [expr {$from - $pad}] \
             [expr {$x + $pad}] [expr {$low + $pad}]
-        incr k
     }
-    set label_y [expr {([lindex $bounds(nmos) 3] + $low + [lindex $bounds(pmos) 1]) / 2.0}]
+    set label_y [expr {($nmos_top + $low + $pmos_bottom) / 2.0}]
+    set height [kit::get labels height]
+    set index 0
     foreach net $ports {
         incr index
-        set x [expr {$x_right + [kit::get grid strap_offset]
-            + [kit::get grid strap_pitch] * [lsearch -exact $straps $net]}]
-        tiles::port_label $net $layer [expr {$x - $pad}] [expr {$label_y - [kit::get labels height] / 2.0}] \
-            [expr {$x + $pad}] [expr {$label_y + [kit::get labels height] / 2.0}] $index
+        set x [dict get $tile(nmos) straps $net]
+        tiles::port_label $net $layer [expr {$x - $pad}] [expr {$label_y - $height / 2.0}] \
+            [expr {$x + $pad}] [expr {$label_y + $height / 2.0}] $index
     }
 
     # Magic names the cell after the path it is saved to, so the GDS is
