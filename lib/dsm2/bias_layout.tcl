@@ -28,25 +28,25 @@ namespace eval dsm2::bias {
         MPA  PA  {D XP    G VCP   S VDD   B VDD}
     }
 
-    # Grid (rows, columns) of each array, bottom first.  The mirrors are
-    # drawn by tiles::mirror_arrays, every other device alone in its
-    # array, and each one-unit device in a row of its own between dummy
-    # rows, so that no two of them form an array.
+    # Arrays of each group, bottom first.  A mirror array takes the grid
+    # given (rows, columns), and every other device an array of its own
+    # in as few rows of at most cols units as hold it, so that a one-unit
+    # device stands alone between dummy rows.
     variable layout {
         nmos {
             {mirror sources   rows 4 cols 8}
             {mirror cascodes  rows 5 cols 17}
-            {device MNB       rows 5 cols 19}
-            {device MNB3      rows 2 cols 4}
-            {device MNA       rows 1 cols 2}
-            {device MCM       rows 1 cols 1}
-            {device MSU       rows 1 cols 1}
+            {device MNB       cols 19}
+            {device MNB3      cols 4}
+            {device MNA       cols 19}
+            {device MCM       cols 8}
+            {device MSU       cols 8}
         }
         pmos {
             {mirror sources   rows 3 cols 13}
-            {device MPT       rows 1 cols 3}
-            {device MPB       rows 8 cols 27}
-            {device MPA       rows 1 cols 1}
+            {device MPT       cols 27}
+            {device MPB       cols 27}
+            {device MPA       cols 27}
         }
     }
 
@@ -187,8 +187,10 @@ proc dsm2::bias::arrays {units kind} {
                 set net [dict get $nets $pin]
                 if {$net ni $tracks} { lappend tracks $net }
             }
-            set grid [tiles::cc_grid [list $name [dict get $units $name count]] \
-                [dict get $entry rows] [dict get $entry cols]]
+            set count [dict get $units $name count]
+            set rows [expr {int(ceil(double($count) / [dict get $entry cols]))}]
+            set cols [expr {int(ceil(double($count) / $rows))}]
+            set grid [tiles::cc_grid [list $name $count] $rows $cols]
             set array [dict create unit [dict get $units $name unit] grid $grid \
                 devices [list $name $nets] tracks $tracks swaps {}]
         }
