@@ -158,9 +158,8 @@ kit-lvs: all
 # The project's own LU.b, wide-metal spacing and tile scripts on every
 # built tile, one line a tile and rule; the modulator's cells take LU.b
 # and wide-metal whole and the tile check on their matched group tiles
-# (the bias groups fail it and stand in tests/misses)
 DSM2_MATCHED := ota/ota_pair ota/ota_nsources ota/ota_psources ota/ota_caps \
-                comparator/comparator_pair
+                comparator/comparator_pair bias/bias_nmos bias/bias_pmos
 PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 rules: all
 	@status=0; \
