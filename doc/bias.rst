@@ -117,34 +117,46 @@ The limits of benches/bias_measure.tcl are a start error of 1 %, ratios of 0.8 t
 6. Layout
 =========
 
-lib/dsm2/bias_layout.tcl (``dsm2::layout_bias``) draws the cell from the sizes in bias_params.spice and writes build/dsm2/bias.gds, bias.mag and bias.cdl, with its two group tiles under build/dsm2/bias. The NMOS devices form the tile bias_nmos inside a substrate guard ring, and the PMOS devices form bias_pmos in one N-well inside a well guard ring, 4 um above it. Each group is a column of blocks of one leaf unit each, in rows of at most 96 um with a dummy at each row end and a tie strip after every second row. The blocks are listed below, bottom first.
+lib/dsm2/bias_layout.tcl (``dsm2::layout_bias``) draws the cell from the sizes in bias_params.spice and writes build/dsm2/bias.gds, bias.mag and bias.cdl, with its two group tiles under build/dsm2/bias. The NMOS devices form the tile bias_nmos (76.7 x 201.7 um) inside a substrate guard ring, and the PMOS devices form bias_pmos (72.2 x 111.1 um) in one N-well inside a well guard ring, 4 um above it. Each tile is drawn by tiles::array_tile as a stack of arrays, each array drawn by tiles::array_band with a dummy row below and above it, a dummy at both ends of every row and tie strips at odd row counts from its edges.
 
-=========  ==========================================  ============  ==========
-Tile       Devices                                     Leaf unit     Dummy rows
-=========  ==========================================  ============  ==========
-bias_nmos  XMNI, XMNS1, XMNS4, XMNS5, XMCM, XMSU       nmos_w1_l5    yes
-bias_nmos  XMNB3                                       nmos_w4_l5    yes
-bias_nmos  XMNA                                        nmos_src      yes
-bias_nmos  XMNC1, XMNC4, XMNC5, XMNB                   nmos_w4_l2    no
-bias_pmos  XMPD1, XMPS2, XMPS3, XMPS6                  pmos_w2_l1    yes
-bias_pmos  XMPT, XMPA, XMPB                            pmos_w2_l1    no
-=========  ==========================================  ============  ==========
+The two mirrors come from tiles::mirror_arrays, which places every device of an array on the centre of its grid through tiles::cc_grid. The NMOS mirror is a source array of the IBIAS diode and its three copies, with a cascode array on VCN above it, and the PMOS mirror is the VBP diode and its three copies. Every other device is an array of its own, in as few rows as hold it. The one-unit devices XMCM, XMSU and XMPA share a leaf unit with a mirror array, and a second one-unit device of another net in the same run of rows could not share its centre, so each stands in a row of its own between dummy rows. The arrays are listed below, bottom first.
 
-Within a block the fingers of each device are spread evenly over the sequence of slots, so the sinks on the IBIAS gate and the mirrors on the VBP gate share their centroids to within a unit or two. The sink and mirror counts (6, 6, 10 and 6 fingers, and 8, 15, 8 and 6) fit no n x n pattern of tiles::cascode_sources or tiles::cascode_mirror, so the rows are placed by the project's row, tie, route and guard ring procs (tiles::row_band, tiles::tie_band, tiles::finish_tile, tiles::guard_ring) rather than by a tile proc. Both groups route every net to one column of Metal3 straps at the same x, and the straps are joined across the gap between the rings, where the ports are labelled. The checks below were run on commit 1c40f3a.
+=========  ======================================  ============  =======  ======================
+Tile       Devices (units)                         Leaf unit     Grid     Drawn by
+=========  ======================================  ============  =======  ======================
+bias_nmos  XMNI 6, XMNS1 6, XMNS4 10, XMNS5 6      nmos_w1_l5    4 x 8    tiles::mirror_arrays
+bias_nmos  XMNC1 22, XMNC4 37, XMNC5 22            nmos_w4_l2    5 x 17   tiles::mirror_arrays
+bias_nmos  XMNB 95                                 nmos_w4_l2    5 x 19   tiles::cc_grid
+bias_nmos  XMNB3 8                                 nmos_w4_l5    2 x 4    tiles::cc_grid
+bias_nmos  XMNA 2                                  nmos_src      1 x 2    tiles::cc_grid
+bias_nmos  XMCM 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
+bias_nmos  XMSU 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
+bias_pmos  XMPD1 8, XMPS2 15, XMPS3 8, XMPS6 6     pmos_w2_l1    3 x 13   tiles::mirror_arrays
+bias_pmos  XMPT 3                                  pmos_w2_l1    1 x 3    tiles::cc_grid
+bias_pmos  XMPB 215                                pmos_w2_l1    8 x 27   tiles::cc_grid
+bias_pmos  XMPA 1                                  pmos_w2_l1    1 x 1    tiles::cc_grid
+=========  ======================================  ============  =======  ======================
 
-===========================================================  =========================================
-Command                                                      Result
-===========================================================  =========================================
-``signoff run signoff/dsm2.toml --only drc,lvs,pex``         drc, lvs and pex PASS, bias.area_um2 19581
-``signoff extract signoff/dsm2.toml bias``                   match, 110.2 x 177.7 um
-``python3 rules/lu_b.py build/dsm2/bias.gds bias``           PASS, worst 10.35 um
-``python3 rules/wide_metal.py build/dsm2/bias.gds bias``     PASS, 156 wide edges
-``tclsh checks/kit_lvs.tcl build/kit_lvs build/dsm2 bias``   PASS, 472 devices, 19 after merging
-===========================================================  =========================================
+The odd counts XMNC4 (37) and XMPS2 (15) take the centre cell of their odd grids. tiles::array_band gives every row a track for each net that the row holds, so a row that lacks one device is shallower and, from three rows on, moves the mirrored rows off their centre. tiles::mirror_arrays therefore refuses a grid whose rows hold different nets, which rules out 4 x 7 for the NMOS sources. The grids were chosen for the least area among a handful tried, so the cell is narrow and tall. Both tiles route every net to the same list of Metal3 straps, the PMOS tile is moved sideways so that its straps line up with the NMOS ones, and the straps are joined across the gap between the rings, where the ports are labelled.
 
-The kit's KLayout LVS run in the table compared the layout with a bias.cdl written from the group placements on that commit. Since the merge of the ota's layout, ``make`` writes bias.cdl from the schematic (lib/dsm2/cdl.tcl), as for every modulator cell, and ``make kit-lvs`` holds the layout to it.
+The checks below were run on commit 9b99067 (sign-off) and 841f7cf (make rules and make kit-lvs), whose layouts are equal. The earlier layout of commit 942201a, rebuilt in a scratch copy with the rest of this build, is given beside them, with its sign-off figures of commit 1c40f3a and its wiring of commit f3df96e, which drew the same layout.
 
-Magic extracts every leaf unit as a device of its own, 641 with the dummies in place of the schematic's 19, and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only, the fingers of each device merged into one and the shorted dummies dropped. The runs below used lib/dsm2/merge_extracted.tcl, which the ota's lib/dsm2/merge_fingers.tcl replaced at the merge of the two layouts (it also names each device as in the schematic). Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
+===========================================================  ==========================================  ==========================================
+Command                                                      Result                                      942201a
+===========================================================  ==========================================  ==========================================
+``signoff run signoff/dsm2.toml --only drc,lvs,pex``         drc, lvs and pex PASS, bias.area_um2 24281  drc, lvs and pex PASS, bias.area_um2 19581
+``signoff extract signoff/dsm2.toml bias``                   match, 76.7 x 316.7 um                      match, 110.2 x 177.7 um
+pex wiring of the bias                                       2314 fF                                     2504 fF (on f3df96e)
+``python3 rules/tile_check.py .../bias_nmos.gds bias_nmos``  PASS, 5 arrays, centroids within 0.000 um   FAIL, 14.0 um between two IBIAS copies
+``python3 rules/tile_check.py .../bias_pmos.gds bias_pmos``  PASS, 3 arrays, centroids within 0.000 um   FAIL, 2.0 um between two VBP mirrors
+``python3 rules/lu_b.py build/dsm2/bias.gds bias``           PASS, worst 14.71 um                        PASS, worst 10.35 um
+``python3 rules/wide_metal.py build/dsm2/bias.gds bias``     PASS, 356 wide edges                        PASS, 156 wide edges
+``make kit-lvs`` (bias line)                                 PASS, 19 devices, 19 after merging          PASS, 19 devices, 19 after merging
+===========================================================  ==========================================  ==========================================
+
+tile_check counts five NMOS arrays and three PMOS arrays because a run of rows holding one unit is no array to it. The area grows by 4700 um2, most of it in the dummy rows that every array now has (XMNB, XMNB3 and the cascodes each add two rows of 4/2 or 4/5 um dummies) and in the rows of the one-unit devices.
+
+Magic extracts every leaf unit as a device of its own, 783 with the dummies in place of the schematic's 19 (641 in the layout of commit 942201a), and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only, the fingers of each device merged into one and the shorted dummies dropped. The runs below used lib/dsm2/merge_extracted.tcl, which the ota's lib/dsm2/merge_fingers.tcl replaced at the merge of the two layouts (it also names each device as in the schematic). Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
 
 ==============================================  =========  ===========  ===========
 Bias netlist in ota_dc                          Gain (dB)  Swing (Vpp)  Run time
@@ -167,6 +179,19 @@ slow_hot    51.198     0.8759
 slow_cold   59.059     1.2900
 fast_cold   61.201     1.7895
 ==========  =========  ==========
+
+With the common-centroid layout and both cells on their lean extractions, ``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --corner C --samples 0`` on commit 9b99067 and the same command for noise on commit b4df897 read as follows. The columns marked 942201a are the same runs with the bias layout of that commit, rebuilt and extracted in a scratch copy.
+
+==========  =========  =========  ===========  ===========  ==========  ==========
+Corner      Gain (dB)  942201a    Swing (Vpp)  942201a      Noise (uV)  942201a
+==========  =========  =========  ===========  ===========  ==========  ==========
+tt          56.479     56.481     1.2983       1.2985       14.055      14.055
+slow_hot    50.957     50.958     0.7956       0.7954       17.184      17.184
+slow_cold   58.827     58.828     1.2414       1.2414       12.404      12.404
+fast_cold   60.966     60.969     1.7086       1.7087       11.712      11.712
+==========  =========  =========  ===========  ===========  ==========  ==========
+
+The layout moves the gain by 3 mdB at most and the swing by 0.2 mVpp, and the noise not at all. The swing row stays missed at slow_hot (section 7).
 
 
 7. Folding current at slow_hot

@@ -77,9 +77,9 @@ The cells below are drawn by `make` from lib/dsm2/CELL_layout.tcl, with their si
 
 | Cell | Structure | Ports | Area |
 |---|---|---|---|
-| bias | NMOS group (the IBIAS sinks, the VCMI diode and the start-up device in 1/5 um fingers, the VBN diode in 4/5 um fingers, the cascodes and the stack's upper device in 4/2 um fingers and its lower device in 1/2 um fingers) inside a substrate ring, and PMOS group (the VBP mirrors, the VTAIL diode and the PMOS stack in 2/1 um fingers) in one N-well inside a well ring above it; each device's fingers spread evenly over its block's rows, a dummy at each row end, dummy rows around the matched blocks, a tie strip after every second row, and both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 19581 um2 (110.2 x 177.7 um) |
+| bias | NMOS group inside a substrate ring and PMOS group in one N-well inside a well ring above it, each a stack of arrays drawn by tiles::array_tile with a dummy row below and above every array and a dummy at each row end: the IBIAS mirror (1/5 um sources under 4/2 um cascodes on VCN) and the VBP mirror (2/1 um) from tiles::mirror_arrays, every device of a mirror array on the array's centre, and every other device in an array of its own, the one-unit devices alone between dummy rows; both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 24281 um2 (76.7 x 316.7 um) |
 | comparator | StrongARM latch with an NMOS input pair from the 2x2 nmos pair tile (comparator_pair), and a core of kit units (latch, reset and tail devices, two inverters and a NOR latch) in mirrored rows routed to Metal3 straps | INP INN CLK DOUT DOUTB VDD VSS | 2629.5 um2 (27.0 x 97.4 um) |
 | ota | folded-cascode OTA of int1 in six ringed tiles: the input pair over its tail, the folding sources under their cascodes, the output sources under their cascodes, the CMFB capacitor array, and one row each of the NMOS and PMOS switch devices; every matched pair of devices shares one centroid, and the tiles are joined through a Metal2 channel on which the pins are labelled | INP INN OUTP OUTN VCM PHI1 PHI2 VBN VCN VBP VCP VTAIL VREFB VDD VSS | 43458 um2 |
 | clocks | eleven own gates (cells/leaf/gates) in one row sharing rails and wells by abutment, tracks on Metal3, inside a substrate ring | CLK PHI1 PHI2 PHI1D PHI2D VDD VSS | 235.74 um2 (26.88 x 8.77 um) |
 
-Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 1c40f3a for bias, 5af24e0 for comparator, 4e9d288 for clocks and the last commit of the ota's layout branch (da66cc6) for ota.
+Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 9b99067 for bias, 5af24e0 for comparator, 4e9d288 for clocks and the last commit of the ota's layout branch (da66cc6) for ota.
