@@ -163,7 +163,7 @@ written" where the part or test does not exist.
      - Common centroid is never checked: swapping two source units leaves LVS, the tests and sign-off green.
      - high
      - The project rule check computes each matched device's centroid per array from the built layout.
-     - rules/tile_check.py, run by `make rules` in `make check` on every built tile, groups the placed units of each array by the net of their drain (or top plate) stub and fails an array whose groups' centroids lie more than 5 nm apart; tests/test_tile_check.tcl fails copies of both mirrors built with two source units swapped (3.0 um apart at 2x2, 0.75 um at 4x4), and centroid offsets of 6 nm in both directions.
+     - rules/tile_check.py, run by `make rules` in `make check` on every built tile, groups the placed units of each array by the net of their drain (or top plate) stub and fails an array whose groups' centroids lie more than 5 nm apart; tests/test_tile_check.tcl fails copies of both mirrors built with two source units swapped (3.0 um apart at 2x2, 0.75 um at 4x4), and centroid offsets of 6 nm in both directions. `make rules` also runs it on the matched group tiles of the ota, the comparator and the bias, whose two groups pass it since their mirrors are drawn by tiles::mirror_arrays (Bias cell, section 6).
    * - R19
      - `make KIT=nokit all` exits 0 and writes layouts in technology minimum.
      - medium

@@ -182,6 +182,10 @@ test refuse-garbled-output {an output without a drain is refused} -body {
     errmsg {tiles::mirror_arrays [nmos_mirror {{MNS1 6}}]}
 } -match glob -result {*a name, a unit count and a drain net*}
 
+test refuse-garbled-diode {a diode without a count is refused} -body {
+    errmsg {tiles::mirror_arrays [dict replace [nmos_mirror $outputs] diode MNI]}
+} -match glob -result {*diode must be a name and a unit count*}
+
 test refuse-named-twice {a name used twice is refused} -body {
     errmsg {tiles::mirror_arrays [nmos_mirror {{MNS1 6 n1} {MNS1 6 n4}}]}
 } -match glob -result {*MNS1 is named twice*}

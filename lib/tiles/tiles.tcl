@@ -812,10 +812,10 @@ proc tiles::mirror_arrays {mirror {cascodes {}}} {
     set gate [dict get $mirror gate]
 
     # Diode and outputs
-    set entries [list [concat [dict get $mirror diode] [list $gate]]]
     if {[llength [dict get $mirror diode]] != 2} {
         error "tiles: a mirror diode must be a name and a unit count, got '[dict get $mirror diode]'"
     }
+    set entries [list [concat [dict get $mirror diode] [list $gate]]]
     if {[llength [dict get $mirror outputs]] == 0} {
         error "tiles: a mirror needs one output device at least"
     }
