@@ -193,6 +193,8 @@ fast_cold   60.966     60.969     1.7086       1.7087       11.712      11.712
 
 The layout moves the gain by 3 mdB at most and the swing by 0.2 mVpp, and the noise not at all. The swing row stays missed at slow_hot (section 7).
 
+The fault bias_ratio (tests/faults/bias_ratio.patch) still applies. It gives XMNA 200 units, which the layout draws in 11 rows of 19, and XMNB 10 units in one row. ``signoff run signoff/dsm2.toml --only faults -j 2`` on commit 841f7cf caught it with spec:ota_gain at 34.398 to 43.481 dB over the four corners, against 34.4 to 43.5 dB on commit 74855a2, while the clean copy met the row (50.957 dB at slow_hot).
+
 
 7. Folding current at slow_hot
 ==============================
