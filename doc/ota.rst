@@ -366,10 +366,12 @@ tests/test_ota_extracted.tcl runs ota_dc at tt on both netlists and
 fails when the extracted gain lies more than 3 dB below the schematic's
 (0.302 dB lower on 08897ec, and 0.272 dB lower, 56.529 against 56.801 dB, in ``tclsh tests/run.tcl`` on af88f7e). The swing row, already missed on the
 schematic at slow_hot, loses a further 78 mVpp there, and 42 to 83 mVpp
-at the other corners. The cause of that loss has not been separated; the
-drain areas and perimeters of the drawn units, which the schematic
-leaves to the model's defaults, and the 3.3 pF of wiring capacitance are
-candidates. The noise figures move by at most 0.005 uV rms.
+at the other corners. The noise figures move by at most 0.005 uV rms.
+The loss was later traced to the wiring capacitance on the CMFB's
+reset-capacitor plates RBP and RBN (Swing lost by extraction, sections
+2 and 3, in runs/). The drain areas and perimeters of the drawn units
+do not cause it: a copy of the lean netlist without them reads the same
+swing to within 0.4 mVpp at slow_hot.
 
 Since the merge of the two layouts, the bias cell also enters the
 benches through its lean netlist, written by the same script. The table

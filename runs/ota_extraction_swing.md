@@ -16,6 +16,7 @@ The table below gives the figures at slow_hot.
 | schematic | lean | 50.977 | 0.8004 |
 | lean | schematic | 51.227 | 0.8809 |
 | lean | lean without any Cw | 51.227 | 0.8824 |
+| lean | lean without the drain and source areas and perimeters of its devices (ad, as, pd, ps and pre_layout=0 deleted) | 50.963 | 0.7958 |
 | lean | lean without the 66 Cw on RAP, RAN, RBP, RBN | 51.197 | 0.8800 |
 | lean | lean without the 21 Cw on CMC | 50.984 | 0.8065 |
 | lean | lean without the 41 Cw on OUTP, OUTN | 51.008 | 0.8094 |
