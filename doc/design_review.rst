@@ -27,7 +27,7 @@ reads "not yet written" and the part stands in signoff/pending.
      - OTA gain short at slow_hot: an unboosted folded cascode of sg13_lv_nmos reaches 44 to 49 dB against the 50 dB row.
      - high
      - Gain-boosted NMOS cascodes, with L = 5 um folding sources and L = 2 um cascodes as the fallback. Gain budget with the model's gm/gds.
-     - ota_dc runs the ota (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`, on the lean extractions of both cells: 50.96 dB at slow_hot, 56.48 at tt, 58.83 at slow_cold and 60.97 at fast_cold in `signoff run signoff/dsm2.toml` on commit 74855a2, with the lean extractions of R27; tests/test_ota.tcl compares the slow_hot gain of the schematic with gm1 R_out from the operating point and fails copies with shorted cascodes, and tests/test_ota_extracted.tcl compares the extracted gain with the schematic gain at tt. The boosters are not drawn.
+     - ota_dc runs the ota (the L = 5 um fallback, without boosters) with the bias cell in the int1 configuration at the four corners in `signoff run signoff/dsm2.toml`, on the lean extractions of both cells: 51.05 dB at slow_hot, 56.57 at tt, 58.89 at slow_cold and 61.05 at fast_cold in `signoff run signoff/dsm2.toml` on commit 390414f, with the lean extractions of R27 and the ota and bias drawn by the library's tile procs; tests/test_ota.tcl compares the slow_hot gain of the schematic with gm1 R_out from the operating point and fails copies with shorted cascodes, and tests/test_ota_extracted.tcl compares the extracted gain with the schematic gain at tt. The boosters are not drawn.
    * - R2
      - The headroom check is dominated by DIBL: the literal VDS at (1 - epsilon) of a fitted line lands near 0.5 V at every IC, and the model's gms/gds at 4 U_T is about 23, not 54.6.
      - medium

@@ -293,6 +293,16 @@ erases the tile's labels, so that no net of a tile becomes a pin of the
 ota. The pins are labelled on their tracks in the top cell. VREFB has a
 track of its own and no load. The cell measures 199.7 x 222.5 um.
 
+The plates RBP and RBN of the CMFB's reset capacitors are routed away
+from fixed nets, because every period each of them carries into CMC
+the charge of its wiring to fixed nets, which moves the output common
+mode and takes swing from one side (Swing lost by extraction, in
+runs/). In the switch rows their tracks and straps lie between the
+reset plates (VCM, VBP, CMC, RAP, RBP, RBN, RAN), the reset capacitors
+come first and last in the capacitor tile's plate order, where RBP and
+RBN have no VSS strap beside them, and the four plates take adjacent
+channel tracks. This routing (commit a6d41ab) adds no area.
+
 ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
 pex for all four cells on the tree of commit af88f7e, with the figures
 below. The table also gives the figures of the same command on a copy
@@ -417,6 +427,33 @@ signoff/crossings.corners and signoff/fast_hot_low.corner, as make
 crossings-dsm2 joins them), ota_dc reads 49.523 dB and 0.7444 Vpp on
 af88f7e, against 49.46 dB and 0.7383 Vpp on 942201a, so both rows stay
 missed there.
+
+With the CMFB routing of section 7 and the common-centroid bias layout
+(Bias cell, section 6) merged, ``signoff run signoff/dsm2.toml`` on
+commit 390414f passed drc, lvs, pex and the fault and gave the gain and
+swing below. The noise figures come from ``signoff sim
+signoff/dsm2.toml noise --corner tt,slow_hot,slow_cold,fast_cold
+--samples 0 -j 2`` on the same tree.
+
+==========  ========  ==========  ========
+Corner      gain_db   swing_vpp   noise_uv
+==========  ========  ==========  ========
+tt          56.565    1.3223      14.055
+slow_hot    51.053    0.8226      17.184
+slow_cold   58.891    1.2469      12.404
+fast_cold   61.045    1.7171      11.712
+==========  ========  ==========  ========
+
+The gain row holds with 1.05 dB of margin at slow_hot. The swing row
+stays missed there by 77 mVpp. On the schematics it is missed by 14
+mVpp (section 6), and of the 85 mVpp that extraction took on 942201a,
+the routing change won back 19 mVpp. The rest of the RB plates' wiring
+to fixed nets lies in the capacitor tile's row tracks and in the switch
+units. At fast_hot_low the same tree reads 49.649 dB and 0.7758 Vpp
+(``signoff sim build/crossings/dsm2.toml ota_dc --corner
+fast_hot_low,slow_devices_small_caps,fast_devices_large_caps --samples
+0``), and the other two crossings read 55.401 dB, 1.0707 Vpp and 57.648
+dB, 1.5415 Vpp.
 
 Magic's RC extraction itself was not simulated to the end. The runs
 that were started and stopped are listed in the compute budget report

@@ -1,6 +1,6 @@
 # Swing lost by extraction
 
-ota_dc reads 0.7954 Vpp at slow_hot on the lean extractions of the bias and the ota, against 0.8858 Vpp on both schematics, so the row ota_swing is missed after extraction only. The runs below separate the loss between the two cells and between the wiring capacitances of the ota. They ran on commit 942201a, whose ota and bias have the geometry of commit c4fadbe, with ngspice-45 on one thread.
+ota_dc reads 0.7954 Vpp at slow_hot on the lean extractions of the bias and the ota, against 0.8858 Vpp on both schematics, so the row ota_swing, missed by 14 mVpp on the schematics, is missed by 105 mVpp after extraction. The runs below separate the loss between the two cells and between the wiring capacitances of the ota. They ran on commit 942201a, whose ota and bias have the geometry of commit c4fadbe, with ngspice-45 on one thread.
 
 ## 1. Method
 
