@@ -446,7 +446,7 @@ fast_cold   61.045    1.7171      11.712
 
 The gain row holds with 1.05 dB of margin at slow_hot. The swing row
 stays missed there by 77 mVpp. On the schematics it is missed by 14
-mVpp (section 6), and of the 85 mVpp that extraction took on 942201a,
+mVpp (section 4), and of the 85 mVpp that extraction took on 942201a,
 the routing change won back 19 mVpp. The rest of the RB plates' wiring
 to fixed nets lies in the capacitor tile's row tracks and in the switch
 units. At fast_hot_low the same tree reads 49.649 dB and 0.7758 Vpp
