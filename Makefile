@@ -158,7 +158,7 @@ kit-lvs: all
 # built tile, one line a tile and rule; the modulator's cells take LU.b
 # and wide-metal whole and the tile check on their matched group tiles
 DSM2_MATCHED := ota/ota_pair_ring ota/ota_nsources_ring ota/ota_psources_ring ota/ota_caps \
-                comparator/comparator_pair bias/bias_nmos bias/bias_pmos
+                comparator/comparator_pair bias/bias_nmos_ring bias/bias_pmos_ring
 PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 rules: all
 	@status=0; \

@@ -117,25 +117,25 @@ The limits of benches/bias_measure.tcl are a start error of 1 %, ratios of 0.8 t
 6. Layout
 =========
 
-lib/dsm2/bias_layout.tcl (``dsm2::layout_bias``) draws the cell from the sizes in bias_params.spice and writes build/dsm2/bias.gds, bias.mag and bias.cdl, with its two group tiles under build/dsm2/bias. The NMOS devices form the tile bias_nmos (76.7 x 201.7 um) inside a substrate guard ring, and the PMOS devices form bias_pmos (72.2 x 111.1 um) in one N-well inside a well guard ring, 4 um above it. Each tile is drawn by tiles::array_tile as a stack of arrays, each array drawn by tiles::array_band with a dummy row below and above it, a dummy at both ends of every row and tie strips at odd row counts from its edges.
+lib/dsm2/bias_layout.tcl (``dsm2::layout_bias``) draws the cell from the sizes in bias_params.spice and writes build/dsm2/bias.gds, bias.mag and bias.cdl, with its two group tiles under build/dsm2/bias. The NMOS devices form the tile bias_nmos_ring (76.7 x 201.7 um) inside a substrate guard ring, and the PMOS devices form bias_pmos_ring (72.2 x 111.1 um) in one N-well inside a well guard ring, 4 um above it. Each tile is drawn by tiles::array_tile as a stack of arrays, each array drawn by tiles::array_band with a dummy row below and above it, a dummy at both ends of every row and tie strips at odd row counts from its edges.
 
 The two mirrors come from tiles::mirror_arrays, which places every device of an array on the centre of its grid through tiles::cc_grid. The NMOS mirror is a source array of the IBIAS diode and its three copies, with a cascode array on VCN above it, and the PMOS mirror is the VBP diode and its three copies. Every other device is an array of its own, in as few rows as hold it. The one-unit devices XMCM, XMSU and XMPA share a leaf unit with a mirror array, and a second one-unit device of another net in the same run of rows could not share its centre, so each stands in a row of its own between dummy rows. The arrays are listed below, bottom first.
 
-=========  ======================================  ============  =======  ======================
-Tile       Devices (units)                         Leaf unit     Grid     Drawn by
-=========  ======================================  ============  =======  ======================
-bias_nmos  XMNI 6, XMNS1 6, XMNS4 10, XMNS5 6      nmos_w1_l5    4 x 8    tiles::mirror_arrays
-bias_nmos  XMNC1 22, XMNC4 37, XMNC5 22            nmos_w4_l2    5 x 17   tiles::mirror_arrays
-bias_nmos  XMNB 95                                 nmos_w4_l2    5 x 19   tiles::cc_grid
-bias_nmos  XMNB3 8                                 nmos_w4_l5    2 x 4    tiles::cc_grid
-bias_nmos  XMNA 2                                  nmos_src      1 x 2    tiles::cc_grid
-bias_nmos  XMCM 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
-bias_nmos  XMSU 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
-bias_pmos  XMPD1 8, XMPS2 15, XMPS3 8, XMPS6 6     pmos_w2_l1    3 x 13   tiles::mirror_arrays
-bias_pmos  XMPT 3                                  pmos_w2_l1    1 x 3    tiles::cc_grid
-bias_pmos  XMPB 215                                pmos_w2_l1    8 x 27   tiles::cc_grid
-bias_pmos  XMPA 1                                  pmos_w2_l1    1 x 1    tiles::cc_grid
-=========  ======================================  ============  =======  ======================
+==============  ======================================  ============  =======  ======================
+Tile            Devices (units)                         Leaf unit     Grid     Drawn by
+==============  ======================================  ============  =======  ======================
+bias_nmos_ring  XMNI 6, XMNS1 6, XMNS4 10, XMNS5 6      nmos_w1_l5    4 x 8    tiles::mirror_arrays
+bias_nmos_ring  XMNC1 22, XMNC4 37, XMNC5 22            nmos_w4_l2    5 x 17   tiles::mirror_arrays
+bias_nmos_ring  XMNB 95                                 nmos_w4_l2    5 x 19   tiles::cc_grid
+bias_nmos_ring  XMNB3 8                                 nmos_w4_l5    2 x 4    tiles::cc_grid
+bias_nmos_ring  XMNA 2                                  nmos_src      1 x 2    tiles::cc_grid
+bias_nmos_ring  XMCM 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
+bias_nmos_ring  XMSU 1                                  nmos_w1_l5    1 x 1    tiles::cc_grid
+bias_pmos_ring  XMPD1 8, XMPS2 15, XMPS3 8, XMPS6 6     pmos_w2_l1    3 x 13   tiles::mirror_arrays
+bias_pmos_ring  XMPT 3                                  pmos_w2_l1    1 x 3    tiles::cc_grid
+bias_pmos_ring  XMPB 215                                pmos_w2_l1    8 x 27   tiles::cc_grid
+bias_pmos_ring  XMPA 1                                  pmos_w2_l1    1 x 1    tiles::cc_grid
+==============  ======================================  ============  =======  ======================
 
 The odd counts XMNC4 (37) and XMPS2 (15) take the centre cell of their odd grids. tiles::array_band gives every row a track for each net that the row holds, so a row that lacks one device is shallower and, from three rows on, moves the mirrored rows off their centre. tiles::mirror_arrays therefore refuses a grid whose rows hold different nets, which rules out 4 x 7 for the NMOS sources. The grids were chosen for the least area among a handful tried, so the cell is narrow and tall. Both tiles route every net to the same list of Metal3 straps, the PMOS tile is moved sideways so that its straps line up with the NMOS ones, and the straps are joined across the gap between the rings, where the ports are labelled.
 
@@ -154,7 +154,7 @@ pex wiring of the bias                                       2314 fF            
 ``make kit-lvs`` (bias line)                                 PASS, 19 devices, 19 after merging          PASS, 19 devices, 19 after merging
 ===========================================================  ==========================================  ==========================================
 
-tile_check counts five NMOS arrays and three PMOS arrays because a run of rows holding one unit is no array to it. The area grows by 4700 um2, most of it in the dummy rows that every array now has (XMNB, XMNB3 and the cascodes each add two rows of 4/2 or 4/5 um dummies) and in the rows of the one-unit devices.
+tile_check counts five NMOS arrays and three PMOS arrays because a run of rows holding one unit is no array to it. After commit 390414f the two tiles were renamed bias_nmos_ring and bias_pmos_ring, with the same geometry, so that tile_check also checks their guard rings: ``make rules`` then reads PASS with a closed substrate ring around 394 devices and a closed well ring around 389 devices. The area grows by 4700 um2, most of it in the dummy rows that every array now has (XMNB, XMNB3 and the cascodes each add two rows of 4/2 or 4/5 um dummies) and in the rows of the one-unit devices.
 
 Magic extracts every leaf unit as a device of its own, 783 with the dummies in place of the schematic's 19 (641 in the layout of commit 942201a), and ngspice runs ota_dc far slower on them. The bias therefore enters the benches through its own extraction (``extracted`` in signoff/dsm2.toml), written by ``make extracted``: Magic's extraction with capacitance only, the fingers of each device merged into one and the shorted dummies dropped. The runs below used lib/dsm2/merge_extracted.tcl, which the ota's lib/dsm2/merge_fingers.tcl replaced at the merge of the two layouts (it also names each device as in the schematic). Wire resistance is left out because the cell carries DC currents of about 1 uA. The slow_hot runs of ``OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner slow_hot`` below compare the forms, the unmerged ones on commit 1816cde with a copy of signoff/dsm2.toml, the merged one on commit f3df96e.
 

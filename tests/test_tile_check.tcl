@@ -512,7 +512,7 @@ foreach {cell count} {cascode_mirror_2x2 2 cascode_mirror_4x4 2 caps_2x2 1 caps_
 # build/dsm2/CELL; the two group tiles of the bias hold every device of
 # their kind, so the check reads each mirror's copies as a matched set
 foreach {cell tile} {ota ota_pair_ring ota ota_nsources_ring ota ota_psources_ring ota ota_caps
-                     comparator comparator_pair bias bias_nmos bias bias_pmos} {
+                     comparator comparator_pair bias bias_nmos_ring bias bias_pmos_ring} {
     test dsm2-$tile "the $tile group of $cell passes" -body {
         lindex [check_run [file join $root build dsm2 $cell $tile.gds] $tile] 0
     } -result 0

@@ -237,7 +237,7 @@ proc dsm2::bias::draw {outdir} {
 
     # Group tiles, each inside its guard ring
     foreach kind {nmos pmos} {
-        set tile($kind) [tiles::array_tile bias_$kind $kind [arrays $units $kind] $straps $subdir]
+        set tile($kind) [tiles::array_tile bias_${kind}_ring $kind [arrays $units $kind] $straps $subdir]
     }
 
     # The PMOS tile above the NMOS one, rings group_gap apart
@@ -248,8 +248,8 @@ proc dsm2::bias::draw {outdir} {
     set pmos_bottom [lindex [dict get $tile(pmos) bbox] 1]
     set low [expr {ceil(($nmos_top + $group_gap - $pmos_bottom) / $pitch) * $pitch}]
     tiles::start_cell bias
-    tiles::place bias_nmos 0 0
-    tiles::place bias_pmos $dx $low
+    tiles::place bias_nmos_ring 0 0
+    tiles::place bias_pmos_ring $dx $low
 
     # Straps joined across the gap, ports labelled on the joints
     set pad [expr {[kit::get rules via_pad] / 2.0}]
