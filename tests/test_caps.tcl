@@ -55,6 +55,8 @@ foreach {label caps rows cols centre} {
     6to2     {A 6 B 2}       2 4 {0.5 1.5}
     three    {A 4 B 4 C 8}   4 4 {1.5 1.5}
     sparse   {A 2 B 2}       3 4 {1.0 1.5}
+    oddgrid  {A 4 B 4}       3 3 {1.0 1.0}
+    oddgridB {B 4 A 4}       3 3 {1.0 1.0}
 } {
     test assign-centroid-$label "every capacitor of $caps sits at the centre of $rows x $cols" -body {
         set found {}

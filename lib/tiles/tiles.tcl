@@ -989,11 +989,10 @@ proc tiles::mirror_array {unit counts grid devices tracks} {
 # ======================================================================
 
 # Assigns capacitors to a rows x cols grid so that every capacitor has
-# its centroid at the grid's centre: cells are taken in pairs mirrored
-# through the centre, nearest the centre first, each pair going to the
-# capacitor with the largest share of its pairs still to place.  caps
-# is a list of name and unit count.  Returns the grid as rows of names,
-# row 0 first, with "" where no capacitor sits.
+# its centroid at the grid's centre (tiles::cc_grid), with at most one
+# odd count, which takes the centre cell of an odd grid.  caps is a list
+# of name and unit count.  Returns the grid as rows of names, row 0
+# first, with "" where no capacitor sits.
 proc tiles::cc_assign {caps rows cols} {
     if {![string is integer -strict $rows] || ![string is integer -strict $cols] ||
             $rows < 1 || $cols < 1} {
@@ -1020,45 +1019,7 @@ proc tiles::cc_assign {caps rows cols} {
         error "tiles: $total units do not fit a $rows x $cols grid"
     }
 
-    # Mirrored pairs, nearest the centre first
-    set pairs {}
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $cols} {incr c} {
-            set mr [expr {$rows - 1 - $r}]
-            set mc [expr {$cols - 1 - $c}]
-            if {$r * $cols + $c > $mr * $cols + $mc} { continue }
-            set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($cols - 1) / 2.0)}]
-            lappend pairs [list [format %.6f $distance] $r $c $mr $mc]
-        }
-    }
-    set pairs [lsort -index 0 -real [lsort -index 2 -integer [lsort -index 1 -integer $pairs]]]
-
-    set grid [lrepeat $rows [lrepeat $cols ""]]
-    foreach name $odd {
-        lset grid [expr {$rows / 2}] [expr {$cols / 2}] $name
-        set pairs [lrange $pairs 1 end]
-    }
-    foreach {name count} $caps {
-        dict set left $name [expr {$count / 2}]
-        dict set share $name [expr {$count / 2}]
-    }
-    foreach pair $pairs {
-        set best {}
-        foreach {name count} $caps {
-            if {[dict get $left $name] == 0} { continue }
-            set fraction [expr {double([dict get $left $name]) / [dict get $share $name]}]
-            if {$best eq {} || $fraction > $best_fraction + 1e-12} {
-                set best $name
-                set best_fraction $fraction
-            }
-        }
-        if {$best eq {}} { break }
-        lassign $pair distance r c mr mc
-        lset grid $r $c $best
-        lset grid $mr $mc $best
-        dict incr left $best -1
-    }
-    return $grid
+    return [cc_grid $caps $rows $cols]
 }
 
 # Plate nets in the order of the straps, and of the tracks of even rows:
