@@ -34,6 +34,31 @@ proc errmsg {script} {
     return "no error: $message"
 }
 
+# Unit count and centroid (column, row) of every name in a grid
+proc grid_centroids {grid} {
+    set sums {}
+    set r 0
+    foreach row $grid {
+        set c 0
+        foreach name $row {
+            if {$name ne ""} {
+                if {![dict exists $sums $name]} { dict set sums $name {0 0 0} }
+                lassign [dict get $sums $name] count sc sr
+                dict set sums $name [list [incr count] [expr {$sc + $c}] [expr {$sr + $r}]]
+            }
+            incr c
+        }
+        incr r
+    }
+    set result {}
+    dict for {name sum} $sums {
+        lassign $sum count sc sr
+        dict set result $name [list $count [format %.4f [expr {double($sc) / $count}]] \
+            [format %.4f [expr {double($sr) / $count}]]]
+    }
+    return $result
+}
+
 # Sample standard deviation of a list of figures
 proc sample_sigma {values} {
     set count [llength $values]

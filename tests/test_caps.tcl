@@ -17,34 +17,6 @@ package require cap_ratio 0.1
 # Common-centroid assignment
 # ======================================================================
 
-# Centroid of every capacitor of a grid, as {name {row col}}
-proc centroids {grid} {
-    set sums {}
-    set r 0
-    foreach row $grid {
-        set c 0
-        foreach name $row {
-            if {$name ne ""} {
-                dict lappend sums $name [list $r $c]
-            }
-            incr c
-        }
-        incr r
-    }
-    set result {}
-    dict for {name cells} $sums {
-        set sr 0.0
-        set sc 0.0
-        foreach cell $cells {
-            set sr [expr {$sr + [lindex $cell 0]}]
-            set sc [expr {$sc + [lindex $cell 1]}]
-        }
-        dict set result $name [list [expr {$sr / [llength $cells]}] \
-            [expr {$sc / [llength $cells]}] [llength $cells]]
-    }
-    return $result
-}
-
 test assign-2x2 "two units each on a 2x2 grid form a checkerboard" -body {
     tiles::cc_assign {A 2 B 2} 2 2
 } -result {{A B} {B A}}
@@ -60,8 +32,8 @@ foreach {label caps rows cols centre} {
 } {
     test assign-centroid-$label "every capacitor of $caps sits at the centre of $rows x $cols" -body {
         set found {}
-        dict for {name centroid} [centroids [tiles::cc_assign $caps $rows $cols]] {
-            lassign $centroid r c count
+        dict for {name centroid} [grid_centroids [tiles::cc_assign $caps $rows $cols]] {
+            lassign $centroid count c r
             lappend found [list $name [format "%.3f %.3f" $r $c] $count]
         }
         lsort -index 0 $found

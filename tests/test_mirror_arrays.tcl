@@ -13,38 +13,13 @@ source [file join $root lib tiles tiles.tcl]
 # Helpers
 # ======================================================================
 
-# Unit count and centroid (column, row) of every name in a grid
-proc centroids {grid} {
-    set sums {}
-    set r 0
-    foreach row $grid {
-        set c 0
-        foreach name $row {
-            if {$name ne ""} {
-                if {![dict exists $sums $name]} { dict set sums $name {0 0 0} }
-                lassign [dict get $sums $name] count sc sr
-                dict set sums $name [list [incr count] [expr {$sc + $c}] [expr {$sr + $r}]]
-            }
-            incr c
-        }
-        incr r
-    }
-    set result {}
-    dict for {name sum} $sums {
-        lassign $sum count sc sr
-        dict set result $name [list $count [format %.4f [expr {double($sc) / $count}]] \
-            [format %.4f [expr {double($sr) / $count}]]]
-    }
-    return $result
-}
-
 # Devices of an array whose count or centroid is off the grid's centre
 proc off_centre {array counts} {
     set grid [dict get $array grid]
     set rows [llength $grid]
     set cols [llength [lindex $grid 0]]
     set off {}
-    dict for {name entry} [centroids $grid] {
+    dict for {name entry} [grid_centroids $grid] {
         lassign $entry count column row
         if {$count != [dict get $counts $name] || abs($column - ($cols - 1) / 2.0) > 1e-9
                 || abs($row - ($rows - 1) / 2.0) > 1e-9} {

@@ -10,50 +10,21 @@ source [file join $root lib tiles sizes.tcl]
 source [file join $root lib tiles tiles.tcl]
 
 # ======================================================================
-# Helpers
-# ======================================================================
-
-# Unit count and centroid (column, row) of every name in a grid
-proc centroids {grid} {
-    set sums {}
-    set r 0
-    foreach row $grid {
-        set c 0
-        foreach name $row {
-            if {$name ne ""} {
-                if {![dict exists $sums $name]} { dict set sums $name {0 0 0} }
-                lassign [dict get $sums $name] count sc sr
-                dict set sums $name [list [incr count] [expr {$sc + $c}] [expr {$sr + $r}]]
-            }
-            incr c
-        }
-        incr r
-    }
-    set result {}
-    dict for {name sum} $sums {
-        lassign $sum count sc sr
-        dict set result $name [list $count [format %.4f [expr {double($sc) / $count}]] \
-            [format %.4f [expr {double($sr) / $count}]]]
-    }
-    return $result
-}
-
-# ======================================================================
 # Matched arrays of the ota
 # ======================================================================
 
 test grid-folding-sources {82 units a side share the centre of 8 x 21} -body {
-    set found [centroids [tiles::cc_grid {MNS1 82 MNS2 82} 8 21]]
+    set found [grid_centroids [tiles::cc_grid {MNS1 82 MNS2 82} 8 21]]
     list [dict get $found MNS1] [dict get $found MNS2]
 } -result {{82 10.0000 3.5000} {82 10.0000 3.5000}}
 
 test grid-odd-cascodes {27 units a side share the centre of 3 x 19} -body {
-    set found [centroids [tiles::cc_grid {MNC1 27 MNC2 27} 3 19]]
+    set found [grid_centroids [tiles::cc_grid {MNC1 27 MNC2 27} 3 19]]
     list [dict get $found MNC1] [dict get $found MNC2]
 } -result {{27 9.0000 1.0000} {27 9.0000 1.0000}}
 
 test grid-odd-output-cascodes {61 units a side share the centre of 5 x 25} -body {
-    set found [centroids [tiles::cc_grid {MPC1 61 MPC2 61} 5 25]]
+    set found [grid_centroids [tiles::cc_grid {MPC1 61 MPC2 61} 5 25]]
     list [dict get $found MPC1] [dict get $found MPC2]
 } -result {{61 12.0000 2.0000} {61 12.0000 2.0000}}
 
@@ -76,7 +47,7 @@ test grid-swapped-unit {a swapped unit moves both centroids apart} -body {
     set second [lsearch -exact $row M2]
     lset grid 0 $first M2
     lset grid 0 $second M1
-    set found [centroids $grid]
+    set found [grid_centroids $grid]
     expr {[dict get $found M1] ne [dict get $found M2]}
 } -result 1
 
@@ -91,7 +62,7 @@ foreach {label counts rows cols} {
     odd-centre {MPD1 8 MPS2 15 MPS3 8 MPS6 6} 3 13
 } {
     test grid-several-$label "every device of $counts shares the centre of $rows x $cols" -body {
-        set found [centroids [tiles::cc_grid $counts $rows $cols]]
+        set found [grid_centroids [tiles::cc_grid $counts $rows $cols]]
         set off {}
         dict for {name entry} $found {
             lassign $entry count column row
@@ -112,7 +83,7 @@ test grid-several-moved {one unit moved off its mirror moves its centroid} -body
     if {$to < 0} { set to [lsearch -exact $row MNS4] }
     lset grid 0 $to MNI
     lset grid 0 $from ""
-    lindex [dict get [centroids $grid] MNI] 1
+    lindex [dict get [grid_centroids $grid] MNI] 1
 } -match regexp -result {^(?!3\.0000$)}
 
 # ======================================================================
@@ -138,7 +109,7 @@ test grid-odd-no-centre {an odd count beside another device needs a centre cell}
 # 18 mirrored pairs on the centre (4.5, 1.5) and the odd unit at row 1,
 # column 4: column (36 * 4.5 + 4) / 37, row (36 * 1.5 + 1) / 37
 test grid-lone-odd {a device alone may have an odd count in an even grid} -body {
-    dict get [centroids [tiles::cc_grid {MT 37} 4 10]] MT
+    dict get [grid_centroids [tiles::cc_grid {MT 37} 4 10]] MT
 } -result {37 4.4865 1.4865}
 
 test grid-overfull {more units than slots are refused} -body {
