@@ -19,32 +19,39 @@ source [file join $bias_design::root lib dsm2 ota_design.tcl]
 # Design point
 # ======================================================================
 
-# Every branch carries about unit (A). The series-ratio stacks put the
-# drain of their lower device at U_T v_dssat(ic_lower, alpha) with
-# r = q_d/q_s = exp(-4.5), half a U_T past the form that sqrt(4 IC + 1)
-# + 3 follows. Each stack takes the length of the OTA cascode that its
-# gate drives, and its current, in whole steps of a mirror finger, and
-# its lower finger count are searched so that the OTA's own lower device
-# keeps ota_design's source margin at the worst corner.
+# IBIAS (unit, A) feeds the VBN replica, and every NMOS sink is a copy
+# of that replica under a cascode at VCN, so each sink's drain sits where
+# the OTA's folding source sits. The series-ratio stacks put the drain of
+# their lower device at U_T v_dssat(ic_lower, alpha) with r = q_d/q_s =
+# exp(-4.5). Each stack takes the length of the OTA cascode that its gate
+# drives, and its current, in whole steps of a mirror finger, and its
+# lower finger count are searched so that the OTA's own lower device
+# lands at the source margin of its side (in U_T, by this script's EKV
+# estimate) at the worst corner. The NMOS target sits below zero
+# because the EKV estimate puts the folding node about 20 mV below the
+# simulated one; the bias datasheet gives the simulated margin.
 set bias_design::point {
     unit              1e-6
     budget            10e-6
-    ic_source         1.0
-    ic_cascode        0.03
     vcmi              0.35
-    l_source          5e-6
     l_vcmi            5e-6
     r_lower           0.011108997
     stack_steps_low   4
-    stack_steps_high  20
-    stack_lowers      {1 2}
+    stack_steps_high  24
+    stack_lowers      {1 2 3}
+    margin_n          -0.3
+    margin_p          0.25
+    shift_series      3
+    pulls             2
 }
 
 # Leaf unit of each kind of device; the replicas take the unit of the
 # OTA device that they copy
 set bias_design::units {
-    sink      nmos_w1_l5
+    sink      nmos_w4_l5
     cascode   nmos_w4_l2
+    shift     nmos_w1_l5
+    pshift    nmos_w4_l5
     nstack    nmos_src
     nupper    nmos_w4_l2
     pstack    pmos_w2_l1
@@ -165,32 +172,63 @@ proc bias_design::vcmi_width {} {
     return [dict get [headroom::size $device [value unit] [expr {exp($low)}] $l tt] w]
 }
 
+# Fingers of a cascode unit at the current per finger of an OTA cascode
+proc bias_design::cascode_for {role key id} {
+    set entry [dict get [ota] $role]
+    set per_finger [expr {[dict get $entry id] / [dict get $entry ng]}]
+    return [fingers $key [expr {max(1, int(round($id / $per_finger)))}] $id]
+}
+
+# Even count nearest to a number of fingers, at least two, so that every
+# device of a common-centroid array has pairs of units about its centre
+proc bias_design::even {count} {
+    return [expr {max(2, 2 * int(round($count / 2.0)))}]
+}
+
 # Sizes for the stacks' currents in steps and lower finger counts, by
-# side.  Every NMOS sink on the IBIAS gate carries unit per sink_count
-# fingers and every PMOS mirror unit per replica finger count of VBP, so
-# the NMOS stack takes its current in steps of a PMOS finger and the
-# PMOS stack in steps of a sink finger.
+# side.  IBIAS splits between the VBN replica and its pull-down unit at
+# one current per finger, the sink step, and every NMOS sink is a whole
+# number of sink steps.  The PMOS mirrors take the finger of the VBP
+# replica, so the NMOS stack takes its current in steps of a PMOS finger
+# and the PMOS stack in sink steps.
 proc bias_design::draw {stack_steps lower_counts} {
     variable units
     set unit [value unit]
-    set nmos [kit::get devices nmos]
-    set l_ncas [dict get [ota] NCAS l]
+    set pulls [value pulls]
 
-    # Sinks on the IBIAS gate and their cascodes at VCN
-    set sink_width [dict get [headroom::size $nmos $unit [value ic_source] [value l_source] tt] w]
-    set sink_count [count_for [dict get $units sink] $sink_width]
-    set cascode_width [dict get [headroom::size $nmos $unit [value ic_cascode] $l_ncas tt] w]
-    set cascode_count [count_for [dict get $units cascode] $cascode_width]
+    # VBN replica at the folding source's current per finger, with its
+    # pull-down units, its level shift, and a cascode at VCN of as many
+    # fingers as the replica
+    set nsrc [dict get [ota] NSRC]
+    set per_finger [expr {[dict get $nsrc id] / [dict get $nsrc ng]}]
+    set total [expr {max($pulls + 2, int(round($unit / $per_finger)))}]
+    set sink_step [expr {$unit / $total}]
+    set replica_count [expr {$total - $pulls}]
+    set sink_key [dict get $units sink]
+    set cascode_key [dict get $units cascode]
+    set vbn [fingers [unit_of $nsrc] $replica_count [expr {$replica_count * $sink_step}]]
 
-    # Replicas and the PMOS mirrors from VBP
+    # VBP replica under a cascode at VCP, its pull-up units and level shift
     set vbp [replica PSRC $unit]
     set mirror_step [expr {$unit / [dict get $vbp ng]}]
-    set vbn [replica NSRC $unit]
+    set vbp_cascode [cascode_for PCAS [dict get $vbp unit] $unit]
+    set vbp_pull [fingers [dict get $vbp unit] $pulls [expr {$pulls * $mirror_step}]]
     set vtail [replica TAIL $unit]
+
+    # Sinks on VBN, each under a cascode at VCN of its own count, so
+    # that every sink's drain sits where the replica's does
+    set sink_vbp [even [expr {($unit + [dict get $vbp_pull id]) / $sink_step}]]
+    set sink_tail [even [expr {$unit / $sink_step}]]
+    set sinks [dict create DNC [fingers $cascode_key $replica_count [dict get $vbn id]]]
+    foreach {name cascode steps} [list NSP NCP $sink_vbp NST NCT $sink_tail \
+            NSS NCS [dict get $stack_steps p]] {
+        set id [expr {$steps * $sink_step}]
+        dict set sinks $name [fingers $sink_key $steps $id]
+        dict set sinks $cascode [fingers $cascode_key $steps $id]
+    }
 
     # Stacks: the upper device's fingers set alpha for r_lower at the
     # lower device's IC
-    set sink_step [expr {$unit / $sink_count}]
     foreach side {n p} key [list [dict get $units nstack] [dict get $units pstack]] \
             upper_key [list [dict get $units nupper] [dict get $units pstack]] \
             step [list $mirror_step $sink_step] {
@@ -200,34 +238,33 @@ proc bias_design::draw {stack_steps lower_counts} {
         set upper_width [expr {[dict get $lower w] * (1.0 - $a) / $a}]
         set upper_count [count_for $upper_key $upper_width]
         set stack($side) [dict create lower $lower \
-            upper [fingers $upper_key $upper_count $current] \
-            steps [dict get $stack_steps $side]]
+            upper [fingers $upper_key $upper_count $current]]
     }
-    set n_steps [dict get $stack(n) steps]
-    set p_steps [dict get $stack(p) steps]
+    set n_steps [dict get $stack_steps n]
 
     # VCMI diode of one finger, fed at the density of its sized width
     set cmi [fingers [dict get $units vcmi] 1 0.0]
     set cmi_steps [expr {max(1, int(round([dict get $cmi w] / [vcmi_width] * $unit / $mirror_step)))}]
     dict set cmi id [expr {$cmi_steps * $mirror_step}]
 
-    set sink_key [dict get $units sink]
-    set cascode_key [dict get $units cascode]
     set vbp_key [dict get $vbp unit]
     return [dict create \
-        MNS [fingers $sink_key $sink_count $unit] \
-        NSP [fingers $sink_key $sink_count $unit] \
-        NCP [fingers $cascode_key $cascode_count $unit] \
-        NST [fingers $sink_key $sink_count $unit] \
-        NCT [fingers $cascode_key $cascode_count $unit] \
-        NSS [fingers $sink_key $p_steps [expr {$p_steps * $sink_step}]] \
-        NCS [fingers $cascode_key [expr {max(1, int(round($cascode_count * double($p_steps) / $sink_count)))}] \
-            [expr {$p_steps * $sink_step}]] \
-        DP  $vbp \
         DN  $vbn \
+        DNC [dict get $sinks DNC] \
+        DNK [fingers $sink_key $pulls [expr {$pulls * $sink_step}]] \
+        DNL [fingers [dict get $units shift] 1 [expr {$pulls * $sink_step}]] \
+        NSP [dict get $sinks NSP] \
+        NCP [dict get $sinks NCP] \
+        NST [dict get $sinks NST] \
+        NCT [dict get $sinks NCT] \
+        NSS [dict get $sinks NSS] \
+        NCS [dict get $sinks NCS] \
+        DP  $vbp \
+        DPC $vbp_cascode \
+        DPK $vbp_pull \
+        DPL [fingers [dict get $units pshift] 1 [dict get $vbp_pull id]] \
         DT  $vtail \
         MPS [fingers $vbp_key $n_steps [expr {$n_steps * $mirror_step}]] \
-        MPN [fingers $vbp_key [dict get $vbp ng] $unit] \
         MPC [fingers $vbp_key $cmi_steps [dict get $cmi id]] \
         NA  [dict get $stack(n) lower] \
         NB  [dict get $stack(n) upper] \
@@ -239,17 +276,17 @@ proc bias_design::draw {stack_steps lower_counts} {
 
 # Each stack's current, in steps, and lower finger count that leave the
 # OTA's lower device of that side the least margin at or above the
-# source margin at its worst corner, with the stack's own lower device
-# saturated at every corner
+# side's target at its worst corner, with the stack's own lower device
+# and every cascode of the cell saturated at every corner
 proc bias_design::sizes {} {
-    set target $ota_design::source_margin
-    set steps [dict create n 8 p 6]
-    set lowers [dict create n 1 p 1]
+    set steps [dict create n 16 p 14]
+    set lowers [dict create n 2 p 1]
     foreach side {n p} {
+        set target [value margin_$side]
         set best {}
         foreach count [value stack_lowers] {
             dict set lowers $side $count
-            for {set step [value stack_steps_low]} {$step <= [value stack_steps_high]} {incr step} {
+            for {set step [value stack_steps_low]} {$step <= [value stack_steps_high]} {incr step 2} {
                 dict set steps $side $step
                 set sizes [draw $steps $lowers]
                 set margin [ota_margin $sizes $side]
@@ -268,10 +305,9 @@ proc bias_design::sizes {} {
     return [draw $steps $lowers]
 }
 
-# Lowest margin over the corners of a stack's own lower device
-proc bias_design::lower_margin {sizes side} {
+# Lowest margin over the corners of one row of the budget
+proc bias_design::row_margin {sizes name} {
     set worst {}
-    set name [string toupper $side]A
     foreach corner [dict keys [headroom::corners]] {
         set result [budget $sizes $corner]
         foreach row [dict get $result rows] {
@@ -286,22 +322,14 @@ proc bias_design::lower_margin {sizes side} {
     return $worst
 }
 
-# Lowest margin over the corners of the OTA's lower device on one side
+# A stack's own lower device
+proc bias_design::lower_margin {sizes side} {
+    return [row_margin $sizes [string toupper $side]A]
+}
+
+# The OTA's lower device on one side
 proc bias_design::ota_margin {sizes side} {
-    set worst {}
-    set name [string toupper [dict get {n NSRC p PSRC} $side]]
-    foreach corner [dict keys [headroom::corners]] {
-        set result [budget $sizes $corner]
-        foreach row [dict get $result rows] {
-            lassign $row row_name - vds need
-            if {$row_name ne $name} { continue }
-            set margin [expr {($vds - $need) / [dict get $result ut]}]
-            if {$worst eq {} || $margin < $worst} {
-                set worst $margin
-            }
-        }
-    }
-    return $worst
+    return [row_margin $sizes [dict get {n NSRC p PSRC} $side]]
 }
 
 # ======================================================================
@@ -340,10 +368,22 @@ proc bias_design::need {ic ut} {
     return [expr {$ut * [headroom::vdssat_approx $ic]}]
 }
 
+# Level shift of the VBN replica: shift_series units of one finger in
+# series, taken as one device of that many times the unit's length, its
+# source at vs
+proc bias_design::shift_gate {entry vs corner} {
+    set series [value shift_series]
+    set device [dict get $entry device]
+    set l [dict get $entry l]
+    set ic [expr {[dict get $entry id] / ([headroom::ispec $device $l $corner]
+        * [dict get $entry w] / ($l * $series))}]
+    return [gate_for $entry $vs $ic $corner]
+}
+
 # Drain-source voltage and U_T v_dssat of every cascoded device, in the
 # cell and in the OTA, and the stack nodes, at one corner. The upper
 # device of a stack is diode-connected, so it is saturated at any VDS and
-# has no row.
+# has no row.  PMOS voltages are taken from VDD.
 proc bias_design::budget {sizes corner} {
     set conditions [dict get [headroom::corners] $corner]
     set ut [headroom::ut [dict get $conditions temp]]
@@ -372,20 +412,50 @@ proc bias_design::budget {sizes corner} {
         set ic_cas [ic_at $cas_entry {} $corner]
         set ic_low [ic_at $low_entry {} $corner]
         set vs [tiles::cascode_source $cas_entry $gate $ic_cas $corner]
+        dict set nodes ${side}_source $vs
         lappend rows [list $lower $corner $vs [need $ic_low $ut] $ic_low]
     }
     set vcn [dict get $nodes n_gate]
+    set vcp [dict get $nodes p_gate]
 
-    # Sinks under the NMOS cascodes, drains at VBP, VCP and VTAIL
-    set source [dict get $sizes MNS]
-    set cascode [dict get $sizes NCP]
-    set ic_source [ic_at $source {} $corner]
+    # VBN replica under its cascode; IBIAS sits a level shift above VBN
+    set replica [dict get $sizes DN]
+    set cascode [dict get $sizes DNC]
+    set ic_replica [ic_at $replica {} $corner]
     set ic_cascode [ic_at $cascode {} $corner]
-    set vs [tiles::cascode_source $cascode $vcn $ic_cascode $corner]
-    set drain [expr {$vdd - max([diode_vgs [dict get $sizes DP] $corner],
-        [diode_vgs [dict get $sizes DT] $corner], [dict get $nodes p_gate])}]
-    lappend rows [list MNS $corner $vs [need $ic_source $ut] $ic_source]
-    lappend rows [list MNC $corner [expr {$drain - $vs}] [need $ic_cascode $ut] $ic_cascode]
+    set vbn [diode_vgs $replica $corner]
+    set fold [tiles::cascode_source $cascode $vcn $ic_cascode $corner]
+    set ibias [shift_gate [dict get $sizes DNL] $vbn $corner]
+    dict set nodes vbn $vbn
+    dict set nodes ibias $ibias
+    lappend rows [list DN $corner $fold [need $ic_replica $ut] $ic_replica]
+    lappend rows [list DNC $corner [expr {$ibias - $fold}] [need $ic_cascode $ut] $ic_cascode]
+
+    # VBP replica under its cascode; its cascode's drain sits a level
+    # shift (source at the drain, with its body effect) below VBP
+    set replica [dict get $sizes DP]
+    set cascode [dict get $sizes DPC]
+    set ic_replica [ic_at $replica {} $corner]
+    set ic_cascode [ic_at $cascode {} $corner]
+    set vbp [expr {$vdd - [diode_vgs $replica $corner]}]
+    set vsd [tiles::cascode_source $cascode $vcp $ic_cascode $corner]
+    set shift [dict get $sizes DPL]
+    set drain_p [tiles::cascode_source $shift $vbp [ic_at $shift {} $corner] $corner]
+    dict set nodes vbp $vbp
+    dict set nodes vbp_drain $drain_p
+    lappend rows [list DP $corner $vsd [need $ic_replica $ut] $ic_replica]
+    lappend rows [list DPC $corner [expr {$vdd - $vsd - $drain_p}] [need $ic_cascode $ut] $ic_cascode]
+
+    # Sinks on VBN under their cascodes at VCN, drains at the VBP
+    # replica's cascode, VTAIL and VCP
+    set vtail [expr {$vdd - [diode_vgs [dict get $sizes DT] $corner]}]
+    foreach {sink cascode drain} [list NSP NCP $drain_p NST NCT $vtail NSS NCS [expr {$vdd - $vcp}]] {
+        set ic_sink [ic_at [dict get $sizes $sink] {} $corner]
+        set ic_cascode [ic_at [dict get $sizes $cascode] {} $corner]
+        set vs [tiles::cascode_source [dict get $sizes $cascode] $vcn $ic_cascode $corner]
+        lappend rows [list $sink $corner $vs [need $ic_sink $ut] $ic_sink]
+        lappend rows [list $cascode $corner [expr {$drain - $vs}] [need $ic_cascode $ut] $ic_cascode]
+    }
 
     # OTA tail under the pair, the pair's gates at VCMI
     set pair [dict get [ota] PAIR]
@@ -400,6 +470,16 @@ proc bias_design::budget {sizes corner} {
     return [dict create rows $rows nodes $nodes ut $ut vdd $vdd]
 }
 
+# Every row at or above its floor: zero, or for the devices whose drains
+# sit at the folding node the NMOS target when that lies below zero,
+# because the simulated margin of the bias datasheet is the one that holds
+proc bias_design::floor {name} {
+    if {$name in {NSRC DN NSP NST NSS}} {
+        return [expr {min(0.0, [value margin_n])}]
+    }
+    return 0.0
+}
+
 proc bias_design::check {sizes} {
     set worst [dict create]
     foreach corner [dict keys [headroom::corners]] {
@@ -409,10 +489,10 @@ proc bias_design::check {sizes} {
         foreach row [dict get $result rows] {
             lassign $row name - vds need
             set margin [expr {($vds - $need) / $ut}]
-            if {$margin < 0.0} {
+            if {$margin < [floor $name] - 1e-9} {
                 fail "at $corner $name has [format %.1f [expr {$vds * 1e3}]] mV\
-                    of drain-source voltage, below U_T v_dssat of\
-                    [format %.1f [expr {$need * 1e3}]] mV"
+                    of drain-source voltage, [format %.2f [expr {-$margin}]] U_T\
+                    below U_T v_dssat of [format %.1f [expr {$need * 1e3}]] mV"
             }
             if {$low eq {} || $margin < [lindex $low 1]} {
                 set low [list $name $margin]
@@ -427,10 +507,10 @@ proc bias_design::check {sizes} {
 # Report and parameter file
 # ======================================================================
 
-# Current from VDD: IBIAS, the sinks on the IBIAS gate and the PMOS mirrors
+# Current from VDD: IBIAS, the sinks on VBN and the PMOS mirrors
 proc bias_design::total_current {sizes} {
     set total [value unit]
-    foreach name {NSP MPS MPN NSS NST MPC} {
+    foreach name {NSP MPS NSS NST MPC} {
         set total [expr {$total + [dict get $sizes $name id]}]
     }
     return $total
@@ -447,11 +527,13 @@ proc bias_design::report {sizes} {
         puts [format "  %-6s %8.3f %10.1f %10.1f %7.2f UT" $name $ic \
             [expr {$vds * 1e3}] [expr {$need * 1e3}] [expr {($vds - $need) / $ut}]]
     }
-    puts [format "  VREFB %.1f mV, VCN %.1f mV, VDD - VCP %.1f mV, P stack node %.1f mV" \
+    puts [format "  VREFB %.1f mV, VCN %.1f mV, VDD - VCP %.1f mV, VBN %.1f mV, IBIAS %.1f mV, VBP %.1f mV" \
         [expr {[dict get $result nodes n_ref] * 1e3}] \
         [expr {[dict get $result nodes n_gate] * 1e3}] \
         [expr {[dict get $result nodes p_gate] * 1e3}] \
-        [expr {[dict get $result nodes p_ref] * 1e3}]]
+        [expr {[dict get $result nodes vbn] * 1e3}] \
+        [expr {[dict get $result nodes ibias] * 1e3}] \
+        [expr {[dict get $result nodes vbp] * 1e3}]]
 
     puts "bias_design: devices in whole leaf fingers"
     puts [format "  %-4s %-13s %7s %6s %4s %9s" name unit W/um L/um ng "I (uA)"]

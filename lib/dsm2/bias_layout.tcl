@@ -7,21 +7,27 @@ namespace eval dsm2::bias {
 
     # Schematic device, its size in the parameter file, and its nets
     variable devices {
-        MNI  MNS {D IBIAS G IBIAS S VSS   B VSS}
-        MNS1 NSP {D n1    G IBIAS S VSS   B VSS}
-        MNS4 NSS {D n4    G IBIAS S VSS   B VSS}
-        MNS5 NST {D n5    G IBIAS S VSS   B VSS}
-        MCM  CM  {D VCMI  G VCMI  S VSS   B VSS}
-        MSU  SU  {D VBP   G IBIAS S VCN   B VSS}
-        MNC1 NCP {D VBP   G VCN   S n1    B VSS}
-        MNC4 NCS {D VCP   G VCN   S n4    B VSS}
+        MNR  DNC {D IBIAS G VCN   S FR    B VSS}
+        MNB3 DN  {D FR    G VBN   S VSS   B VSS}
+        MDL1 DNL {D IBIAS G IBIAS S DL1   B VSS}
+        MDL2 DNL {D DL1   G IBIAS S DL2   B VSS}
+        MDL3 DNL {D DL2   G IBIAS S VBN   B VSS}
+        MNK  DNK {D VBN   G VBN   S VSS   B VSS}
+        MNC1 NCP {D INP   G VCN   S n1    B VSS}
+        MNS1 NSP {D n1    G VBN   S VSS   B VSS}
         MNC5 NCT {D VTAIL G VCN   S n5    B VSS}
+        MNS5 NST {D n5    G VBN   S VSS   B VSS}
+        MNC4 NCS {D VCP   G VCN   S n4    B VSS}
+        MNS4 NSS {D n4    G VBN   S VSS   B VSS}
+        MDP  DPL {D VBP   G VBP   S INP   B VSS}
         MNB  NB  {D VCN   G VCN   S VREFB B VSS}
         MNA  NA  {D VREFB G VCN   S VSS   B VSS}
-        MNB3 DN  {D VBN   G VBN   S VSS   B VSS}
-        MPD1 DP  {D VBP   G VBP   S VDD   B VDD}
+        MCM  CM  {D VCMI  G VCMI  S VSS   B VSS}
+        MSU  SU  {D VBP   G VBN   S VCN   B VSS}
+        MPD1 DP  {D SP    G VBP   S VDD   B VDD}
+        MPR  DPC {D INP   G VCP   S SP    B VDD}
+        MPK  DPK {D VBP   G VBP   S VDD   B VDD}
         MPS2 MPS {D VCN   G VBP   S VDD   B VDD}
-        MPS3 MPN {D VBN   G VBP   S VDD   B VDD}
         MPS6 MPC {D VCMI  G VBP   S VDD   B VDD}
         MPT  DT  {D VTAIL G VTAIL S VDD   B VDD}
         MPB  PB  {D VCP   G VCP   S XP    B VDD}
@@ -34,33 +40,37 @@ namespace eval dsm2::bias {
     # device stands alone between dummy rows.
     variable layout {
         nmos {
-            {mirror sources   rows 4 cols 8}
-            {mirror cascodes  rows 5 cols 17}
-            {device MNB       cols 19}
-            {device MNB3      cols 4}
-            {device MNA       cols 19}
+            {mirror sources   rows 4 cols 10}
+            {mirror cascodes  rows 2 cols 19}
+            {device MNB       cols 22}
+            {device MNA       cols 8}
+            {device MDP       cols 8}
+            {device MDL1      cols 8}
+            {device MDL2      cols 8}
+            {device MDL3      cols 8}
             {device MCM       cols 8}
             {device MSU       cols 8}
         }
         pmos {
-            {mirror sources   rows 3 cols 13}
+            {mirror sources   rows 2 cols 11}
+            {device MPR       cols 15}
             {device MPT       cols 27}
-            {device MPB       cols 27}
+            {device MPB       cols 25}
             {device MPA       cols 27}
         }
     }
 
     # Mirror of each group: the diode, its outputs and their cascodes
     variable mirrors {
-        nmos {diode MNI outputs {MNS1 MNS4 MNS5} cascodes {MNC1 MNS1 MNC4 MNS4 MNC5 MNS5}}
-        pmos {diode MPD1 outputs {MPS2 MPS3 MPS6} cascodes {}}
+        nmos {diode MNK outputs {MNB3 MNS1 MNS5 MNS4} cascodes {MNR MNB3 MNC1 MNS1 MNC5 MNS5 MNC4 MNS4}}
+        pmos {diode MPK outputs {MPD1 MPS2 MPS6} cascodes {}}
     }
 
     # Gap between the two group rings (um)
     variable group_gap 4.0
 
     variable ports {IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS}
-    variable straps {VSS IBIAS n1 n4 n5 VCN VREFB VBN VCMI VBP VTAIL VCP XP VDD}
+    variable straps {VSS IBIAS DL1 DL2 FR n1 n4 n5 VCN VREFB VBN VCMI INP VBP SP VTAIL VCP XP VDD}
 }
 
 # ======================================================================
