@@ -7,13 +7,15 @@ package require Tcl 8.6
 namespace eval bias_measure {
     variable outputs {VBN VCN VBP VCP VTAIL VREFB VCMI}
 
-    # Limits of the figures
+    # Limits of the figures; the folding source must keep the model's
+    # own saturation voltage, vdss, of drain-source voltage
     variable limits {
         start_error_pct  1.0
         ratio_low        0.80
         ratio_high       1.20
         vcmi_low         0.27
         vcmi_high        0.43
+        fold_margin_mv   0.0
     }
 }
 
@@ -26,11 +28,14 @@ proc bias_measure::fail {message} {
 # ======================================================================
 
 # The bench after its title line, under the models and conditions of a
-# corner, beside copies of the cell netlist and its parameters
+# corner, beside copies of the cell netlist, its parameters and those of
+# the ota beside them
 proc bias_measure::deck {dir bench netlist params corner conditions} {
     file mkdir $dir
     file copy -force $netlist [file join $dir bias.spice]
     file copy -force $params [file join $dir bias_params.spice]
+    file copy -force [file join [file dirname $params] ota_params.spice] \
+        [file join $dir ota_params.spice]
     set channel [open $bench]
     set lines [split [read $channel] \n]
     close $channel
@@ -41,6 +46,7 @@ proc bias_measure::deck {dir bench netlist params corner conditions} {
         ".temp [dict get $conditions temp]" \
         ".param vdd = [dict get $conditions vdd]" \
         ".include bias_params.spice" \
+        ".include ota_params.spice" \
         ".include bias.spice" \
         {*}[lrange $lines 1 end]] \n]
     close $channel
@@ -49,7 +55,7 @@ proc bias_measure::deck {dir bench netlist params corner conditions} {
 proc bias_measure::run {dir} {
     variable outputs
     spice::run $dir
-    set dc [spice::read_columns [file join $dir dc.dat] [expr {[llength $outputs] + 4}]]
+    set dc [spice::read_columns [file join $dir dc.dat] [expr {[llength $outputs] + 7}]]
     set tran [spice::read_columns [file join $dir tran.dat] [expr {[llength $outputs] + 1}]]
     return [figures $dc $tran]
 }
@@ -118,7 +124,22 @@ proc bias_measure::figures {dc tran} {
     }
     set vcmi_column [expr {[lsearch $outputs VCMI] + 1}]
     lassign [start_error $dc $tran] node error
+
+    # Folding source of the OTA at 1 uA: drain-source voltage, vdss and
+    # current, from the three columns after the supply current
+    set row [op_row $dc]
+    lassign [lmap column [list [expr {$count + 4}] [expr {$count + 5}] [expr {$count + 6}]] {
+        lindex $dc $column $row
+    }] fold vdss fold_current
+    if {$vdss <= 0.0 || $fold_current <= 0.0} {
+        fail "the folding source reads vdss [format %g $vdss] V and\
+            [format %g $fold_current] A at 1 uA"
+    }
     return [dict create \
+        fold_vds        $fold \
+        fold_vdss       $vdss \
+        fold_current    $fold_current \
+        fold_margin_mv  [expr {1e3 * ($fold - $vdss)}] \
         start_node      $node \
         start_error_pct $error \
         ratio_n         [dict get $ratios n] \
@@ -153,14 +174,20 @@ proc bias_measure::judge {figures} {
     if {$low < [dict get $limits vcmi_low] || $high > [dict get $limits vcmi_high]} {
         lappend failures [format "VCMI spans %.3f .. %.3f V over the sweep" $low $high]
     }
+    if {[dict get $figures fold_margin_mv] < [dict get $limits fold_margin_mv]} {
+        lappend failures [format "the folding source sits %.1f mV below its vdss" \
+            [expr {-[dict get $figures fold_margin_mv]}]]
+    }
     return $failures
 }
 
 proc bias_measure::format_figures {figures} {
-    return [format "start_error_pct = %.4f (%s), ratio_n = %.3f .. %.3f, ratio_p = %.3f .. %.3f, vcmi_op = %.3f V, vcmi_span = %.3f .. %.3f V" \
+    return [format "start_error_pct = %.4f (%s), ratio_n = %.3f .. %.3f, ratio_p = %.3f .. %.3f, vcmi_op = %.3f V, vcmi_span = %.3f .. %.3f V, fold_margin_mv = %.1f (VDS %.1f mV, vdss %.1f mV)" \
         [dict get $figures start_error_pct] [dict get $figures start_node] \
         {*}[dict get $figures ratio_n] {*}[dict get $figures ratio_p] \
-        [dict get $figures vcmi_op] {*}[dict get $figures vcmi_span]]
+        [dict get $figures vcmi_op] {*}[dict get $figures vcmi_span] \
+        [dict get $figures fold_margin_mv] [expr {1e3 * [dict get $figures fold_vds]}] \
+        [expr {1e3 * [dict get $figures fold_vdss]}]]
 }
 
 package provide bias_measure 0.1

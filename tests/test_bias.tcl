@@ -52,7 +52,8 @@ proc columns {{vbn_final 0.3} {vcn_final 0.4}} {
     foreach value {0.3 0.4 0.8 0.6 0.8 0.25 0.35} {
         lappend dc [list $value $value $value]
     }
-    lappend dc {-0.5e-6 -1e-6 -2e-6} {0.5e-6 1e-6 2e-6} {-7e-6 -7e-6 -7e-6}
+    lappend dc {-0.5e-6 -1e-6 -2e-6} {0.5e-6 1e-6 2e-6} {-7e-6 -7e-6 -7e-6} \
+        {0.17 0.18 0.19} {0.15 0.15 0.15} {5e-6 10e-6 20e-6}
     set tran [list {0 1e-4 2e-4}]
     foreach value [list $vbn_final $vcn_final 0.8 0.6 0.8 0.25 0.35] {
         lappend tran [list 0 0 $value]
@@ -62,7 +63,8 @@ proc columns {{vbn_final 0.3} {vcn_final 0.4}} {
 
 proc figures {{changes {}}} {
     set base [dict create start_node VBN start_error_pct 0.5 \
-        ratio_n {0.95 1.05} ratio_p {0.95 1.05} vcmi_op 0.35 vcmi_span {0.3 0.4}]
+        ratio_n {0.95 1.05} ratio_p {0.95 1.05} vcmi_op 0.35 vcmi_span {0.3 0.4} \
+        fold_vds 0.18 fold_vdss 0.15 fold_current 10e-6 fold_margin_mv 30.0]
     return [dict merge $base $changes]
 }
 
@@ -132,6 +134,14 @@ test judge-vcmi-span {a sweep reaching 0.431 V fails} -body {
     llength [bias_measure::judge [figures {vcmi_span {0.3 0.431}}]]
 } -result 1
 
+test judge-fold-past {a folding source 0.1 mV below its vdss fails} -body {
+    llength [bias_measure::judge [figures {fold_margin_mv -0.1}]]
+} -result 1
+
+test judge-fold-inside {a folding source 0.1 mV above its vdss passes} -body {
+    bias_measure::judge [figures {fold_margin_mv 0.1}]
+} -result {}
+
 # ======================================================================
 # Worst of unequal values, in both orders
 # ======================================================================
@@ -157,6 +167,40 @@ test figures-ratio {ratios over a synthetic sweep} -body {
     dict get [bias_measure::figures $dc $tran] ratio_n
 } -result {1.0 1.0}
 
+test figures-fold {the folding margin is read at 1 uA} -body {
+    lassign [columns] dc tran
+    format %.1f [dict get [bias_measure::figures $dc $tran] fold_margin_mv]
+} -result 30.0
+
+test figures-fold-garbled {a folding source without current fails} -body {
+    lassign [columns] dc tran
+    lset dc 13 1 0.0
+    bias_measure::figures $dc $tran
+} -returnCodes error -match glob -result {*folding source reads*}
+
+# ======================================================================
+# Folding margin against a hand calculation
+# ======================================================================
+
+# U_T (sqrt(4 IC + 1) + 3) at the IC of the folding source's current,
+# the I_spec,sq table and the OTA's W / L, from the operating point of
+# the simulated run at slow_hot
+test fold-hand-slow_hot {the simulated folding margin lies within 5 mV of VDS - U_T (sqrt(4 IC + 1) + 3)} -body {
+    set figures [run_corner hand slow_hot]
+    source [file join $root lib dsm2 ota_design.tcl]
+    set nsrc [dict get [ota_design::size] NSRC]
+    set device [dict get $nsrc device]
+    set l [dict get $nsrc l]
+    set ic [expr {[dict get $figures fold_current]
+        / ([headroom::ispec $device $l slow_hot] * [dict get $nsrc w] / $l)}]
+    set ut [headroom::ut [dict get [headroom::corners] slow_hot temp]]
+    set hand [expr {1e3 * ([dict get $figures fold_vds] - $ut * [headroom::vdssat_approx $ic])}]
+    set simulated [dict get $figures fold_margin_mv]
+    puts [format "  slow_hot: fold margin %.1f mV simulated, %.1f mV by hand (IC %.3f)" \
+        $simulated $hand $ic]
+    expr {abs($simulated - $hand) <= 5.0}
+} -result 1
+
 # ======================================================================
 # Missing and garbled output
 # ======================================================================
@@ -176,7 +220,7 @@ test zero-op {an output at 0 V at the operating point fails} -body {
 test missing-output {a run directory without dc.dat fails} -body {
     set dir [file join $scratch missing]
     file mkdir $dir
-    spice::read_columns [file join $dir dc.dat] 11
+    spice::read_columns [file join $dir dc.dat] 14
 } -returnCodes error -match glob -result {*ngspice wrote nothing*}
 
 test garbled-output {a dc.dat with a garbled field fails} -body {
@@ -188,7 +232,7 @@ test garbled-output {a dc.dat with a garbled field fails} -body {
 test short-output {a dc.dat with fewer columns than outputs fails} -body {
     set path [file join $scratch short dc.dat]
     write_file $path "i-sweep v(VBN)\n1e-6 0.3\n"
-    spice::read_columns $path 11
+    spice::read_columns $path 14
 } -returnCodes error -match glob -result {*not the header*}
 
 test rejected-deck {a deck that ngspice rejects fails} -body {
