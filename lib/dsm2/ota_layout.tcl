@@ -10,6 +10,16 @@ namespace eval dsm2 {
 
     # Routing channel between the two tiers (um)
     variable ota_channel {margin 1.0 pitch 0.6 gap 3.0 port_length 1.2}
+
+    # Channel tracks, lowest first.  The clocks run lowest, under VSS,
+    # because a clock track beside RBP put about 5 fF on it, which the
+    # CMFB carried into CMC every period.  The CMFB nets run highest, in
+    # an order that is the same seen from either output.
+    variable ota_tracks {
+        PHI1 PHI1B PHI2 PHI2B VSS
+        INP INN VCM VBN VCN VBP VCP VTAIL VREFB FOLDN FOLDP VDD
+        OUTP RAP RBP CMC RBN RAN OUTN
+    }
 }
 
 # ======================================================================
@@ -64,8 +74,10 @@ proc dsm2::ota_caps {cell design nets outdir} {
 # Top-level routing
 # ======================================================================
 
-# Nets that leave a tile: the pins and every net of two tiles or more
+# Nets that leave a tile, the pins and every net of two tiles or more,
+# in the order of the channel tracks
 proc dsm2::ota_routed {tiles ports} {
+    variable ota_tracks
     set routed $ports
     foreach tile $tiles {
         foreach net [lsort -unique [dict keys [dict get $tile straps]]] {
@@ -75,7 +87,16 @@ proc dsm2::ota_routed {tiles ports} {
     dict for {net count} $users {
         if {$count > 1 && $net ni $routed} { lappend routed $net }
     }
-    return $routed
+    foreach net $routed {
+        if {$net ni $ota_tracks} {
+            error "ota: the net $net has no place in the channel's track order"
+        }
+    }
+    set ordered {}
+    foreach net $ota_tracks {
+        if {$net in $routed} { lappend ordered $net }
+    }
+    return $ordered
 }
 
 # Joins the tiles' straps through a channel of Metal2 tracks between the
@@ -230,18 +251,22 @@ proc dsm2::layout_ota {outdir} {
     # RBN carry into CMC the charge of their wiring to fixed nets, which
     # moves the output common mode, so the reset capacitors come first
     # and last in the plate order, where RBP and RBN have no VSS strap
-    # beside them, and their plates take adjacent channel tracks.
+    # beside them, and their channel tracks lie beside CMC and the
+    # reset plates only.
     set design [dict create unit cmim_5 rows 4 cols 4 caps [list \
         RP [dict get $sizes CMR m] SP [dict get $sizes CMS m] \
         SN [dict get $sizes CMS m] RN [dict get $sizes CMR m]]]
     lappend tiles [ota_caps ota_caps $design {SP_TOP OUTP SP_BOT CMC SN_TOP OUTN SN_BOT CMC
         RP_TOP RAP RP_BOT RBP RN_BOT RBN RN_TOP RAN VSS VSS} $subdir]
 
-    # Transmission gates and clock inverters, one row of each kind
+    # Transmission gates and clock inverters, one row of each kind.  The
+    # drain stub of every RB switch runs beside the source stub of the
+    # next device, so the row order puts OUTP, OUTN or CMC there, never
+    # VCM, VBP or a row-end dummy.
     set switches [dict create \
         I1 {PHI1B PHI1 RAIL} I2 {PHI2B PHI2 RAIL} \
-        S1 {RAP PHI1 VCM} S2 {RBP PHI1 VBP} S3 {RAP PHI2 OUTP} S4 {RBP PHI2 CMC} \
-        S5 {RAN PHI1 VCM} S6 {RBN PHI1 VBP} S7 {RAN PHI2 OUTN} S8 {RBN PHI2 CMC}]
+        S1 {RAP PHI1 VCM} S2 {RBP PHI1 VBP} S3 {RAP PHI2 OUTP} S5 {RAN PHI1 VCM} \
+        S6 {RBN PHI1 VBP} S4 {RBP PHI2 CMC} S8 {RBN PHI2 CMC} S7 {RAN PHI2 OUTN}]
     foreach {kind body role} [list nmos VSS SWN pmos VDD SWP] {
         set devices {}
         set row {}
@@ -255,11 +280,25 @@ proc dsm2::layout_ota {outdir} {
             dict set devices $name [list S $source G $gate D $drain B $body]
             lappend row $name
         }
-        # RBP and RBN between the reset plates, away from VBP and CMC
-        set order [list $body PHI1 PHI1B PHI2 PHI2B VCM VBP CMC RAP RBP RBN RAN OUTP OUTN]
+        # Straps and tracks hold the CMFB nets mirrored about CMC, so
+        # that each P plate has the neighbours of its N twin, and RBP and
+        # RBN lie between their reset plates and CMC, away from VBP
+        set straps [list $body PHI1 PHI1B PHI2 PHI2B VCM VBP OUTP RAP RBP CMC RBN RAN OUTN]
+
+        # Tracks, lowest first.  The clocks that drive switch gates take
+        # the two tracks nearest the devices, above VCM, so that their
+        # gate stubs stay short beside the plate and CMC stubs.  The
+        # other two clocks serve the inverters at the row's left end and
+        # run lowest, under the body track.
+        if {$kind eq "nmos"} {
+            lassign {PHI1B PHI2B PHI1 PHI2} low1 low2 gate1 gate2
+        } else {
+            lassign {PHI1 PHI2 PHI1B PHI2B} low1 low2 gate1 gate2
+        }
+        set tracks [list $low1 $low2 $body VBP OUTP RAP RBP CMC RBN RAN OUTN VCM $gate1 $gate2]
         set array [dict create unit $unit($role) grid [list $row] devices $devices \
-            tracks $order swaps {}]
-        lappend tiles [tiles::array_tile ota_switches_$kind $kind [list $array] $order $subdir]
+            tracks $tracks swaps {}]
+        lappend tiles [tiles::array_tile ota_switches_$kind $kind [list $array] $straps $subdir]
     }
 
     # Placement: the folding sources and the capacitors above the
