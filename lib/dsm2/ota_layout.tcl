@@ -13,14 +13,15 @@ namespace eval dsm2 {
 
     # Channel tracks, lowest first.  The clocks run lowest, under VSS,
     # because a clock track beside RBP put about 5 fF on it, which the
-    # CMFB carried into CMC every period.  The CMFB nets run highest,
-    # mirrored about CMC, so that each P net has the neighbours of its N
-    # twin.  The short tracks (VCP, VTAIL) and the empty VREFB slot keep
-    # OUTP, FOLDN and FOLDP off the long VDD track.
+    # CMFB carried into CMC every period.  The plates and outputs run
+    # highest, mirrored about RBP and RBN, so that each P net has the
+    # neighbours of its N twin, and CMC lies between VBP and VDD.  The
+    # short tracks (VCP, VTAIL) and the empty VREFB slot keep OUTP, FOLDN
+    # and FOLDP off the long VDD track.
     variable ota_tracks {
         PHI1 PHI1B PHI2 PHI2B VSS
-        INP INN VCM VBN VCN VBP VDD VREFB VTAIL FOLDN FOLDP VCP
-        OUTP RAP RBP CMC RBN RAN OUTN
+        INP INN VCM VBN VCN VBP CMC VDD VREFB VTAIL FOLDN FOLDP VCP
+        OUTP RAP RBP RBN RAN OUTN
     }
 }
 
@@ -253,8 +254,8 @@ proc dsm2::layout_ota {outdir} {
     # RBN carry into CMC the charge of their wiring to fixed nets, which
     # moves the output common mode, so the reset capacitors come first
     # and last in the plate order, where RBP and RBN have no VSS strap
-    # beside them, and their channel tracks lie beside CMC and the
-    # reset plates only.
+    # beside them, and their channel tracks lie beside each other and
+    # their reset plates only.
     set design [dict create unit cmim_5 rows 4 cols 4 caps [list \
         RP [dict get $sizes CMR m] SP [dict get $sizes CMS m] \
         SN [dict get $sizes CMS m] RN [dict get $sizes CMR m]]]
@@ -282,21 +283,21 @@ proc dsm2::layout_ota {outdir} {
             dict set devices $name [list S $source G $gate D $drain B $body]
             lappend row $name
         }
-        # Straps and tracks hold the CMFB nets mirrored about CMC, as in
-        # the channel, with RBP and RBN between their reset plates and CMC
-        set straps [list $body PHI1 PHI1B PHI2 PHI2B VBP VCM OUTP RAP RBP CMC RBN RAN OUTN]
+        # Straps and tracks hold the plates and outputs mirrored about RBP
+        # and RBN, as in the channel, and CMC between fixed nets
+        set straps [list $body PHI1 PHI1B PHI2 PHI2B VBP CMC VCM OUTP RAP RBP RBN RAN OUTN]
 
         # Tracks, lowest first.  The clocks that drive switch gates take
         # the two tracks nearest the devices, above VCM, so that their
         # gate stubs stay short beside the plate and CMC stubs.  The
         # other two clocks serve the inverters at the row's left end and
-        # run lowest, under VBP and the body track.
+        # run lowest, under VBP, CMC and the body track.
         if {$kind eq "nmos"} {
             lassign {PHI1B PHI2B PHI1 PHI2} low1 low2 gate1 gate2
         } else {
             lassign {PHI1 PHI2 PHI1B PHI2B} low1 low2 gate1 gate2
         }
-        set tracks [list $low1 $low2 VBP $body OUTP RAP RBP CMC RBN RAN OUTN VCM $gate1 $gate2]
+        set tracks [list $low1 $low2 VBP CMC $body OUTP RAP RBP RBN RAN OUTN VCM $gate1 $gate2]
         set array [dict create unit $unit($role) grid [list $row] devices $devices \
             tracks $tracks swaps {}]
         lappend tiles [tiles::array_tile ota_switches_$kind $kind [list $array] $straps $subdir]
