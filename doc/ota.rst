@@ -297,11 +297,9 @@ The plates RBP and RBN of the CMFB's reset capacitors are routed away
 from fixed nets, because every period each of them carries into CMC
 the charge of its wiring to fixed nets, which moves the output common
 mode and takes swing from one side (Swing lost by extraction, in
-runs/). In the switch rows their tracks and straps lie between the
-reset plates (VCM, VBP, CMC, RAP, RBP, RBN, RAN), the reset capacitors
-come first and last in the capacitor tile's plate order, where RBP and
-RBN have no VSS strap beside them, and the four plates take adjacent
-channel tracks. This routing (commit a6d41ab) adds no area.
+runs/). The reset capacitors come first and last in the capacitor
+tile's plate order, where RBP and RBN have no VSS strap beside them
+(commit a6d41ab).
 
 ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
 pex for all four cells on the tree of commit af88f7e, with the figures
@@ -336,6 +334,80 @@ The area is more than half of the modulator's 80000 um2 row on its own, and the
 ota of int2 is still to come. The folding sources alone take 18134 um2
 with their tile, because 164 units of 4/5 um are drawn one leaf each,
 and the two tiers leave about 30 % of the cell empty.
+
+The clocks are kept off the CMFB nets as well. A clock edge injects its
+coupling capacitance times VDD into a plate, and RBP and RBN carry that
+charge into CMC every period. In the channel the four clocks take the
+lowest tracks, under a VSS track, and the plates and outputs the
+highest, in the order OUTP, RAP, RBP, RBN, RAN, OUTN, so that each P net
+has the neighbours of its N twin. CMC runs between VBP and VDD. The
+straps and row tracks of the switch rows hold the same mirrored order,
+with CMC beside VBP. In each switch row the two clocks that drive switch
+gates take the tracks nearest the devices, above VCM, and the two
+inverter clocks the lowest tracks, under VBP, CMC and the body track, so
+that no gate stub runs down beside a plate or CMC stub. The switches
+are placed in the order MI1, MI2, MS1, MS2, MS3, MS5, MS6, MS4, MS8,
+MS7, in which the drain stub of every RB switch lies beside an OUTP,
+OUTN or CMC source stub rather than VCM, VBP or a dummy.
+
+The table below gives the wiring capacitance between each clock and
+each CMFB net (fF) in build/dsm2/ota_lean.spice as ``make`` writes it on
+commit f83192b, before this routing, and on commit e42efb1. Every clock
+now couples at most 0.50 fF to a CMFB net, and RAP and RAN, or RBP and
+RBN, differ by at most 0.07 fF for any clock.
+
+======  ==========  ==========  ==========  ==========  ==========
+Clock   RAP         RAN         RBP         RBN         CMC
+        before/now  before/now  before/now  before/now  before/now
+======  ==========  ==========  ==========  ==========  ==========
+PHI1    0.67/0.34   0.41/0.34   0.57/0.34   0.46/0.34   0.09/0.10
+PHI1B   0.72/0.36   0.43/0.35   5.24/0.35   0.49/0.35   0.20/0.10
+PHI2    0.68/0.32   0.43/0.27   0.67/0.27   0.56/0.27   1.47/0.46
+PHI2B   0.75/0.36   0.44/0.29   0.79/0.29   0.58/0.29   1.80/0.50
+======  ==========  ==========  ==========  ==========  ==========
+
+In the same netlists the wiring of RBP to fixed nets fell from 12.58 to
+11.68 fF and that of RBN from 11.89 to 11.69 fF. RBP and RBN couple 5.4
+and 5.1 fF to CMC, against 4.2 and 3.9 fF before. The routing adds no
+area. ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc,
+lvs and pex for all four cells on commit e42efb1 and on a copy of
+commit f83192b, with ota.area_um2 44416 on both, and ota.wiring_fF
+3457 against 3478 fF before.
+
+The output common mode was simulated on the ota_dc deck of each corner
+as signoff writes it for the schematic benches, with its cells file
+replaced and one measurement added, vcmo_mid, the mean of OUTP and OUTN
+at 11.3205 us, at midscale of the ramp. The cells file holds the lean
+ota netlist of the commit and the bias subcircuit of a revised bias
+schematic that is not in this tree, the same for both commits. Each
+deck ran with ``ngspice -b run.sp`` (ngspice 45, one thread), and
+benches/ota_post.tcl read gain_db and swing_vpp from its sweep. The
+table below gives the figures.
+
+============  =======  ===============  ===============  ===============
+Corner        VCM      vcmo_mid (mV)    swing_vpp        gain_db
+              (mV)     f83192b/e42efb1  f83192b/e42efb1  f83192b/e42efb1
+============  =======  ===============  ===============  ===============
+tt            600      585.1/600.2      1.3605/1.4060    56.557/56.776
+slow_hot      540      525.7/539.4      0.9171/0.9599    51.820/51.963
+slow_cold     540      520.5/536.0      1.2703/1.3397    58.047/58.254
+fast_cold     660      644.6/661.1      1.7317/1.8114    60.705/60.908
+fast_hot_low  540      528.3/541.5      0.9343/0.9743    52.846/53.035
+============  =======  ===============  ===============  ===============
+
+The output common mode now lies within 4.0 mV of VCM at every corner,
+where it lay 12 to 20 mV below it, and the swing grows by 40 to 80
+mVpp. The clocks do not cause the 4.0 mV left at slow_cold. With all 20
+clock-to-CMFB capacitances removed from the netlist of e42efb1, the same
+deck reads 536.2 mV there, against 536.0 mV with them.
+
+The same tree passed rules/lu_b.py (worst distance 7.83 um) and
+rules/wide_metal.py on build/dsm2/ota.gds and rules/tile_check.py on the
+four matched tiles of the ota, all in ``make rules``, the kit's KLayout
+LVS deck in strict port mode on every tile and modulator cell (``make
+kit-lvs``), and tests/test_ota_layout.tcl and
+tests/test_ota_extracted.tcl, run alone (the extracted gain at tt 0.118
+dB below the schematic's).
 
 8. Extracted performance
 ========================
