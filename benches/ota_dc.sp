@@ -1,4 +1,4 @@
-* ota_dc: gain and output swing of the ota in the int1 configuration
+* ota_dc: gain, swing and output common mode of the ota as int1
 
 * ----------------------------------------------------------------------
 * Clock and packets
@@ -76,7 +76,7 @@ run
 let vout = v(outp) - v(outn)
 let vx = v(sp) - v(sn)
 let vcmo = (v(outp) + v(outn)) / 2
-wrdata ota_dc.dat vout vx vcmo
+wrdata ota_dc.dat vout vx vcmo vcm
 .endc
 
 .end

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# ota_measure.tcl: gain and swing of the ota_dc bench
+# ota_measure.tcl: gain, swing and common mode of ota_dc
 # ----------------------------------------------------------------------
 
 package require Tcl 8.6
 
 namespace eval ota_measure {
-    namespace export read_wave sample steps midscale swing post
+    namespace export read_wave sample steps midscale swing common_error post
 
     # Sampling of benches/ota_dc.sp: the end of phi2 in each period,
     # from the last packet down to the last packet up
@@ -38,9 +38,10 @@ proc ota_measure::parse {value} {
 # Waveform file
 # ======================================================================
 
-# wrdata with wr_singlescale and wr_vecnames: a header naming time,
-# vout and vx (further columns are ignored), then rows in time order
-proc ota_measure::read_wave {path} {
+# wrdata with wr_singlescale and wr_vecnames: a header that begins with
+# time, vout and vx and holds every column named in extra, then rows in
+# time order. Columns the caller does not name are ignored.
+proc ota_measure::read_wave {path {extra {}}} {
     variable min_rows
     if {![file exists $path]} {
         fail "no waveform file $path"
@@ -50,9 +51,12 @@ proc ota_measure::read_wave {path} {
     close $channel
 
     set header {}
+    set names [list vout vx {*}$extra]
+    set columns {}
     set time {}
-    set vout {}
-    set vx {}
+    foreach name $names {
+        set values($name) {}
+    }
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -64,7 +68,16 @@ proc ota_measure::read_wave {path} {
                 fail "$path line $number: the header must begin with\
                     'time vout vx', got '[string trim $line]'"
             }
+            foreach name $extra {
+                if {[llength [lsearch -all -exact $fields $name]] != 1} {
+                    fail "$path line $number: the header must hold one $name\
+                        column, got '[string trim $line]'"
+                }
+            }
             set header $fields
+            foreach name $names {
+                lappend columns [lsearch -exact $header $name]
+            }
             continue
         }
 
@@ -72,22 +85,27 @@ proc ota_measure::read_wave {path} {
             fail "$path line $number: expected [llength $header] fields,\
                 got [llength $fields]"
         }
+        set t [parse [lindex $fields 0]]
+        if {$t eq {}} {
+            fail "$path line $number: the time field '[lindex $fields 0]' is not a number"
+        }
         set row {}
-        foreach field [lrange $fields 0 2] name {time vout vx} {
+        foreach name $names column $columns {
+            set field [lindex $fields $column]
             set value [parse $field]
             if {$value eq {}} {
                 fail "$path line $number: the $name field '$field' is not a number"
             }
             lappend row $value
         }
-        lassign $row t out error
         # wrdata prints eight digits, so two close time points can repeat
         if {[llength $time] && $t < [lindex $time end]} {
             fail "$path line $number: time falls ([lindex $time end] then $t)"
         }
         lappend time $t
-        lappend vout $out
-        lappend vx $error
+        foreach name $names value $row {
+            lappend values($name) $value
+        }
     }
 
     if {$header eq {}} {
@@ -96,18 +114,22 @@ proc ota_measure::read_wave {path} {
     if {[llength $time] < $min_rows} {
         fail "$path has [llength $time] rows, fewer than $min_rows"
     }
-    return [dict create time $time vout $vout vx $vx]
+    set wave [dict create time $time columns $names]
+    foreach name $names {
+        dict set wave $name $values($name)
+    }
+    return $wave
 }
 
 # ======================================================================
 # Measurements
 # ======================================================================
 
-# vout and vx at each time, interpolated linearly
+# Every column of the wave at each time, interpolated linearly: vout,
+# vx, then the extra columns in the order they were read
 proc ota_measure::sample {wave times} {
     set time [dict get $wave time]
-    set vout [dict get $wave vout]
-    set vx   [dict get $wave vx]
+    set names [dict get $wave columns]
     set count [llength $time]
     set samples {}
     set index 1
@@ -122,11 +144,13 @@ proc ota_measure::sample {wave times} {
         set t0 [lindex $time $index-1]
         set t1 [lindex $time $index]
         set fraction [expr {$t1 > $t0 ? ($t - $t0) / ($t1 - $t0) : 1.0}]
-        set out [expr {[lindex $vout $index-1]
-            + $fraction * ([lindex $vout $index] - [lindex $vout $index-1])}]
-        set error [expr {[lindex $vx $index-1]
-            + $fraction * ([lindex $vx $index] - [lindex $vx $index-1])}]
-        lappend samples [list $out $error]
+        set point {}
+        foreach name $names {
+            set values [dict get $wave $name]
+            lappend point [expr {[lindex $values $index-1]
+                + $fraction * ([lindex $values $index] - [lindex $values $index-1])}]
+        }
+        lappend samples $point
     }
     return $samples
 }
@@ -236,6 +260,26 @@ proc ota_measure::swing {steps gain} {
     return [expr {$high - $low}]
 }
 
+# Output common mode against VCM, in mV, at the sample whose
+# differential output lies nearest zero. Each sample holds vout, vx,
+# vcmo and vcm; the first of two equally near samples is taken.
+proc ota_measure::common_error {samples times} {
+    if {[llength $samples] == 0 || [llength $samples] != [llength $times]} {
+        fail "[llength $samples] samples for [llength $times] sample times"
+    }
+    set best {}
+    foreach point $samples t $times {
+        lassign $point out error common reference
+        if {$reference eq {}} {
+            fail "a sample without vcmo and vcm: '$point'"
+        }
+        if {$best eq {} || abs($out) < [lindex $best 0]} {
+            set best [list [expr {abs($out)}] $t [expr {abs($common - $reference) * 1e3}]]
+        }
+    }
+    return [lrange $best 1 2]
+}
+
 # ======================================================================
 # Bench run
 # ======================================================================
@@ -245,14 +289,17 @@ proc ota_measure::post {dir} {
     variable offset
     variable first
     variable last
-    set wave [read_wave [file join $dir ota_dc.dat]]
+    set wave [read_wave [file join $dir ota_dc.dat] {vcmo vcm}]
     set times {}
     for {set k $first} {$k <= $last} {incr k} {
         lappend times [expr {$k * $period + $offset}]
     }
-    set steps [steps [sample $wave $times]]
+    set samples [sample $wave $times]
+    set steps [steps $samples]
     set gain [midscale $steps]
-    return [dict create gain_db $gain swing_vpp [swing $steps $gain] steps $steps]
+    lassign [common_error $samples $times] midscale_time cm_error
+    return [dict create gain_db $gain swing_vpp [swing $steps $gain] \
+        cm_error_mv $cm_error midscale_s $midscale_time steps $steps]
 }
 
 package provide ota_measure 0.1

@@ -25,4 +25,5 @@ if {[catch {ota_measure::post $env(SIGNOFF_DIR)} result]} {
 }
 puts [format "gain_db = %.3f" [dict get $result gain_db]]
 puts [format "swing_vpp = %.4f" [dict get $result swing_vpp]]
+puts [format "cm_error_mv = %.3f" [dict get $result cm_error_mv]]
 exit 0

@@ -12,6 +12,7 @@ package require ota_measure 0.1
 set netlist [file join $root build schematic ota.spice]
 set bias_netlist [file join $root build schematic bias.spice]
 set limits_path [file join $root signoff dsm2.limits.toml]
+set config_path [file join $root signoff dsm2.toml]
 
 # ======================================================================
 # Helpers
@@ -26,8 +27,10 @@ proc profile {flat knee slope centre} {
 # Synthetic ota_dc.dat. Outputs run from -1.04 V in 0.08 V steps, one a
 # sample time of ota_measure, so that step centres fall at -1.00, -0.92
 # .. 1.00 V; each step's error follows from its gain. The virtual ground
-# starts 2 mV off to show that an offset does not matter.
-proc write_case {name gains {extra {}}} {
+# starts 2 mV off to show that an offset does not matter. shift moves
+# every output, and commons gives the output common mode of each sample
+# (0.6 V, the vcm column, where it is empty).
+proc write_case {name gains {extra {}} {shift 0.0} {commons {}}} {
     global scratch
     set dir [file join $scratch $name]
     file mkdir $dir
@@ -35,21 +38,24 @@ proc write_case {name gains {extra {}}} {
     set errors {}
     set out -1.04
     set error 2e-3
-    lappend outputs $out
+    lappend outputs [expr {$out + $shift}]
     lappend errors $error
     foreach gain $gains {
         set out [expr {$out + 0.08}]
         set error [expr {$error + 0.08 / pow(10.0, $gain / 20.0)}]
-        lappend outputs $out
+        lappend outputs [expr {$out + $shift}]
         lappend errors $error
     }
-    set lines [list "time vout vx vcmo" "0 0 0 0.6"]
+    if {$commons eq {}} {
+        set commons [lrepeat [llength $outputs] 0.6]
+    }
+    set lines [list "time vout vx vcmo vcm" "0 0 0 0.6 0.6"]
     set k $ota_measure::first
-    foreach out $outputs error $errors {
+    foreach out $outputs error $errors common $commons {
         set centre [expr {$k * $ota_measure::period + $ota_measure::offset}]
-        foreach shift {-2e-9 -1e-9 1e-9 2e-9} {
-            lappend lines [format "%.9e %.12e %.12e 0.6" \
-                [expr {$centre + $shift}] $out $error]
+        foreach time_shift {-2e-9 -1e-9 1e-9 2e-9} {
+            lappend lines [format "%.9e %.12e %.12e %.12e 0.6" \
+                [expr {$centre + $time_shift}] $out $error $common]
         }
         incr k
     }
@@ -100,10 +106,15 @@ proc run_bench {name corner {patch {}} {before {}} {after {}}} {
 
 set gain_limit  [spec_limit $limits_path ota_dc.gain_db min]
 set swing_limit [spec_limit $limits_path ota_dc.swing_vpp min]
+set cm_limit    [spec_limit $config_path ota_dc.cm_error_mv max]
 
 test limits {both rows have a numeric min} -body {
     list $gain_limit $swing_limit
 } -result {50 0.9}
+
+test cm-limit {the common-mode row has a numeric max} -body {
+    set cm_limit
+} -result 15
 
 # A knee at 0.36 V puts the last step inside the window and the first
 # outside on the falling slope, so the swing is 2 (0.36 + 3 / slope)
@@ -130,6 +141,21 @@ test swing-below {a window edge at 0.445 V reads 0.89 Vpp} -body {
     set swing [dict get $result swing_vpp]
     list [expr {$swing < $swing_limit}] [format %.4f $swing]
 } -result {1 0.8900}
+
+# Every sample's common mode 15.1 or 14.9 mV above VCM
+test cm-above {a common mode 15.1 mV off reads past the row} -body {
+    set commons [lrepeat 27 [expr {0.6 + 15.1e-3}]]
+    set result [ota_measure::post [write_case cm_above [gains_of 55 0.36 30] {} 0.0 $commons]]
+    set cm_error [dict get $result cm_error_mv]
+    list [expr {$cm_error > $cm_limit}] [format %.3f $cm_error]
+} -result {1 15.100}
+
+test cm-below {a common mode 14.9 mV off meets the row} -body {
+    set commons [lrepeat 27 [expr {0.6 - 14.9e-3}]]
+    set result [ota_measure::post [write_case cm_below [gains_of 55 0.36 30] {} 0.0 $commons]]
+    set cm_error [dict get $result cm_error_mv]
+    list [expr {$cm_error <= $cm_limit}] [format %.3f $cm_error]
+} -result {1 14.900}
 
 # ======================================================================
 # Lowest gain around midscale, in both orders
@@ -170,6 +196,28 @@ test swing-lowest-side {the narrower side sets the edge on both orders} -body {
     list [format %.4f $first] [format %.4f $second]
 } -result {0.7500 0.7500}
 
+# The samples at index 12 and 13 straddle zero output. The one nearer
+# zero carries 12 mV of common-mode error and the other 4 mV, so a pick
+# by side or by the smaller error reads 4 mV in one order or both.
+proc cm_pick_case {name shift near far} {
+    set commons [lrepeat 27 0.6]
+    lset commons $near [expr {0.6 + 12e-3}]
+    lset commons $far [expr {0.6 - 4e-3}]
+    set dir [write_case $name [gains_of 56 0.36 30] {} $shift $commons]
+    set result [ota_measure::post $dir]
+    set sample [expr {round(([dict get $result midscale_s] - $ota_measure::offset)
+        / $ota_measure::period) - $ota_measure::first}]
+    list $sample [format %.3f [dict get $result cm_error_mv]]
+}
+
+test cm-pick-below {-0.03 V against 0.05 V takes the sample below zero} -body {
+    cm_pick_case pick_below -0.03 13 14
+} -result {13 12.000}
+
+test cm-pick-above {-0.05 V against 0.03 V takes the sample above zero} -body {
+    cm_pick_case pick_above 0.03 13 12
+} -result {13 12.000}
+
 # ======================================================================
 # Missing or garbled runs
 # ======================================================================
@@ -180,20 +228,52 @@ test missing-file {no ota_dc.dat fails} -body {
 } -match glob -result {*no waveform file*}
 
 test garbled-field {a field that is not a number fails} -body {
-    set dir [write_case garbled [gains_of 55 0.36 30] [list "1.6e-5 0.1x 0.0 0.6"]]
+    set dir [write_case garbled [gains_of 55 0.36 30] [list "1.6e-5 0.1x 0.0 0.6 0.6"]]
     errmsg {ota_measure::post $dir}
 } -match glob -result {*is not a number*}
+
+test garbled-vcm {a vcm field that is not a number fails} -body {
+    set dir [write_case garbled_vcm [gains_of 55 0.36 30] [list "1.6e-5 0.1 0.0 0.6 0.6.1"]]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*the vcm field '0.6.1' is not a number*}
+
+test infinite-vcm {a vcm field that is not finite fails} -body {
+    set dir [write_case infinite_vcm [gains_of 55 0.36 30] [list "1.6e-5 0.1 0.0 0.6 1e999"]]
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*the vcm field '1e999' is not a number*}
+
+test missing-vcm {a file without the vcm column fails} -body {
+    set dir [write_case missing_vcm [gains_of 55 0.36 30]]
+    set path [file join $dir ota_dc.dat]
+    set lines {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        lappend lines [join [lrange $line 0 3] " "]
+    }
+    write_file $path [join $lines \n]\n
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*must hold one vcm column*}
+
+test missing-vcmo {a file without the vcmo column fails} -body {
+    set dir [write_case missing_vcmo [gains_of 55 0.36 30]]
+    set path [file join $dir ota_dc.dat]
+    set lines {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        lappend lines [join [lreplace $line 3 3] " "]
+    }
+    write_file $path [join $lines \n]\n
+    errmsg {ota_measure::post $dir}
+} -match glob -result {*must hold one vcmo column*}
 
 test short-row {a row with a missing field fails} -body {
     set dir [write_case short_row [gains_of 55 0.36 30] [list "1.6e-5 0.1"]]
     errmsg {ota_measure::post $dir}
-} -match glob -result {*expected 4 fields*}
+} -match glob -result {*expected 5 fields*}
 
 test header-only {a header with no rows fails} -body {
     set dir [file join $scratch header_only]
     file mkdir $dir
     set channel [open [file join $dir ota_dc.dat] w]
-    puts $channel "time vout vx vcmo"
+    puts $channel "time vout vx vcmo vcm"
     close $channel
     errmsg {ota_measure::post $dir}
 } -match glob -result {*fewer than 100*}
@@ -202,7 +282,7 @@ test wrong-header {a file without the vector names fails} -body {
     set dir [file join $scratch wrong_header]
     file mkdir $dir
     set channel [open [file join $dir ota_dc.dat] w]
-    puts $channel "0 0 0 0.6"
+    puts $channel "0 0 0 0.6 0.6"
     close $channel
     errmsg {ota_measure::post $dir}
 } -match glob -result {*header must begin*}
@@ -215,9 +295,9 @@ test cut-short {a run that stops before the last sample fails} -body {
 test stuck-output {an output that never moves fails at midscale} -body {
     set dir [file join $scratch stuck]
     file mkdir $dir
-    set lines [list "time vout vx vcmo"]
+    set lines [list "time vout vx vcmo vcm"]
     for {set k 0} {$k < 200} {incr k} {
-        lappend lines "[expr {$k * 1e-7}] -0.5 [expr {$k * 1e-6}] 0.6"
+        lappend lines "[expr {$k * 1e-7}] -0.5 [expr {$k * 1e-6}] 0.6 0.6"
     }
     set channel [open [file join $dir ota_dc.dat] w]
     puts $channel [join $lines \n]
@@ -282,6 +362,43 @@ test hand-gain {gain_db within 2 dB of gm1 R_out at slow_hot} -body {
     puts [format "  slow_hot: gain_db %.2f dB, gm1 R_out %.2f dB (gm1 %.1f uS, R_N %.2f MOhm, R_P %.1f MOhm)" \
         $bench $hand [expr {[dict get $values gm1] * 1e6}] [expr {$r_n * 1e-6}] [expr {$r_p * 1e-6}]]
     list [expr {abs($bench - $hand) <= 2.0}] [expr {$bench >= $gain_limit}]
+} -result {1 1}
+
+# ngspice's own reading: the differential output and the common-mode
+# error at every sample time, with the sample nearest zero output taken
+# here from those values
+test cm-meas {cm_error_mv within 0.5 mV of ngspice's meas at slow_hot} -body {
+    set measures [list \
+        "let vdiff = v(outp) - v(outn)" \
+        "let cm_offset = (v(outp) + v(outn)) / 2 - v(vcm)"]
+    for {set k $ota_measure::first} {$k <= $ota_measure::last} {incr k} {
+        set t [expr {$k * $ota_measure::period + $ota_measure::offset}]
+        lappend measures "meas tran out_$k find vdiff at=$t" "meas tran cm_$k find cm_offset at=$t"
+    }
+    set dir [run_bench cm_meas slow_hot {} {} $measures]
+
+    set log [read_file [file join $dir ngspice.log]]
+    set best {}
+    for {set k $ota_measure::first} {$k <= $ota_measure::last} {incr k} {
+        foreach name [list out_$k cm_$k] {
+            if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value]
+                    || ![string is double -strict $value]} {
+                error "no $name in the log"
+            }
+            set $name $value
+        }
+        if {$best eq {} || abs([set out_$k]) < [lindex $best 0]} {
+            set best [list [expr {abs([set out_$k])}] $k [expr {abs([set cm_$k]) * 1e3}]]
+        }
+    }
+    lassign $best -> sample second
+
+    set result [ota_measure::post $dir]
+    set bench [dict get $result cm_error_mv]
+    set picked [expr {round(([dict get $result midscale_s] - $ota_measure::offset)
+        / $ota_measure::period)}]
+    puts [format "  slow_hot: cm_error_mv %.3f mV, meas %.3f mV, sample %d" $bench $second $sample]
+    list [expr {abs($bench - $second) <= 0.5}] [expr {$picked == $sample}]
 } -result {1 1}
 
 test shorted-cascodes {nmos cascodes shorted into diodes read below 50 dB} -body {
