@@ -16,9 +16,13 @@ Vdd     vdd    0      {vdd}
 Vcm     vcm    0      {vdd / 2}
 
 * phi1 is high at the operating point, so that every sampling
-* capacitor has a DC path
+* capacitor has a DC path. phi2 is held high with it until 2 ns, so that
+* the reset capacitors tie CMC to VBP and the outputs to VCM. CMC has no
+* other DC path, and without the hold the operating point can settle
+* with both outputs near 0.03 V, which .nodeset lines do not prevent.
 Vphi1   phi1   0      pulse({vdd} 0 189n 1n 1n {tclk - 192n} {tclk})
-Vphi2   phi2   0      pulse(0 {vdd} 196.3n 1n 1n 188n {tclk})
+Vphi2   phi2   hold   pulse(0 {vdd} 196.3n 1n 1n 188n {tclk})
+Vhold   hold   0      pulse({vdd} 0 2n 1n 1n 1 1)
 Vrst    rst    0      pulse({vdd} 0 {resets * tclk - 2n} 1n 1n 1 1)
 
 * The input changes half-way through phi2, while the sampling
@@ -66,7 +70,7 @@ Xota    sp sn outp outn vcm phi1 phi2 vbn vcn vbp vcp vtail vcn vdd 0 ota
 * ----------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 method=gear
+.options reltol=1e-4 vntol=1e-10 abstol=1e-15 method=gear
 .tran 0.5n {tstop} 0 2n
 
 .control
