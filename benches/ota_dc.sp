@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------
 * Clock and packets
 * ----------------------------------------------------------------------
-* Twelve reset periods, five packets down, then 25 up. ota_post.tcl
-* reads the output and the virtual-ground error at 383 ns of every
-* period from period 11 on, so these numbers are also its own.
+* Six reset periods, five packets down, then 26 up. ota_measure.tcl
+* samples at 383 ns of every period from period 10, the last packet
+* down, to period 36, so these numbers are also its own.
 .param tclk    = 390.625n
-.param resets  = 12
+.param resets  = 6
 .param down    = 0.5
 .param up      = -0.2
-.param tstop   = {43 * tclk}
+.param tstop   = {(resets + 31) * tclk}
 
 Vdd     vdd    0      {vdd}
 Vcm     vcm    0      {vdd / 2}

@@ -7,12 +7,12 @@ package require Tcl 8.6
 namespace eval ota_measure {
     namespace export read_wave sample steps midscale swing common_error post
 
-    # Sampling of benches/ota_dc.sp: the end of phi2 in each period,
-    # from the last packet down to the last packet up
+    # Sampling of benches/ota_dc.sp after its six reset periods: the end
+    # of phi2 in each period, from the last packet down to the last up
     variable period       390.625e-9
     variable offset       383e-9
-    variable first        16
-    variable last         42
+    variable first        10
+    variable last         36
 
     variable min_rows     100
     variable window_db    3.0

@@ -335,7 +335,7 @@ set probes {
 test hand-gain {gain_db within 2 dB of gm1 R_out at slow_hot} -body {
     set saves {}
     set measures {}
-    set midscale [expr {28 * $ota_measure::period + $ota_measure::offset}]
+    set midscale [expr {($ota_measure::first + 12) * $ota_measure::period + $ota_measure::offset}]
     dict for {name probe} $probes {
         lappend saves "@n.xota.$probe"
         lappend measures "meas tran $name find @n.xota.$probe at=$midscale"
