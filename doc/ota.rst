@@ -127,8 +127,8 @@ noise bench, which is not written yet.
 
 The bench benches/ota_dc.sp runs the OTA as the int1 integrator:
 400 fF sampling and 800 fF feedback cap_cmim capacitors, ideal switches
-and clocks, twelve reset periods, five packets down and 26 up in steps
-of about 0.1 V differential. ota_post.tcl reads the output and the
+and clocks, six reset periods (twelve before commit df35923), five
+packets down and 26 up in steps of about 0.1 V differential. ota_post.tcl reads the output and the
 virtual-ground error at the end of every integration phase. gain_db is
 the lower incremental gain of the two steps around zero output, and
 swing_vpp is the output range over which every step stays within 3 dB of
@@ -169,6 +169,18 @@ The same tests run two broken copies of the netlist through the bench at
 slow_hot. With the NMOS cascodes shorted into diodes, gain_db reads
 23.85 dB. With the PMOS cascodes drawn 8 um wide, swing_vpp reads
 0.7154 Vpp.
+
+ota_post.tcl also prints cm_error_mv, the magnitude of the output common
+mode (V(OUTP) + V(OUTN)) / 2 less VCM, in mV, at the sample whose
+differential output lies nearest zero. The row ota_cm_error, which the
+project adds in signoff/dsm2.toml, holds it to 15 mV at every corner.
+Since commit eaa7301 the bench runs at reltol 1e-4 under KLU, with PHI2
+held high together with PHI1 until 2 ns, because CMC has no other DC
+path and the operating point could otherwise settle with both outputs
+near 0.03 V. On commit df35923 the schematics read 0.51 to 13.59 mV and
+29.15 mV at fast_hot_low, and the lean extractions 14.69 to 52.48 mV, so
+the row is pending. The figures of each corner are given in OTA bench
+tolerance and operating point (runs/), section 3.
 
 5. Bias currents
 ================
