@@ -261,8 +261,9 @@ proc ota_measure::swing {steps gain} {
 }
 
 # Output common mode against VCM, in mV, at the sample whose
-# differential output lies nearest zero. Each sample holds vout, vx,
-# vcmo and vcm; the first of two equally near samples is taken.
+# differential output lies nearest zero, with that sample's time. Each
+# sample holds vout, vx, vcmo and vcm. Of two equally near samples the
+# first is taken.
 proc ota_measure::common_error {samples times} {
     if {[llength $samples] == 0 || [llength $samples] != [llength $times]} {
         fail "[llength $samples] samples for [llength $times] sample times"

@@ -142,7 +142,7 @@ test swing-below {a window edge at 0.445 V reads 0.89 Vpp} -body {
     list [expr {$swing < $swing_limit}] [format %.4f $swing]
 } -result {1 0.8900}
 
-# Every sample's common mode 15.1 or 14.9 mV above VCM
+# Every sample's common mode 15.1 mV above or 14.9 mV below VCM
 test cm-above {a common mode 15.1 mV off reads past the row} -body {
     set commons [lrepeat 27 [expr {0.6 + 15.1e-3}]]
     set result [ota_measure::post [write_case cm_above [gains_of 55 0.36 30] {} 0.0 $commons]]
@@ -196,9 +196,10 @@ test swing-lowest-side {the narrower side sets the edge on both orders} -body {
     list [format %.4f $first] [format %.4f $second]
 } -result {0.7500 0.7500}
 
-# The samples at index 12 and 13 straddle zero output. The one nearer
-# zero carries 12 mV of common-mode error and the other 4 mV, so a pick
-# by side or by the smaller error reads 4 mV in one order or both.
+# Outputs shifted by -0.03 V put samples 13 and 14 either side of zero,
+# and by 0.03 V samples 12 and 13, with sample 13 the nearer in both.
+# It carries 12 mV of common-mode error and the other sample 4 mV, so a
+# pick by side or by the smaller error reads 4 mV in one order or both.
 proc cm_pick_case {name shift near far} {
     set commons [lrepeat 27 0.6]
     lset commons $near [expr {0.6 + 12e-3}]
@@ -217,6 +218,14 @@ test cm-pick-below {-0.03 V against 0.05 V takes the sample below zero} -body {
 test cm-pick-above {-0.05 V against 0.03 V takes the sample above zero} -body {
     cm_pick_case pick_above 0.03 13 12
 } -result {13 12.000}
+
+test cm-no-samples {no samples fail} -body {
+    errmsg {ota_measure::common_error {} {}}
+} -match glob -result {*0 samples for 0 sample times*}
+
+test cm-sample-without-vcm {a sample of vout and vx alone fails} -body {
+    errmsg {ota_measure::common_error {{0.01 1e-5}} {4.3e-6}}
+} -match glob -result {*a sample without vcmo and vcm*}
 
 # ======================================================================
 # Missing or garbled runs
