@@ -128,8 +128,9 @@ noise bench, which is not written yet.
 The bench benches/ota_dc.sp runs the OTA as the int1 integrator:
 400 fF sampling and 800 fF feedback cap_cmim capacitors, ideal switches
 and clocks, six reset periods (twelve before commit df35923), five
-packets down and 26 up in steps of about 0.1 V differential. ota_post.tcl reads the output and the
-virtual-ground error at the end of every integration phase. gain_db is
+packets down and 26 up in steps of about 0.1 V differential.
+ota_post.tcl reads the output and the virtual-ground error at the end
+of every integration phase. gain_db is
 the lower incremental gain of the two steps around zero output, and
 swing_vpp is the output range over which every step stays within 3 dB of
 it. The bias pins are fed by the bias cell from an ideal IBIAS of 1 uA.
@@ -180,7 +181,7 @@ path and the operating point could otherwise settle with both outputs
 near 0.03 V. On commit df35923 the schematics read 0.51 to 13.59 mV and
 29.15 mV at fast_hot_low, and the lean extractions 14.69 to 52.48 mV, so
 the row is pending. The figures of each corner are given in OTA bench
-tolerance and operating point (runs/), section 3.
+tolerance and operating point (runs/), section 4.
 
 5. Bias currents
 ================
