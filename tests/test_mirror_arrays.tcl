@@ -36,7 +36,7 @@ proc errmsg {script} {
     return "no error: $message"
 }
 
-# The bias cell's NMOS mirror, its outputs in the order given
+# An NMOS mirror of the first bias cell's counts, its outputs in the order given
 proc nmos_mirror {outputs {grid {4 8}}} {
     return [dict create unit nmos_w1_l5 gate IBIAS diode {MNI 6} outputs $outputs grid $grid]
 }

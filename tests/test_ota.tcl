@@ -422,6 +422,26 @@ test narrow-pmos-cascodes {8 um pmos cascodes read below 0.9 Vpp} -body {
     expr {[dict get $result swing_vpp] < $swing_limit}
 } -result 1
 
+# The folding replica of the bias cell sits at the folding node's drain
+# voltage; a bare diode at VDS = VGS copies high at fast_hot_low
+test replica-intact-fast_hot_low {the bias cell holds cm_error_mv within its row at fast_hot_low} -body {
+    set result [ota_measure::post [run_bench replica_intact fast_hot_low]]
+    puts [format "  fast_hot_low: cm_error_mv %.3f mV" [dict get $result cm_error_mv]]
+    expr {[dict get $result cm_error_mv] <= $cm_limit}
+} -result 1
+
+test replica-bare-diode {a bare folding replica moves cm_error_mv past its row at fast_hot_low} -body {
+    set result [ota_measure::post [run_bench bare_diode fast_hot_low bias_bare_diode.patch]]
+    puts [format "  bare diode, fast_hot_low: cm_error_mv %.3f mV" [dict get $result cm_error_mv]]
+    expr {[dict get $result cm_error_mv] > $cm_limit}
+} -result 1
+
+test replica-short-sink {a VBP sink drawn 6 units in place of 10 moves cm_error_mv past its row at fast_hot_low} -body {
+    set result [ota_measure::post [run_bench short_sink fast_hot_low bias_short_vbp_sink.patch]]
+    puts [format "  short VBP sink, fast_hot_low: cm_error_mv %.3f mV" [dict get $result cm_error_mv]]
+    expr {[dict get $result cm_error_mv] > $cm_limit}
+} -result 1
+
 test patch-applies-once {a patch that does not apply fails} -body {
     set dir [file join $scratch twice]
     file mkdir $dir
