@@ -37,6 +37,9 @@ Gcmn    outn   0      value = {1e-2 * ((v(outp) + v(outn)) / 2 - v(vcm))}
 * ----------------------------------------------------------------------
 * Noise
 * ----------------------------------------------------------------------
+* ngspice 45 refuses a noise analysis under KLU, which signoff/dsm2.toml
+* sets for every bench, so this deck selects the sparse solver again.
+.option sparse
 .noise v(outp, outn) Vd dec 50 10 10k
 
 .control
