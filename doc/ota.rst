@@ -224,7 +224,9 @@ OUTN. CMC has no DC path in that state, so the bench sets
 equal noiseless bench currents at the outputs. CMC then sits where the
 leakage of the open switches leaves it, not at its value in the
 switched-capacitor loop, so the output sources do not run at their
-design current. The table below gives the figures of
+design current. The deck selects the sparse solver of ngspice, because
+ngspice 45 refuses a noise analysis under the KLU solver that
+signoff/dsm2.toml sets for every bench. The table below gives the figures of
 ``signoff sim signoff/dsm2.toml noise --schematic --corner C`` on commit
 547e0d1, against the 40 uV rms design budget from 10 Hz to 10 kHz. The
 same runs on commit 58bb0a0 gave noise_uv of 14.072 (tt), 17.202

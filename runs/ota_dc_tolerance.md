@@ -100,15 +100,29 @@ Six reset periods agree with twelve within 0.002 dB, 1.9 mVpp and 0.17 mV, insid
 
 The row ota_cm_error (ota_dc.cm_error_mv, at most 15 mV) is missed on the lean extractions at tt, slow_hot, fast_cold and fast_hot_low, and on the schematics at fast_hot_low (section 4, six resets), so it stands in signoff/pending. Extraction adds 13 to 23 mV at every corner. That is the size of the common-mode shift that the wiring of the CMFB reset plates to fixed nets gives (Swing lost by extraction, section 3), but no run has separated the two yet.
 
-## 6. Tests
+## 6. KLU on the other benches
 
-The test files below were run on commit df35923 with `tclsh tests/FILE.tcl`, three files at a time. Every test passed.
+The other benches of signoff/dsm2.toml were run at the five corners on the lean extractions with `signoff sim signoff/dsm2.toml noise clocks comparator --corner tt,slow_hot,slow_cold,fast_cold,fast_hot_low --samples 0 -j 3` on commit 38304f0, and with the same command on a copy of signoff/dsm2.toml without its [spice] table. The table below gives the outcome.
+
+| Bench | Under KLU | Against the sparse solver |
+|---|---|---|
+| noise | every corner fails: ngspice 45 reports that a noise simulation is not supported with option KLU | noise_uv 14.055 (tt), 17.184 (slow_hot), 12.404 (slow_cold), 11.712 (fast_cold), 16.486 (fast_hot_low) with the sparse solver |
+| clocks | runs | equal figures at every corner |
+| comparator | runs, 19 min 11 s for the five corners against 2 min 19 s | offset_mv within 0.03 mV (one step of the search), decision_ns within 0.04 ns, kickback_mv within 0.09 mV |
+
+On commit c8df1e1 the noise deck selects the sparse solver itself (`.option sparse` before its .noise line), and the same noise command then prints the figures of the sparse column at every corner. A copy of the comparator's tt run folder took 455 s of CPU under KLU and 43 s with the sparse solver, run alone with `/usr/bin/time ngspice -b run.sp`. The comparator's 40-sample row would cost about ten times as much under KLU in `signoff run`. The ota_dc deck of df35923 at tt took 10.7 s (lean) and 10.3 s (schematic) with the sparse solver, against 11.5 s and 9.0 s under KLU, with figures within 0.003 dB, 0.2 mVpp and 0.11 mV.
+
+## 7. Tests
+
+The test files below were run on commit c8df1e1 with `tclsh tests/FILE.tcl`, three files at a time, at a load average of about 2.5. Every test passed.
 
 | File | Tests | Wall time (s) |
 |---|---|---|
-| tests/test_ota.tcl | 30 | 86.6 |
-| tests/test_ota_extracted.tcl | 6 | 77.2 |
-| tests/test_ota_noise.tcl | 4 | 33.9 |
-| tests/test_ota_ramp.tcl | 10 | 1.0 |
+| tests/test_ota.tcl | 32 | 25.5 |
+| tests/test_ota_extracted.tcl | 6 | 13.1 |
+| tests/test_ota_noise.tcl | 4 | 0.8 |
+| tests/test_ota_ramp.tcl | 10 | 0.7 |
 
-tests/test_ota.tcl compares cm_error_mv at slow_hot on the schematics with ngspice's own reading, a `meas` of the differential output and of the common mode against VCM at every sample time, from which the test takes the sample nearest zero output. Both read 13.698 mV at the sample of period 21. On commit ff1f41d, before the bench changed, the same file took 106.4 s and read 13.576 mV at period 27. The tests build their own decks with the kit's models and do not pass through signoff, so their runs use the sparse solver, not KLU.
+tests/test_ota.tcl compares cm_error_mv at slow_hot on the schematics with ngspice's own reading, a `meas` of the differential output and of the common mode against VCM at every sample time, from which the test takes the sample nearest zero output. Both read 13.698 mV at the sample of period 21. On commit ff1f41d, with twelve resets at reltol 1e-6, the same test read 13.576 mV at period 27. The tests build their own decks with the kit's models and do not pass through signoff, so their runs use the sparse solver, not KLU. Earlier runs of the same files on df35923, at a load average near 23, took 86.6, 77.2, 33.9 and 1.0 s.
+
+A full `signoff run signoff/dsm2.toml -j 3` was started on commit ba88264 and stopped after drc, lvs and pex had passed, because its comparator samples under KLU would have run past the time of this study. `signoff lock` passed on the same tree, and `signoff validate signoff/dsm2.toml` reads the file as valid.
