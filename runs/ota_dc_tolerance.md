@@ -108,7 +108,7 @@ The other benches of signoff/dsm2.toml were run at the five corners on the lean 
 |---|---|---|
 | noise | every corner fails: ngspice 45 reports that a noise simulation is not supported with option KLU | noise_uv 14.055 (tt), 17.184 (slow_hot), 12.404 (slow_cold), 11.712 (fast_cold), 16.486 (fast_hot_low) with the sparse solver |
 | clocks | runs | equal figures at every corner |
-| comparator | runs, 19 min 11 s for the five corners against 2 min 19 s | offset_mv within 0.03 mV (one step of the search), decision_ns within 0.04 ns, kickback_mv within 0.09 mV |
+| comparator | runs, 43.8 CPU-minutes for the five corners against 5.6 (user time of the signoff commands, at different loads) | offset_mv within 0.03 mV (one step of the search), decision_ns within 0.04 ns, kickback_mv within 0.09 mV |
 
 On commit c8df1e1 the noise deck selects the sparse solver itself (`.option sparse` before its .noise line), and the same noise command then prints the figures of the sparse column at every corner. A copy of the comparator's tt run folder took 455 s of CPU under KLU and 43 s with the sparse solver, run alone with `/usr/bin/time ngspice -b run.sp`. The comparator's 40-sample row would cost about ten times as much under KLU in `signoff run`. The ota_dc deck of df35923 at tt took 10.7 s (lean) and 10.3 s (schematic) with the sparse solver, against 11.5 s and 9.0 s under KLU, with figures within 0.003 dB, 0.2 mVpp and 0.11 mV.
 
