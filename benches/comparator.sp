@@ -28,6 +28,12 @@ Xdut    inp    inn    clk    dout   doutb  vdd    0      comparator
 Cdout   dout   0      10f
 Cdoutb  doutb  0      10f
 
+* Under the KLU solver that signoff/dsm2.toml sets, each run of this
+* search took ten times the CPU time of the sparse solver (455 s against
+* 43 s at tt, OTA bench tolerance and operating point, section 6) with
+* the same figures, and the offset row runs 40 samples, so the deck
+* selects the sparse solver again.
+.option sparse
 .tran 0.05n 125n
 
 * ----------------------------------------------------------------------
