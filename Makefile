@@ -206,13 +206,13 @@ crossings: all
 	    done; \
 	done
 
-# The modulator's benches at the three crossings, outside CI; every run
+# The modulator's benches at the two crossings, outside CI; every run
 # is made without mismatch, and a missed row fails the target at the end
-DSM2_CROSSINGS        := fast_hot_low $(CROSSINGS)
+DSM2_CROSSINGS        := $(CROSSINGS)
 DSM2_CROSSING_BENCHES := ota_dc noise clocks comparator
 crossings-dsm2: all
 	@mkdir -p build/crossings
-	cat signoff/dsm2.toml signoff/crossings.corners signoff/fast_hot_low.corner > build/crossings/dsm2.toml
+	cat signoff/dsm2.toml signoff/crossings.corners > build/crossings/dsm2.toml
 	@status=0; for corner in $(DSM2_CROSSINGS); do \
 	    for bench in $(DSM2_CROSSING_BENCHES); do \
 	        signoff sim build/crossings/dsm2.toml $$bench --corner $$corner --samples 0 || status=1; \

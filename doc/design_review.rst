@@ -209,3 +209,18 @@ written" where the part or test does not exist.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
      - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The bias and the ota are the exceptions, so the fix is not met for them: ota_dc on their RC extractions (one device a unit finger, 10469 resistors in the ota) outran the 30-minute time-out, so signoff simulates their C extractions with the fingers merged, and wire resistance is missing from their figures (pending row todo:dsm2:rc_netlist; Folded-cascode OTA, section 8; Bias cell, section 6). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.
+   * - R28
+     - The bias cell's replica diode that sets the folding current sits at VDS = VGS (67 mV at fast_hot_low), so the OTA's currents run 25 % high, the CMFB settles with the output common mode 29 mV low, and both OTA rows miss at fast_hot_low; VCN also holds the folding sources 33 mV above the 4 U_T point.
+     - high
+     - Every current-setting replica at the drain voltage of the device it copies; VCN from simulated VGS and v_dssat; fast_hot_low a locked corner of dsm2.
+     - IBIAS feeds a cascoded VBN replica, every NMOS sink copies it under a cascode at VCN, and the VBP replica is cascoded at VCP (Bias cell, section 1); the tail diode stays bare, for the reason given there. ota_dc prints cm_error_mv, held at 15 mV by the project's row ota_cm_error, and on the lean extractions reads 0.008 to 4.553 mV with ota_gain and ota_swing met at all five corners (51.952 dB and 0.9594 Vpp at slow_hot, 52.996 dB and 0.9678 Vpp at fast_hot_low; Bias cell, section 6). tests/test_bias.tcl holds the simulated folding margin over the model's vdss at every corner and compares it with a calculation from the operating point at slow_hot; tests/test_ota.tcl fails a copy with a VBP sink drawn short on cm_error_mv. The bare-diode case does not move the common mode, because the sinks follow the replica, and is a listed miss. The attempts are in runs/ (Bias replicas and the output common mode).
+   * - R30
+     - The pending row that blamed the sign-off command for the unsimulated RC extraction was wrong: with KLU and reltol 1e-4 the whole ota_dc on the RC extractions took 11.2 core-minutes at tt; at that tolerance the operating point can land on a second solution with both outputs near 0 V.
+     - high
+     - KLU for every simulation, the command's RC extraction for every cell but the top cell, a pinned operating point, and the 'tool:' prefix dropped.
+     - signoff/dsm2.toml sets KLU in its [spice] table; the noise and comparator decks select the sparse solver again, because ngspice 45 refuses a noise analysis under KLU and the comparator's searches cost ten times as much (OTA bench tolerance and operating point, section 6). ota_dc runs at reltol 1e-4 with phi2 held with phi1 until 2 ns, which pins the operating point where .nodeset lines did not, and agrees with reltol 1e-6 within 0.004 dB and 3.4 mVpp on the lean extractions and the schematics (same report, sections 2 and 3). On the earlier cells of commit f83192b the RC extractions ran under KLU (56.572 dB and 1.3192 Vpp at tt). On the new bias cell they do not: the operating point or the first time step fails under KLU at every corner, and the sparse solver needs about 50 core-minutes a corner, so signoff still simulates the lean extractions and todo:dsm2:rc_netlist stays pending, without the 'tool:' prefix (Folded-cascode OTA, section 8).
+   * - R40
+     - Lowering VCN by the full 33 mV of R28 cuts the folding source's output resistance, an estimated 2.6 to 3.8 dB of gain.
+     - high
+     - The swing comes first from the common-mode fix; VCN is placed where both rows hold with margin.
+     - With the common mode fixed, VCN was moved by an ideal source from 0 to -30 mV: the gain fell by 0.34 dB at slow_hot and 0.74 dB at fast_hot_low, far less than the estimate, while the swing rose by 83 and 78 mVpp (Bias replicas and the output common mode, section 4). The stack was sized for about 20 mV less VCN, which leaves 1.95 dB and 59 mVpp of margin at slow_hot and 3.0 dB and 68 mVpp at fast_hot_low on the lean extractions.
