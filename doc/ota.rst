@@ -86,9 +86,8 @@ MPS     sg13_lv_pmos  62       1        31    0.197
 MPC     sg13_lv_pmos  122      1        61    0.100
 ======  ============  =======  =======  ====  =====
 
-The switches and capacitors below were set on commit 58bb0a0, where the
-switches moved from L = 0.13 um to the leaf units and the capacitors
-from 253 fF and 96 fF to whole units of the tile.
+The switches and capacitors below are those of commit 58bb0a0, drawn
+from the leaf units and the capacitor tile.
 
 ================  ============  =======  =======  =====  ======
 Device            Kind          W (um)   L (um)   Units  C (fF)
@@ -99,9 +98,10 @@ CSP, CSN          cap_cmim      5        5        6      225
 CRP, CRN          cap_cmim      5        5        2      75
 ================  ============  =======  =======  =====  ======
 
-The run on commit 8a0bbda also predicts the drain-source voltage of each lower device from
-the bench-only bias that ota_design.tcl still sizes, against U_T v_dssat at that corner.
-Every device meets its v_dssat at every corner.
+The run on commit 8a0bbda also predicts the drain-source voltage of each
+lower device from the bench-only bias that ota_design.tcl still sizes,
+against U_T v_dssat at that corner. Every device meets its v_dssat at
+every corner.
 
 =============  ==============  ==============  ==============
 Corner         MT (mV)         MNS (mV)        MPS (mV)
@@ -118,135 +118,130 @@ slow_hot. The gain table of the headroom study holds sg13_lv_nmos at
 L = 0.5 and 2 um only, so the 2 um figure (about 21) stands in for the
 5 um folding sources, the input pair and every PMOS device. The
 operating point of the bench shows far higher ratios for those devices
-(section 4), so the budget is a floor, not an estimate. Its thermal noise
-figure is 3.2 uV rms from 10 Hz to 10 kHz. Flicker noise is left to the
-noise bench, which is not written yet.
+(Folded-cascode OTA, earlier figures, section 4), so the budget is a
+floor, not an estimate. Its thermal noise figure is 3.2 uV rms from
+10 Hz to 10 kHz. Flicker noise is taken from the noise testbench
+(section 6).
 
 4. Performance
 ==============
 
-The bench benches/ota_dc.sp runs the OTA as the int1 integrator:
+The testbench benches/ota_dc.sp runs the OTA as the int1 integrator:
 400 fF sampling and 800 fF feedback cap_cmim capacitors, ideal switches
-and clocks, six reset periods (twelve before commit df35923), five
-packets down and 26 up in steps of about 0.1 V differential.
-ota_post.tcl reads the output and the virtual-ground error at the end
-of every integration phase. gain_db is
+and clocks, six reset periods, five packets down and 26 up in steps of
+about 0.1 V differential. The bias pins are fed by the bias cell from an
+ideal IBIAS of 1 uA. ota_post.tcl reads the output and the
+virtual-ground error at the end of every integration phase. gain_db is
 the lower incremental gain of the two steps around zero output, and
-swing_vpp is the output range over which every step stays within 3 dB of
-it. The bias pins are fed by the bias cell from an ideal IBIAS of 1 uA.
-The figures below were printed by
-``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --schematic --corner CORNER``
-with PDK_ROOT naming the kits' folder, on commit f1ba349 and again on
-commit 58bb0a0, after the switches and capacitors were moved to the
-leaf units.
+swing_vpp is the output range over which every step stays within 3 dB
+of it. cm_error_mv is the magnitude of the output common mode,
+(V(OUTP) + V(OUTN)) / 2 less VCM, at the sample whose differential
+output lies nearest zero.
 
-==========  ===============  ===============  ===============  ===============
-Corner      gain_db f1ba349  swing_vpp        gain_db 58bb0a0  swing_vpp
-==========  ===============  ===============  ===============  ===============
-tt          56.455           1.3642           56.504           1.3694
-slow_hot    51.004           0.8811           51.030           0.8858
-slow_cold   58.714           1.2851           58.733           1.2877
-fast_cold   60.820           1.7769           60.915           1.7931
-==========  ===============  ===============  ===============  ===============
+CMC has no DC path while PHI1 alone is asserted, and the operating point
+could then settle with both outputs near 0.03 V. The bench therefore
+holds PHI2 high together with PHI1 until 2 ns. It runs at reltol 1e-4
+under KLU, the solver that signoff/dsm2.toml sets for every bench (OTA
+bench tolerance and operating point, sections 2 to 4).
 
-The gain row is met on the schematic at every corner, with 1.0 dB of
-margin at slow_hot. The swing row is missed at slow_hot by 14 mVpp on
-58bb0a0 (19 mVpp on f1ba349), for
-the reason given in section 5. tests/test_ota.tcl compares gain_db at
-slow_hot with gm1 R_out from the device operating points at the
-midscale sample (commit f1ba349).
+The specification's rows ota_gain and ota_swing require at least 50 dB
+and 0.9 Vpp, and the project's row ota_cm_error holds cm_error_mv to at
+most 15 mV, at every corner. The table below gives the figures of the
+schematics of the bias cell and the ota, printed by
+``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc noise
+--schematic --samples 0 -j 4`` on commit 0674eae.
 
-==========================  ========
-Quantity at slow_hot        Value
-==========================  ========
-gain_db                     51.00 dB
-gm1 R_out                   51.20 dB
-gm1                         106.3 uS
-R_N                         3.45 MOhm
-R_P                         328 MOhm
-==========================  ========
+============  ========  ==========  ===========
+Corner        gain_db   swing_vpp   cm_error_mv
+============  ========  ==========  ===========
+tt            56.840    1.3971      0.835
+slow_hot      51.954    0.9574      1.374
+slow_cold     58.292    1.3077      4.829
+fast_cold     61.082    1.8081      4.171
+fast_hot_low  53.002    0.9770      3.843
+============  ========  ==========  ===========
 
-The same tests run two broken copies of the netlist through the bench at
-slow_hot. With the NMOS cascodes shorted into diodes, gain_db reads
-23.85 dB. With the PMOS cascodes drawn 8 um wide, swing_vpp reads
-0.7154 Vpp.
+All three rows hold at every corner, with 1.95 dB and 57 mVpp of margin
+at slow_hot.
 
-ota_post.tcl also prints cm_error_mv, the magnitude of the output common
-mode (V(OUTP) + V(OUTN)) / 2 less VCM, in mV, at the sample whose
-differential output lies nearest zero. The row ota_cm_error, which the
-project adds in signoff/dsm2.toml, holds it to 15 mV at every corner.
-Since commit eaa7301 the bench runs at reltol 1e-4 under KLU, with PHI2
-held high together with PHI1 until 2 ns, because CMC has no other DC
-path and the operating point could otherwise settle with both outputs
-near 0.03 V. On commit df35923 the schematics read 0.51 to 13.59 mV and
-29.15 mV at fast_hot_low, and the lean extractions 14.69 to 52.48 mV, so
-the row is pending. The figures of each corner are given in OTA bench
-tolerance and operating point (runs/), section 4.
+tests/test_ota.tcl runs the bench on the schematics at slow_hot. gain_db
+must lie within 2 dB of gm1 R_out, taken from the device operating
+points at the midscale sample, and cm_error_mv within 0.5 mV of an
+ngspice .meas of the same quantity. Two broken copies of the netlist must miss their rows there:
+the NMOS cascodes shorted into diodes (ota_gain) and the PMOS cascodes
+drawn 8 um wide (ota_swing).
 
 5. Bias currents
 ================
 
-ota_dc feeds the OTA from the bias cell (doc/bias.rst), whose VBP, VBN
-and VTAIL diodes replicate the output sources, folding sources and tail
-at their current per finger. The branch currents below were read from
-the device operating points at the midscale sample (28 periods plus
-383 ns) of a copy of each corner's signoff deck on commit f1ba349. The
-design currents are 12 uA in the tail, 10 uA in each folding source and
-4 uA in each output branch.
+ota_dc and the noise testbench feed the OTA from the bias cell (Bias
+cell datasheet). From commit d4596c4 on, IBIAS feeds a cascoded VBN
+replica, every NMOS sink of the bias cell copies it under a cascode at
+VCN, and the VBP replica is cascoded at VCP. The design currents are
+12 uA in the tail, 10 uA in each folding source and 4 uA in each output
+branch. The CMFB sets the output branch to the folding current less half
+the tail, so an error in VBN reaches the output branch about 2.5 times
+larger. Because every sink copies the one VBN replica, an error of that
+replica moves the VBP replica, the tail and the folding sources
+together.
 
-==========  =========  ==============  =============
-Corner      Tail (uA)  Folding (uA)    Output (uA)
-==========  =========  ==============  =============
-tt          12.00      10.41           4.41
-slow_hot    12.41      11.50           5.30
-slow_cold   10.71       8.98           3.63
-fast_cold   11.89      10.01           4.06
-==========  =========  ==============  =============
+The tail current and the transconductance of each input device below
+are read at the operating point of the noise testbench (section 6) in
+the run of section 4.
 
-The CMFB sets the output branch to the folding current less half the
-tail, so an error in VBN reaches the output branch about 2.5 times
-larger. At slow_hot the folding sources carry 15 % more than their
-design current, the output branches 32 % more, and swing_vpp falls below
-its row. The VBN diode is fed through a PMOS mirror of L = 1 um from the
-VBP diode without a cascode, and the VBN diode itself sits at a VGS of
-127 mV (below 4 U_T) at slow_hot, where the OTA's folding sources see
-about 180 mV. Both can raise the folding current, and neither has been
-separated by a run yet. The bias_ratio fault of the plan can now be run
-on ota_dc.
+============  =======  ======
+Corner        tail_ua  gm1_us
+============  =======  ======
+tt            12.341   134.05
+slow_hot      12.504   107.13
+slow_cold     11.390   153.73
+fast_cold     12.454   162.91
+fast_hot_low  13.573   115.48
+============  =======  ======
+
+tests/test_ota_noise.tcl requires the tail within 0.5 uA of 12 uA at tt.
+tests/test_ota.tcl runs ota_dc on the schematics at fast_hot_low, where
+cm_error_mv must meet its row with the bias cell as drawn and must miss
+it with a VBP sink drawn with 6 units in place of 10. A third case puts
+the folding replica back to a bare diode and expects a miss, but the
+sinks follow the diode's error and the figure stays inside the row, so
+the case is a listed miss of the test suite.
 
 6. Noise
 ========
 
-benches/ota_noise.sp runs a noise analysis of the ota with its bias cell,
-inputs at VCMI, PHI1 high and PHI2 low, output taken between OUTP and
-OUTN. CMC has no DC path in that state, so the bench sets
-``.option rshunt=1e12`` and holds the output common mode at VCM with two
-equal noiseless bench currents at the outputs. CMC then sits where the
-leakage of the open switches leaves it, not at its value in the
-switched-capacitor loop, so the output sources do not run at their
+benches/ota_noise.sp runs a noise analysis of the ota with its bias
+cell, inputs at VCMI, PHI1 high and PHI2 low, and the output taken
+between OUTP and OUTN. CMC has no DC path in that state, so the deck
+sets ``.option rshunt=1e12`` and holds the output common mode at VCM
+with two equal noiseless bench currents at the outputs. CMC then sits
+where the leakage of the open switches leaves it, not at its value in
+the switched-capacitor loop, so the output sources do not run at their
 design current. The deck selects the sparse solver of ngspice, because
-ngspice 45 refuses a noise analysis under the KLU solver that
-signoff/dsm2.toml sets for every bench. The table below gives the figures of
-``signoff sim signoff/dsm2.toml noise --schematic --corner C`` on commit
-547e0d1, against the 40 uV rms design budget from 10 Hz to 10 kHz. The
-same runs on commit 58bb0a0 gave noise_uv of 14.072 (tt), 17.202
-(slow_hot), 12.422 (slow_cold) and 11.729 (fast_cold), equal to the
-table's figures within their last digit.
+ngspice 45 refuses a noise analysis under KLU.
 
-==========  =======  ========  ==========  =========  =========
-corner      tail uA  noise uV  density nV  corner Hz  CMC V
-==========  =======  ========  ==========  =========  =========
-tt          12.00    14.07     58.6        4466       1.018
-slow_hot    12.41    17.20     72.4        4406       0.978
-slow_cold   10.72    12.42     51.2        4528       0.800
-fast_cold   11.89    11.73     48.6        4501       1.155
-==========  =======  ========  ==========  =========  =========
+noise_uv is the input-referred noise from 10 Hz to 10 kHz, held against
+the 40 uV rms design budget. No row of the specification takes it yet.
+density_nv is the input-referred density at 10 kHz in nV/sqrt(Hz), and
+corner_hz is the frequency where the density falls to sqrt(2) times that
+value. The table below gives the figures of the schematics in the run
+of section 4.
 
-Density is at 10 kHz in nV/sqrt(Hz), and the corner is where the density
-falls to sqrt(2) times that value. tests/test_ota_noise.tcl finds
-noise_uv at tt within a factor of 2 of a hand estimate (thermal noise of
-the input pair, doubled, and a 1/f term from the density at 10 Hz), and
-more noise_uv with a 10x smaller input pair.
+============  ========  ==========  =========  =======
+Corner        noise_uv  density_nv  corner_hz  cmc_v
+============  ========  ==========  =========  =======
+tt            14.043    58.289      4485       1.0193
+slow_hot      17.118    71.684      4432       0.99025
+slow_cold     12.456    51.232      4539       0.80091
+fast_cold     11.720    48.353      4521       1.1562
+fast_hot_low  16.286    68.928      4369       0.93996
+============  ========  ==========  =========  =======
+
+tests/test_ota_noise.tcl runs the bench at tt. noise_uv must lie within
+a factor of 2 of a hand estimate (thermal noise of the input pair,
+doubled, and a 1/f term from the density at 10 Hz) and of a second
+simulation of one input device at half the tail current, and a 10x
+smaller input pair must read more noise_uv.
 
 7. Layout
 =========
@@ -306,49 +301,15 @@ or down its Metal3 strap into the channel and along one Metal2 track.
 The ota reads the strap of each tile port from its label and then
 erases the tile's labels, so that no net of a tile becomes a pin of the
 ota. The pins are labelled on their tracks in the top cell. VREFB has a
-track of its own and no load. The cell measures 199.7 x 222.5 um.
+track of its own and no load.
 
 The plates RBP and RBN of the CMFB's reset capacitors are routed away
 from fixed nets, because every period each of them carries into CMC
 the charge of its wiring to fixed nets, which moves the output common
-mode and takes swing from one side (Swing lost by extraction, in
-runs/). The reset capacitors come first and last in the capacitor
+mode and takes swing from one side (Swing lost by extraction, section
+3). The reset capacitors come first and last in the capacitor
 tile's plate order, where RBP and RBN have no VSS strap beside them
 (commit a6d41ab).
-
-``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
-pex for all four cells on the tree of commit af88f7e, with the figures
-below. The table also gives the figures of the same command on a copy
-of commit 942201a, the layout before the grid forms. The same
-tree passed rules/lu_b.py (worst distance 7.83 um, 7.53 um before) and
-rules/wide_metal.py on build/dsm2/ota.gds, rules/tile_check.py on
-ota_pair_ring, ota_nsources_ring, ota_psources_ring and ota_caps
-(centroids within 0.000 um, and a closed ring around each of the three
-ringed tiles), all in ``make rules``, and the kit's KLayout LVS deck in
-strict port mode (``make kit-lvs``) against build/dsm2/ota.cdl, which
-lib/dsm2/cdl.tcl writes from the schematic netlist.
-
-==================  ==========  ==========
-Figure              af88f7e     942201a
-==================  ==========  ==========
-ota.area_um2        44416       43458
-ota.wiring_fF       3476        3328
-==================  ==========  ==========
-
-The cell grew by 4.8 um in height. The grid form of the source tiles
-gives each cascode gate its own track in every cascode row (VC1 and
-VC2, where the layout before had one VCN or VCP track), which adds 1.8
-um to the folding sources and 3.0 um to the output sources. The pair
-tile keeps its size with the tail moved below the pair. The output
-tracks now run beside the cascode gate tracks, and the extraction
-reads 72.3 fF from OUTN to VCN and 70.3 fF from OUTN to VCP, against
-27.6 fF and 26.7 fF before, while OUTN to VDD and VSS fell from 49.8 and
-91.0 fF to 25.1 and 61.0 fF (build/dsm2/ota_lean.spice).
-
-The area is more than half of the modulator's 80000 um2 row on its own, and the
-ota of int2 is still to come. The folding sources alone take 18134 um2
-with their tile, because 164 units of 4/5 um are drawn one leaf each,
-and the two tiers leave about 30 % of the cell empty.
 
 The clocks are kept off the CMFB nets as well. A clock edge injects its
 coupling capacitance times VDD into a plate, and RBP and RBN carry that
@@ -367,183 +328,120 @@ OUTN or CMC source stub rather than VCM, VBP or a dummy.
 
 The table below gives the wiring capacitance between each clock and
 each CMFB net (fF) in build/dsm2/ota_lean.spice as ``make`` writes it on
-commit f83192b, before this routing, and on commit e42efb1. Every clock
-now couples at most 0.50 fF to a CMFB net, and RAP and RAN, or RBP and
-RBN, differ by at most 0.07 fF for any clock.
+commit e42efb1. Every clock couples at most 0.50 fF to a CMFB net, and
+RAP and RAN, or RBP and RBN, differ by at most 0.07 fF for any clock.
 
-======  ==========  ==========  ==========  ==========  ==========
-Clock   RAP         RAN         RBP         RBN         CMC
-        before/now  before/now  before/now  before/now  before/now
-======  ==========  ==========  ==========  ==========  ==========
-PHI1    0.67/0.34   0.41/0.34   0.57/0.34   0.46/0.34   0.09/0.10
-PHI1B   0.72/0.36   0.43/0.35   5.24/0.35   0.49/0.35   0.20/0.10
-PHI2    0.68/0.32   0.43/0.27   0.67/0.27   0.56/0.27   1.47/0.46
-PHI2B   0.75/0.36   0.44/0.29   0.79/0.29   0.58/0.29   1.80/0.50
-======  ==========  ==========  ==========  ==========  ==========
+======  ====  ====  ====  ====  ====
+Clock   RAP   RAN   RBP   RBN   CMC
+======  ====  ====  ====  ====  ====
+PHI1    0.34  0.34  0.34  0.34  0.10
+PHI1B   0.36  0.35  0.35  0.35  0.10
+PHI2    0.32  0.27  0.27  0.27  0.46
+PHI2B   0.36  0.29  0.29  0.29  0.50
+======  ====  ====  ====  ====  ====
 
-In the same netlists the wiring of RBP to fixed nets fell from 12.58 to
-11.68 fF and that of RBN from 11.89 to 11.69 fF. RBP and RBN couple 5.4
-and 5.1 fF to CMC, against 4.2 and 3.9 fF before. The routing adds no
-area. ``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc,
-lvs and pex for all four cells on commit e42efb1 and on a copy of
-commit f83192b, with ota.area_um2 44416 on both, and ota.wiring_fF
-3457 against 3478 fF before.
+In the same netlist the wiring of RBP and RBN to fixed nets is 11.68 and
+11.69 fF, and RBP and RBN couple 5.4 and 5.1 fF to CMC.
 
-The output common mode was simulated on the ota_dc deck of each corner
-as signoff writes it for the schematic benches, with its cells file
-replaced and one measurement added, vcmo_mid, the mean of OUTP and OUTN
-at 11.3205 us, at midscale of the ramp. The cells file holds the lean
-ota netlist of the commit and the bias subcircuit of a revised bias
-schematic that is not in this tree, the same for both commits. Each
-deck ran with ``ngspice -b run.sp`` (ngspice 45, one thread), and
-benches/ota_post.tcl read gain_db and swing_vpp from its sweep. The
-table below gives the figures.
+``signoff run signoff/dsm2.toml --only drc,lvs,pex`` passed drc, lvs and
+pex for all four cells on commit e42efb1, with the figures below. The
+cell measures 199.66 x 222.46 um.
 
-============  =======  ===============  ===============  ===============
-Corner        VCM      vcmo_mid (mV)    swing_vpp        gain_db
-              (mV)     f83192b/e42efb1  f83192b/e42efb1  f83192b/e42efb1
-============  =======  ===============  ===============  ===============
-tt            600      585.1/600.2      1.3605/1.4060    56.557/56.776
-slow_hot      540      525.7/539.4      0.9171/0.9599    51.820/51.963
-slow_cold     540      520.5/536.0      1.2703/1.3397    58.047/58.254
-fast_cold     660      644.6/661.1      1.7317/1.8114    60.705/60.908
-fast_hot_low  540      528.3/541.5      0.9343/0.9743    52.846/53.035
-============  =======  ===============  ===============  ===============
+=============  =====
+Figure         Value
+=============  =====
+ota.area_um2   44416
+ota.wiring_fF  3457
+=============  =====
 
-The output common mode now lies within 4.0 mV of VCM at every corner,
-where it lay 12 to 20 mV below it, and the swing grows by 40 to 80
-mVpp. The clocks do not cause the 4.0 mV left at slow_cold. With all 20
-clock-to-CMFB capacitances removed from the netlist of e42efb1, the same
-deck reads 536.2 mV there, against 536.0 mV with them.
+The area is more than half of the 80000 um2 that the specification's
+area row allows the modulator, and the ota of int2 is still to come.
+The folding sources alone take 18134 um2 with their tile, because 164
+units of 4/5 um are drawn one leaf each, and the two tiers leave about
+30 % of the cell empty.
 
-The same tree passed rules/lu_b.py (worst distance 7.83 um) and
-rules/wide_metal.py on build/dsm2/ota.gds and rules/tile_check.py on the
-four matched tiles of the ota, all in ``make rules``, the kit's KLayout
-LVS deck in strict port mode on every tile and modulator cell (``make
-kit-lvs``), and tests/test_ota_layout.tcl and
-tests/test_ota_extracted.tcl, run alone (the extracted gain at tt 0.118
-dB below the schematic's).
+The tree of commit e42efb1 also passed rules/lu_b.py (worst distance
+7.83 um) and rules/wide_metal.py on build/dsm2/ota.gds and
+rules/tile_check.py on the four matched tiles of the ota, all in ``make
+rules``, the kit's KLayout LVS deck in strict port mode on every tile
+and modulator cell (``make kit-lvs``), and tests/test_ota_layout.tcl
+and tests/test_ota_extracted.tcl, run alone.
 
 8. Extracted performance
 ========================
 
-Magic's RC extraction of the ota keeps a device for every unit finger,
-855 with the dummies, and 10469 wire resistors. ota_dc on it had not
-finished after 30 core-minutes at tt or at slow_hot on commit 6daf54e,
-past the bench's time-out, so the figures of the locked rows are taken
-on a leaner extracted netlist. make writes build/dsm2/ota_lean.spice
-from Magic's C extraction (signoff/extract_c.toml), in which every net
-is whole: lib/dsm2/merge_fingers.tcl merges the unit fingers that share
-all four nets into one device of the summed width with ng the unit
-count, drops the shorted dummies and names each merged device after the
-schematic device on the same nets. It keeps the 199 wiring capacitances
-and the 16 capacitor units, and signoff matches it with the schematic
-before it simulates it ([[cell]] extracted in signoff/dsm2.toml). Wire
-resistance is left out of these figures.
+The ota and the bias cell are simulated on lean extracted netlists.
+make writes build/dsm2/ota_lean.spice from Magic's C extraction
+(signoff/extract_c.toml), in which every net is whole.
+lib/dsm2/merge_fingers.tcl merges the unit fingers that share all four
+nets into one device of the summed width with ng the unit count, drops
+the shorted dummies and names each merged device after the schematic
+device on the same nets. It keeps the wiring capacitances and the 16
+capacitor units, and signoff matches the netlist with the schematic
+before it simulates it ([[cell]] extracted in signoff/dsm2.toml). The
+bias cell enters the benches through its lean netlist, written by the
+same script. Wire resistance is left out of every figure below.
 
-The figures below were printed on commit 08897ec by
-``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc -j 2 --corner
-tt,slow_hot,slow_cold,fast_cold`` and the same command for noise, with
-the bias cell from its schematic. The schematic figures are those of
-commit 58bb0a0 (sections 4 and 6).
+The table below gives the ota_dc figures of the lean extractions of the
+bias cell and the ota, printed by ``OMP_NUM_THREADS=1 signoff sim
+signoff/dsm2.toml ota_dc noise --samples 0 -j 6`` on commit 0674eae.
 
-==========  ============  ============  ==============  ==============  ===========  ===========
-Corner      gain_db sch.  gain_db ext.  swing_vpp sch.  swing_vpp ext.  noise_uv     noise_uv
-                                                                        sch.         ext.
-==========  ============  ============  ==============  ==============  ===========  ===========
-tt          56.504        56.202        1.3694          1.3080          14.072       14.074
-slow_hot    51.030        50.784        0.8858          0.8075          17.202       17.202
-slow_cold   58.733        58.493        1.2877          1.2459          12.422       12.427
-fast_cold   60.915        60.585        1.7931          1.7100          11.729       11.731
-==========  ============  ============  ==============  ==============  ===========  ===========
+============  ========  ==========  ===========
+Corner        gain_db   swing_vpp   cm_error_mv
+============  ========  ==========  ===========
+tt            56.840    1.3943      0.900
+slow_hot      51.952    0.9594      1.659
+slow_cold     58.307    1.3197      4.553
+fast_cold     61.049    1.8092      0.008
+fast_hot_low  52.996    0.9678      0.197
+============  ========  ==========  ===========
 
-The gain row holds at every corner on the extracted netlist, with
-0.78 dB of margin at slow_hot, and extraction costs 0.25 to 0.33 dB.
-tests/test_ota_extracted.tcl runs ota_dc at tt on both netlists and
-fails when the extracted gain lies more than 3 dB below the schematic's
-(0.302 dB lower on 08897ec, and 0.272 dB lower, 56.529 against 56.801 dB, in ``tclsh tests/run.tcl`` on af88f7e). The swing row, already missed on the
-schematic at slow_hot, loses a further 78 mVpp there, and 42 to 83 mVpp
-at the other corners. The noise figures move by at most 0.005 uV rms.
-The loss was later traced to the wiring capacitance on the CMFB's
-reset-capacitor plates RBP and RBN (Swing lost by extraction, sections
-2 and 3, in runs/). The drain areas and perimeters of the drawn units
-do not cause it: a copy of the lean netlist without them reads the same
-swing to within 0.4 mVpp at slow_hot.
+All three OTA rows hold at all five locked corners, with 1.95 dB and
+59 mVpp of margin at slow_hot and 3.0 dB and 68 mVpp at fast_hot_low.
+The noise figures of the same run are given below, with density_10hz_nv
+the input-referred density at 10 Hz.
 
-Since the merge of the two layouts, the bias cell also enters the
-benches through its lean netlist, written by the same script. The table
-below gives the figures of ``signoff run signoff/dsm2.toml`` on commit
-74855a2 with both lean netlists.
+============  =======  ======  ========  ==========  ===============  =========  =======
+Corner        tail_ua  gm1_us  noise_uv  density_nv  density_10hz_nv  corner_hz  cmc_v
+============  =======  ======  ========  ==========  ===============  =========  =======
+tt            12.341   134.05  14.045    58.300      1662.5           4484       1.0087
+slow_hot      12.504   107.13  17.119    71.683      2022.7           4432       0.99107
+slow_cold     11.390   153.74  12.459    51.265      1477.4           4537       0.7612
+fast_cold     12.454   162.91  11.722    48.354      1389.1           4521       1.1495
+fast_hot_low  13.573   115.48  16.296    68.968      1921.0           4368       0.93914
+============  =======  ======  ========  ==========  ===============  =========  =======
 
-==========  ========  ==========
-Corner      gain_db   swing_vpp
-==========  ========  ==========
-tt          56.481    1.2985
-slow_hot    50.958    0.7954
-slow_cold   58.828    1.2414
-fast_cold   60.969    1.7087
-==========  ========  ==========
+The two crossing corners lie outside the lock and CI. The table
+below gives the figures of the lean extractions from
+``OMP_NUM_THREADS=1 signoff sim build/crossings/dsm2.toml ota_dc
+--corner slow_devices_small_caps,fast_devices_large_caps --samples 0
+-j 2`` on commit 0674eae, where build/crossings/dsm2.toml holds
+signoff/dsm2.toml followed by signoff/crossings.corners, as make
+crossings-dsm2 writes it with the Makefile of that tree's working copy.
+Both crossings meet the three rows.
 
-The gain row is met at every corner, so its pending row is removed, and
-the same run caught the bias_ratio fault with the gain row at 34.4 to
-43.5 dB. The swing row stays missed at slow_hot.
+=======================  ========  ==========  ===========
+Corner                   gain_db   swing_vpp   cm_error_mv
+=======================  ========  ==========  ===========
+slow_devices_small_caps  55.438    1.1801      3.256
+fast_devices_large_caps  58.118    1.6345      0.345
+=======================  ========  ==========  ===========
 
-The layout drawn by the grid forms (section 7) was run with
-``OMP_NUM_THREADS=1 signoff sim signoff/dsm2.toml ota_dc --corner
-tt,slow_hot,slow_cold,fast_cold --samples 0 -j 2`` and the same command
-for noise, on the tree of commit af88f7e, with both lean netlists. The
-same commands on the lean netlist of commit 942201a, rebuilt from a copy
-of that commit and equal to the one in the build, repeat the figures of
-74855a2 above to the last digit. The table below gives both.
+tests/test_ota_extracted.tcl runs ota_dc at tt on the schematic and on
+the lean extraction of the ota, both with the bias schematic, and fails
+when the extracted gain lies more than 3 dB below the schematic's.
 
-==========  ==============  ==============  ==============  ==============  ===========  ===========
-Corner      gain_db         gain_db         swing_vpp       swing_vpp       noise_uv     noise_uv
-            942201a         af88f7e         942201a         af88f7e         942201a      af88f7e
-==========  ==============  ==============  ==============  ==============  ===========  ===========
-tt          56.481          56.513          1.2985          1.3089          14.055       14.055
-slow_hot    50.958          50.995          0.7954          0.8031          17.184       17.184
-slow_cold   58.828          58.857          1.2414          1.2448          12.404       12.404
-fast_cold   60.969          60.998          1.7087          1.7109          11.712       11.712
-==========  ==============  ==============  ==============  ==============  ===========  ===========
-
-The gain rises by 0.03 dB and the swing by 2.2 to 10.4 mVpp, and the
-noise does not move in its last digit. The swing row stays missed at
-slow_hot, by 97 mVpp. At fast_hot_low, which the locked limits do not
-hold (``signoff sim`` on signoff/dsm2.toml joined with
-signoff/crossings.corners and signoff/fast_hot_low.corner, as make
-crossings-dsm2 joins them), ota_dc reads 49.523 dB and 0.7444 Vpp on
-af88f7e, against 49.46 dB and 0.7383 Vpp on 942201a, so both rows stay
-missed there.
-
-With the CMFB routing of section 7 and the common-centroid bias layout
-(Bias cell, section 6) merged, ``signoff run signoff/dsm2.toml`` on
-commit 390414f passed drc, lvs, pex and the fault and gave the gain and
-swing below. The noise figures come from ``signoff sim
-signoff/dsm2.toml noise --corner tt,slow_hot,slow_cold,fast_cold
---samples 0 -j 2`` on the same tree.
-
-==========  ========  ==========  ========
-Corner      gain_db   swing_vpp   noise_uv
-==========  ========  ==========  ========
-tt          56.565    1.3223      14.055
-slow_hot    51.053    0.8226      17.184
-slow_cold   58.891    1.2469      12.404
-fast_cold   61.045    1.7171      11.712
-==========  ========  ==========  ========
-
-The gain row holds with 1.05 dB of margin at slow_hot. The swing row
-stays missed there by 77 mVpp. On the schematics it is missed by 14
-mVpp (section 4), and of the 85 mVpp that extraction took on 942201a,
-the routing change won back 19 mVpp. The rest of the RB plates' wiring
-to fixed nets lies in the capacitor tile's row tracks and in the switch
-units. At fast_hot_low the same tree reads 49.649 dB and 0.7758 Vpp
-(``signoff sim build/crossings/dsm2.toml ota_dc --corner
-fast_hot_low,slow_devices_small_caps,fast_devices_large_caps --samples
-0``), and the other two crossings read 55.401 dB, 1.0707 Vpp and 57.648
-dB, 1.5415 Vpp.
-
-Magic's RC extraction itself was not simulated to the end. The runs
-that were started and stopped are listed in the compute budget report
-of runs/ (Compute budget, first entries), with the cost of one clock
-period on each netlist.
-
+The RC netlists that signoff extracts itself (parasitics = "rc") keep a
+device for every unit finger, and those of the bias cell and the ota
+could not be simulated with ``signoff sim signoff/dsm2.toml ota_dc
+--samples 0 -j 5`` on a tree equal to commit b45e39c. Under KLU, which
+signoff/dsm2.toml sets, the operating point of ngspice failed at tt and
+fast_hot_low, the transient failed at its initial time point at
+slow_hot and slow_cold, and fast_cold did not finish in 30 minutes.
+With the sparse solver the tt deck ran, but had covered 4.4 of 14.45 us
+after 15.5 core-minutes, about 50 core-minutes a corner. The same deck
+with the RC netlist of the earlier bias cell and that of the current ota
+started at once under KLU. signoff therefore still simulates the lean
+extractions (pending row todo:dsm2:rc_netlist). The figures of the
+earlier cells on their RC netlists are kept in Folded-cascode OTA,
+earlier figures, section 8.
