@@ -15,7 +15,7 @@ Two commands do everything on a machine that has the tools listed in section 2.
 | `python3 rules/tile_check.py GDS CELL` | fails a tile whose transistor or capacitor array lacks a row-end dummy or a dummy row above or below, whose matched units (grouped by the net of each unit's drain or top-plate stub) have centroids more than 5 nm apart, or, for a cell named *_ring, whose devices no closed tie ring encloses |
 | `make check` | builds everything, runs the project's tests, the kit's KLayout LVS deck on every built tile and modulator cell, `make rules` on every built tile and `make params`, prints the headroom study table, runs `signoff run` on signoff/tiles.toml and signoff/dsm2.toml, compares the mirror early voltage with a two-device estimate, and prints signoff/pending |
 
-`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make crossings-dsm2` runs ota_dc, noise, clocks and comparator at the same two crossings and at fast_hot_low, which the modulator's limits do not lock, and fails at the end when any run missed a row. The open-loop ramp bench of the ota (benches/ota_ramp.sp, about an hour a corner) is listed in signoff/ramp.benches, outside signoff/dsm2.toml, and runs with `signoff sim` on the two files joined. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
+`bash .ci/run` installs the Debian packages the project uses and calls `make check`. It is what CI runs. Outside CI, `make crossings` runs the tile benches at the two crossing corners of signoff/crossings.corners (fast_hot_low is a locked corner and runs in CI); it fails at present, because the I_spec,sq table holds the locked corners only and the mirror figures take each device's IC at the corner. `make crossings-dsm2` runs ota_dc, noise, clocks and comparator at the same two crossings, and fails at the end when any run missed a row. The open-loop ramp bench of the ota (benches/ota_ramp.sp, about an hour a corner) is listed in signoff/ramp.benches, outside signoff/dsm2.toml, and runs with `signoff sim` on the two files joined. `make ispec` regenerates the I_spec,sq table from ngspice, `make gains` regenerates the table of the model's gms/gds from the headroom study, and `make caps` prints the extracted capacitance of the matched drain nodes of each mirror tile, and `make sources` runs the cascode source benches at the five tile corners and over 40 mismatch samples, whose figures no locked row takes. `make headroom`, part of `make check`, runs the study and fails when either committed table differs from a fresh run.
 
 ## 2. Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile and modulator cell, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist of a tile leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout; that of a modulator cell is its schematic. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the bias and the ota. Their RC extractions hold a device for every unit finger, and ota_dc on them outruns the bench time-out, so signoff simulates their C extractions with the fingers merged (pending row todo:dsm2:rc_netlist).
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile and modulator cell, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist of a tile leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout; that of a modulator cell is its schematic. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the bias and the ota. Every simulation of signoff/dsm2.toml runs with ngspice's KLU solver ([spice] in that file), except the noise deck, because ngspice 45 refuses a noise analysis under KLU, and the comparator deck, whose searches cost ten times as much under KLU; both select the sparse solver again. Under KLU, ngspice does not start ota_dc on the RC extractions of the bias and the ota at any corner, and the sparse solver takes about 50 core-minutes a corner, so signoff simulates their C extractions with the fingers merged (build/dsm2/bias_lean.spice and ota_lean.spice, pending row todo:dsm2:rc_netlist).
 
 ## 3. Layout of the repository
 
@@ -77,9 +77,9 @@ The cells below are drawn by `make` from lib/dsm2/CELL_layout.tcl, with their si
 
 | Cell | Structure | Ports | Area |
 |---|---|---|---|
-| bias | NMOS group inside a substrate ring and PMOS group in one N-well inside a well ring above it, each a stack of arrays drawn by tiles::array_tile with a dummy row below and above every array and a dummy at each row end: the IBIAS mirror (1/5 um sources under 4/2 um cascodes on VCN) and the VBP mirror (2/1 um) from tiles::mirror_arrays, every device of a mirror array on the array's centre, and every other device in an array of its own, the one-unit devices alone between dummy rows; both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 24281 um2 (76.7 x 316.7 um) |
+| bias | IBIAS into a cascoded VBN replica with a level shift, every NMOS sink a copy of it under a cascode at VCN, and the VBP replica under a cascode at VCP (schematic typed by cells/schematic/bias_schematic.tcl). NMOS group inside a substrate ring and PMOS group in one N-well inside a well ring above it, each a stack of arrays drawn by tiles::array_tile with a dummy row below and above every array and a dummy at each row end: the VBN mirror (4/5 um replica, pull-down and sinks) under its 4/2 um cascodes on VCN and the VBP mirror (2/1 um) from tiles::mirror_arrays, and every other device in an array of its own; both groups routed to one column of Metal3 straps joined across the gap | IBIAS VBN VCN VBP VCP VTAIL VREFB VCMI VDD VSS | 29062 um2 (89.4 x 324.9 um) |
 | comparator | StrongARM latch with an NMOS input pair from the 2x2 nmos pair tile (comparator_pair), and a core of kit units (latch, reset and tail devices, two inverters and a NOR latch) in mirrored rows routed to Metal3 straps | INP INN CLK DOUT DOUTB VDD VSS | 2629.5 um2 (27.0 x 97.4 um) |
 | ota | folded-cascode OTA of int1 in six ringed tiles: the input pair over its tail (the grid form of tiles::cc_pair), the folding sources under their cascodes and the output sources under their cascodes (the grid form of tiles::cascode_sources), the CMFB capacitor array, and one row each of the NMOS and PMOS switch devices; every matched pair of devices shares one centroid, and the tiles are joined through a Metal2 channel on which the pins are labelled | INP INN OUTP OUTN VCM PHI1 PHI2 VBN VCN VBP VCP VTAIL VREFB VDD VSS | 44416 um2 (199.7 x 222.5 um) |
 | clocks | eleven own gates (cells/leaf/gates) in one row sharing rails and wells by abutment, tracks on Metal3, inside a substrate ring | CLK PHI1 PHI2 PHI1D PHI2D VDD VSS | 235.74 um2 (26.88 x 8.77 um) |
 
-Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit 9b99067 for bias, 5af24e0 for comparator, 4e9d288 for clocks and af88f7e for ota.
+Each area is the CELL.area_um2 figure of `signoff run signoff/dsm2.toml --only drc,lvs,pex`, where drc, lvs and pex passed for the cell: on commit d4596c4 for bias, 5af24e0 for comparator, 4e9d288 for clocks and af88f7e for ota.
