@@ -168,7 +168,7 @@ Command                                                      Result
 ``tclsh checks/kit_lvs.tcl`` (bias)                          PASS, 25 devices, 25 after merging
 ===========================================================  ==================================================
 
-The cell takes 29062 um2 against the 9000 um2 of the plan's floorplan. Magic's RC extraction holds 739 devices with the dummies and 8438 resistors (``signoff extract signoff/dsm2.toml bias`` on commit 88e1c91). ngspice does not start ota_dc on the RC netlists of this bias with the ota under KLU, so signoff simulates the lean extractions that make writes (Folded-cascode OTA datasheet, section 8, and the pending row todo:dsm2:rc_netlist).
+The cell takes 29062 um2 against the 9000 um2 of the plan's floorplan. Magic's RC extraction holds 739 devices with the dummies and 8438 resistors (``signoff extract signoff/dsm2.toml bias`` on commit 88e1c91). ngspice does not start ota_dc on the RC netlists of this bias with the ota under KLU, so signoff simulates the lean extractions that make writes (Folded-cascode OTA datasheet, section 8, and the pending row todo:dsm2:compute_budget).
 
 The fault bias_ratio (tests/faults/bias_ratio.patch) draws MNA with 100 units and MNB with 4. On the schematic bench bias_start with that patch, VREFB sits at 5.1 to 8.3 mV and the folding source's drain at 24.4 to 43.5 mV against a vdss of 89.9 to 148.3 mV over the five corners (a scratch run of the bench's decks on the patched netlist of commit 88e1c91).
 

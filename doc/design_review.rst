@@ -208,7 +208,7 @@ written" where the part or test does not exist.
      - The tiles extract C only, while Magic RC extraction is to be simulated.
      - medium
      - parasitics = "rc" on every cell of both configurations; the compute budget is measured with it.
-     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The bias and the ota are the exceptions, so the fix is not met for them: ota_dc on their RC extractions (one device a unit finger, 10469 resistors in the ota) outran the 30-minute time-out, so signoff simulates their C extractions with the fingers merged, and wire resistance is missing from their figures (pending row todo:dsm2:rc_netlist; Folded-cascode OTA, section 8; Bias cell, section 6). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.
+     - Both configurations set parasitics = "rc" for every cell; the eight mirror rows hold on the RC extraction (Tile sign-off, cascode mirrors, section 5). The bias and the ota are the exceptions, so the fix is not met for them: ota_dc on their RC extractions (one device a unit finger, 10469 resistors in the ota) outran the 30-minute time-out, so signoff simulates their C extractions with the fingers merged, and wire resistance is missing from their figures (pending row todo:dsm2:compute_budget; Folded-cascode OTA, section 8; Bias cell, section 6). The first entries of the compute budget are in runs/ (Compute budget, first entries); the modulator's entry is not yet measured.
    * - R28
      - The bias cell's replica diode that sets the folding current sits at VDS = VGS (67 mV at fast_hot_low), so the OTA's currents run 25 % high, the CMFB settles with the output common mode 29 mV low, and both OTA rows miss at fast_hot_low; VCN also holds the folding sources 33 mV above the 4 U_T point.
      - high
@@ -218,7 +218,7 @@ written" where the part or test does not exist.
      - The pending row that blamed the sign-off command for the unsimulated RC extraction was wrong: with KLU and reltol 1e-4 the whole ota_dc on the RC extractions took 11.2 core-minutes at tt; at that tolerance the operating point can land on a second solution with both outputs near 0 V.
      - high
      - KLU for every simulation, the command's RC extraction for every cell but the top cell, a pinned operating point, and the 'tool:' prefix dropped.
-     - signoff/dsm2.toml sets KLU in its [spice] table; the noise and comparator decks select the sparse solver again, because ngspice 45 refuses a noise analysis under KLU and the comparator's searches cost ten times as much (OTA bench tolerance and operating point, section 6). ota_dc runs at reltol 1e-4 with phi2 held with phi1 until 2 ns, which pins the operating point where .nodeset lines did not, and agrees with reltol 1e-6 within 0.004 dB and 3.4 mVpp on the lean extractions and the schematics (same report, sections 2 and 3). On the earlier cells of commit f83192b the RC extractions ran under KLU (56.572 dB and 1.3192 Vpp at tt). On the new bias cell they do not: the operating point or the first time step fails under KLU at every corner, and the sparse solver needs about 50 core-minutes a corner, so signoff still simulates the lean extractions and todo:dsm2:rc_netlist stays pending, without the 'tool:' prefix (Folded-cascode OTA, section 8).
+     - signoff/dsm2.toml sets KLU in its [spice] table; the noise and comparator decks select the sparse solver again, because ngspice 45 refuses a noise analysis under KLU and the comparator's searches cost ten times as much (OTA bench tolerance and operating point, section 6). ota_dc runs at reltol 1e-4 with phi2 held with phi1 until 2 ns, which pins the operating point where .nodeset lines did not, and agrees with reltol 1e-6 within 0.004 dB and 3.4 mVpp on the lean extractions and the schematics (same report, sections 2 and 3). On the earlier cells of commit f83192b the RC extractions ran under KLU (56.572 dB and 1.3192 Vpp at tt). On the new bias cell they do not: the operating point or the first time step fails under KLU at every corner, and the sparse solver needs about 50 core-minutes a corner, so signoff still simulates the lean extractions and the pending row todo:dsm2:compute_budget holds the miss, without a 'tool:' prefix; the row todo:dsm2:rc_netlist is gone (Folded-cascode OTA, section 8).
    * - R40
      - Lowering VCN by the full 33 mV of R28 cuts the folding source's output resistance, an estimated 2.6 to 3.8 dB of gain.
      - high

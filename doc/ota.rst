@@ -442,6 +442,6 @@ With the sparse solver the tt deck ran, but had covered 4.4 of 14.45 us
 after 15.5 core-minutes, about 50 core-minutes a corner. The same deck
 with the RC netlist of the earlier bias cell and that of the current ota
 started at once under KLU. signoff therefore still simulates the lean
-extractions (pending row todo:dsm2:rc_netlist). The figures of the
+extractions (pending row todo:dsm2:compute_budget). The figures of the
 earlier cells on their RC netlists are kept in Folded-cascode OTA,
 earlier figures, section 8.

@@ -32,7 +32,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit in the folder
 | ngspice 45 | benches and the I_spec,sq sweep, one thread per run |
 | tclsh 8.6 with tcltest | the procs and the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile and modulator cell, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist of a tile leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout; that of a modulator cell is its schematic. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the bias and the ota. Every simulation of signoff/dsm2.toml runs with ngspice's KLU solver ([spice] in that file), except the noise deck, because ngspice 45 refuses a noise analysis under KLU, and the comparator deck, whose searches cost ten times as much under KLU; both select the sparse solver again. Under KLU, ngspice does not start ota_dc on the RC extractions of the bias and the ota at any corner, and the sparse solver takes about 50 core-minutes a corner, so signoff simulates their C extractions with the fingers merged (build/dsm2/bias_lean.spice and ota_lean.spice, pending row todo:dsm2:rc_netlist).
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints. Two LVS runs hold every tile. `signoff run` extracts the flattened layout with Magic and matches it with Netgen, and `make kit-lvs`, part of `make check`, runs the kit's KLayout LVS deck (run_lvs.py) in its strict port mode on the GDS and the .cdl netlist of each tile and modulator cell, one run folder a cell under build/kit_lvs, and prints one line a cell. The tile's ports are its only labels, because a label inside a leaf cell would become a pin of the tile. The .cdl netlist of a tile leaves the shorted dummies out, because the deck's simplification removes every device whose terminals all join one net from the extracted layout; that of a modulator cell is its schematic. The extraction that `signoff` simulates carries wire resistance and capacitance (parasitics = "rc"), except for the bias and the ota. Every simulation of signoff/dsm2.toml runs with ngspice's KLU solver ([spice] in that file), except the noise deck, because ngspice 45 refuses a noise analysis under KLU, and the comparator deck, whose searches cost ten times as much under KLU; both select the sparse solver again. Under KLU, ngspice does not start ota_dc on the RC extractions of the bias and the ota at any corner, and the sparse solver takes about 50 core-minutes a corner, so signoff simulates their C extractions with the fingers merged (build/dsm2/bias_lean.spice and ota_lean.spice, pending row todo:dsm2:compute_budget).
 
 ## 3. Layout of the repository
 
