@@ -29,3 +29,20 @@ Full runs of the deck on the rc netlist at tt and at slow_hot were stopped by si
 ## 3. Against the plan
 
 The ota of int1 alone on the lean netlist costs 1.00 core-second a period, 2.2 times the 0.45 core-seconds that the plan gives the whole modulator, and on the rc netlist 171 times. The review's figure of 2.8 ms per PSP device and period was taken at reltol 1e-3, while this deck runs at 1e-6, so the two are not directly comparable. The record's deck has not been written. The record and the loop samples will need the merged form, or an extraction that merges parallel devices, to come near the budget.
+
+## 4. The cascoded bias and the RC netlists
+
+The entries below were measured on the bias of the cascoded replicas (commit d4596c4) and the ota of commit e42efb1, with ota_dc of commit df35923 on (reltol 1e-4, KLU from signoff/dsm2.toml, the operating point held, six reset periods, 37 periods in all). Core-seconds are the user time of the signoff command, on a machine of 8 cores.
+
+| Item | Netlist | Cost | Run |
+|---|---|---|---|
+| ota_dc and noise, five corners each | lean extractions | 68 core-seconds for the ten runs | `signoff sim signoff/dsm2.toml ota_dc noise --samples 0 -j 6` on 0674eae |
+| ota_dc, one corner | lean extractions | 8.5 to 11.5 core-seconds | OTA bench tolerance and operating point, section 4 (cells of df35923) |
+| ota_dc, 40 mismatch samples at tt and 1.08 V | lean extractions | 517 core-seconds for 41 runs | Monte Carlo preview of the ota, section 3 |
+| bias_ratio fault, five corners with its rebuild | lean extractions | 27.5 s wall | `signoff run signoff/dsm2.toml -j 6` on a tree equal to 0674eae |
+| `signoff run signoff/dsm2.toml` whole | lean extractions | 7 min 11 s wall, 33 core-minutes | the same run; the comparator's 40 samples take most of it |
+| ota_dc, three corners | RC netlists of the earlier bias and ota (8d83590, the cells of f83192b), the bench of 8d83590 with its reltol set to 1e-4, under KLU | 29 core-minutes (tt, slow_hot, fast_hot_low) | `signoff sim` of a copy of signoff/dsm2.toml without its extracted lines, on a tree of 8d83590 with the lock of f83192b |
+| ota_dc, five corners | RC netlists of the cascoded bias and the ota of e42efb1, under KLU | no figure: the operating point fails at tt and fast_hot_low, the first time step at slow_hot and slow_cold, and fast_cold ran past 30 minutes | `signoff sim signoff/dsm2.toml ota_dc --samples 0 -j 5` on a tree equal to b45e39c |
+| ota_dc at tt | the same RC netlists, sparse solver | 4.4 of 14.45 us in 15.5 core-minutes, about 50 core-minutes a corner | copy of the tt deck of that run with `.option sparse`, stopped |
+
+Against the plan's bottom-up budget (architecture, section 7), ota_dc on the lean extractions costs well under its 3 core-minutes a corner and the bias_ratio fault under its 15, but the plan asks for the RC netlists, on which ota_dc on the earlier cells cost about 10 core-minutes a corner under KLU and on the present cells does not run under KLU. The bias and ota therefore still sign off on their lean extractions (pending row todo:dsm2:compute_budget). On the RC netlists of the present cells, the tt deck under KLU reached a converged operating point only with `.option rshunt=1e12` (then failed at the first time step) or with pivrel raised to 0.1, which then advanced 2 ns in about 9 core-minutes (with 0.01, 14 ns in 11 core-minutes); neither is a run within budget. These attempts ran as copies of the tt deck outside signoff.
