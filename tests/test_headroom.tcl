@@ -430,9 +430,9 @@ test corners-tiles {the tile limits give five corners with their conditions} -bo
         [dict get $c slow_cold temp]
 } -result {{tt slow_hot slow_cold fast_cold fast_hot_low} ff 1.08 125 -40}
 
-test corners-dsm2 {the modulator limits give four corners} -body {
+test corners-dsm2 {the modulator limits give five corners} -body {
     dict keys [headroom::corners [file join $root signoff dsm2.limits.toml]]
-} -result {tt slow_hot slow_cold fast_cold}
+} -result {tt slow_hot slow_cold fast_cold fast_hot_low}
 
 test corners-comments {comments and other tables are passed over} -body {
     set path [limits_file comments.toml {kind = "analog"
