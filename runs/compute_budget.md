@@ -42,6 +42,7 @@ The entries below were measured on the bias of the cascoded replicas (commit d45
 | bias_ratio fault, five corners with its rebuild | lean extractions | 27.5 s wall | `signoff run signoff/dsm2.toml -j 6` on a tree equal to 0674eae |
 | `signoff run signoff/dsm2.toml` whole | lean extractions | 7 min 11 s wall, 33 core-minutes | the same run; the comparator's 40 samples take most of it |
 | ota_dc, three corners | RC netlists of the earlier bias and ota (8d83590, the cells of f83192b), the bench of 8d83590 with its reltol set to 1e-4, under KLU | 29 core-minutes (tt, slow_hot, fast_hot_low) | `signoff sim` of a copy of signoff/dsm2.toml without its extracted lines, on a tree of 8d83590 with the lock of f83192b |
+| `bash .ci/run` whole | as signed off | 16 min 26 s wall, 62 core-minutes of user time (8 cores) | a fresh clone of commit 824793f with an empty HOME, run as CI runs it |
 | ota_dc at tt, reltol 1e-6 | the same RC netlists, the bench of f83192b (reltol 1e-6, twelve reset periods), under KLU | no figure: past signoff's 30-minute time-out, 29.3 core-minutes | `signoff sim build/rc.toml ota_dc --corner tt --samples 0` on f83192b, build/rc.toml being signoff/dsm2.toml without its extracted lines and with [spice] options = "klu" |
 | ota_dc, five corners | RC netlists of the cascoded bias and the ota of e42efb1, under KLU | no figure: the operating point fails at tt and fast_hot_low, the first time step at slow_hot and slow_cold, and fast_cold ran past 30 minutes | `signoff sim signoff/dsm2.toml ota_dc --samples 0 -j 5` on a tree equal to b45e39c |
 | ota_dc at tt | the same RC netlists, sparse solver | 4.4 of 14.45 us in 15.5 core-minutes, about 50 core-minutes a corner | copy of the tt deck of that run with `.option sparse`, stopped |
