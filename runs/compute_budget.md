@@ -47,4 +47,4 @@ The entries below were measured on the bias of the cascoded replicas (commit d45
 | ota_dc, five corners | RC netlists of the cascoded bias and the ota of e42efb1, under KLU | no figure: the operating point fails at tt and fast_hot_low, the first time step at slow_hot and slow_cold, and fast_cold ran past 30 minutes | `signoff sim signoff/dsm2.toml ota_dc --samples 0 -j 5` on a tree equal to b45e39c |
 | ota_dc at tt | the same RC netlists, sparse solver | 4.4 of 14.45 us in 15.5 core-minutes, about 50 core-minutes a corner | copy of the tt deck of that run with `.option sparse`, stopped |
 
-Against the plan's bottom-up budget (architecture, section 7), ota_dc on the lean extractions costs well under its 3 core-minutes a corner and the bias_ratio fault under its 15, but the plan asks for the RC netlists, on which ota_dc on the earlier cells cost about 10 core-minutes a corner under KLU and on the present cells does not run under KLU. The bias and ota therefore still sign off on their lean extractions (pending row todo:dsm2:compute_budget). The comparison of reltol 1e-6 with 1e-4 on the RC netlists at tt has no figure, because the 1e-6 run did not finish; on the lean extractions and the schematics the two agree within 0.004 dB and 3.4 mVpp (OTA bench tolerance and operating point, section 3). On the RC netlists of the present cells, the tt deck under KLU reached a converged operating point only with `.option rshunt=1e12` (then failed at the first time step) or with pivrel raised to 0.1, which then advanced 2 ns in about 9 core-minutes (with 0.01, 14 ns in 11 core-minutes); neither is a run within budget. These attempts ran as copies of the tt deck outside signoff.
+Against the plan's bottom-up budget (architecture, section 7), ota_dc on the lean extractions costs well under its 3 core-minutes a corner and the bias_ratio fault under its 15, but the plan asks for the RC netlists, on which ota_dc on the earlier cells cost about 10 core-minutes a corner under KLU and on the present cells does not run under KLU. The bias and ota therefore still sign off on their lean extractions (pending row todo:dsm2:compute_budget). The comparison of reltol 1e-6 with 1e-4 on the RC netlists at tt has no figure, because the 1e-6 run did not finish; on the lean extractions and the schematics the two agree within 0.004 dB and 3.4 mVpp (OTA bench tolerance and operating point, section 3). On the RC netlists of the present cells, the tt deck under KLU reached a converged operating point only with `.option rshunt=1e12` (then failed at the first time step) or with pivrel raised to 0.1, which then advanced 2 ns in about 9 core-minutes (with 0.01, 14 ns in 11 core-minutes); neither is a run within budget. These attempts ran as copies of the tt deck outside signoff. Swapping netlists in the same deck puts the fault in the bias's RC netlist: the bias's RC netlist with the ota's lean extraction fails at the first time step as well, the bias's lean extraction with the ota's RC netlist runs, the bias's RC netlist alone with load capacitors runs under KLU, and deleting its 25 resistors above 1 GOhm changes nothing.
