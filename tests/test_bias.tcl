@@ -179,14 +179,14 @@ test figures-fold-garbled {a folding source without current fails} -body {
 } -returnCodes error -match glob -result {*folding source reads*}
 
 # ======================================================================
-# Folding margin against a hand calculation
+# Folding margin against a calculation from the operating point
 # ======================================================================
 
 # U_T (sqrt(4 IC + 1) + 3) at the IC of the folding source's current,
 # the I_spec,sq table and the OTA's W / L, from the operating point of
 # the simulated run at slow_hot
-test fold-hand-slow_hot {the simulated folding margin lies within 5 mV of VDS - U_T (sqrt(4 IC + 1) + 3)} -body {
-    set figures [run_corner hand slow_hot]
+test fold-calculated-slow_hot {the simulated folding margin lies within 5 mV of VDS - U_T (sqrt(4 IC + 1) + 3)} -body {
+    set figures [run_corner calculated slow_hot]
     source [file join $root lib dsm2 ota_design.tcl]
     set nsrc [dict get [ota_design::size] NSRC]
     set device [dict get $nsrc device]
@@ -194,11 +194,11 @@ test fold-hand-slow_hot {the simulated folding margin lies within 5 mV of VDS - 
     set ic [expr {[dict get $figures fold_current]
         / ([headroom::ispec $device $l slow_hot] * [dict get $nsrc w] / $l)}]
     set ut [headroom::ut [dict get [headroom::corners] slow_hot temp]]
-    set hand [expr {1e3 * ([dict get $figures fold_vds] - $ut * [headroom::vdssat_approx $ic])}]
+    set calculated [expr {1e3 * ([dict get $figures fold_vds] - $ut * [headroom::vdssat_approx $ic])}]
     set simulated [dict get $figures fold_margin_mv]
-    puts [format "  slow_hot: fold margin %.1f mV simulated, %.1f mV by hand (IC %.3f)" \
-        $simulated $hand $ic]
-    expr {abs($simulated - $hand) <= 5.0}
+    puts [format "  slow_hot: fold margin %.1f mV simulated, %.1f mV from the operating point (IC %.3f)" \
+        $simulated $calculated $ic]
+    expr {abs($simulated - $calculated) <= 5.0}
 } -result 1
 
 # ======================================================================

@@ -4,7 +4,7 @@ Up to commit ff1f41d, ota_dc ran at reltol 1e-6 with the sparse solver of ngspic
 
 ## 1. Runs
 
-Every figure comes from the command below, with `--schematic` added for the schematics of the bias and the ota and left out for their lean extractions (build/dsm2/bias_lean.spice and build/dsm2/ota_lean.spice, which `make all` wrote on each commit). PDK_ROOT named /opt/pdk.
+Every figure comes from the command below, with `--schematic` added for the schematics of the bias and the ota and left out for their lean extractions (build/dsm2/bias_lean.spice and build/dsm2/ota_lean.spice, which `make all` wrote on each commit). PDK_ROOT named the kits' folder.
 
     OMP_NUM_THREADS=1 signoff sim CONFIG ota_dc --corner tt,slow_hot,slow_cold,fast_cold,fast_hot_low --samples 0 -j 3 --out build/sim_NAME
 

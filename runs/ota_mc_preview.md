@@ -25,9 +25,9 @@ The samples meeting both rows together are 40 of 40. The plan's schematic probe 
 
 The same preview was run again on the cells of commit 0674eae: the bias of the cascoded replicas (commit d4596c4), the ota with its CMFB clock routing of e42efb1, both on their lean extractions, and the bench of that commit (reltol 1e-4, six reset periods, cm_error_mv). The command was
 
-    OMP_NUM_THREADS=1 signoff sim build/ota_mc/dsm2_mc.toml ota_dc -j 2 --corner tt --samples 40 --at vdd=1.08 --out /tmp/w/ota_mc
+    OMP_NUM_THREADS=1 signoff sim build/ota_mc/dsm2_mc.toml ota_dc -j 2 --corner tt --samples 40 --at vdd=1.08 --out DIR
 
-where build/ota_mc/dsm2_mc.toml is signoff/dsm2.toml of that commit with three stretch rows added: ota_gain_mc, ota_swing_mc and ota_cm_error_mc (max 15 mV), each with samples = 40, corners = ["tt"] and at = {vdd = 1.08}. The 41 runs took 517 core-seconds.
+with DIR a scratch folder outside the repository, and where build/ota_mc/dsm2_mc.toml is signoff/dsm2.toml of that commit with three stretch rows added: ota_gain_mc, ota_swing_mc and ota_cm_error_mc (max 15 mV), each with samples = 40, corners = ["tt"] and at = {vdd = 1.08}. The 41 runs took 517 core-seconds.
 
 | Figure | Nominal | Mean | Sigma | Least (sample) | Greatest (sample) | Samples meeting the row |
 |---|---|---|---|---|---|---|
