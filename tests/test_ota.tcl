@@ -251,25 +251,25 @@ test infinite-vcm {a vcm field that is not finite fails} -body {
     errmsg {ota_measure::post $dir}
 } -match glob -result {*the vcm field '1e999' is not a number*}
 
-test missing-vcm {a file without the vcm column fails} -body {
-    set dir [write_case missing_vcm [gains_of 55 0.36 30]]
+# A synthetic case with one column taken out of every line
+proc case_without_column {name column} {
+    set dir [write_case $name [gains_of 55 0.36 30]]
     set path [file join $dir ota_dc.dat]
     set lines {}
     foreach line [split [string trim [read_file $path]] \n] {
-        lappend lines [join [lrange $line 0 3] " "]
+        lappend lines [join [lreplace $line $column $column] " "]
     }
     write_file $path [join $lines \n]\n
+    return $dir
+}
+
+test missing-vcm {a file without the vcm column fails} -body {
+    set dir [case_without_column missing_vcm 4]
     errmsg {ota_measure::post $dir}
 } -match glob -result {*must hold one vcm column*}
 
 test missing-vcmo {a file without the vcmo column fails} -body {
-    set dir [write_case missing_vcmo [gains_of 55 0.36 30]]
-    set path [file join $dir ota_dc.dat]
-    set lines {}
-    foreach line [split [string trim [read_file $path]] \n] {
-        lappend lines [join [lreplace $line 3 3] " "]
-    }
-    write_file $path [join $lines \n]\n
+    set dir [case_without_column missing_vcmo 3]
     errmsg {ota_measure::post $dir}
 } -match glob -result {*must hold one vcmo column*}
 
