@@ -28,7 +28,7 @@ source [file join $bias_design::root lib dsm2 ota_design.tcl]
 # lower finger count are searched so that the OTA's own lower device
 # lands at the source margin of its side (in U_T, by this script's EKV
 # estimate) at the worst corner. The NMOS target sits below zero
-# because the EKV estimate puts the folding node about 20 mV below the
+# because the EKV estimate puts the folding node about 15 mV below the
 # simulated one; the bias datasheet gives the simulated margin.
 set bias_design::point {
     unit              1e-6
@@ -277,7 +277,7 @@ proc bias_design::draw {stack_steps lower_counts} {
 # Each stack's current, in steps, and lower finger count that leave the
 # OTA's lower device of that side the least margin at or above the
 # side's target at its worst corner, with the stack's own lower device
-# and every cascode of the cell saturated at every corner
+# saturated at every corner; check then holds every row to its floor
 proc bias_design::sizes {} {
     set steps [dict create n 16 p 14]
     set lowers [dict create n 2 p 1]
@@ -289,8 +289,9 @@ proc bias_design::sizes {} {
             for {set step [value stack_steps_low]} {$step <= [value stack_steps_high]} {incr step 2} {
                 dict set steps $side $step
                 set sizes [draw $steps $lowers]
-                set margin [ota_margin $sizes $side]
-                if {$margin < $target || [lower_margin $sizes $side] < 0.0} { continue }
+                lassign [row_margins $sizes [list [dict get {n NSRC p PSRC} $side] \
+                    [string toupper $side]A]] margin lower
+                if {$margin < $target || $lower < 0.0} { continue }
                 if {$best eq {} || $margin < [lindex $best 0] - 1e-6} {
                     set best [list $margin $step $count]
                 }
@@ -305,31 +306,22 @@ proc bias_design::sizes {} {
     return [draw $steps $lowers]
 }
 
-# Lowest margin over the corners of one row of the budget
-proc bias_design::row_margin {sizes name} {
-    set worst {}
+# Lowest margin over the corners of each named row of the budget, in
+# the order of names, from one budget a corner
+proc bias_design::row_margins {sizes names} {
+    set worst [dict create]
     foreach corner [dict keys [headroom::corners]] {
         set result [budget $sizes $corner]
         foreach row [dict get $result rows] {
             lassign $row row_name - vds need
-            if {$row_name ne $name} { continue }
+            if {$row_name ni $names} { continue }
             set margin [expr {($vds - $need) / [dict get $result ut]}]
-            if {$worst eq {} || $margin < $worst} {
-                set worst $margin
+            if {![dict exists $worst $row_name] || $margin < [dict get $worst $row_name]} {
+                dict set worst $row_name $margin
             }
         }
     }
-    return $worst
-}
-
-# A stack's own lower device
-proc bias_design::lower_margin {sizes side} {
-    return [row_margin $sizes [string toupper $side]A]
-}
-
-# The OTA's lower device on one side
-proc bias_design::ota_margin {sizes side} {
-    return [row_margin $sizes [dict get {n NSRC p PSRC} $side]]
+    return [lmap name $names { dict get $worst $name }]
 }
 
 # ======================================================================
