@@ -26,10 +26,12 @@ Xota    inp inn outp outn vcm phi1 phi2 vbn vcn vbp vcp vtail vcn vdd 0 ota
 * ----------------------------------------------------------------------
 * CMC, inside the cell, has no DC path while PHI2 is low. rshunt puts
 * 1 Tohm from every node to ground so that the operating point exists;
-* the leakage of the open CMFB switches then holds CMC near VBP rather
-* than where the output common mode is VCM. Two equal bench currents,
-* set by the output common mode only, hold it at VCM; they carry no
-* differential signal and no noise.
+* the leakage of the open CMFB switches then leaves CMC well above VBP,
+* near which the switched-capacitor loop holds it, and the PMOS output
+* sources carry almost none of the output current. Two equal bench currents,
+* set by the output common mode only, carry it and hold the output
+* common mode at VCM; they carry no differential signal and no noise,
+* so the noise of the output sources is left out of the figures.
 .option rshunt=1e12
 Gcmp    outp   0      value = {1e-2 * ((v(outp) + v(outn)) / 2 - v(vcm))}
 Gcmn    outn   0      value = {1e-2 * ((v(outp) + v(outn)) / 2 - v(vcm))}

@@ -25,9 +25,9 @@ Each latch output drives one inverter (MIN1 with MIP1, MIN2 with MIP2),
 whose outputs XN and XP are low throughout the reset phase. XN sets and
 XP resets a NOR latch (MNA1, MNA2, MPA1, MPA2 for DOUT and the mirror
 devices for DOUTB), so DOUT goes high after a rising CLK edge when
-INP - INN lies above the offset and keeps its value until the decision
-of the next rising edge. The inverters give both latch outputs the same
-load whatever the state of the NOR latch. A first schematic fed a NAND
+INP - INN lies above the threshold and keeps its value until the
+decision of the next rising edge. In the schematic, the inverters give
+both latch outputs the same load whatever the state of the NOR latch. A first schematic fed a NAND
 latch from OUTN and OUTP directly, which loads the two outputs unequally
 according to the state of the latch. In a run while the cell was drawn,
 its flip point lay 15 mV from zero on average over 32 mismatch samples
@@ -60,8 +60,10 @@ INP, INN    input      differential input, common mode VDD / 2 (0.54 to
                        0.66 V)
 CLK         input      latch clock, 2.56 MHz, rail to rail, high to
                        evaluate
-DOUT        output     high when INP - INN was above the offset at the
-                       last rising edge of CLK
+DOUT        output     high when INP - INN was above the threshold at
+                       the last rising edge of CLK. The threshold is
+                       higher after a 1 than after a 0, so an input
+                       between the two makes DOUT toggle.
 DOUTB       output     complement of DOUT
 VDD, VSS    supply     1.08 V to 1.32 V
 ==========  =========  ===================================================
@@ -138,6 +140,8 @@ The bench benches/comparator.sp drives INP and INN from VDD / 2 plus
 and minus half of the differential input vid, and runs CLK at 80 ns.
 Each transient has two periods. The first evaluation, at vid - 50 mV,
 leaves DOUT low, and DOUT is read 40 ns after the second rising edge.
+offset_mv is therefore the threshold after a 0 decision. In the layout
+the threshold after a 1 lies higher, and the bench does not read it.
 The period is shorter than the modulator's 390.6 ns to keep the search
 short, which does not move the flip point because every node is reset to
 VDD within a few ns.
@@ -157,14 +161,14 @@ The figures below are from ``signoff sim signoff/dsm2.toml comparator
 --samples 0 -j 2`` on commit 7fadde8, on the layout extracted with wire
 resistance and capacitance, without mismatch.
 
-==========  ===========  =============  ==============
-Corner      offset (mV)  decision (ns)  kickback (mV)
-==========  ===========  =============  ==============
-tt          -1.89        5.17           34.8
-slow_hot    -2.08        8.88           24.3
-slow_cold   -1.17        6.77           25.7
-fast_cold   -1.98        3.21           44.7
-==========  ===========  =============  ==============
+==========  ========================  =============  ==============
+Corner      threshold after a 0 (mV)  decision (ns)  kickback (mV)
+==========  ========================  =============  ==============
+tt          -1.89                     5.17           34.8
+slow_hot    -2.08                     8.88           24.3
+slow_cold   -1.17                     6.77           25.7
+fast_cold   -1.98                     3.21           44.7
+==========  ========================  =============  ==============
 
 The slowest decision is at slow_hot. ``signoff sim signoff/dsm2.toml
 comparator --schematic --corner tt --samples 0`` on commit 5db704f, whose
@@ -182,14 +186,14 @@ run, changed comments of the layout script, the current estimate of the
 design script and the refusals of the record reader, and none of them
 the deck, the layout or the figures of a complete record.
 
-==================  ========  ==========  ===========
-Figure              Value     Estimate    Stretch row
-==================  ========  ==========  ===========
-sigma of offset_mv  1.84 mV   1.90 mV     5 mV
-mean of offset_mv   -1.65 mV
-least offset_mv     -5.80 mV
-greatest offset_mv  1.52 mV
-==================  ========  ==========  ===========
+================================  ========  ==========  ===========
+Figure                            Value     Estimate    Stretch row
+================================  ========  ==========  ===========
+sigma of the threshold after a 0  1.84 mV   1.90 mV     5 mV
+mean of the threshold after a 0   -1.65 mV
+least threshold after a 0         -5.80 mV
+greatest threshold after a 0      1.52 mV
+================================  ========  ==========  ===========
 
 The sigma lies within 4 % of the design script's estimate, and the mean
 is the systematic offset of the layout. decision_ns spans 5.13 to 5.24

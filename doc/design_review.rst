@@ -143,7 +143,7 @@ written" where the part or test does not exist.
      - OTA noise decides the sndr row: 110 uV rms in band alone gives 67.9 dB.
      - high
      - Noise budget of 40 uV rms in band for the int1 OTA, from a noise bench on bias and ota at every corner, fed to the loop.
-     - benches/ota_noise.sp reads the input-referred noise of bias and ota on the schematic, thermal and flicker, 10 Hz to 10 kHz: 12.4 to 17.2 uV rms at the four corners against the 40 uV budget (Folded-cascode OTA, section 6), with the output common mode held by bench sources, so the output stage runs below its design current; tests/test_ota_noise.tcl compares it with a hand estimate, whose flicker term comes from the simulated density at 10 Hz, and with a second simulation of one input device alone at half the tail current (within a factor of 2 each), and fails a copy with a 10x smaller input pair. The loop that takes the figure is not yet written.
+     - benches/ota_noise.sp reads the input-referred noise of bias and ota on the schematic, thermal and flicker, 10 Hz to 10 kHz: 11.7 to 17.1 uV rms at the five locked corners against the 40 uV budget (Folded-cascode OTA, section 6), with the output common mode held by bench sources, so the output stage runs below its design current and its noise is left out; tests/test_ota_noise.tcl compares it with a hand estimate, whose flicker term comes from the simulated density at 10 Hz, and with a second simulation of one input device alone at half the tail current (within a factor of 2 each), and fails a copy with a 10x smaller input pair. The loop that takes the figure is not yet written.
    * - R15
      - The mirror compliance row cannot fail a broken cascode: shorted cascodes read 1.02 and narrow ones 0.84, both within 1.25.
      - high
@@ -219,6 +219,11 @@ written" where the part or test does not exist.
      - high
      - KLU for every simulation, the command's RC extraction for every cell but the top cell, a pinned operating point, and the 'tool:' prefix dropped.
      - signoff/dsm2.toml sets KLU in its [spice] table; the noise and comparator decks select the sparse solver again, because ngspice 45 refuses a noise analysis under KLU and the comparator's searches cost ten times as much (OTA bench tolerance and operating point, section 6). ota_dc runs at reltol 1e-4 with phi2 held with phi1 until 2 ns, which pins the operating point where .nodeset lines did not, and agrees with reltol 1e-6 within 0.004 dB and 3.4 mVpp on the lean extractions and the schematics (same report, sections 2 and 3). On the earlier cells of commit f83192b the RC extractions ran under KLU (56.572 dB and 1.3192 Vpp at tt). On the new bias cell they do not: the operating point or the first time step fails under KLU at every corner, and the sparse solver needs about 50 core-minutes a corner, so signoff still simulates the lean extractions and the pending row todo:dsm2:compute_budget holds the miss, without a 'tool:' prefix; the row todo:dsm2:rc_netlist is gone (Folded-cascode OTA, section 8).
+   * - R31
+     - The comparator's threshold depends on the previous decision.
+     - medium
+     - offset_mv the mean of both searches; hysteresis_mv a figure.
+     - Not yet written; the datasheet calls offset_mv the threshold after a 0 (StrongARM comparator, section 5).
    * - R40
      - Lowering VCN by the full 33 mV of R28 cuts the folding source's output resistance, an estimated 2.6 to 3.8 dB of gain.
      - high

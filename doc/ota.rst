@@ -217,8 +217,10 @@ sets ``.option rshunt=1e12`` and holds the output common mode at VCM
 with two equal noiseless bench currents at the outputs. CMC then sits
 where the leakage of the open switches leaves it, not at its value in
 the switched-capacitor loop, so the output sources do not run at their
-design current. The deck selects the sparse solver of ngspice, because
-ngspice 45 refuses a noise analysis under KLU.
+design current and their noise is left out, so noise_uv and density_nv
+understate the noise of the OTA in its switched-capacitor loop. The
+deck selects the sparse solver of ngspice, because ngspice 45 refuses a
+noise analysis under KLU.
 
 noise_uv is the input-referred noise from 10 Hz to 10 kHz, held against
 the 40 uV rms design budget. No row of the specification takes it yet.
@@ -398,8 +400,10 @@ fast_hot_low  52.996    0.9678      0.197
 
 All three OTA rows hold at all five locked corners, with 1.95 dB and
 59 mVpp of margin at slow_hot and 3.0 dB and 68 mVpp at fast_hot_low.
-The noise figures of the same run are given below, with density_10hz_nv
-the input-referred density at 10 Hz.
+The noise figures of the same run, from the noise bench of section 6,
+are given below, with density_10hz_nv the input-referred density at 10
+Hz. Like those of section 6, they understate the noise of the OTA in
+its switched-capacitor loop.
 
 ============  =======  ======  ========  ==========  ===============  =========  =======
 Corner        tail_ua  gm1_us  noise_uv  density_nv  density_10hz_nv  corner_hz  cmc_v
