@@ -27,9 +27,9 @@ XP resets a NOR latch (MNA1, MNA2, MPA1, MPA2 for DOUT and the mirror
 devices for DOUTB), so DOUT goes high after a rising CLK edge when
 INP - INN lies above the threshold and keeps its value until the
 decision of the next rising edge. In the schematic, the inverters give
-both latch outputs the same load whatever the state of the NOR latch. A first schematic fed a NAND
-latch from OUTN and OUTP directly, which loads the two outputs unequally
-according to the state of the latch. In a run while the cell was drawn,
+both latch outputs the same load whatever the state of the NOR latch. A
+first schematic fed a NAND latch from OUTN and OUTP directly, which
+loads the two outputs unequally according to the state of the latch. In a run while the cell was drawn,
 its flip point lay 15 mV from zero on average over 32 mismatch samples
 at tt.
 
@@ -143,8 +143,8 @@ leaves DOUT low, and DOUT is read 40 ns after the second rising edge.
 offset_mv is therefore the threshold after a 0 decision. In the layout
 the threshold after a 1 lies higher, and the bench does not read it.
 The period is shorter than the modulator's 390.6 ns to keep the search
-short, which does not move the flip point because every node is reset to
-VDD within a few ns.
+short, which does not move the flip point because the latch outputs and
+P and Q are reset to VDD within a few ns.
 
 A binary search in the deck's control block runs the two bounds of
 -64 mV and +64 mV and then 12 halvings, and writes each step to
