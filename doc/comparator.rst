@@ -29,9 +29,9 @@ INP - INN lies above the threshold and keeps its value until the
 decision of the next rising edge. In the schematic, the inverters give
 both latch outputs the same load whatever the state of the NOR latch. A
 first schematic fed a NAND latch from OUTN and OUTP directly, which
-loads the two outputs unequally according to the state of the latch. In a run while the cell was drawn,
-its flip point lay 15 mV from zero on average over 32 mismatch samples
-at tt.
+loads the two outputs unequally according to the state of the latch.
+In a run while the cell was drawn, its flip point lay 15 mV from zero
+on average over 32 mismatch samples at tt.
 
 The input pair is NMOS because its threshold is the lower of the two kit
 devices. At slow_cold and 1.08 V, an NMOS of L = 2 um reaches IC 17 at
